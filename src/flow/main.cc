@@ -1,0 +1,42 @@
+// otpole command
+
+#include "flow/Pending.hh"
+
+#include <cstring>
+#include <iostream>
+
+namespace {
+
+struct Command
+{
+  const char *name;
+  int (*run)(int, char **);
+  const char *summary;
+};
+
+const Command commands[] = {
+    {"pending", otpole::pendingMain, "print signoff/pending and refuse accuracy gates on it"},
+};
+
+void usage()
+{
+  std::cerr << "usage: otpole COMMAND [options]\n";
+  for (const auto &command : commands)
+    std::cerr << "  " << command.name << "  " << command.summary << "\n";
+}
+
+}  // namespace
+
+int main(int argc, char **argv)
+{
+  if (argc < 2) {
+    usage();
+    return 2;
+  }
+  for (const auto &command : commands)
+    if (std::strcmp(argv[1], command.name) == 0)
+      return command.run(argc - 1, argv + 1);
+  std::cerr << "otpole: unknown command " << argv[1] << "\n";
+  usage();
+  return 2;
+}

@@ -1,0 +1,28 @@
+# otpole
+
+otpole characterises the power-intent cells of sky130_fd_sc_hd, the isolation cells and level shifters that sit across two rails, and writes Liberty that OpenSTA and Yosys read. It extracts the kit's layouts with Magic and checks them against the kit's CDL with netgen. It sweeps every transistor geometry once per corner in ngspice, runs its own transient solver on the extracted RC netlists, and fits each stage with the single-pole method of the paper on transient pair delay of CMOS inverter chains. Because the device tables do not depend on supply voltage, you can characterise a cell again in seconds when a domain voltage moves.
+
+The design is in `doc/` and the review of its faults is in `doc/design_review.rst`.
+
+## Commands
+
+You need only two commands. Both install the Debian packages that the build uses (as root) and check that the tools below are on the machine.
+
+| Command | What it does |
+|---|---|
+| `make run` | Extracts the six cells, sweeps the device tables and writes `build/lib/tt_025C_1v80/otpole_tt_025C_1v80.lib` for the default cell, sky130_fd_sc_hd__lpflow_inputiso1p_1 at tt_025C_1v80. |
+| `make test` | Builds, runs the unit tests, runs the flow, compares the solver and the closed form with ngspice (`otpole validate`), prints `signoff/pending` and runs `signoff run signoff/otpole.toml`. CI runs this through `.ci/run`. |
+
+You can choose the cells and the corner with `make run CELLS="..." CORNER=...` and the number of workers with `WORKERS=N`.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 and netgen | extraction and LVS against the kit's CDL |
+| ngspice 45 | device tables, leakage and the validation runs |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty |
+| `signoff` | the project's sign-off |
+| the sky130A kit under `$PDK_ROOT` | layouts, CDL, Liberty headers and grids, device models |
+
+`signoff run signoff/otpole.toml` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which lists every part of the specification that is not built yet, and no release is cut while that list holds a row.
