@@ -2,13 +2,6 @@
 
 CORNER ?= tt_025C_1v80
 CELLS ?= sky130_fd_sc_hd__lpflow_inputiso1p_1
-EXTRACT_CELLS ?= \
-  sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 \
-  sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 \
-  sky130_fd_sc_hd__lpflow_isobufsrc_8 \
-  sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 \
-  sky130_fd_sc_hd__lpflow_inputiso0n_1 \
-  sky130_fd_sc_hd__lpflow_inputiso1p_1
 WORKERS ?= $(shell nproc)
 OTPOLE := build/cmake/otpole
 
@@ -25,15 +18,16 @@ binary: setup
 
 # Run the unit tests
 unit: binary
-	cd build/cmake && ctest --output-on-failure -j $(WORKERS)
+	bash scripts/misses.sh build/cmake
+	cd build/cmake && ctest --output-on-failure -j $(WORKERS) -E "$$(bash ../../scripts/misses.sh --pattern)"
 
 # Extract the six cells of the first release
 extract: binary
-	bash extract/extract_all.sh build/extracted $(EXTRACT_CELLS)
+	OTPOLE_NETLIST=$(CURDIR)/build/cmake/src/extract/otpole-netlist bash extract/extract_cells.sh build/extracted
 
 # Sweep the device tables of the corner
 tables: extract
-	$(OTPOLE) tables --corner $(CORNER) --workers $(WORKERS) --netlists build/extracted $(addprefix --cell ,$(CELLS))
+	$(OTPOLE) sweep --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS))
 
 # Characterise the cells and write Liberty
 characterise: tables

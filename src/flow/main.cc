@@ -1,6 +1,8 @@
 // otpole command
 
+#include "flow/Commands.hh"
 #include "flow/Pending.hh"
+#include "tables/Command.hh"
 
 #include <cstring>
 #include <iostream>
@@ -15,6 +17,11 @@ struct Command
 };
 
 const Command commands[] = {
+    {"sweep", otpole::sweepMain, "sweep the device tables of a corner for the cells' geometries and study them"},
+    {"characterise", otpole::characteriseMain, "characterise cells at a corner and write Liberty"},
+    {"validate", otpole::validateMain, "compare the solver and the closed form with ngspice"},
+    {"simulate", otpole::simulateMain, "run the solver on a filled deck and print its statistics"},
+    {"tables", otpole::tablesMain, "sweep device tables for geometries given by hand"},
     {"pending", otpole::pendingMain, "print signoff/pending and refuse accuracy gates on it"},
 };
 

@@ -1,0 +1,74 @@
+Design review
+=============
+
+This table is the project's own account of the review of the plan that is kept beside the specification, and of the second review of the plan filed as issue 5. For each finding you find the failing case, how serious it is, what the project did about it and the test or run that covers it. A finding that a later issue takes names that issue.
+
+Severity is *serious* when the fault would put a wrong figure into a written library or let a wrong library pass, and *minor* otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A closed form that is bilinear in slew and load cannot follow a delay that peaks inside a slew interval. On lpflow_inputiso1p_1, A to X rising at 1.31 fF, such a fill gave 114.9 ps where ngspice gave 132.3 ps, and refinement could never add a point because it asked the same form.
+     - serious
+     - Every kit grid point is simulated. The closed form is quadratic in ln s and linear in C with a cross term over 3 by 3 blocks, it fills only added points, and refinement compares it with bilinear interpolation at all 120 midpoints of a 7 by 7 grid.
+     - ``tests/unit/pole`` (a peaked curve whose midpoint the form predicts and refinement adds), and the closed-form figures of ``otpole validate`` at four unseen cell centres per arc and edge.
+   * - 2
+     - An exponential fitted by least squares makes the 20% to 80% time 14% to 35% too long.
+     - serious
+     - P comes from the measured slew-threshold time and td from the 50% crossing. The residual is reported as a shape figure only.
+     - ``tests/unit/pole`` (a straight ramp gives td = 0.2 T and 1/P = 0.433 T on both edges, and an exact exponential gives back its P and td), and the transition figures of ``otpole validate``.
+   * - 3
+     - A derate applied the wrong way makes every hdll transition 44% low, and hdll has no driver waveform.
+     - serious
+     - A transition is the measured time divided by ``slew_derate_from_library``. Without a driver waveform the input is a straight ramp whose full swing is the slew times the derate over the share between the slew thresholds.
+     - ``tests/unit/liberty`` (a header with derate 0.75 and no waveform) and ``tests/unit/measure`` (transition with derate 0.75).
+   * - 4
+     - signoff's own RC extraction is not the characterised netlist, and ``extresist`` counts coupling capacitance twice (4.75 fF against 2.86 fF on lpflow_inputiso1p_1).
+     - serious
+     - Capacitors come from the C-only extraction. The extracted netlists are committed, signoff simulates them through ``netlist``, and ``[[rebuilt]]`` proves them equal to each fresh extraction.
+     - ``tests/unit/extract`` (per-net and per-pair capacitance totals equal the C-only run), and ``[[rebuilt]]`` in every ``signoff run`` of CI.
+   * - 5
+     - A kit median gated only per corner lets a cell at 20% pass beside a pooled 8.6%.
+     - serious
+     - A per-cell median from signoff's reference table, 10% for every cell (see case 3 of the second review).
+     - Issue 3 (``otpole report``), listed as ``brief:per-cell-kit-median``.
+   * - 6
+     - CI on two cores would take 72 to 88 minutes before the build, the tests and the fault builds.
+     - serious
+     - Budgets in CPU-minutes, fault builds counted, one cell and one corner in CI for now, and ngspice validation run in one process per arc and edge, so that the model library loads once.
+     - The CI time and core count recorded in ``doc/results.rst`` for every landing.
+   * - 7
+     - The accuracy parts did not add up to signoff's bound, and signoff's ngspice options differed from the plan's.
+     - serious
+     - An error budget that sums to 5%, and the same ``[spice]`` options in the validation decks and in ``signoff/otpole.toml``.
+     - signoff ``arcs`` between points, and the solver and closed-form figures of ``otpole validate``.
+   * - 8
+     - A DC solution cannot show a level shifter's function or range, since a latch holds a state it cannot reach.
+     - serious
+     - Function and each range end shown by a transient from the opposite state.
+     - Not built. The function stage shows every output edge of the isolation cell by a transient already. The range study is listed as ``brief:level-shifter-ranges``.
+   * - 9
+     - A short-circuit window from BSIM4 ``vth`` is reversed on the 1.2 V rail.
+     - serious
+     - Constant-current thresholds from the tables, and an empty window printed as such.
+     - Issue 3, listed as ``brief:short-circuit-energy``.
+   * - 10
+     - Inverting the enable polarity changed nothing in the written library.
+     - serious
+     - The active level sets the side states and the enable arc's sense and edges, and every arc is checked against the function.
+     - ``[[fault]]`` ``enable_polarity``: ``otpole characterise`` exits non-zero and names the enable arc. ``tests/unit/arcs`` on both active levels.
+   * - 11
+     - A rail-exchange fault dropped the cell instead of failing its arcs.
+     - serious
+     - Every threshold is a share of the deck's source on the pin's related rail.
+     - The isolation decks take every threshold from the VPWR source. The fault itself needs the shifted corner, listed as ``brief:fault-vpwr-lowlvpwr``.

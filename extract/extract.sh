@@ -1,0 +1,87 @@
+#!/usr/bin/env bash
+# Extract one cell, compare it with the kit CDL and write its netlist
+
+# usage: extract/extract.sh CELL OUTDIR
+#
+# Writes OUTDIR/CELL.spice and OUTDIR/CELL.lvs.txt, with Magic's own files under OUTDIR/work/CELL.
+# Exits non-zero unless netgen reports a match and the netlist passes the supply-path rule.
+# otpole-netlist is taken from $OTPOLE_NETLIST, then from PATH, then from build/bin and build/src/extract.
+set -euo pipefail
+
+if [ $# -ne 2 ]; then
+  echo "usage: $0 CELL OUTDIR" >&2
+  exit 2
+fi
+cell=$1
+outdir=$2
+here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+root=$(dirname "$here")
+pdk=${PDK_ROOT:-/opt/pdk}
+library=$pdk/sky130A/libs.ref/sky130_fd_sc_hd
+layout=$library/mag/$cell.mag
+cdl=$library/cdl/sky130_fd_sc_hd.cdl
+magicrc=$pdk/sky130A/libs.tech/magic/sky130A.magicrc
+
+# ports that are supply nets of these cells
+supplies="VPWR VGND VPB VNB KAPWR LOWLVPWR VPWRIN"
+
+# keep the supply nets of the isowell level shifters ideal
+# VGND is also the NMOS body of these two cells, so extresist traces it through the substrate. An RC
+# probe of signoff saw up to 724 MOhm between the VGND label and NMOS sources, so only their signal
+# nets get resistance here.
+ideal=""
+case $cell in
+  sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2)
+    ideal=$supplies
+    ;;
+esac
+
+# find the netlist tool
+tool=${OTPOLE_NETLIST:-$(command -v otpole-netlist || true)}
+for built in "$root/build/bin/otpole-netlist" "$root/build/src/extract/otpole-netlist"; do
+  if [ -z "$tool" ] && [ -x "$built" ]; then
+    tool=$built
+  fi
+done
+if [ -z "$tool" ] || [ ! -x "$tool" ]; then
+  echo "extract.sh: otpole-netlist not found; set OTPOLE_NETLIST" >&2
+  exit 1
+fi
+for file in "$layout" "$cdl" "$magicrc"; do
+  if [ ! -f "$file" ]; then
+    echo "extract.sh: $file does not exist" >&2
+    exit 1
+  fi
+done
+
+# start from an empty work folder and no old results
+mkdir -p "$outdir"
+outdir=$(cd "$outdir" && pwd)
+work=$outdir/work/$cell
+rm -rf "$work"
+rm -f "$outdir/$cell.spice" "$outdir/$cell.lvs.txt"
+mkdir -p "$work"
+
+# extract the layout three times
+echo "extract.sh: extracting $cell with Magic"
+if ! OTPOLE_CELL=$cell OTPOLE_LAYOUT=$layout OTPOLE_WORK=$work OTPOLE_IDEAL_NETS=$ideal \
+  magic -dnull -noconsole -rcfile "$magicrc" "$here/extract.tcl" </dev/null >"$work/magic.out" 2>&1; then
+  echo "extract.sh: Magic failed on $cell; see $work/magic.out" >&2
+  exit 1
+fi
+
+# compare with the kit CDL
+echo "extract.sh: comparing $cell with the kit CDL in netgen"
+if ! PDK_ROOT=$pdk OTPOLE_CELL=$cell OTPOLE_LVS_NETLIST=$work/lvs/$cell.spice OTPOLE_CDL=$cdl \
+  OTPOLE_LVS_REPORT=$outdir/$cell.lvs.txt \
+  netgen -batch source "$here/lvs.tcl" </dev/null >"$work/netgen.out" 2>&1; then
+  echo "extract.sh: netgen failed on $cell; see $work/netgen.out" >&2
+  exit 1
+fi
+
+# write the netlist
+echo "extract.sh: writing $outdir/$cell.spice"
+"$tool" --cell "$cell" --cdl "$cdl" --lvs-report "$outdir/$cell.lvs.txt" \
+  --lvs-netlist "$work/lvs/$cell.spice" --lumped "$work/lumped/$cell.spice" \
+  --resistive "$work/resistive/$cell.spice" --supplies "${supplies// /,}" \
+  --output "$outdir/$cell.spice"

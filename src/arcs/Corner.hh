@@ -1,0 +1,41 @@
+// Corner definitions
+
+#pragma once
+
+#include "arcs/CellDescription.hh"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace otpole {
+
+struct Corner
+{
+  std::string path;
+  std::string name;     // e.g. tt_025C_1v80_in1v20
+  std::string kit;      // e.g. sky130A
+  std::string library;  // e.g. sky130_fd_sc_hd
+  std::string process;  // section of libs.tech/combined/sky130.lib.spice, e.g. tt
+  double temperature = 0.0;             // degrees C
+  std::map<std::string, double> rails;  // volts, by voltage name
+  std::string kitLiberty;               // nearest kit corner's Liberty, relative to the kit folder
+  bool kitReference = false;            // the kit ships tables at this very corner
+  std::string configuration;            // signoff configuration, e.g. otpole_shift
+  std::vector<std::string> cells;       // cells characterised at this corner
+
+  // Throws Failure on a rail that the corner does not set.
+  double railVoltage(const std::string &voltageName) const;
+};
+
+// Throws Failure naming the file and key on a missing, unknown or garbled key, a missing rail,
+// a rail outside the device tables' room, or a name that disagrees with the contents.
+Corner loadCorner(const std::string &path);
+
+// The kit Liberty under $PDK_ROOT. Throws Failure when PDK_ROOT is unset or the file is missing.
+std::string kitLibertyPath(const Corner &corner);
+
+// Throws Failure when a voltage name of the cell has no rail in the corner.
+void checkCornerRails(const Corner &corner, const CellDescription &cell);
+
+}  // namespace otpole

@@ -1,0 +1,493 @@
+// Cell characterisation
+
+#include "flow/Characterise.hh"
+
+#include "arcs/BooleanFunction.hh"
+#include "arcs/InputStates.hh"
+#include "common/Failure.hh"
+#include "liberty/LefArea.hh"
+#include "liberty/LibertyWriter.hh"
+#include "measure/DeckTemplate.hh"
+#include "measure/SpiceOutput.hh"
+#include "measure/SpiceRunner.hh"
+#include "solver/Circuit.hh"
+#include "solver/Deck.hh"
+#include "solver/OperatingPoint.hh"
+#include "tables/DeviceTables.hh"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iomanip>
+#include <iostream>
+
+namespace otpole {
+
+namespace {
+
+std::string lower(std::string text)
+{
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+// The kit grids carry slews and loads in their own order; the flow keeps slews on the first axis.
+void gridOf(const CellSetup &setup, const Arc &arc, Edge outputEdge, std::vector<double> &slews,
+            std::vector<double> &loads)
+{
+  const KitTable &table = setup.grid(arc.relatedPin, outputEdge);
+  slews = table.slews;
+  loads = table.loads;
+  if (slews.size() < 3 || loads.size() < 3)
+    throw Failure(setup.cell.fullName() + ": the kit grid of " + arc.name() + " has fewer than 3 points an axis");
+}
+
+// The middle slew and the smallest load of a grid, where capacitance and pair delays are taken.
+std::size_t middle(const std::vector<double> &index)
+{
+  return index.size() / 2;
+}
+
+// The side state of an input pin under which the output holds still.
+InputVector quietSideStates(const CellSetup &setup, const std::string &pin)
+{
+  BooleanFunction function = outputFunction(setup.cell);
+  for (const auto &vector : allInputVectors(setup.cell.inputPins())) {
+    InputVector rise = vector, fall = vector;
+    rise[pin] = Level::High;
+    fall[pin] = Level::Low;
+    if (function.evaluate(rise) == function.evaluate(fall)) {
+      InputVector side = vector;
+      side.erase(pin);
+      return side;
+    }
+  }
+  throw Failure(setup.cell.fullName() + ": the output follows " + pin + " in every state");
+}
+
+// The leakage key of a vector in the isolation leakage deck.
+std::string leakageSuffix(const CellSetup &setup, const InputVector &vector)
+{
+  std::string data = isHigh(vector.at(setup.dataPin().name)) ? "1" : "0";
+  std::string enable = isHigh(vector.at(setup.enablePin().name)) ? "1" : "0";
+  return "data" + data + "_enable" + enable;
+}
+
+double stateLeakage(const CellSetup &setup, const LeakageResult &leakage, const InputVector &vector,
+                    const std::string &rail)
+{
+  std::string when = whenCondition(setup.cell.inputPins(), vector);
+  auto state = leakage.power.find(when);
+  if (state == leakage.power.end())
+    throw Failure(setup.cell.fullName() + ": no leakage measured for " + when);
+  auto found = state->second.find(rail);
+  return found == state->second.end() ? 0.0 : found->second;
+}
+
+LookupTable tableOf(const std::vector<double> &slews, const std::vector<double> &loads,
+                    const std::vector<std::vector<double>> &values)
+{
+  LookupTable table;
+  table.index1 = slews;
+  table.index2 = loads;
+  table.values = values;
+  table.check();
+  return table;
+}
+
+LibertyPgType libertyPgType(PgType type)
+{
+  switch (type) {
+  case PgType::PrimaryPower:
+    return LibertyPgType::PrimaryPower;
+  case PgType::PrimaryGround:
+    return LibertyPgType::PrimaryGround;
+  case PgType::BackupPower:
+    return LibertyPgType::BackupPower;
+  case PgType::Nwell:
+    return LibertyPgType::Nwell;
+  case PgType::Pwell:
+    return LibertyPgType::Pwell;
+  }
+  throw Failure("unknown pg_type");
+}
+
+}  // namespace
+
+void checkFunction(const CellSetup &setup, const DeviceLibrary &devices, std::ostream &log)
+{
+  double vpwr = setup.deck.vpwr;
+  const std::string &data = setup.dataPin().name;
+  const std::string &enable = setup.enablePin().name;
+
+  // solve the DC state of every vector
+  for (const auto &row : truthTable(setup.cell)) {
+    bool dataHigh = isHigh(row.inputs.at(data)), enableHigh = isHigh(row.inputs.at(enable));
+    std::string text = fillTemplate(setup.functionTemplate,
+                                    isolationFunctionValues(setup.deck, data, enable, dataHigh, enableHigh));
+    Deck deck = parseDeckText(text, "function", ".");
+    Circuit circuit = buildCircuit(deck, devices);
+    OperatingPoint point = solveOperatingPoint(circuit);
+    double out = point.voltage(setup.cell.outputPin().name);
+    double expected = isHigh(row.output) ? vpwr : 0.0;
+    std::string vector = whenCondition(setup.cell.inputPins(), row.inputs);
+    log << "  function: " << vector << " gives X at " << std::fixed << std::setprecision(4) << out
+        << " V, expected " << levelName(row.output) << std::defaultfloat << "\n";
+    if (std::fabs(out - expected) > 0.1 * vpwr)
+      throw Failure(setup.cell.fullName() + ": the DC state of " + vector + " holds X at " + std::to_string(out)
+                    + " V, not " + levelName(row.output));
+  }
+
+  // show every output edge from the opposite state
+  for (const auto &edge : functionEdges(setup.cell)) {
+    PointRequest request;
+    request.inputPin = edge.pin;
+    request.outputPin = setup.cell.outputPin().name;
+    request.sideStates = edge.before;
+    request.sideStates.erase(edge.pin);
+    request.inputEdge = edge.input;
+    request.outputEdge = edge.output;
+    const KitTable &grid = setup.grid(edge.pin, edge.output);
+    request.slew = grid.slews[middle(grid.slews)];
+    request.load = grid.loads.front();
+    PointResult result = runPoint(setup, devices, request);
+    log << "  function: " << request.name() << " reaches the other rail, delay " << result.delay * 1e12
+        << " ps\n";
+  }
+}
+
+LeakageResult measureLeakage(const CellSetup &setup, const std::string &runFolder, std::ostream &log)
+{
+  LeakageResult result;
+  std::filesystem::create_directories(runFolder);
+  const std::string &data = setup.dataPin().name;
+  const std::string &enable = setup.enablePin().name;
+
+  // run the four states in one ngspice process
+  std::string text = fillTemplate(setup.leakageTemplate, isolationLeakageValues(setup.deck, data, enable));
+  std::ofstream(runFolder + "/leakage.sp") << text;
+  std::clock_t before = std::clock();
+  SpiceRun run = runSpice(runFolder, "leakage.sp");
+  SpiceResults values = parseSpiceOutput(run.logText);
+  result.cpuSeconds = double(std::clock() - before) / CLOCKS_PER_SEC;
+
+  // file each state and rail
+  for (const auto &state : leakageStates(setup.cell)) {
+    std::string suffix = leakageSuffix(setup, state.inputs);
+    for (const auto &[rail, source] : railSources(setup)) {
+      std::string name = "leakage_" + lower(rail) + "_" + suffix;
+      if (!values.contains(name))
+        continue;
+      result.power[state.when][rail] = values.value(name);
+      log << "  leakage: " << state.when << " on " << rail << " " << values.value(name) * 1e12 << " pW\n";
+    }
+    if (result.power[state.when].empty())
+      throw Failure(setup.cell.fullName() + ": the leakage run gave nothing for " + state.when);
+  }
+  return result;
+}
+
+ArcEdgeResult characteriseArcEdge(const CellSetup &setup, const DeviceLibrary &devices, const Arc &arc,
+                                  const EdgePair &edges, std::ostream &log)
+{
+  ArcEdgeResult result;
+  result.arc = arc;
+  result.edges = edges;
+  gridOf(setup, arc, edges.output, result.slews, result.loads);
+
+  // simulate every grid point
+  ArcGrid grid;
+  grid.slews = result.slews;
+  grid.loads = result.loads;
+  for (double slew : result.slews) {
+    std::vector<PointResult> row;
+    std::vector<PointFigures> figures;
+    for (double load : result.loads) {
+      PointRequest request;
+      request.inputPin = arc.relatedPin;
+      request.outputPin = arc.outputPin;
+      request.sideStates = arc.sideStates;
+      request.inputEdge = edges.input;
+      request.outputEdge = edges.output;
+      request.slew = slew;
+      request.load = load;
+      row.push_back(runPoint(setup, devices, request));
+      figures.push_back(row.back().figures);
+    }
+    result.points.push_back(row);
+    grid.points.push_back(figures);
+  }
+  log << "  " << arc.name() << " " << edgeName(edges.output) << ": " << result.slews.size() * result.loads.size()
+      << " points simulated\n";
+
+  // refine the grid by the closed form
+  RefinementSettings settings;
+  settings.outputEdge = edges.output;
+  settings.thresholds = setup.edgeThresholds(edges.output);
+  settings.slewDerate = setup.header.slewDerate;
+  result.refined = refineArc(grid, settings);
+  for (const auto &added : result.refined.added)
+    log << "  " << arc.name() << " " << edgeName(edges.output) << ": added " << axisName(added.axis) << " "
+        << added.value << " (pass " << added.pass << ", bound ratio " << added.cause.boundRatio() << ")\n";
+  return result;
+}
+
+CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices, const std::string &runFolder,
+                            std::ostream &log)
+{
+  CellResult result;
+  result.cell = setup.cell.fullName();
+  double vpwr = setup.deck.vpwr;
+
+  // check the function first
+  log << setup.cell.fullName() << " at " << setup.corner.name << "\n";
+  checkFunction(setup, devices, log);
+
+  // measure leakage in ngspice
+  result.leakage = measureLeakage(setup, runFolder, log);
+
+  // simulate and refine every arc and edge
+  for (const auto &arc : setup.arcs)
+    for (const auto &edges : arc.edges) {
+      result.arcEdges.push_back(characteriseArcEdge(setup, devices, arc, edges, log));
+      for (const auto &row : result.arcEdges.back().points)
+        for (const auto &point : row) {
+          result.solverRuns++;
+          result.solverCpuSeconds += point.cpuSeconds;
+        }
+    }
+
+  // take pin capacitance at the middle slew and smallest load
+  for (const auto &arcEdge : result.arcEdges) {
+    const PointResult &point = arcEdge.points[middle(arcEdge.slews)].front();
+    double capacitance = inputCapacitance(point.inputCharge, vpwr, arcEdge.edges.input);
+    PinCapacitance &pin = result.capacitance[arcEdge.arc.relatedPin];
+    (arcEdge.edges.input == Edge::Rise ? pin.rise : pin.fall) = capacitance;
+  }
+
+  // measure input power with the output held
+  for (const auto &pin : setup.cell.inputPins()) {
+    InputPower power;
+    const KitTable &grid = setup.grid(pin, Edge::Rise);
+    power.slews = grid.slews;
+    InputVector side = quietSideStates(setup, pin);
+    for (double slew : power.slews)
+      for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        PointRequest request;
+        request.inputPin = pin;
+        request.outputPin = setup.cell.outputPin().name;
+        request.sideStates = side;
+        request.inputEdge = edge;
+        request.outputEdge = edge;
+        request.outputSwitches = false;
+        request.slew = slew;
+        request.load = grid.loads.front();
+        PointResult point = runPoint(setup, devices, request);
+        result.solverRuns++;
+        result.solverCpuSeconds += point.cpuSeconds;
+        InputVector before = side, after = side;
+        before[pin] = edge == Edge::Rise ? Level::Low : Level::High;
+        after[pin] = opposite(before[pin]);
+        double leakage = 0.5 * (stateLeakage(setup, result.leakage, before, "VPWR")
+                                + stateLeakage(setup, result.leakage, after, "VPWR"));
+        double energy = lessLeakage(point.suppliedEnergy.at("VPWR"), point.window.start, point.window.stop, leakage);
+        (edge == Edge::Rise ? power.rise : power.fall).push_back(energy);
+      }
+    result.inputPower[pin] = power;
+  }
+
+  // take pair delays at the grid's middle point
+  for (const auto &arc : setup.arcs) {
+    std::vector<const ArcEdgeResult *> runs;
+    for (const auto &arcEdge : result.arcEdges)
+      if (arcEdge.arc.relatedPin == arc.relatedPin)
+        runs.push_back(&arcEdge);
+    if (runs.size() != 2)
+      continue;
+    const PointResult *rising = nullptr, *falling = nullptr;
+    for (const auto *run : runs) {
+      const PointResult &point = run->points[middle(run->slews)][middle(run->loads)];
+      (run->edges.input == Edge::Rise ? rising : falling) = &point;
+    }
+    if (!rising || !falling || rising->stages.size() != falling->stages.size())
+      continue;
+    // file each stage's crossings by the edge at its own input
+    std::vector<StageCrossings> stages(rising->stages.size());
+    for (const PointResult *point : {rising, falling}) {
+      Edge stageInput = point->request.inputEdge;
+      for (std::size_t s = 0; s < point->stages.size(); ++s) {
+        const StageResult &stage = point->stages[s];
+        CrossingPair pair{stage.inputCrossing, stage.fit.delayCrossing};
+        (stageInput == Edge::Rise ? stages[s].risingInput : stages[s].fallingInput) = pair;
+        stageInput = stage.fit.edge;
+      }
+    }
+    result.pairDelays[arc.name()] = pairDelays(stages);
+  }
+
+  // assemble the Liberty cell
+  CellModel &model = result.model;
+  model.name = setup.cell.fullName();
+  model.area = readLefArea(setup.lef, model.name);
+  model.isIsolationCell = setup.cell.kind == CellKind::Isolation;
+  for (const auto &rail : setup.cell.rails) {
+    PgPinModel pg;
+    pg.name = rail.name;
+    pg.voltageName = rail.voltageName;
+    pg.type = libertyPgType(rail.type);
+    pg.relatedBiasPin = rail.relatedBias;
+    model.pgPins.push_back(pg);
+  }
+  double largestSlew = 0.0, largestLoad = 0.0, largestTransition = 0.0;
+  for (const auto &arcEdge : result.arcEdges) {
+    largestSlew = std::max(largestSlew, arcEdge.slews.back());
+    largestLoad = std::max(largestLoad, arcEdge.loads.back());
+    for (const auto &row : arcEdge.refined.transition.values)
+      for (double value : row)
+        largestTransition = std::max(largestTransition, value);
+  }
+  for (const auto &pin : setup.cell.pins) {
+    PinModel pinModel;
+    pinModel.name = pin.name;
+    pinModel.relatedPowerPin = pin.relatedPower;
+    pinModel.relatedGroundPin = pin.relatedGround;
+    pinModel.alwaysOn = pin.alwaysOn;
+    if (pin.direction == PinDirection::Input) {
+      pinModel.direction = LibertyDirection::Input;
+      const PinCapacitance &capacitance = result.capacitance.at(pin.name);
+      pinModel.riseCapacitance = capacitance.rise;
+      pinModel.fallCapacitance = capacitance.fall;
+      pinModel.capacitance = 0.5 * (capacitance.rise + capacitance.fall);
+      pinModel.maxTransition = largestSlew;
+      pinModel.isolationCellEnablePin = pin.role == PinRole::Enable;
+      pinModel.isolationCellDataPin = pin.role == PinRole::Data;
+      const InputPower &power = result.inputPower.at(pin.name);
+      InputPowerModel powerModel;
+      powerModel.relatedPgPin = pin.relatedPower;
+      powerModel.risePower = {power.slews, power.rise};
+      powerModel.fallPower = {power.slews, power.fall};
+      pinModel.inputPower.push_back(powerModel);
+    } else {
+      pinModel.direction = LibertyDirection::Output;
+      pinModel.function = pin.function;
+      pinModel.powerDownFunction = pin.powerDownFunction;
+      pinModel.maxCapacitance = largestLoad;
+      pinModel.maxTransition = largestTransition;
+
+      // write one timing group and one power group per arc
+      for (const auto &arc : setup.arcs) {
+        TimingArcModel timing;
+        timing.relatedPin = arc.relatedPin;
+        timing.sense = arc.sense == TimingSense::PositiveUnate ? LibertySense::PositiveUnate : LibertySense::NegativeUnate;
+        OutputPowerModel power;
+        power.relatedPin = arc.relatedPin;
+        power.relatedPgPin = pin.relatedPower;
+        for (const auto &arcEdge : result.arcEdges) {
+          if (arcEdge.arc.relatedPin != arc.relatedPin)
+            continue;
+          bool rise = arcEdge.edges.output == Edge::Rise;
+          (rise ? timing.cellRise : timing.cellFall) = arcEdge.refined.delay;
+          (rise ? timing.riseTransition : timing.fallTransition) = arcEdge.refined.transition;
+
+          // take internal energy at the simulated points
+          std::vector<std::vector<double>> energy;
+          for (const auto &row : arcEdge.points) {
+            std::vector<double> values;
+            for (const auto &point : row) {
+              InputVector before = arc.sideStates, after = arc.sideStates;
+              before[arc.relatedPin] = arcEdge.edges.input == Edge::Rise ? Level::Low : Level::High;
+              after[arc.relatedPin] = opposite(before[arc.relatedPin]);
+              double leakage = 0.5 * (stateLeakage(setup, result.leakage, before, pin.relatedPower)
+                                      + stateLeakage(setup, result.leakage, after, pin.relatedPower));
+              double supplied = lessLeakage(point.suppliedEnergy.at(pin.relatedPower), point.window.start,
+                                            point.window.stop, leakage);
+              values.push_back(internalEnergy(supplied, point.request.load, vpwr, arcEdge.edges.output, true));
+            }
+            energy.push_back(values);
+          }
+          (rise ? power.risePower : power.fallPower) = tableOf(arcEdge.slews, arcEdge.loads, energy);
+        }
+        pinModel.timing.push_back(timing);
+        pinModel.outputPower.push_back(power);
+      }
+    }
+    model.pins.push_back(pinModel);
+  }
+
+  // write leakage per state and rail
+  double total = 0.0;
+  int states = 0;
+  for (const auto &state : leakageStates(setup.cell)) {
+    ++states;
+    for (const auto &[rail, power] : result.leakage.power.at(state.when)) {
+      const Rail &railDescription = setup.cell.rail(rail);
+      if (setup.railVoltage(rail) == 0.0)
+        continue;
+      LeakageModel leakage;
+      leakage.when = state.when;
+      leakage.relatedPgPin = railDescription.name;
+      leakage.power = power;
+      model.leakage.push_back(leakage);
+      total += power;
+    }
+  }
+  model.cellLeakagePower = total / states;
+  return result;
+}
+
+LibraryModel libraryModel(const CellSetup &setup, const std::vector<CellModel> &cells)
+{
+  LibraryModel library;
+  library.name = "otpole_" + setup.corner.name;
+  library.header = setup.header;
+  library.conditions.name = setup.corner.name;
+  library.conditions.process = 1.0;
+  library.conditions.temperature = setup.corner.temperature;
+  library.conditions.voltage = setup.corner.railVoltage("VPWR");
+  for (const auto &[name, voltage] : setup.corner.rails)
+    library.rails.push_back({name, voltage});
+  library.cells = cells;
+  return library;
+}
+
+void writeCellReport(const CellResult &result, std::ostream &out)
+{
+  out << "# " << result.cell << "\n\n";
+  out << "solver runs " << result.solverRuns << ", solver CPU " << result.solverCpuSeconds << " s, leakage ngspice CPU "
+      << result.leakage.cpuSeconds << " s\n\n";
+  for (const auto &arcEdge : result.arcEdges) {
+    out << arcEdge.arc.name() << " output " << edgeName(arcEdge.edges.output) << ", " << arcEdge.slews.size() << " by "
+        << arcEdge.loads.size() << " simulated, " << arcEdge.refined.added.size() << " index points added\n";
+    for (const auto &added : arcEdge.refined.added)
+      out << "  added " << axisName(added.axis) << " " << added.value << " in pass " << added.pass
+          << ", bound ratio " << added.cause.boundRatio() << "\n";
+    out << "  worst midpoint bound ratio in the last pass " << arcEdge.refined.worst.boundRatio() << "\n";
+    out << "  delay (ps), slews down, loads across\n";
+    for (const auto &row : arcEdge.points) {
+      out << "   ";
+      for (const auto &point : row)
+        out << " " << std::fixed << std::setprecision(2) << point.delay * 1e12;
+      out << std::defaultfloat << "\n";
+    }
+    double worstShape = 0.0;
+    for (const auto &row : arcEdge.points)
+      for (const auto &point : row)
+        worstShape = std::max(worstShape, point.stages.back().fit.residualWorst);
+    out << "  worst exponential residual of the output stage " << worstShape << " of the swing\n";
+  }
+  for (const auto &[arc, delays] : result.pairDelays) {
+    out << "pair delays of " << arc << " at the grid's middle point:";
+    for (std::size_t s = 0; s < delays.stages.size(); ++s)
+      out << " stage " << s + 1 << " rise " << delays.stages[s].rise * 1e12 << " ps fall " << delays.stages[s].fall * 1e12
+          << " ps average " << delays.stages[s].average * 1e12 << " ps;";
+    out << " total " << delays.total * 1e12 << " ps\n";
+  }
+  for (const auto &[pin, capacitance] : result.capacitance)
+    out << "capacitance of " << pin << ": rise " << capacitance.rise * 1e15 << " fF, fall " << capacitance.fall * 1e15
+        << " fF\n";
+}
+
+}  // namespace otpole

@@ -1,0 +1,86 @@
+// Cell characterisation
+
+#pragma once
+
+#include "common/DeviceModel.hh"
+#include "flow/CellSetup.hh"
+#include "flow/PointRun.hh"
+#include "liberty/LibertyModel.hh"
+#include "pole/PairDelay.hh"
+#include "pole/Refinement.hh"
+
+#include <map>
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace otpole {
+
+// Every simulated point of one arc and output edge, and its refined tables.
+struct ArcEdgeResult
+{
+  Arc arc;
+  EdgePair edges;
+  std::vector<double> slews;
+  std::vector<double> loads;
+  std::vector<std::vector<PointResult>> points;  // [slew][load]
+  RefinedArc refined;
+};
+
+// Leakage power of every input state on every rail, from ngspice.
+struct LeakageResult
+{
+  // by Liberty when string, then by rail name, in watts
+  std::map<std::string, std::map<std::string, double>> power;
+  double cpuSeconds = 0.0;
+};
+
+struct PinCapacitance
+{
+  double rise = 0.0;
+  double fall = 0.0;
+};
+
+struct InputPower
+{
+  std::vector<double> slews;
+  std::vector<double> rise;  // J
+  std::vector<double> fall;  // J
+};
+
+struct CellResult
+{
+  std::string cell;
+  std::vector<ArcEdgeResult> arcEdges;
+  std::map<std::string, PinCapacitance> capacitance;
+  std::map<std::string, InputPower> inputPower;
+  LeakageResult leakage;
+  std::map<std::string, PairDelays> pairDelays;  // by arc name, at the grid's middle point
+  long solverRuns = 0;
+  double solverCpuSeconds = 0.0;
+  CellModel model;
+};
+
+// Check the stated function: the DC state of every input vector, and every output edge by a
+// transient from the opposite state. Throws Failure naming the vector or edge that disagrees.
+void checkFunction(const CellSetup &setup, const DeviceLibrary &devices, std::ostream &log);
+
+// Leakage of every input state from ngspice .op runs with gmin at 1e-15 S.
+LeakageResult measureLeakage(const CellSetup &setup, const std::string &runFolder, std::ostream &log);
+
+// Simulate every grid point of one arc and edge and refine its tables.
+ArcEdgeResult characteriseArcEdge(const CellSetup &setup, const DeviceLibrary &devices, const Arc &arc,
+                                  const EdgePair &edges, std::ostream &log);
+
+// The whole cell: function, arcs, refinement, capacitance, input power, leakage and its Liberty model.
+CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices, const std::string &runFolder,
+                            std::ostream &log);
+
+// The library around the characterised cells.
+LibraryModel libraryModel(const CellSetup &setup, const std::vector<CellModel> &cells);
+
+// A short text report of one cell.
+void writeCellReport(const CellResult &result, std::ostream &out);
+
+
+}  // namespace otpole

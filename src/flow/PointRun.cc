@@ -1,0 +1,253 @@
+// One simulated point of an arc
+
+#include "flow/PointRun.hh"
+
+#include "common/Failure.hh"
+#include "measure/DeckTemplate.hh"
+#include "solver/Circuit.hh"
+#include "solver/Deck.hh"
+#include "solver/Transient.hh"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <ctime>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <sstream>
+
+namespace otpole {
+
+namespace {
+
+// Windows grow by this factor when the output has not settled, a bounded number of times.
+const int windowAttempts = 3;
+
+std::string lower(std::string text)
+{
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+// Pick the node of a stage net that feeds a transistor gate, since that is what the next stage sees.
+std::string stageNode(const Circuit &circuit, const std::string &extracted)
+{
+  std::string stem = extracted;
+  if (!stem.empty() && stem.back() == '#')
+    stem.pop_back();
+  std::string exact = lower("xcell." + extracted);
+  std::string prefix = lower("xcell." + stem + ".");
+
+  // collect the nodes of the net
+  std::vector<int> nodes;
+  for (int n = 0; n < circuit.nodeCount(); ++n) {
+    std::string name = lower(circuit.nodeNames[n]);
+    if (name == exact || name == lower("xcell." + stem) || name.compare(0, prefix.size(), prefix) == 0)
+      nodes.push_back(n);
+  }
+  if (nodes.empty())
+    throw Failure("stage net " + extracted + " is not in the extracted netlist");
+
+  // prefer a gate node
+  for (int node : nodes)
+    for (const auto &mosfet : circuit.mosfets)
+      if (mosfet.gate == node)
+        return circuit.nodeNames[node];
+  return circuit.nodeNames[nodes.front()];
+}
+
+// Keep a deck whose run failed, so that it can be run again by hand or in ngspice.
+std::string keepFailedDeck(const std::string &text)
+{
+  std::string folder = "build/runs/failed";
+  std::filesystem::create_directories(folder);
+  std::string path = folder + "/deck_" + std::to_string(std::hash<std::string>{}(text)) + ".sp";
+  std::ofstream(path) << text;
+  return path;
+}
+
+double cpuNow()
+{
+  return double(std::clock()) / CLOCKS_PER_SEC;
+}
+
+}  // namespace
+
+std::string PointRequest::name() const
+{
+  std::ostringstream text;
+  text << inputPin << " to " << outputPin << " " << edgeName(outputEdge) << ", input " << edgeName(inputEdge)
+       << ", slew " << slew * 1e9 << " ns, load " << load * 1e15 << " fF";
+  return text.str();
+}
+
+std::vector<std::pair<std::string, std::string>> railSources(const CellSetup &setup)
+{
+  std::vector<std::pair<std::string, std::string>> sources;
+  for (const auto &rail : setup.cell.rails)
+    sources.emplace_back(rail.name, "v" + lower(rail.name));
+  return sources;
+}
+
+PointWindow pointWindow(const CellSetup &setup, const PointRequest &request, int attempt)
+{
+  auto shape = setup.header.inputEdge(request.slew, request.inputEdge);
+  double ramp = shape.back().first;
+
+  // allow for the slowest output edge at this load
+  // The settle allowance is about four time constants of a weak output stage at the load.
+  PointWindow window;
+  window.start = 0.1e-9;
+  double settle = 1.0e-9 + 60.0 * request.load / 1e-15 * 1e-12;
+  window.stop = window.start + ramp + settle * std::pow(2.0, attempt);
+  window.step = std::max(1e-12, std::min(20e-12, request.slew / 10.0));
+  return window;
+}
+
+IsolationArcPoint arcPoint(const CellSetup &setup, const PointRequest &request, const PointWindow &window)
+{
+  IsolationArcPoint point;
+  point.inputPin = request.inputPin;
+  for (const auto &[pin, level] : request.sideStates) {
+    point.sidePin = pin;
+    point.sideHigh = isHigh(level);
+  }
+  point.inputEdge = request.inputEdge;
+  point.outputEdge = request.outputEdge;
+  point.inputShape = setup.header.inputEdge(request.slew, request.inputEdge);
+  point.load = request.load;
+  point.start = window.start;
+  point.step = window.step;
+  point.stop = window.stop;
+  point.thresholds = setup.thresholds;
+  return point;
+}
+
+std::string pointDeck(const CellSetup &setup, const PointRequest &request, const PointWindow &window)
+{
+  return fillTemplate(setup.arcTemplate, isolationArcValues(setup.deck, arcPoint(setup, request, window)));
+}
+
+namespace {
+
+// One run in a window; settled is cleared when the output has not reached its rail by the end.
+PointResult runWindow(const CellSetup &setup, const DeviceLibrary &devices, const PointRequest &request,
+                      const PointWindow &window, bool &settled)
+{
+  if (request.sideStates.size() != 1)
+    throw Failure(request.name() + ": the isolation deck holds exactly one side pin");
+  double begin = cpuNow();
+  double vpwr = setup.deck.vpwr;
+  PointResult result;
+  result.request = request;
+  result.window = window;
+  settled = true;
+
+  // solve the filled deck
+  std::string text = pointDeck(setup, request, window);
+  Deck deck = parseDeckText(text, request.name(), ".");
+  Circuit circuit = buildCircuit(deck, devices);
+  TransientResult run;
+  try {
+    run = runTransient(circuit);
+  } catch (const Failure &failure) {
+    throw Failure(std::string(failure.what()) + "; deck kept as " + keepFailedDeck(text));
+  }
+  result.solverSteps = run.statistics.acceptedSteps;
+  Waveform input = run.voltage(request.inputPin);
+  Waveform output = run.voltage(request.outputPin);
+
+  // end the window where the run ended, since the deck spells the stop time to nine digits
+  if (output.stop() < window.stop - 1e-15)
+    throw Failure(request.name() + ": the run ended before the window did");
+  result.window.stop = std::min(window.stop, output.stop());
+
+  // take the energy of every rail and the input charge
+  for (const auto &[rail, source] : railSources(setup)) {
+    double volts = setup.railVoltage(rail);
+    result.suppliedEnergy[rail] = volts == 0.0 ? 0.0 : railEnergy(volts, run.current(source), result.window.start, result.window.stop, 0.0);
+  }
+  result.inputCharge = chargeDrawn(run.current("vin"), result.window.start, result.window.stop);
+
+  // stop here for an input-power run
+  if (!request.outputSwitches) {
+    double moved = output.maximum(result.window.start, result.window.stop) - output.minimum(result.window.start, result.window.stop);
+    if (moved > 0.5 * vpwr)
+      throw Failure(request.name() + ": the output switched in an input-power run");
+    result.cpuSeconds = cpuNow() - begin;
+    return result;
+  }
+
+  // check the direction and settling
+  ArcRun arcRun;
+  arcRun.inputPin = request.inputPin;
+  arcRun.outputPin = request.outputPin;
+  arcRun.inputEdge = request.inputEdge;
+  arcRun.outputEdge = request.outputEdge;
+  arcRun.inputRail = vpwr;
+  arcRun.outputRail = vpwr;
+  checkDirection(input, output, arcRun, setup.thresholds);
+  double target = request.outputEdge == Edge::Rise ? vpwr : 0.0;
+  if (std::fabs(output.at(result.window.stop) - target) > 0.01 * vpwr) {
+    settled = false;
+    return result;
+  }
+
+  // measure the table figures
+  result.delay = delay(input, output, arcRun, setup.thresholds);
+  result.slewTime = slewTime(output, arcRun, setup.thresholds);
+  result.transition = transition(result.slewTime, setup.thresholds);
+
+  // fit every stage on the path
+  double pinCrossing = *input.crossing(setup.thresholds.input(request.inputEdge) * vpwr, request.inputEdge,
+                                       result.window.start);
+  double stageInputCrossing = pinCrossing;
+  for (const auto &stage : setup.cell.stagesOnPath(request.inputPin, request.inputEdge)) {
+    StageResult stageResult;
+    stageResult.node = stage.extractedName == request.outputPin ? request.outputPin
+                                                                  : stageNode(circuit, stage.extractedName);
+    Waveform waveform = run.voltage(stageResult.node);
+    Edge edge = waveform.at(result.window.stop) > waveform.at(result.window.start) ? Edge::Rise : Edge::Fall;
+    stageResult.fit = fitStage(waveform, edge, setup.edgeThresholds(edge), 0.0, setup.railVoltage(stage.rail));
+    stageResult.inputCrossing = stageInputCrossing;
+    stageInputCrossing = stageResult.fit.delayCrossing;
+    result.stages.push_back(stageResult);
+  }
+  if (result.stages.empty() || result.stages.back().node != request.outputPin)
+    throw Failure(request.name() + ": the last stage on the path is not the output");
+
+  // take the output stage's td and 1/P
+  result.figures = pointFigures(result.stages.back().fit, pinCrossing);
+  result.cpuSeconds = cpuNow() - begin;
+  return result;
+}
+
+}  // namespace
+
+PointResult runPointIn(const CellSetup &setup, const DeviceLibrary &devices, const PointRequest &request,
+                       const PointWindow &window)
+{
+  bool settled = true;
+  PointResult result = runWindow(setup, devices, request, window, settled);
+  if (!settled)
+    throw Failure(request.name() + ": the output has not settled by the end of the window");
+  return result;
+}
+
+PointResult runPoint(const CellSetup &setup, const DeviceLibrary &devices, const PointRequest &request)
+{
+  double spent = 0.0;
+  for (int attempt = 0; attempt < windowAttempts; ++attempt) {
+    bool settled = true;
+    PointResult result = runWindow(setup, devices, request, pointWindow(setup, request, attempt), settled);
+    spent += result.cpuSeconds;
+    if (settled) {
+      result.cpuSeconds = spent;
+      return result;
+    }
+  }
+  throw Failure(request.name() + ": the output has not settled within the last window");
+}
+
+}  // namespace otpole

@@ -1,0 +1,82 @@
+// One simulated point of an arc
+
+#pragma once
+
+#include "common/DeviceModel.hh"
+#include "flow/CellSetup.hh"
+#include "pole/ClosedForm.hh"
+#include "pole/StageFit.hh"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace otpole {
+
+// One point of one arc and edge, or an input-power run whose output holds still.
+struct PointRequest
+{
+  std::string inputPin;
+  std::string outputPin;
+  InputVector sideStates;
+  Edge inputEdge = Edge::Rise;
+  Edge outputEdge = Edge::Rise;
+  bool outputSwitches = true;
+  double slew = 0.0;  // table slew, s
+  double load = 0.0;  // F
+
+  std::string name() const;  // "A to X rise, slew 0.1 ns, load 5 fF"
+};
+
+// The window and step of a point's run.
+struct PointWindow
+{
+  double start = 0.0;
+  double step = 0.0;
+  double stop = 0.0;
+};
+
+struct StageResult
+{
+  std::string node;
+  StageFit fit;
+  double inputCrossing = 0.0;  // crossing of the stage's input at its delay threshold, s
+};
+
+struct PointResult
+{
+  PointRequest request;
+  PointWindow window;
+  double delay = 0.0;       // s
+  double slewTime = 0.0;    // s, before the derate
+  double transition = 0.0;  // s
+  std::map<std::string, double> suppliedEnergy;  // J, raw integral of each rail source
+  double inputCharge = 0.0;                      // C drawn from the input source
+  std::vector<StageResult> stages;               // input to output
+  PointFigures figures;                          // output stage td and 1/P
+  long solverSteps = 0;
+  double cpuSeconds = 0.0;
+};
+
+// The deck values of a point for decks/isolation_arc.sp.
+IsolationArcPoint arcPoint(const CellSetup &setup, const PointRequest &request, const PointWindow &window);
+
+// The deck text of a point, filled from decks/isolation_arc.sp.
+std::string pointDeck(const CellSetup &setup, const PointRequest &request, const PointWindow &window);
+
+// The window of a point, long enough for the slowest edge at its load.
+PointWindow pointWindow(const CellSetup &setup, const PointRequest &request, int attempt);
+
+// Run a point with the solver. Throws Failure when the output moves against the arc, when the
+// output has not settled by the end of the last allowed window, or when the solver fails.
+PointResult runPoint(const CellSetup &setup, const DeviceLibrary &devices, const PointRequest &request);
+
+// Run a point with the solver in a given window. Throws Failure as runPoint does, and also when the
+// output has not settled by the window's end.
+PointResult runPointIn(const CellSetup &setup, const DeviceLibrary &devices, const PointRequest &request,
+                       const PointWindow &window);
+
+// The rail sources of the isolation decks, by rail name.
+std::vector<std::pair<std::string, std::string>> railSources(const CellSetup &setup);
+
+}  // namespace otpole

@@ -1,0 +1,228 @@
+// Validation against ngspice
+
+#include "flow/Validate.hh"
+
+#include "common/Failure.hh"
+#include "measure/SpiceOutput.hh"
+#include "measure/SpiceRunner.hh"
+#include "pole/ClosedForm.hh"
+
+#include <sys/resource.h>
+
+#include <algorithm>
+#include <atomic>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <thread>
+
+namespace otpole {
+
+namespace {
+
+double childrenCpuSeconds()
+{
+  struct rusage usage;
+  getrusage(RUSAGE_CHILDREN, &usage);
+  return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+std::string pointLabel(const ArcEdgeResult &arcEdge, double slew, double load)
+{
+  std::ostringstream text;
+  text << arcEdge.arc.name() << " " << edgeName(arcEdge.edges.output) << " at " << slew * 1e9 << " ns, "
+       << load * 1e15 << " fF";
+  return text.str();
+}
+
+// One batch: the points of one arc and edge, run together in one ngspice process.
+struct Batch
+{
+  const ArcEdgeResult *arcEdge = nullptr;
+  std::vector<PointRequest> requests;
+  std::vector<bool> isCentre;
+  std::vector<std::pair<std::size_t, std::size_t>> cells;
+  PointWindow window;
+  std::string folder;
+  std::vector<std::pair<std::string, SpiceResults>> results;
+  std::string error;
+};
+
+}  // namespace
+
+ValidationSample validationSample(std::size_t slews, std::size_t loads)
+{
+  if (slews < 4 || loads < 4)
+    throw Failure("validation: the grid needs at least 4 points an axis");
+  ValidationSample sample;
+  for (std::size_t i : {std::size_t(0), slews / 2, slews - 1})
+    for (std::size_t j : {std::size_t(0), loads / 2, loads - 1})
+      sample.gridPoints.emplace_back(i, j);
+  sample.centres = {{1, 1}, {slews / 2 - 1, loads - 3}, {slews - 3, loads / 2 - 1}, {slews - 2, loads - 2}};
+  return sample;
+}
+
+ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devices, const CellResult &result,
+                               const std::string &runFolder, int workers, std::ostream &log)
+{
+  ValidationFigures figures;
+  std::vector<Batch> batches;
+
+  // gather the sample of every arc and edge
+  for (const auto &arcEdge : result.arcEdges) {
+    Batch batch;
+    batch.arcEdge = &arcEdge;
+    ValidationSample sample = validationSample(arcEdge.slews.size(), arcEdge.loads.size());
+    auto request = [&](double slew, double load) {
+      PointRequest point;
+      point.inputPin = arcEdge.arc.relatedPin;
+      point.outputPin = arcEdge.arc.outputPin;
+      point.sideStates = arcEdge.arc.sideStates;
+      point.inputEdge = arcEdge.edges.input;
+      point.outputEdge = arcEdge.edges.output;
+      point.slew = slew;
+      point.load = load;
+      return point;
+    };
+    for (auto [i, j] : sample.gridPoints) {
+      batch.requests.push_back(request(arcEdge.slews[i], arcEdge.loads[j]));
+      batch.isCentre.push_back(false);
+      batch.cells.emplace_back(i, j);
+    }
+    for (auto [i, j] : sample.centres) {
+      batch.requests.push_back(request(0.5 * (arcEdge.slews[i] + arcEdge.slews[i + 1]),
+                                       0.5 * (arcEdge.loads[j] + arcEdge.loads[j + 1])));
+      batch.isCentre.push_back(true);
+      batch.cells.emplace_back(i, j);
+    }
+
+    // give the batch the window of its slowest point
+    // Every point of a batch shares the .tran and .meas lines, so each takes the longest window.
+    for (const auto &point : batch.requests) {
+      PointWindow window = pointWindow(setup, point, 0);
+      batch.window.start = window.start;
+      batch.window.step = std::max(batch.window.step, 0.0) == 0.0 ? window.step : std::min(batch.window.step, window.step);
+      batch.window.stop = std::max(batch.window.stop, window.stop);
+    }
+    std::string name = arcEdge.arc.relatedPin + "_" + edgeName(arcEdge.edges.output);
+    batch.folder = runFolder + "/" + name;
+    batches.push_back(batch);
+  }
+
+  // write every batch deck
+  for (auto &batch : batches) {
+    std::vector<NamedArcPoint> points;
+    for (std::size_t k = 0; k < batch.requests.size(); ++k)
+      points.push_back({"p" + std::to_string(k), arcPoint(setup, batch.requests[k], batch.window)});
+    std::filesystem::create_directories(batch.folder);
+    std::ofstream(batch.folder + "/batch.sp") << isolationArcBatch(setup.arcTemplate, setup.deck, points);
+  }
+
+  // run the batches on the workers, one ngspice process each
+  log << "  validate: " << batches.size() << " ngspice batches on " << workers << " workers\n";
+  double spiceBefore = childrenCpuSeconds();
+  std::atomic<std::size_t> next{0};
+  std::vector<std::thread> threads;
+  for (int w = 0; w < std::max(1, workers); ++w)
+    threads.emplace_back([&]() {
+      for (std::size_t b = next++; b < batches.size(); b = next++) {
+        try {
+          SpiceRun run = runSpice(batches[b].folder, "batch.sp");
+          batches[b].results = parsePointOutput(run.logText);
+        } catch (const Failure &failure) {
+          batches[b].error = failure.what();
+        }
+      }
+    });
+  for (auto &thread : threads)
+    thread.join();
+  figures.spiceCpuSeconds = childrenCpuSeconds() - spiceBefore;
+  for (const auto &batch : batches)
+    if (!batch.error.empty())
+      throw Failure("validate: " + batch.error);
+
+  // compare each point
+  for (const auto &batch : batches) {
+    const ArcEdgeResult &arcEdge = *batch.arcEdge;
+    if (batch.results.size() != batch.requests.size())
+      throw Failure("validate: the batch of " + arcEdge.arc.name() + " gave " + std::to_string(batch.results.size())
+                    + " points, not " + std::to_string(batch.requests.size()));
+    for (std::size_t k = 0; k < batch.requests.size(); ++k) {
+      const PointRequest &request = batch.requests[k];
+      const SpiceResults &spice = batch.results[k].second;
+      std::string label = pointLabel(arcEdge, request.slew, request.load);
+      double spiceDelay = spice.value("delay");
+      double spiceTransition = spice.value("slew_time") / setup.header.slewDerate;
+      figures.spicePoints++;
+
+      if (!batch.isCentre[k]) {
+        // compare the solver on the same deck
+        PointResult solver = runPointIn(setup, devices, request, batch.window);
+        figures.solverPoints++;
+        figures.solverCpuSeconds += solver.cpuSeconds;
+        figures.solverTiming.push_back(compare(label + " delay", solver.delay, spiceDelay, timingBound));
+        figures.solverTiming.push_back(compare(label + " transition", solver.transition, spiceTransition, timingBound));
+        for (const auto &[rail, source] : railSources(setup)) {
+          std::string name = "energy_" + source.substr(1);
+          if (setup.railVoltage(rail) == 0.0)
+            continue;
+          figures.solverEnergy.push_back(
+              compare(label + " energy " + rail, solver.suppliedEnergy.at(rail), spice.value(name), energyBound));
+        }
+        continue;
+      }
+
+      // compare the closed form where no fit has been
+      const MidpointPrediction *prediction = nullptr;
+      for (const auto &midpoint : arcEdge.refined.midpoints)
+        if (midpoint.pass == 0 && midpoint.kind == MidpointKind::Centre
+            && std::fabs(midpoint.slew - request.slew) <= 1e-9 * request.slew
+            && std::fabs(midpoint.load - request.load) <= 1e-9 * request.load)
+          prediction = &midpoint;
+      if (!prediction)
+        throw Failure("validate: no closed-form prediction at " + label);
+      TableFigures table = tableFigures(prediction->figures, arcEdge.edges.output,
+                                        setup.edgeThresholds(arcEdge.edges.output), setup.header.slewDerate);
+      figures.closedForm.push_back(compare(label + " delay", table.delay, spiceDelay, timingBound));
+      figures.closedForm.push_back(compare(label + " transition", table.transition, spiceTransition, timingBound));
+      figures.interpolation.push_back(compare(label + " delay",
+                                              arcEdge.refined.delay.interpolate(request.slew, request.load),
+                                              spiceDelay, timingBound));
+      figures.interpolation.push_back(compare(label + " transition",
+                                              arcEdge.refined.transition.interpolate(request.slew, request.load),
+                                              spiceTransition, timingBound));
+    }
+  }
+
+  // print every figure
+  auto print = [&](const char *title, const std::vector<Comparison> &set) {
+    log << "  " << title << ":\n";
+    for (const auto &comparison : set)
+      log << "    " << comparison.text() << "\n";
+    if (!set.empty())
+      log << "  worst " << title << ": " << worst(set).text() << "\n";
+  };
+  print("solver delay and transition against ngspice", figures.solverTiming);
+  print("solver energy per rail against ngspice INTEG", figures.solverEnergy);
+  print("closed form against ngspice at unseen midpoints", figures.closedForm);
+  print("written tables against ngspice at the same midpoints (printed, signoff judges these)", figures.interpolation);
+  log << "  cost: solver " << figures.solverCpuSeconds << " s CPU for " << figures.solverPoints
+      << " points, ngspice " << figures.spiceCpuSeconds << " s CPU for " << figures.spicePoints
+      << " points (library loads included)\n";
+  return figures;
+}
+
+bool validationPasses(const ValidationFigures &figures)
+{
+  for (const auto *set : {&figures.solverTiming, &figures.solverEnergy, &figures.closedForm}) {
+    if (set->empty())
+      return false;
+    for (const auto &comparison : *set)
+      if (!comparison.passes())
+        return false;
+  }
+  return true;
+}
+
+}  // namespace otpole

@@ -1,0 +1,44 @@
+// Validation against ngspice
+
+#pragma once
+
+#include "flow/Characterise.hh"
+#include "measure/Comparison.hh"
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace otpole {
+
+// The fixed sample of one arc and edge: grid points by index and cell centres by lower index.
+struct ValidationSample
+{
+  std::vector<std::pair<std::size_t, std::size_t>> gridPoints;
+  std::vector<std::pair<std::size_t, std::size_t>> centres;
+};
+
+// Nine grid points (first, middle and last of each axis) and four cell centres that no fit saw.
+ValidationSample validationSample(std::size_t slews, std::size_t loads);
+
+struct ValidationFigures
+{
+  std::vector<Comparison> solverTiming;
+  std::vector<Comparison> solverEnergy;
+  std::vector<Comparison> closedForm;
+  std::vector<Comparison> interpolation;  // bilinear in the written tables, printed only
+  double solverCpuSeconds = 0.0;
+  double spiceCpuSeconds = 0.0;
+  long solverPoints = 0;
+  long spicePoints = 0;
+};
+
+// Compare one characterised cell with ngspice on the same decks. Prints every figure.
+ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devices, const CellResult &result,
+                               const std::string &runFolder, int workers, std::ostream &log);
+
+// Pass when every gated figure is within its bound.
+bool validationPasses(const ValidationFigures &figures);
+
+
+}  // namespace otpole

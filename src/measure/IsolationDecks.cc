@@ -1,0 +1,236 @@
+// Isolation cell decks
+
+#include "measure/IsolationDecks.hh"
+
+#include "common/Failure.hh"
+#include "measure/DeckTemplate.hh"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <set>
+#include <sstream>
+
+namespace otpole {
+
+namespace {
+
+bool isPinName(const std::string &name)
+{
+  if (name.empty())
+    return false;
+  return std::all_of(name.begin(), name.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
+}
+
+void checkSetting(const DeckSetting &setting)
+{
+  if (setting.cell.empty() || setting.ports.empty() || setting.netlist.empty() || setting.models.empty()
+      || setting.process.empty())
+    throw Failure("isolation deck: cell, ports, netlist, models or process is missing");
+  if (!(setting.vpwr > 0.0) || !std::isfinite(setting.vpwr) || !std::isfinite(setting.temperature))
+    throw Failure("isolation deck: VPWR or temperature is missing for " + setting.cell);
+}
+
+void checkPins(const DeckSetting &setting, const std::string &first, const std::string &second)
+{
+  if (!isPinName(first) || !isPinName(second) || first == second)
+    throw Failure("isolation deck: pins '" + first + "' and '" + second + "' of " + setting.cell
+                  + " are not two distinct pin names");
+}
+
+std::map<std::string, std::string> settingValues(const DeckSetting &setting)
+{
+  checkSetting(setting);
+  return {{"cell", setting.cell},
+          {"ports", setting.ports},
+          {"netlist", setting.netlist},
+          {"models", setting.models},
+          {"process", setting.process},
+          {"temp", deckNumber(setting.temperature)},
+          {"vpwr", deckNumber(setting.vpwr)}};
+}
+
+bool sameThresholds(const MeasureThresholds &a, const MeasureThresholds &b)
+{
+  return a.inputRise == b.inputRise && a.inputFall == b.inputFall && a.outputRise == b.outputRise
+      && a.outputFall == b.outputFall && a.slewLowerRise == b.slewLowerRise && a.slewLowerFall == b.slewLowerFall
+      && a.slewUpperRise == b.slewUpperRise && a.slewUpperFall == b.slewUpperFall && a.slewDerate == b.slewDerate;
+}
+
+// Points of one batch may differ only in load and input shape.
+bool sameRun(const IsolationArcPoint &a, const IsolationArcPoint &b)
+{
+  return a.inputPin == b.inputPin && a.sidePin == b.sidePin && a.sideHigh == b.sideHigh && a.inputEdge == b.inputEdge
+      && a.outputEdge == b.outputEdge && a.start == b.start && a.step == b.step && a.stop == b.stop
+      && sameThresholds(a.thresholds, b.thresholds);
+}
+
+std::string lowerCase(std::string text)
+{
+  for (char &c : text)
+    c = char(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+std::string trimmed(const std::string &text)
+{
+  std::size_t first = text.find_first_not_of(" \t\r");
+  if (first == std::string::npos)
+    return "";
+  std::size_t last = text.find_last_not_of(" \t\r");
+  return text.substr(first, last - first + 1);
+}
+
+}  // namespace
+
+std::string edgePwl(const EdgeShape &shape, double start, double low, double high, Edge edge)
+{
+  // check the shape
+  if (shape.size() < 2)
+    throw Failure("input edge: fewer than two points");
+  if (shape.front().first != 0.0 || shape.front().second != 0.0)
+    throw Failure("input edge: the first point is not (0, 0)");
+  if (shape.back().second != 1.0)
+    throw Failure("input edge: the last point does not reach the full swing");
+  for (std::size_t i = 0; i < shape.size(); ++i) {
+    if (!(shape[i].second >= 0.0 && shape[i].second <= 1.0))
+      throw Failure("input edge: a share outside the swing");
+    if (i > 0 && !(shape[i].first > shape[i - 1].first))
+      throw Failure("input edge: times do not increase");
+    if (!std::isfinite(shape[i].first))
+      throw Failure("input edge: a time that is not finite");
+  }
+  if (!(start > 0.0) || !std::isfinite(start))
+    throw Failure("input edge: start time is not positive");
+  if (!(high > low) || !std::isfinite(low) || !std::isfinite(high))
+    throw Failure("input edge: high level is not above low level");
+
+  // hold the initial level until the start, then follow the shape
+  double from = edge == Edge::Rise ? low : high;
+  double swing = edge == Edge::Rise ? high - low : low - high;
+  std::string text = "0 " + deckNumber(from);
+  for (const auto &[time, share] : shape)
+    text += " " + deckNumber(start + time) + " " + deckNumber(from + share * swing);
+  return text;
+}
+
+std::map<std::string, std::string> isolationArcValues(const DeckSetting &setting, const IsolationArcPoint &point)
+{
+  std::map<std::string, std::string> values = settingValues(setting);
+  checkPins(setting, point.inputPin, point.sidePin);
+  point.thresholds.check();
+
+  // check the window
+  if (!(point.step > 0.0) || !(point.stop > point.start) || !std::isfinite(point.stop))
+    throw Failure("isolation deck: step, start or stop of " + setting.cell + " is not usable");
+  if (!(point.load >= 0.0) || !std::isfinite(point.load))
+    throw Failure("isolation deck: load of " + setting.cell + " is not usable");
+  if (point.inputShape.empty() || !(point.start + point.inputShape.back().first < point.stop))
+    throw Failure("isolation deck: the input edge of " + setting.cell + " does not end before the run stops");
+
+  // place the pins, the edge and the load
+  double vpwr = setting.vpwr;
+  values["in_pin"] = point.inputPin;
+  values["side_pin"] = point.sidePin;
+  values["side_level"] = deckNumber(point.sideHigh ? vpwr : 0.0);
+  values["in_pwl"] = edgePwl(point.inputShape, point.start, 0.0, vpwr, point.inputEdge);
+  values["load"] = deckNumber(point.load);
+  values["t_start"] = deckNumber(point.start);
+  values["t_step"] = deckNumber(point.step);
+  values["t_stop"] = deckNumber(point.stop);
+
+  // take every threshold as a share of the source on VPWR
+  const MeasureThresholds &thresholds = point.thresholds;
+  Edge out = point.outputEdge;
+  double lower = thresholds.slewLower(out) * vpwr;
+  double upper = thresholds.slewUpper(out) * vpwr;
+  values["in_edge"] = edgeName(point.inputEdge);
+  values["out_edge"] = edgeName(out);
+  values["in_mid"] = deckNumber(thresholds.input(point.inputEdge) * vpwr);
+  values["out_mid"] = deckNumber(thresholds.output(out) * vpwr);
+  values["out_slew_trig"] = deckNumber(out == Edge::Rise ? lower : upper);
+  values["out_slew_targ"] = deckNumber(out == Edge::Rise ? upper : lower);
+  return values;
+}
+
+std::map<std::string, std::string> isolationLeakageValues(const DeckSetting &setting, const std::string &dataPin,
+                                                          const std::string &enablePin)
+{
+  std::map<std::string, std::string> values = settingValues(setting);
+  checkPins(setting, dataPin, enablePin);
+  values["data_pin"] = dataPin;
+  values["enable_pin"] = enablePin;
+  return values;
+}
+
+std::map<std::string, std::string> isolationFunctionValues(const DeckSetting &setting, const std::string &dataPin,
+                                                           const std::string &enablePin, bool dataHigh,
+                                                           bool enableHigh)
+{
+  std::map<std::string, std::string> values = settingValues(setting);
+  checkPins(setting, dataPin, enablePin);
+  values["data_pin"] = dataPin;
+  values["enable_pin"] = enablePin;
+  values["data_level"] = deckNumber(dataHigh ? setting.vpwr : 0.0);
+  values["enable_level"] = deckNumber(enableHigh ? setting.vpwr : 0.0);
+  return values;
+}
+
+std::string isolationArcBatch(const std::string &templateText, const DeckSetting &setting,
+                              const std::vector<NamedArcPoint> &points)
+{
+  // check the points against the first
+  if (points.empty())
+    throw Failure("isolation batch: no points");
+  std::set<std::string> names;
+  for (const NamedArcPoint &named : points) {
+    if (!isPinName(named.name))
+      throw Failure("isolation batch: point name '" + named.name + "' is not a plain word");
+    if (!names.insert(named.name).second)
+      throw Failure("isolation batch: point " + named.name + " appears twice");
+    if (!sameRun(named.point, points.front().point))
+      throw Failure("isolation batch: point " + named.name + " differs from " + points.front().name
+                    + " in more than load and input edge");
+  }
+
+  // fill the deck from the first point
+  std::string deck = fillTemplate(templateText, isolationArcValues(setting, points.front().point));
+  if (lowerCase(deck).find(".control") != std::string::npos)
+    throw Failure("isolation batch: the template already has a .control block");
+
+  // write one alter and run per point
+  const IsolationArcPoint &first = points.front().point;
+  std::ostringstream control;
+  control << ".control\n";
+  for (const NamedArcPoint &named : points) {
+    const IsolationArcPoint &point = named.point;
+
+    // check the point as a deck of its own
+    isolationArcValues(setting, point);
+
+    // alter the load and the edge, then run
+    control << "echo otpole point " << named.name << "\n";
+    control << "alter cload " << deckNumber(point.load) << "\n";
+    control << "alter @vin[pwl] = [ " << edgePwl(point.inputShape, point.start, 0.0, setting.vpwr, point.inputEdge)
+            << " ]\n";
+    control << "tran " << deckNumber(first.step) << " " << deckNumber(first.stop) << "\n";
+  }
+  control << "quit\n.endc\n";
+
+  // insert the block ahead of the last .end
+  std::vector<std::string> lines;
+  std::istringstream reader(deck);
+  for (std::string line; std::getline(reader, line);)
+    lines.push_back(line);
+  for (std::size_t i = lines.size(); i-- > 0;) {
+    if (lowerCase(trimmed(lines[i])) != ".end")
+      continue;
+    std::string batch;
+    for (std::size_t j = 0; j < lines.size(); ++j)
+      batch += (j == i ? control.str() : "") + lines[j] + "\n";
+    return batch;
+  }
+  throw Failure("isolation batch: the deck has no .end line");
+}
+
+}  // namespace otpole

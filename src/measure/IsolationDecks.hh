@@ -1,0 +1,81 @@
+// Isolation cell decks
+
+#pragma once
+
+#include "common/Waveform.hh"
+#include "measure/Measurements.hh"
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace otpole {
+
+// An input edge as the header reader gives it: (time from the edge's start in seconds, share of the
+// swing reached), from (0, 0) to a last point at share 1.
+using EdgeShape = std::vector<std::pair<double, double>>;
+
+// The corner list of a PWL source, "0 LOW START LOW t1 v1 ...", for the edge placed at start and
+// running from low to high on a rise or from high to low on a fall. Throws Failure on a shape that
+// does not start at (0, 0), does not end at share 1, has times that do not increase or shares
+// outside [0, 1], on a start that is not positive, and on high not above low.
+std::string edgePwl(const EdgeShape &shape, double start, double low, double high, Edge edge);
+
+// What every isolation deck of a cell and corner shares.
+struct DeckSetting
+{
+  std::string cell;      // subcircuit name, sky130_fd_sc_hd__lpflow_inputiso1p_1
+  std::string ports;     // node list in the CDL's port order, "A SLEEP VGND VNB VPB VPWR X"
+  std::string netlist;   // path of the netlist that holds the subcircuit
+  std::string models;    // path of libs.tech/combined/sky130.lib.spice
+  std::string process;   // library section: tt, ss or ff
+  double temperature = 25.0;
+  double vpwr = 0.0;     // volts of vvpwr, which also feeds VPB
+};
+
+// One point of one arc in decks/isolation_arc.sp. Every input of the cell is on VPWR, so each
+// threshold is filled as its share of vpwr and a high side state as vpwr itself.
+struct IsolationArcPoint
+{
+  std::string inputPin;
+  std::string sidePin;
+  bool sideHigh = false;
+  Edge inputEdge = Edge::Rise;
+  Edge outputEdge = Edge::Rise;
+  EdgeShape inputShape;
+  double load = 0.0;     // farads
+  double start = 0.0;    // start of the input edge and of the measurement window, seconds
+  double step = 0.0;     // .tran step, seconds
+  double stop = 0.0;     // end of the run and of the measurement window, seconds
+  MeasureThresholds thresholds;
+};
+
+// Values for decks/isolation_arc.sp.
+std::map<std::string, std::string> isolationArcValues(const DeckSetting &setting, const IsolationArcPoint &point);
+
+// Values for decks/isolation_leakage.sp, whose four input states are written in the template.
+std::map<std::string, std::string> isolationLeakageValues(const DeckSetting &setting, const std::string &dataPin,
+                                                          const std::string &enablePin);
+
+// Values for decks/isolation_function.sp at one input state.
+std::map<std::string, std::string> isolationFunctionValues(const DeckSetting &setting, const std::string &dataPin,
+                                                           const std::string &enablePin, bool dataHigh,
+                                                           bool enableHigh);
+
+struct NamedArcPoint
+{
+  std::string name;
+  IsolationArcPoint point;
+};
+
+// One deck that runs several points of one arc and edge in a single ngspice process, so the model
+// library is loaded once. The deck is filled from the first point, and a .control block alters the
+// load (cload) and the input edge (vin) before each run and echoes "otpole point NAME" ahead of the
+// run's measures. Points may differ only in load and input shape, since the .meas lines are fixed.
+// Throws Failure on no points, a repeated or malformed name, points that differ in anything else,
+// or a template that already has a .control block.
+std::string isolationArcBatch(const std::string &templateText, const DeckSetting &setting,
+                              const std::vector<NamedArcPoint> &points);
+
+}  // namespace otpole

@@ -1,0 +1,167 @@
+// ngspice runner
+
+#include "measure/SpiceRunner.hh"
+
+#include "common/Failure.hh"
+
+#include <cctype>
+#include <cerrno>
+#include <cstdlib>
+#include <cstring>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include <fcntl.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+extern char **environ;
+
+namespace otpole {
+
+namespace {
+
+std::string lowerCase(std::string text)
+{
+  for (char &c : text)
+    c = char(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+std::string readFile(const std::string &path)
+{
+  std::ifstream file(path, std::ios::binary);
+  std::ostringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+// Find the program on PATH, since the child may only call exec after fork.
+std::string findProgram(const std::string &program)
+{
+  if (program.find('/') != std::string::npos)
+    return program;
+  const char *path = std::getenv("PATH");
+  std::istringstream folders(path ? path : "");
+  for (std::string folder; std::getline(folders, folder, ':');) {
+    std::string candidate = (folder.empty() ? std::string(".") : folder) + "/" + program;
+    if (::access(candidate.c_str(), X_OK) == 0)
+      return candidate;
+  }
+  throw Failure("ngspice run: " + program + " is not on PATH");
+}
+
+std::string joined(const std::vector<std::string> &lines)
+{
+  std::string text;
+  for (std::size_t i = 0; i < lines.size() && i < 3; ++i)
+    text += (i ? " | " : "") + lines[i];
+  return text;
+}
+
+}  // namespace
+
+std::vector<std::string> spiceErrorLines(const std::string &text)
+{
+  std::vector<std::string> lines;
+  std::istringstream reader(text);
+  for (std::string line; std::getline(reader, line);) {
+    std::string lower = lowerCase(line);
+    std::size_t first = lower.find_first_not_of(" \t");
+    bool error = first != std::string::npos && lower.compare(first, 5, "error") == 0;
+    if (error || lower.find("simulation interrupted") != std::string::npos
+        || lower.find("simulation(s) aborted") != std::string::npos
+        || lower.find("timestep too small") != std::string::npos)
+      lines.push_back(line.substr(first == std::string::npos ? 0 : first));
+  }
+  return lines;
+}
+
+SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, const std::string &program)
+{
+  namespace fs = std::filesystem;
+
+  // check the deck and name the log
+  fs::path folder = fs::absolute(runFolder);
+  fs::path deck = folder / deckName;
+  if (!fs::is_regular_file(deck))
+    throw Failure("ngspice run: no deck " + deck.string());
+  fs::path log = folder / fs::path(deckName).replace_extension(".log");
+  fs::path output = folder / fs::path(deckName).replace_extension(".out");
+  std::error_code ignored;
+  fs::remove(log, ignored);
+
+  // hold ngspice to one thread
+  // ngspice built with OpenMP sets its own thread count (2 unless num_threads is set) and ignores
+  // OMP_NUM_THREADS, and "-D num_threads=1" did not stop its second thread, so the run folder gets
+  // a .spiceinit that sets the variable.
+  std::string spiceInit = (folder / ".spiceinit").string();
+  {
+    std::ofstream init(spiceInit);
+    init << "set num_threads=1\n";
+    if (!init)
+      throw Failure("ngspice run: cannot write " + spiceInit);
+  }
+
+  // build the arguments and environment before forking
+  std::string executable = findProgram(program);
+  std::string deckText = deck.filename().string(), logText = log.filename().string();
+  std::vector<std::string> arguments{program, "-b", deckText, "-o", logText};
+  std::vector<char *> argv;
+  for (std::string &argument : arguments)
+    argv.push_back(argument.data());
+  argv.push_back(nullptr);
+  std::vector<std::string> environment;
+  for (char **entry = environ; *entry; ++entry)
+    if (std::strncmp(*entry, "OMP_NUM_THREADS=", 16) != 0)
+      environment.emplace_back(*entry);
+  environment.emplace_back("OMP_NUM_THREADS=1");
+  std::vector<char *> envp;
+  for (std::string &entry : environment)
+    envp.push_back(entry.data());
+  envp.push_back(nullptr);
+  std::string folderText = folder.string(), outputText = output.string();
+
+  // run the program in the run folder
+  pid_t child = ::fork();
+  if (child < 0)
+    throw Failure("ngspice run: cannot fork: " + std::string(std::strerror(errno)));
+  if (child == 0) {
+    int sink = ::open(outputText.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    if (sink < 0 || ::chdir(folderText.c_str()) != 0)
+      ::_exit(126);
+    ::dup2(sink, 1);
+    ::dup2(sink, 2);
+    ::close(sink);
+    int input = ::open("/dev/null", O_RDONLY);
+    if (input >= 0)
+      ::dup2(input, 0);
+    ::execve(executable.c_str(), argv.data(), envp.data());
+    ::_exit(127);
+  }
+  int status = 0;
+  while (::waitpid(child, &status, 0) < 0)
+    if (errno != EINTR)
+      throw Failure("ngspice run: lost the process of " + deckText);
+
+  // fail on the exit status, a missing log or an error line
+  std::string outputLines = readFile(outputText);
+  if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+    std::string how = WIFEXITED(status) ? "exited with " + std::to_string(WEXITSTATUS(status))
+                                        : "ended by signal " + std::to_string(WTERMSIG(status));
+    std::vector<std::string> errors = spiceErrorLines(fs::exists(log) ? readFile(log.string()) : outputLines);
+    throw Failure("ngspice run: " + deckText + " " + how + (errors.empty() ? "" : ": " + joined(errors)));
+  }
+  if (!fs::is_regular_file(log))
+    throw Failure("ngspice run: " + deckText + " left no log " + log.string());
+  SpiceRun run{log.string(), readFile(log.string())};
+  std::vector<std::string> errors = spiceErrorLines(run.logText);
+  std::vector<std::string> outputErrors = spiceErrorLines(outputLines);
+  errors.insert(errors.end(), outputErrors.begin(), outputErrors.end());
+  if (!errors.empty())
+    throw Failure("ngspice run: " + deckText + " reported " + joined(errors));
+  return run;
+}
+
+}  // namespace otpole

@@ -1,0 +1,28 @@
+// ngspice runner
+
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace otpole {
+
+struct SpiceRun
+{
+  std::string log;       // path of the log that ngspice wrote
+  std::string logText;
+};
+
+// Run "ngspice -b DECK -o LOG" in the run folder on one thread: OMP_NUM_THREADS=1, and a
+// .spiceinit in the run folder that sets num_threads=1. LOG is the deck's name with ".log" in place
+// of its extension, and the program's own output goes to ".out" beside it. Throws Failure on a
+// missing deck, a program that cannot start, a non-zero exit, a missing log, and an error line in
+// the log or the program's output. No time limit is set. program names another executable in its
+// place for tests.
+SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, const std::string &program = "ngspice");
+
+// The lines of an ngspice log or output that report an error: a line that begins with "error",
+// and lines that say a simulation was interrupted or aborted or that its timestep became too small.
+std::vector<std::string> spiceErrorLines(const std::string &text);
+
+}  // namespace otpole

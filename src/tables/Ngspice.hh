@@ -1,0 +1,59 @@
+// ngspice decks and processes for the device tables
+
+#pragma once
+
+#include "common/DeviceModel.hh"
+#include "measure/DeckTemplate.hh"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace otpole {
+
+// Folder of the deck templates for the device tables.
+std::string defaultTableDeckFolder();
+
+std::string readTextFile(const std::string &path);
+void writeTextFile(const std::string &path, const std::string &text);
+void makeFolder(const std::string &path);
+
+// Probe path of the BSIM4 instance inside the kit's subcircuit, e.g.
+// @m.xm0.msky130_fd_pr__nfet_01v8; the kit names the device after its model.
+std::string modelInstance(const std::string &instance, const std::string &model);
+
+// A device instance with an ammeter (a 0 V source) between each metered terminal and its node.
+// The ammeter of terminal t of instance x is vt_x, and i(vt_x) is the current into the terminal.
+struct MeteredDevice
+{
+  std::string instance;  // subcircuit instance name, starting with x
+  Geometry geometry;
+  std::string drain, gate, source, bulk;  // nodes
+  double drainArea = 0.0, sourceArea = 0.0, drainPerimeter = 0.0, sourcePerimeter = 0.0;
+  bool meterDrain = false, meterGate = false, meterSource = false, meterBulk = false;
+};
+std::string deviceLines(const MeteredDevice &device);
+std::string ammeter(const MeteredDevice &device, char terminal);
+
+// One ngspice run: a deck inside a run folder, its log beside it.
+struct NgspiceJob
+{
+  std::string folder;
+  std::string deck;  // file name inside folder
+  std::string log;   // file name inside folder
+};
+
+struct NgspiceResult
+{
+  double cpuSeconds = 0.0;
+};
+
+// Runs the jobs as separate ngspice processes, one thread each, at most `parallel` at a time.
+// Writes a .spiceinit into each job folder to hold ngspice to one thread.
+// Throws Failure when a process cannot start or exits non-zero.
+std::vector<NgspiceResult> runNgspice(const std::vector<NgspiceJob> &jobs, int parallel);
+
+// CPU seconds this process has used so far.
+double processCpuSeconds();
+
+}  // namespace otpole

@@ -1,0 +1,187 @@
+// Corner tests
+
+#include "arcs/CellDescription.hh"
+#include "arcs/Corner.hh"
+#include "common/Failure.hh"
+
+#include "TestFiles.hh"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+
+using namespace otpole;
+using namespace otpole::testing;
+
+namespace {
+
+// Load a copy of a release corner with one piece of text replaced
+std::string mutatedCorner(const std::string &corner, const std::string &from, const std::string &to)
+{
+  return mutated(cornerPath(corner), from, to, corner + "_mutated.toml");
+}
+
+// The copy must fail naming the file and the key
+void expectRejected(const std::string &corner, const std::string &from, const std::string &to, const std::string &key)
+{
+  std::string path = mutatedCorner(corner, from, to);
+  std::string message = failureOf([&] { loadCorner(path); });
+  EXPECT_NE(message.find(path), std::string::npos) << message;
+  EXPECT_NE(message.find("key " + key), std::string::npos) << message;
+}
+
+}  // namespace
+
+TEST(Corner, AllReleaseCornersLoad)
+{
+  for (const std::string &name : releaseCorners()) {
+    std::cout << "  loading " << name << "\n";
+    Corner corner = loadCorner(cornerPath(name));
+    EXPECT_EQ(corner.name, name);
+    EXPECT_EQ(corner.rails.size(), 7u);
+    EXPECT_EQ(corner.railVoltage("VPB"), corner.railVoltage("VPWR"));
+    EXPECT_EQ(corner.railVoltage("VGND"), 0.0);
+    EXPECT_EQ(corner.railVoltage("VNB"), 0.0);
+  }
+}
+
+TEST(Corner, ReleaseCornerValues)
+{
+  Corner typical = loadCorner(cornerPath("tt_025C_1v80"));
+  EXPECT_EQ(typical.process, "tt");
+  EXPECT_EQ(typical.temperature, 25.0);
+  EXPECT_TRUE(typical.kitReference);
+  EXPECT_EQ(typical.configuration, "otpole");
+  EXPECT_EQ(typical.cells.size(), 6u);
+
+  Corner slow = loadCorner(cornerPath("ss_100C_1v60"));
+  EXPECT_EQ(slow.process, "ss");
+  EXPECT_EQ(slow.temperature, 100.0);
+  EXPECT_DOUBLE_EQ(slow.railVoltage("KAPWR"), 1.60);
+  EXPECT_DOUBLE_EQ(slow.railVoltage("LOWLVPWR"), 1.60);
+
+  Corner fast = loadCorner(cornerPath("ff_n40C_1v95"));
+  EXPECT_EQ(fast.temperature, -40.0);
+  EXPECT_DOUBLE_EQ(fast.railVoltage("VPWRIN"), 1.95);
+
+  Corner shifted = loadCorner(cornerPath("tt_025C_1v80_in1v20"));
+  EXPECT_DOUBLE_EQ(shifted.railVoltage("VPWR"), 1.80);
+  EXPECT_DOUBLE_EQ(shifted.railVoltage("KAPWR"), 1.80);
+  EXPECT_DOUBLE_EQ(shifted.railVoltage("LOWLVPWR"), 1.20);
+  EXPECT_DOUBLE_EQ(shifted.railVoltage("VPWRIN"), 1.20);
+  EXPECT_FALSE(shifted.kitReference);
+  EXPECT_EQ(shifted.configuration, "otpole_shift");
+  EXPECT_EQ(shifted.kitLiberty, typical.kitLiberty);
+  EXPECT_EQ(shifted.cells, (std::vector<std::string>{"lpflow_lsbuf_lh_isowell_tap_1", "lpflow_lsbuf_lh_hl_isowell_tap_2"}));
+  EXPECT_THROW(shifted.railVoltage("VDD"), Failure);
+}
+
+TEST(Corner, KitLibertyIsOnThisMachine)
+{
+  for (const std::string &name : releaseCorners()) {
+    std::string path = kitLibertyPath(loadCorner(cornerPath(name)));
+    std::cout << "  " << name << " reads " << path << "\n";
+  }
+}
+
+TEST(Corner, KitLibertyWithoutPdkRootFails)
+{
+  Corner corner = loadCorner(cornerPath("tt_025C_1v80"));
+  const char *saved = std::getenv("PDK_ROOT");
+  std::string root = saved ? saved : "";
+  unsetenv("PDK_ROOT");
+  std::string message = failureOf([&] { kitLibertyPath(corner); });
+  EXPECT_NE(message.find("PDK_ROOT"), std::string::npos);
+  setenv("PDK_ROOT", "/nonexistent", 1);
+  EXPECT_THROW(kitLibertyPath(corner), Failure);
+  if (saved)
+    setenv("PDK_ROOT", root.c_str(), 1);
+  else
+    unsetenv("PDK_ROOT");
+}
+
+TEST(Corner, MissingRailFails)
+{
+  std::string message = failureOf([] { loadCorner(casePath("corner_missing_rail.toml")); });
+  EXPECT_NE(message.find("corner_missing_rail.toml"), std::string::npos);
+  EXPECT_NE(message.find("key rails.VNB: missing"), std::string::npos);
+  expectRejected("tt_025C_1v80_in1v20", "LOWLVPWR = 1.20\n", "", "rails.LOWLVPWR");
+  expectRejected("tt_025C_1v80", "KAPWR = 1.80\n", "", "rails.KAPWR");
+}
+
+TEST(Corner, UnknownKitFails)
+{
+  std::string message = failureOf([] { loadCorner(casePath("corner_nokit.toml")); });
+  EXPECT_NE(message.find("key kit: unknown kit nokit"), std::string::npos);
+  expectRejected("tt_025C_1v80", "library = \"sky130_fd_sc_hd\"", "library = \"nokit_sc\"", "library");
+}
+
+TEST(Corner, UnknownOrMissingKeyFails)
+{
+  expectRejected("tt_025C_1v80", "process = \"tt\"", "process = \"tt\"\nvoltage = 1.8", "voltage");
+  expectRejected("tt_025C_1v80", "VNB = 0.0", "VNB = 0.0\nVDD = 1.8", "rails.VDD");
+  expectRejected("tt_025C_1v80", "temperature = 25\n", "", "temperature");
+  expectRejected("tt_025C_1v80", "configuration = \"otpole\"\n", "", "configuration");
+  expectRejected("tt_025C_1v80", "kit_reference = true\n", "", "kit_reference");
+}
+
+TEST(Corner, GarbledValuesFail)
+{
+  expectRejected("tt_025C_1v80", "VPWR = 1.80", "VPWR = \"1.80\"", "rails.VPWR");
+  expectRejected("tt_025C_1v80", "temperature = 25", "temperature = \"25C\"", "temperature");
+  expectRejected("tt_025C_1v80", "process = \"tt\"", "process = \"typical\"", "process");
+  expectRejected("tt_025C_1v80", "kit_reference = true", "kit_reference = \"yes\"", "kit_reference");
+  expectRejected("tt_025C_1v80", "configuration = \"otpole\"", "configuration = \"signoff\"", "configuration");
+  expectRejected("tt_025C_1v80", "sky130_fd_sc_hd__tt_025C_1v80.lib", "sky130_fd_sc_hd__tt_025C_1v80.db",
+                 "kit_liberty");
+  expectRejected("tt_025C_1v80", "\"lpflow_inputiso1p_1\",", "\"lpflow_inputiso1p_1\", \"lpflow_inputiso1p_1\",",
+                 "cells");
+}
+
+TEST(Corner, RailJustPastEachLimitFails)
+{
+  // check the limits themselves, on a rail that the corner name does not fix
+  Corner highest = loadCorner(mutatedCorner("tt_025C_1v80", "KAPWR = 1.80", "KAPWR = 2.10"));
+  EXPECT_DOUBLE_EQ(highest.railVoltage("KAPWR"), 2.10);
+  Corner lowest = loadCorner(mutatedCorner("tt_025C_1v80", "KAPWR = 1.80", "KAPWR = 0.0"));
+  EXPECT_DOUBLE_EQ(lowest.railVoltage("KAPWR"), 0.0);
+
+  // step just past each
+  expectRejected("tt_025C_1v80", "KAPWR = 1.80", "KAPWR = 2.11", "rails.KAPWR");
+  expectRejected("tt_025C_1v80", "KAPWR = 1.80", "KAPWR = -0.01", "rails.KAPWR");
+  expectRejected("tt_025C_1v80", "VGND = 0.0", "VGND = 0.01", "rails.VGND");
+  expectRejected("tt_025C_1v80", "VPB = 1.80", "VPB = 1.79", "rails.VPB");
+  expectRejected("tt_025C_1v80", "VPB = 1.80", "VPB = 1.81", "rails.VPB");
+}
+
+TEST(Corner, NameMustAgreeWithContents)
+{
+  expectRejected("tt_025C_1v80", "temperature = 25", "temperature = 26", "temperature");
+  expectRejected("ff_n40C_1v95", "temperature = -40", "temperature = 40", "temperature");
+  expectRejected("tt_025C_1v80", "process = \"tt\"", "process = \"ss\"", "process");
+  expectRejected("tt_025C_1v80", "name = \"tt_025C_1v80\"", "name = \"tt_025C_1v81\"", "rails.VPWR");
+  expectRejected("tt_025C_1v80_in1v20", "LOWLVPWR = 1.20", "LOWLVPWR = 1.21", "rails.LOWLVPWR");
+  expectRejected("tt_025C_1v80_in1v20", "VPWRIN = 1.20", "VPWRIN = 1.19", "rails.VPWRIN");
+  expectRejected("tt_025C_1v80", "name = \"tt_025C_1v80\"", "name = \"typical\"", "name");
+}
+
+TEST(Corner, KitReferenceMustMatchTheKitFile)
+{
+  expectRejected("tt_025C_1v80_in1v20", "kit_reference = false", "kit_reference = true", "kit_liberty");
+  expectRejected("tt_025C_1v80", "kit_reference = true", "kit_reference = false", "kit_reference");
+  expectRejected("ss_100C_1v60", "sky130_fd_sc_hd__ss_100C_1v60.lib", "sky130_fd_sc_hd__tt_025C_1v80.lib",
+                 "kit_liberty");
+}
+
+TEST(Corner, CellVoltageNamesMustBeSet)
+{
+  Corner corner = loadCorner(cornerPath("tt_025C_1v80"));
+  for (const std::string &name : releaseCells()) {
+    std::cout << "  rails of " << name << "\n";
+    checkCornerRails(corner, loadCell(cellPath(name)));
+  }
+  std::string path = mutated(cellPath("lpflow_inputiso1p_1"), "voltage_name = \"VPWR\"", "voltage_name = \"VDDX\"",
+                             "voltage_name_mutated.toml");
+  std::string message = failureOf([&] { checkCornerRails(corner, loadCell(path)); });
+  EXPECT_NE(message.find("VDDX"), std::string::npos);
+}

@@ -1,0 +1,324 @@
+// Kit header reader tests
+
+#include "TestFiles.hh"
+
+#include "common/Failure.hh"
+#include "liberty/KitHeader.hh"
+#include "liberty/LibertyParser.hh"
+
+#include <gtest/gtest.h>
+
+#include <zlib.h>
+
+#include <cmath>
+
+using namespace otpole;
+using namespace otpole::testing;
+
+namespace {
+
+const char *const kIsolationCell = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
+
+// Read a mutated copy of the derate case.
+KitHeader readMutatedCase(const std::string &name, const std::string &from, const std::string &to,
+                          const std::vector<std::string> &cells = {"case_iso_1"})
+{
+  std::string path = scratchFile(name);
+  writeText(path, replaced(readText(caseFile("derate075_ramp.lib")), from, to));
+  return readKitHeader(path, cells);
+}
+
+void writeGzip(const std::string &path, const std::string &text)
+{
+  gzFile file = gzopen(path.c_str(), "wb");
+  ASSERT_NE(file, nullptr);
+  ASSERT_EQ(gzwrite(file, text.data(), unsigned(text.size())), int(text.size()));
+  ASSERT_EQ(gzclose(file), Z_OK);
+}
+
+void expectAxis(const std::vector<double> &axis, const std::vector<double> &expected, double scale)
+{
+  ASSERT_EQ(axis.size(), expected.size());
+  for (std::size_t i = 0; i < axis.size(); ++i)
+    EXPECT_NEAR(axis[i], expected[i] * scale, 1e-9 * expected[i] * scale) << "entry " << i;
+}
+
+}  // namespace
+
+TEST(KitHeader, KitTtHeaderAndGrids)
+{
+  std::printf("reading the kit's tt header\n");
+  KitHeader header = readKitHeader(kitTtLiberty(), {kIsolationCell});
+
+  // check thresholds as percentages and shares
+  const Thresholds &thresholds = header.thresholds;
+  EXPECT_DOUBLE_EQ(thresholds.inputRisePercent, 50.0);
+  EXPECT_DOUBLE_EQ(thresholds.outputFallPercent, 50.0);
+  EXPECT_DOUBLE_EQ(thresholds.slewLowerRisePercent, 20.0);
+  EXPECT_DOUBLE_EQ(thresholds.slewUpperFallPercent, 80.0);
+  for (Edge edge : {Edge::Rise, Edge::Fall}) {
+    EXPECT_DOUBLE_EQ(thresholds.input(edge), 0.5);
+    EXPECT_DOUBLE_EQ(thresholds.output(edge), 0.5);
+    EXPECT_DOUBLE_EQ(thresholds.slewLower(edge), 0.2);
+    EXPECT_DOUBLE_EQ(thresholds.slewUpper(edge), 0.8);
+  }
+  EXPECT_DOUBLE_EQ(header.slewDerate, 1.0);
+
+  // check the units and the energy convention
+  EXPECT_EQ(header.units.time.text, "1ns");
+  EXPECT_DOUBLE_EQ(header.units.time.scale, 1e-9);
+  EXPECT_DOUBLE_EQ(header.units.voltage.scale, 1.0);
+  EXPECT_DOUBLE_EQ(header.units.current.scale, 1e-3);
+  EXPECT_DOUBLE_EQ(header.units.leakagePower.scale, 1e-9);
+  EXPECT_DOUBLE_EQ(header.units.pullingResistance.scale, 1e3);
+  EXPECT_DOUBLE_EQ(header.units.capacitiveLoadScale, 1e-12);
+  EXPECT_DOUBLE_EQ(header.units.energyScale(), 1e-12);
+
+  // check the driver waveform
+  std::printf("checking the driver waveform\n");
+  ASSERT_TRUE(header.hasDriverWaveform);
+  const DriverWaveform &waveform = header.driverWaveform;
+  EXPECT_EQ(waveform.name, "ramp");
+  ASSERT_EQ(waveform.slews.size(), 8u);
+  EXPECT_NEAR(waveform.slews.front(), 0.01e-9, 1e-24);
+  EXPECT_NEAR(waveform.slews.back(), 1.5e-9, 1e-24);
+  expectAxis(waveform.voltages, {0.0, 0.5, 1.0}, 1.0);
+  EXPECT_NEAR(waveform.times.back().back(), 2.5e-9, 1e-21);
+
+  // check the grids of the data and enable arcs
+  std::printf("checking the grids of %s\n", kIsolationCell);
+  const KitCell &cell = header.cell(kIsolationCell);
+  std::vector<double> slews = {0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5};
+  std::vector<double> loads = {0.0005, 0.00131413, 0.00345385, 0.00907758, 0.0238581, 0.0627052, 0.164805};
+  for (const char *related : {"A", "SLEEP"}) {
+    for (const char *kind : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+      const KitTable &table = cell.table("X", kind, related);
+      expectAxis(table.slews, slews, 1e-9);
+      expectAxis(table.loads, loads, 1e-12);
+    }
+    const KitTable &power = cell.table("X", "rise_power", related);
+    EXPECT_EQ(power.slews.size(), 7u);
+    EXPECT_EQ(power.loads.size(), 7u);
+    const KitTable &input = cell.table(related, "fall_power", "");
+    EXPECT_EQ(input.slews.size(), 7u);
+    EXPECT_TRUE(input.loads.empty());
+  }
+  EXPECT_THROW(cell.table("X", "cell_rise", "VPWR"), Failure);
+}
+
+TEST(KitHeader, KitDriverWaveformEdge)
+{
+  KitHeader header = readKitHeader(kitTtLiberty(), {});
+
+  // follow the waveform at one of its own slews
+  // The kit's waveform is a ramp whose full swing is the slew over 0.6, written to ten decimals,
+  // so the hand figure holds to about 1e-9 ns.
+  std::printf("checking the input edge at 10 ps and 300 ps\n");
+  auto edge = header.inputEdge(0.01e-9);
+  ASSERT_EQ(edge.size(), 3u);
+  EXPECT_DOUBLE_EQ(edge.front().first, 0.0);
+  EXPECT_NEAR(edge.back().first, 0.01e-9 / 0.6, 1e-18);
+  EXPECT_DOUBLE_EQ(edge.back().second, 1.0);
+
+  // interpolate between 282 ps and 500 ps
+  edge = header.inputEdge(0.3e-9);
+  EXPECT_NEAR(edge[1].first, 0.25e-9, 1e-17);
+  EXPECT_NEAR(edge[2].first, 0.5e-9, 1e-17);
+
+  // take the ends and refuse slews just past them
+  std::printf("checking slews at and just past the waveform's ends\n");
+  EXPECT_NEAR(header.inputEdge(1.5e-9).back().first, 2.5e-9, 1e-18);
+  EXPECT_NO_THROW(header.inputEdge(1.5e-9 * (1 + 1e-10)));
+  EXPECT_THROW(header.inputEdge(1.5e-9 * (1 + 1e-8)), Failure);
+  EXPECT_THROW(header.inputEdge(0.01e-9 * (1 - 1e-8)), Failure);
+  EXPECT_THROW(header.inputEdge(0.0), Failure);
+  EXPECT_THROW(header.inputEdge(-0.1e-9), Failure);
+  EXPECT_THROW(header.inputEdge(NAN), Failure);
+}
+
+TEST(KitHeader, DerateCaseGivesStraightRamp)
+{
+  std::printf("reading the derate 0.75 case\n");
+  KitHeader header = readKitHeader(caseFile("derate075_ramp.lib"), {"case_iso_1"});
+  EXPECT_DOUBLE_EQ(header.slewDerate, 0.75);
+  EXPECT_FALSE(header.hasDriverWaveform);
+  EXPECT_DOUBLE_EQ(header.units.time.scale, 1e-12);
+  EXPECT_DOUBLE_EQ(header.units.capacitiveLoadScale, 1e-15);
+  EXPECT_DOUBLE_EQ(header.units.leakagePower.scale, 1e-12);
+  EXPECT_DOUBLE_EQ(header.units.current.scale, 1e-6);
+
+  // check the ramp by hand, 100 ps * 0.75 / (0.8 - 0.2) = 125 ps for a rise
+  std::printf("checking the ramp of each edge\n");
+  auto rise = header.inputEdge(100e-12, Edge::Rise);
+  ASSERT_EQ(rise.size(), 2u);
+  EXPECT_DOUBLE_EQ(rise[0].first, 0.0);
+  EXPECT_DOUBLE_EQ(rise[0].second, 0.0);
+  EXPECT_NEAR(rise[1].first, 125e-12, 1e-24);
+  EXPECT_DOUBLE_EQ(rise[1].second, 1.0);
+  EXPECT_NEAR(header.inputEdge(100e-12).back().first, 125e-12, 1e-24);
+
+  // and 100 ps * 0.75 / (0.9 - 0.1) = 93.75 ps for a fall
+  auto fall = header.inputEdge(100e-12, Edge::Fall);
+  EXPECT_NEAR(fall[1].first, 93.75e-12, 1e-24);
+
+  // check the axes of a template whose load axis comes first
+  std::printf("checking grid axes and template indices\n");
+  const KitCell &cell = header.cell("case_iso_1");
+  const KitTable &power = cell.table("X", "rise_power", "A", "VPWR");
+  expectAxis(power.slews, {10, 100, 1000}, 1e-12);
+  expectAxis(power.loads, {0.5, 20}, 1e-15);
+  const KitTable &delay = cell.table("X", "cell_rise", "A");
+  expectAxis(delay.slews, {10, 100, 1000}, 1e-12);
+  expectAxis(delay.loads, {0.5, 20}, 1e-15);
+
+  // take the template's index where the table has none
+  expectAxis(cell.table("A", "rise_power", "", "VPWR").slews, {5, 50, 500}, 1e-12);
+  EXPECT_THROW(cell.table("X", "cell_fall", "A"), Failure);
+  EXPECT_THROW(header.cell("case_other_1"), Failure);
+}
+
+TEST(KitHeader, GzippedCaseReadsAsPlain)
+{
+  std::printf("reading a gzipped copy of the derate case\n");
+  std::string path = scratchFile("derate075_ramp.lib.gz");
+  writeGzip(path, readText(caseFile("derate075_ramp.lib")));
+  KitHeader header = readKitHeader(path, {"case_iso_1"});
+  EXPECT_DOUBLE_EQ(header.slewDerate, 0.75);
+  EXPECT_EQ(header.cell("case_iso_1").tables.size(), 5u);
+}
+
+TEST(KitHeader, HdllHeaderHasDerateAndNoWaveform)
+{
+  std::printf("reading the hdll tt header through gzip\n");
+  KitHeader header = readKitHeader(
+      kitPath("sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"), {"sky130_fd_sc_hdll__inputiso1p_1"});
+  EXPECT_DOUBLE_EQ(header.slewDerate, 0.75);
+  EXPECT_FALSE(header.hasDriverWaveform);
+  EXPECT_NEAR(header.inputEdge(0.6e-9).back().first, 0.6e-9 * 0.75 / 0.6, 1e-20);
+  EXPECT_EQ(header.cell("sky130_fd_sc_hdll__inputiso1p_1").table("X", "cell_rise", "A").slews.size(), 7u);
+}
+
+TEST(KitHeader, MissingThresholdFails)
+{
+  std::printf("reading the case without a threshold, the derate or a unit\n");
+  expectFailure([] { readMutatedCase("no_threshold.lib", "output_threshold_pct_fall : 50.0;", ""); },
+                "has no 'output_threshold_pct_fall'");
+  expectFailure([] { readMutatedCase("no_derate.lib", "slew_derate_from_library : 0.75;", ""); },
+                "has no 'slew_derate_from_library'");
+  expectFailure([] { readMutatedCase("no_unit.lib", "time_unit : \"1ps\";", ""); }, "has no 'time_unit'");
+}
+
+TEST(KitHeader, GarbledValueFails)
+{
+  std::printf("reading cases with garbled values\n");
+  expectFailure([] { readMutatedCase("garbled_derate.lib", "library : 0.75;", "library : 0.7x5;"); },
+                "slew_derate_from_library is not a number");
+  expectFailure([] { readMutatedCase("garbled_index.lib", "index_2(\"0.5, 20\");", "index_2(\"0.5, ,20\");"); },
+                "index_2 entry 2 is empty");
+  expectFailure([] { readMutatedCase("garbled_unit.lib", "\"1ps\"", "\"1pw\""); }, "time_unit '1pw' is not in s");
+  expectFailure(
+      [] { readMutatedCase("garbled_order.lib", "index_1(\"10, 100, 1000\");", "index_1(\"100, 10, 1000\");"); },
+      "does not increase");
+}
+
+TEST(KitHeader, DerateJustPastOneFails)
+{
+  std::printf("reading derates of 1, just past 1 and 0\n");
+  EXPECT_DOUBLE_EQ(readMutatedCase("derate_one.lib", "library : 0.75;", "library : 1.0;").slewDerate, 1.0);
+  expectFailure([] { readMutatedCase("derate_past_one.lib", "library : 0.75;", "library : 1.0001;"); },
+                "lies outside (0, 1]");
+  expectFailure([] { readMutatedCase("derate_zero.lib", "library : 0.75;", "library : 0;"); }, "lies outside (0, 1]");
+}
+
+TEST(KitHeader, ThresholdsOutOfOrderFail)
+{
+  std::printf("reading thresholds out of order or outside the swing\n");
+  expectFailure([] { readMutatedCase("slew_order.lib", "fall : 90.0;", "fall : 10.0;"); }, "is not below its upper");
+  expectFailure([] { readMutatedCase("threshold_swing.lib", "input_threshold_pct_rise : 50.0;",
+                                     "input_threshold_pct_rise : 100.0;"); },
+                "lies outside the swing");
+}
+
+TEST(KitHeader, UnreadableTemplateFails)
+{
+  std::printf("reading tables on templates that this reader cannot take\n");
+  expectFailure([] { readMutatedCase("unknown_variable.lib", "variable_2 : \"input_transition_time\";",
+                                     "variable_2 : \"related_pin_transition\";"); },
+                "has the variable 'related_pin_transition'");
+  expectFailure(
+      [] { readMutatedCase("unknown_template.lib", "cell_rise (\"delay_3x2\")", "cell_rise (\"delay_9x9\")"); },
+      "names the unknown template 'delay_9x9'");
+}
+
+TEST(KitHeader, TruncatedFileFails)
+{
+  std::printf("reading the case cut inside its first cell, a string and a comment\n");
+  std::string text = readText(caseFile("derate075_ramp.lib"));
+  std::string path = scratchFile("truncated.lib");
+  writeText(path, text.substr(0, text.find("pin (\"X\")")));
+  expectFailure([&] { readKitHeader(path, {"case_iso_1"}); }, "truncated: the file ends inside group 'cell'");
+  writeText(path, text.substr(0, text.find("\"1ps\"") + 2));
+  expectFailure([&] { readKitHeader(path, {}); }, "truncated: the file ends inside a string");
+  writeText(path, text.substr(0, 20));
+  expectFailure([&] { readKitHeader(path, {}); }, "truncated: the file ends inside a comment");
+}
+
+TEST(KitHeader, TruncatedGzipFails)
+{
+  std::printf("reading a gzipped copy cut in half\n");
+  std::string whole = scratchFile("whole.lib.gz");
+  writeGzip(whole, readText(caseFile("derate075_ramp.lib")));
+  std::string bytes = readText(whole);
+  std::string cut = scratchFile("cut.lib.gz");
+  writeText(cut, bytes.substr(0, bytes.size() / 2));
+  expectFailure([&] { readKitHeader(cut, {"case_iso_1"}); }, "truncated");
+}
+
+TEST(KitHeader, MissingCellOrFileFails)
+{
+  std::printf("reading a missing cell, a missing file and an empty file\n");
+  expectFailure([] { readKitHeader(caseFile("derate075_ramp.lib"), {"case_missing_1"}); }, "has no cell case_missing_1");
+  expectFailure([] { readKitHeader(caseFile("no_such_file.lib"), {}); }, "cannot open");
+  std::string path = scratchFile("empty.lib");
+  writeText(path, "");
+  expectFailure([&] { readKitHeader(path, {}); }, "the file is empty");
+}
+
+TEST(KitHeader, SyntaxErrorsFail)
+{
+  std::printf("parsing broken Liberty text\n");
+  EXPECT_NO_THROW(parseLibertyText("library (x) { a : b; g (c) { d (1, \"2\"); } }"));
+  expectFailure([] { parseLibertyText("library (x) { a : b }"); }, "expected ';'");
+  expectFailure([] { parseLibertyText("library (x) { a : b; } library (y) { }"); }, "text after the library group");
+  expectFailure([] { parseLibertyText("library (x) { a (1, 2 }"); }, "expected ',' or ')'");
+  expectFailure([] { parseLibertyText("library (x) { /* open comment }"); }, "inside a comment");
+  expectFailure([] { parseLibertyText("cell (x) { }"); }, "expected 'library'");
+  expectFailure([] { parseLibertyText("library (x) { a : b; \\ c : d; }"); }, "a backslash that does not end a line");
+  expectFailure([] { parseLibertyText("library (x) { a : b; a : c; }").value("a"); }, "stated twice");
+}
+
+TEST(KitHeader, KitNames)
+{
+  std::printf("naming the kit files of sky130hd, sky130hdll and nokit\n");
+  KitFiles hd = kitFiles("sky130hd", "tt_025C_1v80");
+  EXPECT_EQ(hd.liberty, kitTtLiberty());
+  EXPECT_EQ(hd.cellPrefix, "sky130_fd_sc_hd__");
+  KitFiles hdll = kitFiles("sky130hdll", "tt_025C_1v80");
+  EXPECT_EQ(hdll.cellPrefix, "sky130_fd_sc_hdll__");
+  EXPECT_NE(hdll.liberty.find(".lib.gz"), std::string::npos);
+  expectFailure([] { kitFiles("nokit", "tt_025C_1v80"); }, "unknown kit 'nokit'");
+  expectFailure([] { kitFiles("sky130hd", "tt_025C_1v80_in1v20"); }, "has no file");
+  expectFailure([] { kitFiles("sky130hd", ""); }, "is not a corner name");
+}
+
+TEST(KitHeader, KitNamesNeedPdkRoot)
+{
+  // unset PDK_ROOT for one call and put it back
+  std::printf("naming kit files without PDK_ROOT\n");
+  const char *root = std::getenv("PDK_ROOT");
+  ASSERT_NE(root, nullptr) << "PDK_ROOT is not set";
+  std::string saved = root;
+  unsetenv("PDK_ROOT");
+  expectFailure([] { kitFiles("sky130hd", "tt_025C_1v80"); }, "PDK_ROOT is not set");
+  setenv("PDK_ROOT", saved.c_str(), 1);
+}

@@ -1,0 +1,174 @@
+// Isolation deck tests
+
+#include "common/Failure.hh"
+#include "measure/DeckTemplate.hh"
+#include "measure/IsolationDecks.hh"
+
+#include <gtest/gtest.h>
+
+#include <iostream>
+
+using namespace otpole;
+
+namespace {
+
+MeasureThresholds skyThresholds()
+{
+  MeasureThresholds thresholds;
+  thresholds.inputRise = thresholds.inputFall = 0.5;
+  thresholds.outputRise = thresholds.outputFall = 0.5;
+  thresholds.slewLowerRise = thresholds.slewLowerFall = 0.2;
+  thresholds.slewUpperRise = thresholds.slewUpperFall = 0.8;
+  thresholds.slewDerate = 1.0;
+  return thresholds;
+}
+
+DeckSetting setting()
+{
+  return {"sky130_fd_sc_hd__lpflow_inputiso1p_1", "A SLEEP VGND VNB VPB VPWR X", "/tmp/cell.spice",
+          "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice", "tt", 25.0, 1.8};
+}
+
+IsolationArcPoint sleepFall()
+{
+  IsolationArcPoint point;
+  point.inputPin = "SLEEP";
+  point.sidePin = "A";
+  point.sideHigh = false;
+  point.inputEdge = Edge::Fall;
+  point.outputEdge = Edge::Fall;
+  point.inputShape = {{0.0, 0.0}, {0.2e-9, 1.0}};
+  point.load = 5e-15;
+  point.start = 0.1e-9;
+  point.step = 1e-12;
+  point.stop = 2e-9;
+  point.thresholds = skyThresholds();
+  return point;
+}
+
+std::string arcTemplate()
+{
+  return readTemplate(std::string(OTPOLE_SOURCE_DIR) + "/decks/isolation_arc.sp");
+}
+
+}  // namespace
+
+TEST(InputEdge, RisingAndFallingCorners)
+{
+  EdgeShape ramp{{0.0, 0.0}, {1e-10, 0.5}, {2e-10, 1.0}};
+  EXPECT_EQ(edgePwl(ramp, 1e-10, 0.0, 1.8, Edge::Rise), "0 0 1e-10 0 2e-10 0.9 3e-10 1.8");
+  EXPECT_EQ(edgePwl(ramp, 1e-10, 0.0, 1.8, Edge::Fall), "0 1.8 1e-10 1.8 2e-10 0.9 3e-10 0");
+  EXPECT_EQ(edgePwl(ramp, 5e-11, 0.2, 1.2, Edge::Rise), "0 0.2 5e-11 0.2 1.5e-10 0.7 2.5e-10 1.2");
+}
+
+TEST(InputEdge, GarbledShapeFails)
+{
+  EXPECT_THROW(edgePwl({}, 1e-10, 0.0, 1.8, Edge::Rise), Failure);
+  EXPECT_THROW(edgePwl({{0.0, 0.0}}, 1e-10, 0.0, 1.8, Edge::Rise), Failure);
+  EXPECT_THROW(edgePwl({{1e-12, 0.0}, {1e-10, 1.0}}, 1e-10, 0.0, 1.8, Edge::Rise), Failure);
+  EXPECT_THROW(edgePwl({{0.0, 0.0}, {1e-10, 0.99}}, 1e-10, 0.0, 1.8, Edge::Rise), Failure);
+  EXPECT_THROW(edgePwl({{0.0, 0.0}, {1e-10, 1.1}, {2e-10, 1.0}}, 1e-10, 0.0, 1.8, Edge::Rise), Failure);
+  EXPECT_THROW(edgePwl({{0.0, 0.0}, {1e-10, 0.5}, {1e-10, 1.0}}, 1e-10, 0.0, 1.8, Edge::Rise), Failure);
+  EXPECT_THROW(edgePwl({{0.0, 0.0}, {1e-10, 1.0}}, 0.0, 0.0, 1.8, Edge::Rise), Failure);
+  EXPECT_THROW(edgePwl({{0.0, 0.0}, {1e-10, 1.0}}, 1e-10, 1.8, 1.8, Edge::Rise), Failure);
+}
+
+TEST(IsolationArc, ThresholdsFollowTheRailSource)
+{
+  // fill at a moved VPWR
+  DeckSetting moved = setting();
+  moved.vpwr = 1.2;
+  auto values = isolationArcValues(moved, sleepFall());
+  EXPECT_EQ(values.at("vpwr"), "1.2");
+  EXPECT_EQ(values.at("in_mid"), "0.6");
+  EXPECT_EQ(values.at("out_mid"), "0.6");
+  EXPECT_EQ(values.at("out_slew_trig"), "0.96");
+  EXPECT_EQ(values.at("out_slew_targ"), "0.24");
+  EXPECT_EQ(values.at("in_pwl"), "0 1.2 1e-10 1.2 3e-10 0");
+  EXPECT_EQ(values.at("in_edge"), "fall");
+  EXPECT_EQ(values.at("out_edge"), "fall");
+  EXPECT_EQ(values.at("side_level"), "0");
+
+  // fill the real template with no value left over
+  std::string deck = fillTemplate(arcTemplate(), values);
+  EXPECT_NE(deck.find("vin SLEEP 0 pwl(0 1.2 1e-10 1.2 3e-10 0)"), std::string::npos);
+  EXPECT_NE(deck.find(".meas tran slew_time trig v(X) val=0.96 fall=1 targ v(X) val=0.24 fall=1"), std::string::npos);
+  EXPECT_NE(deck.find("integ par('-i(vvpwr)*1.2') from=1e-10 to=2e-09"), std::string::npos);
+}
+
+TEST(IsolationArc, RisingOutputOrdersSlewThresholds)
+{
+  IsolationArcPoint point = sleepFall();
+  point.outputEdge = Edge::Rise;
+  point.sideHigh = true;
+  auto values = isolationArcValues(setting(), point);
+  EXPECT_EQ(values.at("out_slew_trig"), "0.36");
+  EXPECT_EQ(values.at("out_slew_targ"), "1.44");
+  EXPECT_EQ(values.at("side_level"), "1.8");
+}
+
+TEST(IsolationArc, UnusablePointFails)
+{
+  IsolationArcPoint point = sleepFall();
+  point.sidePin = "SLEEP";
+  EXPECT_THROW(isolationArcValues(setting(), point), Failure);
+  point = sleepFall();
+  point.stop = 0.25e-9;
+  EXPECT_THROW(isolationArcValues(setting(), point), Failure);
+  point = sleepFall();
+  point.thresholds.slewDerate = 0.0;
+  EXPECT_THROW(isolationArcValues(setting(), point), Failure);
+  DeckSetting noRail = setting();
+  noRail.vpwr = 0.0;
+  EXPECT_THROW(isolationArcValues(noRail, sleepFall()), Failure);
+}
+
+TEST(IsolationArc, BatchAltersLoadAndEdge)
+{
+  // build two points that differ in slew and load
+  NamedArcPoint first{"s1_c1", sleepFall()};
+  NamedArcPoint second{"s2_c2", sleepFall()};
+  second.point.load = 1e-14;
+  second.point.inputShape = {{0.0, 0.0}, {0.5e-9, 1.0}};
+  std::string deck = isolationArcBatch(arcTemplate(), setting(), {first, second});
+  std::cout << deck << std::endl;
+
+  // find the runs ahead of .end
+  std::size_t control = deck.find(".control\n");
+  ASSERT_NE(control, std::string::npos);
+  EXPECT_NE(deck.find("echo otpole point s2_c2\nalter cload 1e-14\nalter @vin[pwl] = [ 0 1.8 1e-10 1.8 6e-10 0 ]\n"
+                      "tran 1e-12 2e-09\n"),
+            std::string::npos);
+  const std::string ending = "quit\n.endc\n.end\n";
+  ASSERT_GT(deck.size(), ending.size());
+  EXPECT_EQ(deck.substr(deck.size() - ending.size()), ending);
+}
+
+TEST(IsolationArc, BatchRejectsPointsThatDiffer)
+{
+  NamedArcPoint first{"s1_c1", sleepFall()};
+  NamedArcPoint second{"s2_c2", sleepFall()};
+  second.point.stop = 3e-9;
+  EXPECT_THROW(isolationArcBatch(arcTemplate(), setting(), {first, second}), Failure);
+  second = first;
+  EXPECT_THROW(isolationArcBatch(arcTemplate(), setting(), {first, second}), Failure);
+  second.name = "s2 c2";
+  EXPECT_THROW(isolationArcBatch(arcTemplate(), setting(), {first, second}), Failure);
+  EXPECT_THROW(isolationArcBatch(arcTemplate(), setting(), {}), Failure);
+}
+
+TEST(IsolationLeakage, FillsTheTemplate)
+{
+  std::string deck = fillTemplate(readTemplate(std::string(OTPOLE_SOURCE_DIR) + "/decks/isolation_leakage.sp"),
+                                  isolationLeakageValues(setting(), "A", "SLEEP"));
+  EXPECT_NE(deck.find(".options gmin=1e-15"), std::string::npos);
+  EXPECT_NE(deck.find("alter venable dc=1.8"), std::string::npos);
+  EXPECT_THROW(isolationLeakageValues(setting(), "A", "A"), Failure);
+}
+
+TEST(IsolationFunction, FillsOneState)
+{
+  std::string deck = fillTemplate(readTemplate(std::string(OTPOLE_SOURCE_DIR) + "/decks/isolation_function.sp"),
+                                  isolationFunctionValues(setting(), "A", "SLEEP", true, false));
+  EXPECT_NE(deck.find("vdata A 0 1.8\nvenable SLEEP 0 0\n"), std::string::npos);
+}
