@@ -62,9 +62,24 @@ rm -rf "$work"
 rm -f "$outdir/$cell.spice" "$outdir/$cell.lvs.txt"
 mkdir -p "$work"
 
+# copy the tech file without the device part of source and drain resistance
+# The kit's models already hold licon-to-diffusion and diffusion resistance as rsh times nrs and nrd,
+# so extresist would count it twice (292 of the 321 ohm from the VPWR label of lpflow_inputiso1p_1 to
+# its output PMOS). Wiring, poly and poly contacts keep their values.
+tech=$work/sky130A_wiring.tech
+sed -E -e 's/^([[:space:]]*resist[[:space:]]+\((\*ndiff,nsd|\*pdiff,\*psd)\)\/active[[:space:]]+)[0-9]+/\10/' \
+  -e 's/^([[:space:]]*contact[[:space:]]+(ndc,nsc|ndic,ndilvtc,nndic|pdc,psc|pdic,pdilvtc,pdihvtc)[[:space:]]+)[0-9]+/\10/' \
+  "$pdk/sky130A/libs.tech/magic/sky130A.tech" >"$tech"
+changed=$(diff "$pdk/sky130A/libs.tech/magic/sky130A.tech" "$tech" | grep -c '^>' || true)
+if [ "$changed" -lt 6 ]; then
+  echo "extract.sh: the tech file copy changed $changed lines, not the six or more expected" >&2
+  exit 1
+fi
+echo "extract.sh: tech file copy without diffusion and diffusion-contact resistance ($changed lines)"
+
 # extract the layout three times
 echo "extract.sh: extracting $cell with Magic"
-if ! OTPOLE_CELL=$cell OTPOLE_LAYOUT=$layout OTPOLE_WORK=$work OTPOLE_IDEAL_NETS=$ideal \
+if ! OTPOLE_CELL=$cell OTPOLE_LAYOUT=$layout OTPOLE_WORK=$work OTPOLE_IDEAL_NETS=$ideal OTPOLE_TECH=$tech \
   magic -dnull -noconsole -rcfile "$magicrc" "$here/extract.tcl" </dev/null >"$work/magic.out" 2>&1; then
   echo "extract.sh: Magic failed on $cell; see $work/magic.out" >&2
   exit 1

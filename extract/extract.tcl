@@ -5,6 +5,7 @@
 #   OTPOLE_LAYOUT       the cell's .mag file in the kit
 #   OTPOLE_WORK         folder for Magic's own files
 #   OTPOLE_IDEAL_NETS   nets that extresist leaves without resistance (may be empty)
+#   OTPOLE_TECH         the tech file copy without diffusion resistance, loaded before the layout
 #
 # It writes three netlists under OTPOLE_WORK.
 #   lvs/CELL.spice        devices only, as M lines, for netgen against the kit CDL
@@ -76,6 +77,9 @@ if {[catch {
   set layout $env(OTPOLE_LAYOUT)
   set work [file normalize $env(OTPOLE_WORK)]
   set idealNets $env(OTPOLE_IDEAL_NETS)
+
+  puts "loading $env(OTPOLE_TECH)"
+  tech load $env(OTPOLE_TECH)
 
   puts "extracting $cell"
   flattenCell $cell $layout

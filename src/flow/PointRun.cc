@@ -101,7 +101,10 @@ PointWindow pointWindow(const CellSetup &setup, const PointRequest &request, int
   window.start = 0.1e-9;
   double settle = 1.0e-9 + 60.0 * request.load / 1e-15 * 1e-12;
   window.stop = window.start + ramp + settle * std::pow(2.0, attempt);
-  window.step = std::max(1e-12, std::min(20e-12, request.slew / 10.0));
+
+  // cap the step at a thousandth of the run, within 1 ps and 20 ps
+  // The step is ngspice's TMAX too, so both simulators take it from the same deck line.
+  window.step = std::max(1e-12, std::min(20e-12, window.stop / 1000.0));
   return window;
 }
 

@@ -5,7 +5,10 @@
 #include "common/Failure.hh"
 #include "measure/SpiceOutput.hh"
 #include "measure/SpiceRunner.hh"
+#include "flow/HandCheck.hh"
 #include "pole/ClosedForm.hh"
+#include "solver/Circuit.hh"
+#include "solver/Deck.hh"
 
 #include <sys/resource.h>
 
@@ -50,6 +53,64 @@ struct Batch
 };
 
 }  // namespace
+
+std::vector<HandFigure> handCalculation(const CellSetup &setup, const DeviceLibrary &devices, const CellResult &result)
+{
+  // find the transistors on the output net
+  std::string text = "* output stage of " + setup.cell.fullName() + "\n.include " + setup.netlist + "\nxcell";
+  for (const auto &port : setup.cell.ports)
+    text += " " + port;
+  text += " " + setup.cell.fullName() + "\n.end\n";
+  Deck deck = parseDeckText(text, "output stage", ".");
+  std::string output = setup.cell.outputPin().name;
+  auto onOutput = [&](const std::string &node) {
+    std::string name = node;
+    for (auto &c : name)
+      c = char(std::tolower(static_cast<unsigned char>(c)));
+    std::string pin = output;
+    for (auto &c : pin)
+      c = char(std::tolower(static_cast<unsigned char>(c)));
+    return name == pin || name.rfind("xcell." + pin + ".", 0) == 0;
+  };
+
+  std::vector<HandFigure> figures;
+  for (Edge edge : {Edge::Rise, Edge::Fall}) {
+    // sum the pull-up or pull-down devices of one geometry
+    const MosfetCard *card = nullptr;
+    double multiplier = 0.0;
+    for (const auto &mosfet : deck.mosfets) {
+      if (!onOutput(mosfet.drain) && !onOutput(mosfet.source))
+        continue;
+      if (devices.mosfet(mosfet.geometry).isPmos() != (edge == Edge::Rise))
+        continue;
+      if (card && !(card->geometry == mosfet.geometry))
+        throw Failure("hand calculation: the output stage mixes geometries");
+      card = &mosfet;
+      multiplier += mosfet.multiplier;
+    }
+    if (!card)
+      throw Failure("hand calculation: no output transistor for the " + std::string(edgeName(edge)));
+
+    // take the measured 1/P at the fastest slew and largest load of the data arc
+    const ArcEdgeResult *arcEdge = nullptr;
+    for (const auto &candidate : result.arcEdges)
+      if (candidate.edges.output == edge && setup.cell.pin(candidate.arc.relatedPin).role == PinRole::Data)
+        arcEdge = &candidate;
+    if (!arcEdge)
+      throw Failure("hand calculation: no data arc with an output " + std::string(edgeName(edge)));
+    HandFigure figure;
+    figure.outputEdge = edge;
+    figure.device = card->geometry.key();
+    SquareLaw law = squareLawFromTable(devices.mosfet(card->geometry), setup.deck.vpwr, multiplier);
+    figure.beta = law.beta;
+    figure.threshold = law.threshold;
+    figure.measured = arcEdge->points.front().back().figures.timeConstant;
+    figure.hand = handTimeConstant(law, setup.deck.vpwr, arcEdge->loads.back(), edge,
+                                   setup.header.thresholds.slewLower(edge), setup.header.thresholds.slewUpper(edge));
+    figures.push_back(figure);
+  }
+  return figures;
+}
 
 ValidationSample validationSample(std::size_t slews, std::size_t loads)
 {
@@ -101,9 +162,8 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
     // Every point of a batch shares the .tran and .meas lines, so each takes the longest window.
     for (const auto &point : batch.requests) {
       PointWindow window = pointWindow(setup, point, 0);
-      batch.window.start = window.start;
-      batch.window.step = std::max(batch.window.step, 0.0) == 0.0 ? window.step : std::min(batch.window.step, window.step);
-      batch.window.stop = std::max(batch.window.stop, window.stop);
+      if (window.stop > batch.window.stop)
+        batch.window = window;
     }
     std::string name = arcEdge.arc.relatedPin + "_" + edgeName(arcEdge.edges.output);
     batch.folder = runFolder + "/" + name;
@@ -176,7 +236,7 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
       // compare the closed form where no fit has been
       const MidpointPrediction *prediction = nullptr;
       for (const auto &midpoint : arcEdge.refined.midpoints)
-        if (midpoint.pass == 0 && midpoint.kind == MidpointKind::Centre
+        if (midpoint.pass == 1 && midpoint.kind == MidpointKind::Centre
             && std::fabs(midpoint.slew - request.slew) <= 1e-9 * request.slew
             && std::fabs(midpoint.load - request.load) <= 1e-9 * request.load)
           prediction = &midpoint;
@@ -194,6 +254,15 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
                                               spiceTransition, timingBound));
     }
   }
+
+  // compare the output stage with the square law
+  figures.handCalculation = handCalculation(setup, devices, result);
+  log << "  square-law hand calculation of the output stage (factor 1.5):\n";
+  for (const auto &hand : figures.handCalculation)
+    log << "    output " << edgeName(hand.outputEdge) << " through " << hand.device << ": beta " << hand.beta * 1e6
+        << " uA/V^2, Vt " << hand.threshold << " V, 1/P " << hand.measured * 1e12 << " ps against "
+        << hand.hand * 1e12 << " ps by hand, ratio " << hand.ratio() << (hand.passes() ? ", passes" : ", FAILS")
+        << "\n";
 
   // print every figure
   auto print = [&](const char *title, const std::vector<Comparison> &set) {
@@ -215,6 +284,11 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
 
 bool validationPasses(const ValidationFigures &figures)
 {
+  if (figures.handCalculation.empty())
+    return false;
+  for (const auto &hand : figures.handCalculation)
+    if (!hand.passes())
+      return false;
   for (const auto *set : {&figures.solverTiming, &figures.solverEnergy, &figures.closedForm}) {
     if (set->empty())
       return false;

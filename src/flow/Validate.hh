@@ -21,8 +21,22 @@ struct ValidationSample
 // Nine grid points (first, middle and last of each axis) and four cell centres that no fit saw.
 ValidationSample validationSample(std::size_t slews, std::size_t loads);
 
+// The output stage's 1/P against the square-law hand calculation, at the fastest slew and largest load.
+struct HandFigure
+{
+  Edge outputEdge = Edge::Rise;
+  std::string device;
+  double beta = 0.0;
+  double threshold = 0.0;
+  double measured = 0.0;  // s
+  double hand = 0.0;      // s
+  double ratio() const { return measured / hand; }
+  bool passes() const { return ratio() <= 1.5 && ratio() >= 1.0 / 1.5; }
+};
+
 struct ValidationFigures
 {
+  std::vector<HandFigure> handCalculation;
   std::vector<Comparison> solverTiming;
   std::vector<Comparison> solverEnergy;
   std::vector<Comparison> closedForm;
@@ -36,6 +50,9 @@ struct ValidationFigures
 // Compare one characterised cell with ngspice on the same decks. Prints every figure.
 ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devices, const CellResult &result,
                                const std::string &runFolder, int workers, std::ostream &log);
+
+// The square-law hand calculation of both output edges.
+std::vector<HandFigure> handCalculation(const CellSetup &setup, const DeviceLibrary &devices, const CellResult &result);
 
 // Pass when every gated figure is within its bound.
 bool validationPasses(const ValidationFigures &figures);

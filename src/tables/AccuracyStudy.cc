@@ -268,7 +268,10 @@ StudyReport runAccuracyStudy(const StudyRequest &request)
     }
 
   // draw the sample and share it among the workers
-  std::vector<std::array<double, 3>> sample = studySample(range, axis.step, request.samples, request.seed);
+  if (range.low > studyLow || range.high < studyHigh)
+    throw Failure("the tables do not cover the study's range");
+  std::vector<std::array<double, 3>> sample = studySample(VoltageRange{studyLow, studyHigh}, axis.step,
+                                                          request.samples, request.seed);
   int workers = std::min(request.workers, request.samples);
   std::printf("study %s: %zu geometries, %d off-grid points each, seed %llu, %d workers\n", identity.corner.c_str(),
               geometries.size(), request.samples, static_cast<unsigned long long>(request.seed), workers);
@@ -479,12 +482,13 @@ StudyReport runAccuracyStudy(const StudyRequest &request)
   char title[600];
   std::snprintf(title, sizeof title,
                 "Device accuracy study of corner %s (process %s, %s C), grid step %s V, %d off-grid points per "
-                "geometry, seed %llu\nBound: 1%% of the ngspice value or 0.1%% of the on-current at |vgs| = |vds| = "
+                "geometry drawn from %s V to %s V, seed %llu\nBound: 1%% of the ngspice value or 0.1%% of the on-current at |vgs| = |vds| = "
                 "%s V (currents) or of the largest magnitude of the charge over the table (charges).\n"
                 "Charge steps (%s, %s, %s, %s) are drawn by a device with AD = AS = %.2f W and PD = PS = 2 (W + %.2f) "
                 "in a transient.\nngspice %.1f s of CPU, study %.1f s of CPU",
                 identity.corner.c_str(), identity.process.c_str(), number(identity.temperature).c_str(),
-                number(axis.step).c_str(), request.samples, static_cast<unsigned long long>(request.seed),
+                number(axis.step).c_str(), request.samples, number(studyLow).c_str(), number(studyHigh).c_str(),
+                static_cast<unsigned long long>(request.seed),
                 number(request.onVoltage).c_str(), stepNames[0], stepNames[1], stepNames[2], stepNames[3],
                 diffusionLength, diffusionLength, report.ngspiceCpuSeconds, report.ownCpuSeconds);
   std::string text = formatStudy(title, report.figures);

@@ -22,9 +22,26 @@ namespace {
 
 // Fine 1-D axes of the probes, a little wider than the tables need. The forward grid reaches
 // vdb = 2 sweepHigh - sweepLow, so the overlap and gate-edge curves must reach that far too.
-UniformAxis overlapAxis() { return UniformAxis{"vgx", -5.85, 0.005, 1761}; }
-UniformAxis edgeAxis() { return UniformAxis{"vxb", -0.45, 0.005, 1181}; }
-UniformAxis junctionAxis(bool pmos) { return UniformAxis{pmos ? "vbd" : "vdb", -0.45, 0.005, 601}; }
+UniformAxis probeAxis(const char *name, double start, double stop)
+{
+  const double step = 0.005;
+  return UniformAxis{name, start, step, int(std::lround((stop - start) / step)) + 1};
+}
+
+UniformAxis overlapAxis()
+{
+  return probeAxis("vgx", 2 * sweepLow - 2 * sweepHigh - 0.05, sweepHigh - sweepLow + 0.05);
+}
+
+UniformAxis edgeAxis()
+{
+  return probeAxis("vxb", sweepLow - 0.05, 2 * sweepHigh - sweepLow + 0.05);
+}
+
+UniformAxis junctionAxis(bool pmos)
+{
+  return probeAxis(pmos ? "vbd" : "vdb", sweepLow - 0.05, sweepHigh + 0.05);
+}
 
 std::string number(double value)
 {

@@ -12,8 +12,8 @@
 namespace otpole {
 
 // Every corner is swept over the same range, whatever its rails.
-constexpr double sweepLow = -0.8;
-constexpr double sweepHigh = 2.9;
+constexpr double sweepLow = -0.6;
+constexpr double sweepHigh = 2.7;
 // Storage limits of the tables.
 constexpr double tableBytesPerGeometry = 40e6;
 constexpr double tableBytesPerWorker = 1e9;

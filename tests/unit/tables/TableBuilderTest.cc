@@ -38,12 +38,12 @@ TEST(TableBuilder, ProcessIsOneOfTheKitCorners)
 
 TEST(TableBuilder, StepMustDivideTheRange)
 {
-  std::printf("laying grids over -0.8 V to 2.9 V\n");
+  std::printf("laying grids over -0.6 V to 2.7 V\n");
   UniformAxis axis = sweepAxis("v", 0.05);
-  EXPECT_EQ(axis.count, 75);
-  EXPECT_DOUBLE_EQ(axis.start, -0.8);
-  EXPECT_NEAR(axis.stop(), 2.9, 1e-12);
-  EXPECT_EQ(sweepAxis("v", 0.1).count, 38);
+  EXPECT_EQ(axis.count, 67);
+  EXPECT_DOUBLE_EQ(axis.start, -0.6);
+  EXPECT_NEAR(axis.stop(), 2.7, 1e-12);
+  EXPECT_EQ(sweepAxis("v", 0.1).count, 34);
   EXPECT_THROW(sweepAxis("v", 0.07), Failure);
   EXPECT_THROW(sweepAxis("v", 0.0), Failure);
 }
