@@ -98,20 +98,25 @@ int sweepMain(int argc, char **argv)
       std::cout << "  " << geometry.key() << "\n";
     std::vector<Geometry> list(geometries.begin(), geometries.end());
 
-    // sweep the tables unless every one is already there
-    bool present = options.reuse;
-    if (present) {
-      try {
-        TableSet tables(folder, identityOf(corner));
-        for (const auto &geometry : list)
+    // keep the tables that load already, when asked to
+    if (options.reuse) {
+      std::vector<Geometry> missing;
+      TableSet tables(folder, identityOf(corner));
+      for (const auto &geometry : list) {
+        try {
           tables.intrinsic(geometry);
-      } catch (const Failure &) {
-        present = false;
+        } catch (const Failure &) {
+          missing.push_back(geometry);
+        }
       }
-    }
-    if (present && std::filesystem::exists(folder + "/accuracy.txt")) {
-      std::cout << "sweep: reusing the tables and study in " << folder << "\n";
-      return 0;
+      if (missing.empty() && std::filesystem::exists(folder + "/accuracy.txt")) {
+        std::cout << "sweep: reusing the tables and study in " << folder << "\n";
+        return 0;
+      }
+      if (!missing.empty()) {
+        std::cout << "sweep: " << missing.size() << " geometries have no table yet\n";
+        list = missing;
+      }
     }
     std::filesystem::create_directories(folder);
     TableBuildReport built = buildTables(corner.name, corner.process, corner.temperature, list, modelLibraryPath(),

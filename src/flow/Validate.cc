@@ -276,6 +276,18 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
   print("solver energy per rail against ngspice INTEG", figures.solverEnergy);
   print("closed form against ngspice at unseen midpoints", figures.closedForm);
   print("written tables against ngspice at the same midpoints (printed, signoff judges these)", figures.interpolation);
+  // name every gated set that fails
+  auto verdict = [&](const char *title, const std::vector<Comparison> &set) {
+    for (const auto &comparison : set)
+      if (!comparison.passes()) {
+        log << "  " << title << " FAILS, worst: " << worst(set).text() << "\n";
+        return;
+      }
+  };
+  verdict("solver delay and transition", figures.solverTiming);
+  verdict("solver energy per rail", figures.solverEnergy);
+  verdict("closed form at unseen midpoints", figures.closedForm);
+
   log << "  cost: solver " << figures.solverCpuSeconds << " s CPU for " << figures.solverPoints
       << " points, ngspice " << figures.spiceCpuSeconds << " s CPU for " << figures.spicePoints
       << " points (library loads included)\n";
