@@ -9,6 +9,8 @@
 
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -68,7 +70,8 @@ std::string kitNetlist()
   if (subcircuit.empty())
     throw Failure("no subcircuit " + cellName + " in " + kit);
   std::filesystem::create_directories(OTPOLE_TEST_RUNS "/kit");
-  std::string path = OTPOLE_TEST_RUNS "/kit/lpflow_inputiso1p_1.spice";
+  // write it under a name of this process, since ctest runs the kit tests side by side
+  std::string path = OTPOLE_TEST_RUNS "/kit/lpflow_inputiso1p_1." + std::to_string(getpid()) + ".spice";
   writeText(path, subcircuit);
   return path;
 }

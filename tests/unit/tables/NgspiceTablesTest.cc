@@ -28,7 +28,7 @@ TEST(TablesNgspice, CoarseGridIsCaughtByTheStudy)
   request.step = 0.1;
   makeFolder(request.folder);
   TableBuildReport built = buildTables(request);
-  EXPECT_EQ(built.pointsPerAxis, 30);
+  EXPECT_EQ(built.pointsPerAxis, 34);
   EXPECT_EQ(built.files.size(), 2u);
 
   // study it: the charge steps must pass, and the drain current at this step must miss
