@@ -77,26 +77,57 @@ if [ "$changed" -lt 6 ]; then
 fi
 echo "extract.sh: tech file copy without diffusion and diffusion-contact resistance ($changed lines)"
 
-# extract the layout three times
+# extract the layout three times, and once more from elsewhere
+# Magic's extresist can reduce a net differently when its memory layout differs. Each run therefore
+# starts with address randomisation off, a clean environment and a fixed folder, so that any clone
+# gives the same netlist, and a second run from another folder must give it again.
+runMagic() {
+  local name=$1 folder=/tmp/otpole-extract/$cell/$1
+  rm -rf "$folder"
+  mkdir -p "$folder"
+  cp "$here/extract.tcl" "$tech" "$folder/"
+  if ! (cd "$folder" && env -i PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT="$pdk" HOME="$folder" \
+    OTPOLE_CELL=$cell OTPOLE_LAYOUT=$layout OTPOLE_WORK=. OTPOLE_IDEAL_NETS="$ideal" \
+    OTPOLE_TECH=$(basename "$tech") setarch "$(uname -m)" -R magic -dnull -noconsole -rcfile "$magicrc" \
+    extract.tcl </dev/null >magic.out 2>&1); then
+    cp -r "$folder" "$work/$name"
+    return 1
+  fi
+  cp -r "$folder" "$work/$name"
+  rm -rf "$folder"
+}
 echo "extract.sh: extracting $cell with Magic"
-if ! OTPOLE_CELL=$cell OTPOLE_LAYOUT=$layout OTPOLE_WORK=$work OTPOLE_IDEAL_NETS=$ideal OTPOLE_TECH=$tech \
-  magic -dnull -noconsole -rcfile "$magicrc" "$here/extract.tcl" </dev/null >"$work/magic.out" 2>&1; then
-  echo "extract.sh: Magic failed on $cell; see $work/magic.out" >&2
+if ! runMagic first; then
+  echo "extract.sh: Magic failed on $cell; see $work/first/magic.out" >&2
+  exit 1
+fi
+if ! runMagic again; then
+  echo "extract.sh: Magic failed on $cell in the second run; see $work/again/magic.out" >&2
   exit 1
 fi
 
 # compare with the kit CDL
 echo "extract.sh: comparing $cell with the kit CDL in netgen"
-if ! PDK_ROOT=$pdk OTPOLE_CELL=$cell OTPOLE_LVS_NETLIST=$work/lvs/$cell.spice OTPOLE_CDL=$cdl \
+if ! PDK_ROOT=$pdk OTPOLE_CELL=$cell OTPOLE_LVS_NETLIST=$work/first/lvs/$cell.spice OTPOLE_CDL=$cdl \
   OTPOLE_LVS_REPORT=$outdir/$cell.lvs.txt \
   netgen -batch source "$here/lvs.tcl" </dev/null >"$work/netgen.out" 2>&1; then
   echo "extract.sh: netgen failed on $cell; see $work/netgen.out" >&2
   exit 1
 fi
 
-# write the netlist
+# write the netlist from both runs
 echo "extract.sh: writing $outdir/$cell.spice"
-"$tool" --cell "$cell" --cdl "$cdl" --lvs-report "$outdir/$cell.lvs.txt" \
-  --lvs-netlist "$work/lvs/$cell.spice" --lumped "$work/lumped/$cell.spice" \
-  --resistive "$work/resistive/$cell.spice" --supplies "${supplies// /,}" \
-  --output "$outdir/$cell.spice"
+for run in "$work/first" "$work/again"; do
+  "$tool" --cell "$cell" --cdl "$cdl" --lvs-report "$outdir/$cell.lvs.txt" \
+    --lvs-netlist "$work/first/lvs/$cell.spice" --lumped "$run/lumped/$cell.spice" \
+    --resistive "$run/resistive/$cell.spice" --supplies "${supplies// /,}" \
+    --output "$run/$cell.spice" || exit 1
+done
+
+# refuse a netlist that the second run does not give again
+if ! cmp -s "$work/first/$cell.spice" "$work/again/$cell.spice"; then
+  echo "extract.sh: $cell is not reproducible: two Magic runs gave different netlists ($(diff "$work/first/$cell.spice" "$work/again/$cell.spice" | grep -c '^<') lines differ)" >&2
+  diff "$work/first/$cell.spice" "$work/again/$cell.spice" | grep '^[<>] R' | head -n 4 >&2
+  exit 1
+fi
+cp "$work/first/$cell.spice" "$outdir/$cell.spice"
