@@ -72,3 +72,33 @@ First review
      - serious
      - Every threshold is a share of the deck's source on the pin's related rail.
      - The isolation decks take every threshold from the VPWR source. The fault itself needs the shifted corner, listed as ``brief:fault-vpwr-lowlvpwr``.
+
+Second review (issue 5)
+-----------------------
+
+The cases of the second review were found by reading the plan. Each was run in the shortest simulation that could show it, in ngspice on the committed extracted netlists (decks and logs were kept outside the repository).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - Case
+     - Failing case and what the probe showed
+     - Severity
+     - Fix
+     - Status
+   * - 1
+     - Level-shifter ranges are proved one end at a time, so a permitted pair of rails can fail. The probe drove lpflow_lsbuf_lh_isowell_tap_1 from the opposite state with 10 fF on X. With LOWLVPWR at 0.8 V, X never switched at VPWR 1.6 V or 2.1 V, at ss 100 C, ss -40 C or sf -40 C. At ss 100 C, LOWLVPWR 0.96 V switched within 2 ns at VPWR 1.6 V but not at 2.1 V, where the fall took 2.39 ns. At ss -40 C and sf -40 C, both edges needed 1.2 V.
+     - serious
+     - Prove each range by transient at its opposite extremes together, lowest input with highest output and the reverse, at ss 100 C, ss -40 C and sf -40 C.
+     - Held. Not built yet: the rule is written into the range study's description in ``doc/guide.rst``, and the case stands as ``brief:level-shifter-ranges``.
+   * - 2
+     - Exchanging VPWR and KAPWR in lpflow_isobufsrckapwr_16 passes every check at equal rails. The probe's ``.op`` at A = 0 and SLEEP = 0 with VPWR at 1.6 V and KAPWR at 1.8 V put 26.2 pW on the well source with the rails as drawn and 12.6 pW with the two sources exchanged, while at equal rails the two decks are the same circuit. Its transients did not finish in ngspice within the probe's CPU limit, so delay and per-rail energy at unequal rails were not measured.
+     - serious
+     - A project check of this cell with VPWR and KAPWR unequal, comparing the written Liberty's delay, per-rail energy and leakage with a separately written ngspice deck.
+     - Held for leakage, open for delay and energy. Not built yet: ``brief:kapwr-unequal-rails``, with the ngspice run time listed as ``miss:kapwr-ngspice-runtime``.
+   * - 3
+     - A class of arcs may carry a wider kit-median bound of up to 20%, so a cell at 19% would be written as passing, which eases a gate.
+     - serious
+     - Every cell is held to a per-cell median of 10%. The measured cause, such as the share that wiring causes, is reported beside the error and eases nothing.
+     - Held by reasoning. The plan drops the wider bound. ``otpole report`` is issue 3's and stands as ``brief:per-cell-kit-median``.

@@ -69,6 +69,17 @@ Device tables
 
 Each geometry has a 3-D table of drain and bulk current and the four terminal charges over gate, drain and source voltages referred to the bulk, in steps of 50 mV. The tables reach from -0.6 V to 2.7 V, which is 0.2 V beyond the specification's -0.4 V to 2.5 V on each side. The extra room is there because a floating node overshoots. On lpflow_inputiso1p_1, with A high and SLEEP rising in 10 ps, the node between the two series PMOS reaches 2.29 V in ngspice, 0.49 V above a 1.8 V well. The accuracy study draws its 200 points per geometry from the specification's range. ``src/tables/README.md`` gives the table format and the junction model.
 
+Parts not built yet
+-------------------
+
+These parts are described here so that their rules are fixed before they are built. Each stands on ``signoff/pending``.
+
+The level shifters' range study shows each end of a stated voltage range by a transient from the opposite state, and a range is written only as far as the output crosses 50% within 2 ns. Liberty's input and output ranges are independent, so the study proves them at their opposite extremes together, the lowest input rail with the highest output rail and the highest input rail with the lowest output rail. It runs at ss_100C_1v60, at ss and -40 C, and at sf and -40 C, since cold and slow NMOS with fast PMOS are harder on the latch than ss_100C.
+
+The KAPWR cell, lpflow_isobufsrckapwr_16, is checked with VPWR and KAPWR unequal, because at equal rails an exchange of the two sources or of ``related_pg_pin`` changes no delay. The check compares the written library's delay, per-rail energy and leakage with a separately written ngspice deck.
+
+The per-cell kit median holds every cell to 10%. A cell over it is left out of the library and listed with its median, and the measured cause of the difference is reported beside it without easing the bound.
+
 Special cases
 -------------
 

@@ -78,11 +78,16 @@ fi
 echo "extract.sh: tech file copy without diffusion and diffusion-contact resistance ($changed lines)"
 
 # extract the layout three times, and once more from elsewhere
-# Magic's extresist can reduce a net differently when its memory layout differs. Each run therefore
-# starts with address randomisation off, a clean environment and a fixed folder, so that any clone
-# gives the same netlist, and a second run from another folder must give it again.
+# Magic's extresist can reduce a net differently when its environment differs. Each run therefore
+# starts with a clean environment, a fixed folder and address randomisation off, so that any clone on
+# a machine with the kit at the same path gives the same netlist, and a second run must give it again.
 runMagic() {
   local name=$1 folder=/tmp/otpole-extract/$cell/$1
+  mkdir -p /tmp/otpole-extract/$cell
+
+  # hold the cell's folder alone, since every clone on the machine uses the same one
+  exec 9>"/tmp/otpole-extract/$cell/lock"
+  flock 9
   rm -rf "$folder"
   mkdir -p "$folder"
   cp "$here/extract.tcl" "$tech" "$folder/"
@@ -91,10 +96,12 @@ runMagic() {
     OTPOLE_TECH=$(basename "$tech") setarch "$(uname -m)" -R magic -dnull -noconsole -rcfile "$magicrc" \
     extract.tcl </dev/null >magic.out 2>&1); then
     cp -r "$folder" "$work/$name"
+    flock -u 9
     return 1
   fi
   cp -r "$folder" "$work/$name"
   rm -rf "$folder"
+  flock -u 9
 }
 echo "extract.sh: extracting $cell with Magic"
 if ! runMagic first; then

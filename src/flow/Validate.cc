@@ -198,6 +198,17 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
   for (auto &thread : threads)
     thread.join();
   figures.spiceCpuSeconds = childrenCpuSeconds() - spiceBefore;
+  figures.spiceBatches = long(batches.size());
+
+  // measure one library load alone, to take it out of the per-point cost
+  std::string loadFolder = runFolder + "/load";
+  std::filesystem::create_directories(loadFolder);
+  std::ofstream(loadFolder + "/load.sp") << "* model library load alone\n.lib " << setup.deck.models << " "
+                                         << setup.deck.process << "\nvload a 0 1\nrload a 0 1k\n.op\n"
+                                         << ".control\nrun\nprint v(a)\nquit\n.endc\n.end\n";
+  double loadBefore = childrenCpuSeconds();
+  runSpice(loadFolder, "load.sp");
+  figures.spiceLoadCpuSeconds = childrenCpuSeconds() - loadBefore;
   for (const auto &batch : batches)
     if (!batch.error.empty())
       throw Failure("validate: " + batch.error);
@@ -288,10 +299,31 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
   verdict("solver energy per rail", figures.solverEnergy);
   verdict("closed form at unseen midpoints", figures.closedForm);
 
+  log << "  cost per point: solver " << figures.solverCpuSeconds / std::max(1L, figures.solverPoints)
+      << " s CPU, ngspice " << spicePointCpuSeconds(figures) << " s CPU without the library load of "
+      << figures.spiceLoadCpuSeconds << " s, ratio " << solverCostRatio(figures) << " (the design asks for 0.2 or less)\n";
   log << "  cost: solver " << figures.solverCpuSeconds << " s CPU for " << figures.solverPoints
       << " points, ngspice " << figures.spiceCpuSeconds << " s CPU for " << figures.spicePoints
       << " points (library loads included)\n";
   return figures;
+}
+
+double spicePointCpuSeconds(const ValidationFigures &figures)
+{
+  if (figures.spicePoints < 1)
+    throw Failure("validate: no ngspice point was run");
+  double analysis = figures.spiceCpuSeconds - figures.spiceBatches * figures.spiceLoadCpuSeconds;
+  return analysis / double(figures.spicePoints);
+}
+
+double solverCostRatio(const ValidationFigures &figures)
+{
+  if (figures.solverPoints < 1)
+    throw Failure("validate: no solver point was run");
+  double spice = spicePointCpuSeconds(figures);
+  if (!(spice > 0.0))
+    throw Failure("validate: the ngspice cost without library loads is not positive");
+  return figures.solverCpuSeconds / double(figures.solverPoints) / spice;
 }
 
 bool validationPasses(const ValidationFigures &figures)

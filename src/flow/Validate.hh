@@ -43,6 +43,8 @@ struct ValidationFigures
   std::vector<Comparison> interpolation;  // bilinear in the written tables, printed only
   double solverCpuSeconds = 0.0;
   double spiceCpuSeconds = 0.0;
+  double spiceLoadCpuSeconds = 0.0;  // one load of the model library, measured alone
+  long spiceBatches = 0;
   long solverPoints = 0;
   long spicePoints = 0;
 };
@@ -53,6 +55,10 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
 
 // The square-law hand calculation of both output edges.
 std::vector<HandFigure> handCalculation(const CellSetup &setup, const DeviceLibrary &devices, const CellResult &result);
+
+// ngspice CPU seconds per point without the library loads, and the solver's per point over it.
+double spicePointCpuSeconds(const ValidationFigures &figures);
+double solverCostRatio(const ValidationFigures &figures);
 
 // Pass when every gated figure is within its bound.
 bool validationPasses(const ValidationFigures &figures);

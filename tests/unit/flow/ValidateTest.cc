@@ -51,3 +51,24 @@ TEST(Validate, VerdictNeedsEverySetAndEveryFigure)
   figures.handCalculation.front().measured = 1.6e-10;
   EXPECT_FALSE(validationPasses(figures));
 }
+
+TEST(Validate, CostWithoutLibraryLoads)
+{
+  std::printf("checking the solver's cost against ngspice without the library loads\n");
+  ValidationFigures figures;
+  EXPECT_THROW(spicePointCpuSeconds(figures), Failure);
+
+  // take four loads of 8 s out of 52 s over 40 points
+  figures.spiceCpuSeconds = 52.0;
+  figures.spiceLoadCpuSeconds = 8.0;
+  figures.spiceBatches = 4;
+  figures.spicePoints = 40;
+  figures.solverCpuSeconds = 1.8;
+  figures.solverPoints = 30;
+  EXPECT_NEAR(spicePointCpuSeconds(figures), 0.5, 1e-12);
+  EXPECT_NEAR(solverCostRatio(figures), 0.12, 1e-12);
+
+  // refuse loads that swallow the whole run
+  figures.spiceLoadCpuSeconds = 13.0;
+  EXPECT_THROW(solverCostRatio(figures), Failure);
+}

@@ -16,10 +16,11 @@ You extract the six cells of the first release with `extract/extract_cells.sh bu
 |---|---|
 | `OUTDIR/CELL.spice` | the netlist, written only when LVS and the supply-path rule pass |
 | `OUTDIR/CELL.lvs.txt` | netgen's report |
-| `OUTDIR/work/CELL/lvs/CELL.spice` | devices as M lines, the netlist that netgen compares |
-| `OUTDIR/work/CELL/lumped/CELL.spice` | the C-only extraction |
-| `OUTDIR/work/CELL/resistive/CELL.spice` | the `extresist` extraction |
-| `OUTDIR/work/CELL/magic.out`, `netgen.out` | the tools' own output |
+| `OUTDIR/work/CELL/first/lvs/CELL.spice` | devices as M lines, the netlist that netgen compares |
+| `OUTDIR/work/CELL/first/lumped/CELL.spice` | the C-only extraction |
+| `OUTDIR/work/CELL/first/resistive/CELL.spice` | the `extresist` extraction |
+| `OUTDIR/work/CELL/again/` | the second Magic run, which must give the same netlist |
+| `OUTDIR/work/CELL/first/magic.out`, `OUTDIR/work/CELL/netgen.out` | the tools' own output |
 
 ## How the netlist is built
 
@@ -29,7 +30,11 @@ The written netlist takes its devices and resistors from the `extresist` run and
 
 Capacitance is placed as follows. Each sub-node of a resistive net gets a share of its net equal to its share of the capacitance that the `extresist` run puts on that net. A C-only capacitor between nets A and B is then split so that every sub-node of A carries the capacitor's value times its share, and every sub-node of B likewise. The pieces pair the sub-nodes of the two nets in name order, so a pair of nets needs at most as many pieces as the two nets have sub-nodes together. Per-net and per-pair totals equal the C-only run's totals exactly. A sub-node whose `extresist` capacitance sums below zero gets no share, since Magic writes a few negative corrections, and a net with no `extresist` capacitance spreads evenly.
 
-Magic numbers sub-nodes differently on every run, so `otpole-netlist` renames them from the circuit alone. A node named like its net keeps the name, a net with one node takes the net's name, and the other nodes become the net name without its final `#`, a dot and a number (`a_68_297.3`). The numbers come from colour refinement over devices, resistors and capacitors. Devices, resistors and capacitors are then sorted by content and named `X0`, `R0` and `C0` upwards, and every value is written with `%.6g`. Two runs give byte-identical files, and so does input whose lines and sub-node numbers are shuffled.
+The resistive run uses a copy of the kit's tech file in which diffusion has no sheet resistance and diffusion contacts have no resistance, because the kit's device models already carry that path as `rsh` times `nrs` and `nrd`. With the kit's values, 292 of the 321 ohm between the VPWR label of lpflow_inputiso1p_1 and its output PMOS were two diffusion contacts in parallel, and the A to X rise delay at a 0.1225 ns edge and 3.45 fF was 128.4 ps in ngspice against 122.0 ps with the copy.
+
+Magic's `extresist` can reduce a net differently when its memory layout differs. A run from another folder once gave one resistor of lpflow_isobufsrckapwr_16 as 48.8 ohm instead of 79.8 ohm. Each Magic run therefore starts in a fixed folder under `/tmp/otpole-extract/CELL`, with address randomisation off and a clean environment, and the stage runs Magic twice from two folders and refuses a cell whose two netlists differ.
+
+Magic also numbers sub-nodes differently on every run, so `otpole-netlist` renames them from the circuit alone. A node named like its net keeps the name, a net with one node takes the net's name, and the other nodes become the net name without its final `#`, a dot and a number (`a_68_297.3`). The numbers come from colour refinement over devices, resistors and capacitors. Devices, resistors and capacitors are then sorted by content and named `X0`, `R0` and `C0` upwards, and every value is written with `%.6g`. Two runs give byte-identical files, and so does input whose lines and sub-node numbers are shuffled.
 
 | Line | Format |
 |---|---|
@@ -52,16 +57,16 @@ The two isowell level shifters keep their supply nets ideal (`extresist ignore`)
 
 ## Results
 
-These figures come from `extract/extract_cells.sh build/extracted`. The six cells took 10.4 s of CPU time together (7.1 s user and 3.3 s system).
+These figures come from `extract/extract_cells.sh`, run in a scratch folder, with the tech-file copy and the second Magic run of each cell. The six cells took 17.1 s of user and 3.6 s of system CPU time together. Both runs of every cell gave the same netlist, and a run from a second clone with another HOME gave byte-identical files.
 
 | Cell | netgen | Devices | Resistors | Capacitors | Wiring, C-only run | Wiring, extresist run | Worst supply path |
 |---|---|---|---|---|---|---|---|
-| lpflow_inputiso1p_1 | match | 6 | 32 | 224 | 2.859 fF | 4.749 fF | VPWR 417 ohm |
-| lpflow_inputiso0n_1 | match | 6 | 41 | 240 | 2.911 fF | 4.831 fF | VPWR 683 ohm |
-| lpflow_isobufsrc_8 | match | 36 | 340 | 2165 | 11.744 fF | 21.261 fF | VPWR 353 ohm |
-| lpflow_isobufsrckapwr_16 | match | 58 | 584 | 4455 | 21.311 fF | 38.560 fF | KAPWR 770 ohm |
-| lpflow_lsbuf_lh_isowell_tap_1 | match | 16 | 59 | 497 | 9.786 fF | 9.072 fF | ideal |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | match | 18 | 66 | 552 | 9.766 fF | 9.058 fF | ideal |
+| lpflow_inputiso1p_1 | match | 6 | 25 | 176 | 2.859 fF | 4.749 fF | VGND 32.8 ohm |
+| lpflow_inputiso0n_1 | match | 6 | 31 | 188 | 2.911 fF | 4.831 fF | VPWR 34.5 ohm |
+| lpflow_isobufsrc_8 | match | 36 | 272 | 1661 | 11.744 fF | 21.261 fF | VGND 48.8 ohm |
+| lpflow_isobufsrckapwr_16 | match | 58 | 470 | 3393 | 21.311 fF | 38.559 fF | VGND 47.1 ohm |
+| lpflow_lsbuf_lh_isowell_tap_1 | match | 16 | 50 | 421 | 9.786 fF | 9.072 fF | ideal |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | match | 18 | 53 | 448 | 9.766 fF | 9.058 fF | ideal |
 
 The tool also prints every internal net that drives a gate, with its nodes at drivers and at gates. The CDL name is found by matching the devices around the net.
 
