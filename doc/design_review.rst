@@ -102,3 +102,53 @@ The cases of the second review were found by reading the plan. Each was run in t
      - serious
      - Every cell is held to a per-cell median of 10%. The measured cause, such as the share that wiring causes, is reported beside the error and eases nothing.
      - Held by reasoning. The plan drops the wider bound. ``otpole report`` is issue 3's and stands as ``brief:per-cell-kit-median``.
+
+Review of the changed plan
+--------------------------
+
+The plan changed in eight places while the first release was built. Two fresh reviewers, given only the specification and the changed plan, worked concrete cases in ngspice and Magic. Their findings and what became of them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 8 30
+
+   * - Change
+     - Finding and failing case
+     - Severity
+     - Action
+   * - Validation batches run every point of an arc and edge in one ngspice process.
+     - The batch gave every point the longest window and step of the batch, so the written figure, which came from the point's own window, was never the one compared.
+     - serious
+     - Fixed. Each point now runs its own ``tran`` and its own measures, filled from the template's ``.meas`` lines, and the solver reruns the same window. ``tests/unit/measure`` holds a batch of two windows.
+   * - The largest step is the deck's ``.tran`` step, capped at 20 ps.
+     - A 20 ps cap moved ngspice's own 20% to 80% time by about 1 ps at a 1.5 ns edge (58.8 ps against 59.8 ps at 1 fF), which uses half of signoff's 2 ps floor while validation, which shares the cap, cannot see it.
+     - minor
+     - Fixed. The cap is 5 ps.
+   * - Device tables reach 0.2 V past the specification's range, for a floating node's overshoot.
+     - The room holds at the kit's fastest edge. The reviewer measured 0.49 V at tt, 0.53 V at ff -40 C and 1.95 V, and 0.55 V at a 2.1 V domain, with 10 ps edges. A 3 ps edge reached 0.69 V and a step 0.72 V, where the drain junction clamps it.
+     - minor
+     - Kept at 0.2 V, since the grid's slews start at 10 ps. The forward-biased band misses the study's bound and stands as ``miss:tables-overshoot-band``.
+   * - Intrinsic tables are swept with AD = AS = 0 and PD = PS = W, with a junction model of area, perimeter and gate edge less BSIM4's default diode.
+     - BSIM4 puts a default junction on a diffusion with no area, which at 0.72 V forward carries about 10^4 times the current of a real one. The model must cancel it exactly through the fitted term d, and the study's floor cannot see an error there. The reviewer also found that PD = 0 gives the same junction as PD = W, so the stated reason does not hold.
+     - serious for floating-node runs
+     - Open. The validation points pass, but no point overshoots far enough to test it. Listed as ``miss:tables-default-junction``, with the reviewer's fix of a tiny non-zero AD and AS for the next table build.
+   * - The solver factorises with a fixed pivot order and falls back to SparseLU on a small pivot.
+     - The fallback tests the pivot's size, not the answer. A pivot of 1e-13 of its row passes and gives a relative solve error of 2e-4, which slows Newton but gave no wrong converged answer in any case built.
+     - minor
+     - Open, named in the closing note. A residual check after each solve would test the answer itself.
+   * - Tables hold positive vds only and fold the rest by exchanging drain and source.
+     - The fold plane lies diagonally across the bulk-referred grid, so cells that straddle it take corners from the other side, which smears BSIM4's slope jump at vds = 0 much as before. Newton stays usable.
+     - minor
+     - Open, named in the closing note.
+   * - Diffusion and diffusion-contact resistance are left out of ``extresist``, since the models carry them as ``rsh`` times ``nrs`` and ``nrd``.
+     - Sound for contacted terminals. On a stack node with no contact, the model still adds its default resistance: on lpflow_inputiso1p_1 the node between the two series PMOS gets 2 x 783 ohm where the drawn diffusion is 98.5 ohm, and A to X fall at 0.1225 ns and 3.45 fF is 262.4 ps against 253.5 ps with layout-derived ``nrs`` and ``nrd`` (3.4% slow). signoff simulates the same netlist and models, so no check can see it. The reviewer also showed that the kit median passing after the change is no evidence, since any cut in resistance moves the median toward the kit; the reason for the change is the model's own definition of ``nrd`` and ``nrs``.
+     - serious
+     - Open. Listed as ``miss:stack-node-source-resistance``. The fix is to write ``nrs`` and ``nrd`` per terminal from the layout, which needs tables for each value.
+   * - Magic runs with address randomisation off, a clean environment and a fixed folder, twice.
+     - What moves Magic's result is the contents of the environment, such as the length of ``PDK_ROOT`` or ``LANG``, not address randomisation. A machine with the kit at another path can give another netlist that passes its own two runs. ``[[rebuilt]]`` then fails loudly. The shared folder also needed a lock.
+     - minor
+     - The environment is fixed and the folder is locked. A kit at another path stays a known limit, named in ``extract/README.md``.
+   * - Every cell is held to a per-cell kit median of 10%, with no wider class bound.
+     - The specification's own probe put the isobufsrc cells near 20%, so they would be left out at every kit corner, and the shifted corner has no kit reference at all.
+     - serious for the product
+     - Kept, as the second review asks: no bound is eased to keep a cell. A cell over 10% is left out and listed with its median, and the shifted corner, which has no kit reference, has no kit median.

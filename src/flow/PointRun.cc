@@ -102,9 +102,10 @@ PointWindow pointWindow(const CellSetup &setup, const PointRequest &request, int
   double settle = 1.0e-9 + 60.0 * request.load / 1e-15 * 1e-12;
   window.stop = window.start + ramp + settle * std::pow(2.0, attempt);
 
-  // cap the step at a thousandth of the run, within 1 ps and 20 ps
-  // The step is ngspice's TMAX too, so both simulators take it from the same deck line.
-  window.step = std::max(1e-12, std::min(20e-12, window.stop / 1000.0));
+  // cap the step at a thousandth of the run, within 1 ps and 5 ps
+  // The step is ngspice's TMAX too, so both simulators take it from the same deck line. A 20 ps cap
+  // moved ngspice's own slews by about 1 ps at the slowest edges.
+  window.step = std::max(1e-12, std::min(5e-12, window.stop / 1000.0));
   return window;
 }
 

@@ -46,7 +46,7 @@ struct Batch
   std::vector<PointRequest> requests;
   std::vector<bool> isCentre;
   std::vector<std::pair<std::size_t, std::size_t>> cells;
-  PointWindow window;
+  std::vector<PointWindow> windows;
   std::string folder;
   std::vector<std::pair<std::string, SpiceResults>> results;
   std::string error;
@@ -158,13 +158,9 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
       batch.cells.emplace_back(i, j);
     }
 
-    // give the batch the window of its slowest point
-    // Every point of a batch shares the .tran and .meas lines, so each takes the longest window.
-    for (const auto &point : batch.requests) {
-      PointWindow window = pointWindow(setup, point, 0);
-      if (window.stop > batch.window.stop)
-        batch.window = window;
-    }
+    // give each point the window that characterisation used
+    for (const auto &point : batch.requests)
+      batch.windows.push_back(pointWindow(setup, point, 0));
     std::string name = arcEdge.arc.relatedPin + "_" + edgeName(arcEdge.edges.output);
     batch.folder = runFolder + "/" + name;
     batches.push_back(batch);
@@ -174,7 +170,7 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
   for (auto &batch : batches) {
     std::vector<NamedArcPoint> points;
     for (std::size_t k = 0; k < batch.requests.size(); ++k)
-      points.push_back({"p" + std::to_string(k), arcPoint(setup, batch.requests[k], batch.window)});
+      points.push_back({"p" + std::to_string(k), arcPoint(setup, batch.requests[k], batch.windows[k])});
     std::filesystem::create_directories(batch.folder);
     std::ofstream(batch.folder + "/batch.sp") << isolationArcBatch(setup.arcTemplate, setup.deck, points);
   }
@@ -229,7 +225,7 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
 
       if (!batch.isCentre[k]) {
         // compare the solver on the same deck
-        PointResult solver = runPointIn(setup, devices, request, batch.window);
+        PointResult solver = runPointIn(setup, devices, request, batch.windows[k]);
         figures.solverPoints++;
         figures.solverCpuSeconds += solver.cpuSeconds;
         figures.solverTiming.push_back(compare(label + " delay", solver.delay, spiceDelay, timingBound));

@@ -61,8 +61,7 @@ bool sameThresholds(const MeasureThresholds &a, const MeasureThresholds &b)
 bool sameRun(const IsolationArcPoint &a, const IsolationArcPoint &b)
 {
   return a.inputPin == b.inputPin && a.sidePin == b.sidePin && a.sideHigh == b.sideHigh && a.inputEdge == b.inputEdge
-      && a.outputEdge == b.outputEdge && a.start == b.start && a.step == b.step && a.stop == b.stop
-      && sameThresholds(a.thresholds, b.thresholds);
+      && a.outputEdge == b.outputEdge && a.start == b.start && sameThresholds(a.thresholds, b.thresholds);
 }
 
 std::string lowerCase(std::string text)
@@ -193,34 +192,63 @@ std::string isolationArcBatch(const std::string &templateText, const DeckSetting
                     + " in more than load and input edge");
   }
 
-  // fill the deck from the first point
-  std::string deck = fillTemplate(templateText, isolationArcValues(setting, points.front().point));
-  if (lowerCase(deck).find(".control") != std::string::npos)
+  // fill the deck from the first point, without its measures
+  // Each point runs its own window, so its .meas lines go into the control block as meas commands,
+  // filled from the template with that point's values.
+  std::string filled = fillTemplate(templateText, isolationArcValues(setting, points.front().point));
+  if (lowerCase(filled).find(".control") != std::string::npos)
     throw Failure("isolation batch: the template already has a .control block");
+  std::string deck;
+  {
+    std::istringstream reader(filled);
+    for (std::string line; std::getline(reader, line);)
+      if (lowerCase(trimmed(line)).rfind(".meas", 0) != 0)
+        deck += line + "\n";
+  }
 
-  // write one alter and run per point
-  const IsolationArcPoint &first = points.front().point;
+  // write one alter, run and set of measures per point
   std::ostringstream control;
   control << ".control\n";
   for (const NamedArcPoint &named : points) {
     const IsolationArcPoint &point = named.point;
 
-    // check the point as a deck of its own
-    isolationArcValues(setting, point);
-
-    // alter the load and the edge, then run
+    // alter the load and the edge, then run the point's own window
     control << "echo otpole point " << named.name << "\n";
     control << "alter cload " << deckNumber(point.load) << "\n";
     control << "alter @vin[pwl] = [ " << edgePwl(point.inputShape, point.start, 0.0, setting.vpwr, point.inputEdge)
             << " ]\n";
-    control << "tran " << deckNumber(first.step) << " " << deckNumber(first.stop) << "\n";
+    control << "tran " << deckNumber(point.step) << " " << deckNumber(point.stop) << "\n";
+
+    // measure with the template's lines, filled for this point
+    int measures = 0;
+    std::istringstream reader(fillTemplate(templateText, isolationArcValues(setting, point)));
+    for (std::string line; std::getline(reader, line);) {
+      std::string text = trimmed(line);
+      if (lowerCase(text).rfind(".meas", 0) != 0)
+        continue;
+      // turn par('expression') into a vector, since a meas command cannot take par
+      std::string command = text.substr(1);
+      std::size_t open = lowerCase(command).find("par('");
+      if (open != std::string::npos) {
+        std::size_t close = command.find("')", open);
+        if (close == std::string::npos)
+          throw Failure("isolation batch: unclosed par() in " + text);
+        std::string vector = "otpole_expression_" + std::to_string(measures);
+        control << "let " << vector << " = " << command.substr(open + 5, close - open - 5) << "\n";
+        command = command.substr(0, open) + vector + command.substr(close + 2);
+      }
+      control << command << "\n";
+      ++measures;
+    }
+    if (measures == 0)
+      throw Failure("isolation batch: the template has no .meas line");
   }
   control << "quit\n.endc\n";
 
   // insert the block ahead of the last .end
   std::vector<std::string> lines;
-  std::istringstream reader(deck);
-  for (std::string line; std::getline(reader, line);)
+  std::istringstream lineReader(deck);
+  for (std::string line; std::getline(lineReader, line);)
     lines.push_back(line);
   for (std::size_t i = lines.size(); i-- > 0;) {
     if (lowerCase(trimmed(lines[i])) != ".end")

@@ -148,13 +148,34 @@ TEST(IsolationArc, BatchRejectsPointsThatDiffer)
 {
   NamedArcPoint first{"s1_c1", sleepFall()};
   NamedArcPoint second{"s2_c2", sleepFall()};
-  second.point.stop = 3e-9;
+  second.point.sideHigh = !first.point.sideHigh;
   EXPECT_THROW(isolationArcBatch(arcTemplate(), setting(), {first, second}), Failure);
   second = first;
   EXPECT_THROW(isolationArcBatch(arcTemplate(), setting(), {first, second}), Failure);
   second.name = "s2 c2";
   EXPECT_THROW(isolationArcBatch(arcTemplate(), setting(), {first, second}), Failure);
   EXPECT_THROW(isolationArcBatch(arcTemplate(), setting(), {}), Failure);
+}
+
+TEST(IsolationArc, BatchRunsEachPointInItsOwnWindow)
+{
+  std::printf("checking that each point of a batch keeps its own window and measures\n");
+  NamedArcPoint first{"s1_c1", sleepFall()};
+  NamedArcPoint second{"s2_c2", sleepFall()};
+  second.point.stop = 3e-9;
+  std::string deck = isolationArcBatch(arcTemplate(), setting(), {first, second});
+
+  // find the second point's run and its window in the measures
+  std::size_t point = deck.find("echo otpole point s2_c2\n");
+  ASSERT_NE(point, std::string::npos);
+  std::size_t run = deck.find("tran " + deckNumber(second.point.step) + " 3e-09\n", point);
+  EXPECT_NE(run, std::string::npos);
+  std::size_t energy = deck.find("meas tran energy_vpwr integ otpole_expression_", point);
+  ASSERT_NE(energy, std::string::npos);
+  EXPECT_NE(deck.find("to=3e-09", energy), std::string::npos);
+
+  // keep no .meas card in the deck body, where it would run after every point
+  EXPECT_EQ(deck.find("\n.meas"), std::string::npos);
 }
 
 TEST(IsolationLeakage, FillsTheTemplate)

@@ -32,7 +32,7 @@ Capacitance is placed as follows. Each sub-node of a resistive net gets a share 
 
 The resistive run uses a copy of the kit's tech file in which diffusion has no sheet resistance and diffusion contacts have no resistance, because the kit's device models already carry that path as `rsh` times `nrs` and `nrd`. With the kit's values, 292 of the 321 ohm between the VPWR label of lpflow_inputiso1p_1 and its output PMOS were two diffusion contacts in parallel, and the A to X rise delay at a 0.1225 ns edge and 3.45 fF was 128.4 ps in ngspice against 122.0 ps with the copy.
 
-Magic's `extresist` can reduce a net differently when its memory layout differs. A run from another folder once gave one resistor of lpflow_isobufsrckapwr_16 as 48.8 ohm instead of 79.8 ohm. Each Magic run therefore starts in a fixed folder under `/tmp/otpole-extract/CELL`, with address randomisation off and a clean environment, and the stage runs Magic twice from two folders and refuses a cell whose two netlists differ.
+Magic's `extresist` can reduce a net differently when its environment differs. A run from another folder once gave one resistor of lpflow_isobufsrckapwr_16 as 48.8 ohm instead of 79.8 ohm. Each Magic run therefore starts in a fixed folder under `/tmp/otpole-extract/CELL`, held by a lock, with a clean environment and address randomisation off, and the stage runs Magic twice and refuses a cell whose two netlists differ. A machine whose kit lies at another path than `PDK_ROOT` here can still give another netlist. `[[rebuilt]]` then fails in CI, and you extract again and commit the new netlists after checking them.
 
 Magic also numbers sub-nodes differently on every run, so `otpole-netlist` renames them from the circuit alone. A node named like its net keeps the name, a net with one node takes the net's name, and the other nodes become the net name without its final `#`, a dot and a number (`a_68_297.3`). The numbers come from colour refinement over devices, resistors and capacitors. Devices, resistors and capacitors are then sorted by content and named `X0`, `R0` and `C0` upwards, and every value is written with `%.6g`. Two runs give byte-identical files, and so does input whose lines and sub-node numbers are shuffled.
 
