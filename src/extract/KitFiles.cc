@@ -3,6 +3,7 @@
 #include "extract/KitFiles.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 
 #include <cctype>
 #include <fstream>
@@ -17,15 +18,6 @@ std::string lowered(std::string text)
   for (char &c : text)
     c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return text;
-}
-
-std::string trimmed(const std::string &text)
-{
-  std::size_t first = text.find_first_not_of(" \t\r");
-  if (first == std::string::npos)
-    return "";
-  std::size_t last = text.find_last_not_of(" \t\r");
-  return text.substr(first, last - first + 1);
 }
 
 }  // namespace

@@ -5,6 +5,7 @@
 #include "arcs/BooleanFunction.hh"
 #include "arcs/InputStates.hh"
 #include "common/Failure.hh"
+#include "common/Text.hh"
 #include "liberty/LefArea.hh"
 #include "liberty/LibertyWriter.hh"
 #include "measure/DeckTemplate.hh"
@@ -14,6 +15,8 @@
 #include "solver/Deck.hh"
 #include "solver/OperatingPoint.hh"
 #include "tables/DeviceTables.hh"
+
+#include <sys/resource.h>
 
 #include <algorithm>
 #include <cctype>
@@ -27,12 +30,6 @@
 namespace otpole {
 
 namespace {
-
-std::string lower(std::string text)
-{
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
 
 // The kit grids carry slews and loads in their own order; the flow keeps slews on the first axis.
 void gridOf(const CellSetup &setup, const Arc &arc, Edge outputEdge, std::vector<double> &slews,
@@ -117,6 +114,13 @@ LibertyPgType libertyPgType(PgType type)
 
 }  // namespace
 
+double childrenCpuSeconds()
+{
+  struct rusage usage;
+  getrusage(RUSAGE_CHILDREN, &usage);
+  return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
 void checkFunction(const CellSetup &setup, const DeviceLibrary &devices, std::ostream &log)
 {
   double vpwr = setup.deck.vpwr;
@@ -169,16 +173,16 @@ LeakageResult measureLeakage(const CellSetup &setup, const std::string &runFolde
   // run the four states in one ngspice process
   std::string text = fillTemplate(setup.leakageTemplate, isolationLeakageValues(setup.deck, data, enable));
   std::ofstream(runFolder + "/leakage.sp") << text;
-  std::clock_t before = std::clock();
+  double before = childrenCpuSeconds();
   SpiceRun run = runSpice(runFolder, "leakage.sp");
   SpiceResults values = parseSpiceOutput(run.logText);
-  result.cpuSeconds = double(std::clock() - before) / CLOCKS_PER_SEC;
+  result.cpuSeconds = childrenCpuSeconds() - before;
 
   // file each state and rail
   for (const auto &state : leakageStates(setup.cell)) {
     std::string suffix = leakageSuffix(setup, state.inputs);
     for (const auto &[rail, source] : railSources(setup)) {
-      std::string name = "leakage_" + lower(rail) + "_" + suffix;
+      std::string name = "leakage_" + lowerCase(rail) + "_" + suffix;
       if (!values.contains(name))
         continue;
       result.power[state.when][rail] = values.value(name);
@@ -470,7 +474,7 @@ void writeCellReport(const CellResult &result, std::ostream &out)
       out << "   ";
       for (const auto &point : row)
         out << " " << std::fixed << std::setprecision(2) << point.delay * 1e12;
-      out << std::defaultfloat << "\n";
+      out << std::defaultfloat << std::setprecision(6) << "\n";
     }
     double worstShape = 0.0;
     for (const auto &row : arcEdge.points)

@@ -3,6 +3,7 @@
 #include "flow/PointRun.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 #include "measure/DeckTemplate.hh"
 #include "solver/Circuit.hh"
 #include "solver/Deck.hh"
@@ -24,26 +25,20 @@ namespace {
 // Windows grow by this factor when the output has not settled, a bounded number of times.
 const int windowAttempts = 3;
 
-std::string lower(std::string text)
-{
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
 // Pick the node of a stage net that feeds a transistor gate, since that is what the next stage sees.
 std::string stageNode(const Circuit &circuit, const std::string &extracted)
 {
   std::string stem = extracted;
   if (!stem.empty() && stem.back() == '#')
     stem.pop_back();
-  std::string exact = lower("xcell." + extracted);
-  std::string prefix = lower("xcell." + stem + ".");
+  std::string exact = lowerCase("xcell." + extracted);
+  std::string prefix = lowerCase("xcell." + stem + ".");
 
   // collect the nodes of the net
   std::vector<int> nodes;
   for (int n = 0; n < circuit.nodeCount(); ++n) {
-    std::string name = lower(circuit.nodeNames[n]);
-    if (name == exact || name == lower("xcell." + stem) || name.compare(0, prefix.size(), prefix) == 0)
+    std::string name = lowerCase(circuit.nodeNames[n]);
+    if (name == exact || name == lowerCase("xcell." + stem) || name.compare(0, prefix.size(), prefix) == 0)
       nodes.push_back(n);
   }
   if (nodes.empty())
@@ -86,7 +81,7 @@ std::vector<std::pair<std::string, std::string>> railSources(const CellSetup &se
 {
   std::vector<std::pair<std::string, std::string>> sources;
   for (const auto &rail : setup.cell.rails)
-    sources.emplace_back(rail.name, "v" + lower(rail.name));
+    sources.emplace_back(rail.name, "v" + lowerCase(rail.name));
   return sources;
 }
 

@@ -3,6 +3,7 @@
 #include "flow/Validate.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 #include "measure/SpiceOutput.hh"
 #include "measure/SpiceRunner.hh"
 #include "flow/HandCheck.hh"
@@ -23,13 +24,6 @@
 namespace otpole {
 
 namespace {
-
-double childrenCpuSeconds()
-{
-  struct rusage usage;
-  getrusage(RUSAGE_CHILDREN, &usage);
-  return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
 
 std::string pointLabel(const ArcEdgeResult &arcEdge, double slew, double load)
 {
@@ -64,12 +58,7 @@ std::vector<HandFigure> handCalculation(const CellSetup &setup, const DeviceLibr
   Deck deck = parseDeckText(text, "output stage", ".");
   std::string output = setup.cell.outputPin().name;
   auto onOutput = [&](const std::string &node) {
-    std::string name = node;
-    for (auto &c : name)
-      c = char(std::tolower(static_cast<unsigned char>(c)));
-    std::string pin = output;
-    for (auto &c : pin)
-      c = char(std::tolower(static_cast<unsigned char>(c)));
+    std::string name = lowerCase(node), pin = lowerCase(output);
     return name == pin || name.rfind("xcell." + pin + ".", 0) == 0;
   };
 

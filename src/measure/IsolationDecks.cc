@@ -3,6 +3,7 @@
 #include "measure/IsolationDecks.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 #include "measure/DeckTemplate.hh"
 
 #include <algorithm>
@@ -62,22 +63,6 @@ bool sameRun(const IsolationArcPoint &a, const IsolationArcPoint &b)
 {
   return a.inputPin == b.inputPin && a.sidePin == b.sidePin && a.sideHigh == b.sideHigh && a.inputEdge == b.inputEdge
       && a.outputEdge == b.outputEdge && a.start == b.start && sameThresholds(a.thresholds, b.thresholds);
-}
-
-std::string lowerCase(std::string text)
-{
-  for (char &c : text)
-    c = char(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
-
-std::string trimmed(const std::string &text)
-{
-  std::size_t first = text.find_first_not_of(" \t\r");
-  if (first == std::string::npos)
-    return "";
-  std::size_t last = text.find_last_not_of(" \t\r");
-  return text.substr(first, last - first + 1);
 }
 
 }  // namespace

@@ -3,6 +3,7 @@
 #include "measure/SpiceOutput.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 
 #include <cctype>
 #include <cmath>
@@ -14,22 +15,6 @@
 namespace otpole {
 
 namespace {
-
-std::string lowerCase(std::string text)
-{
-  for (char &c : text)
-    c = char(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
-
-std::string trimmed(const std::string &text)
-{
-  std::size_t first = text.find_first_not_of(" \t\r");
-  if (first == std::string::npos)
-    return "";
-  std::size_t last = text.find_last_not_of(" \t\r");
-  return text.substr(first, last - first + 1);
-}
 
 const std::regex measureError(R"(^\s*error:\s*measure\s+([a-z0-9_]+))", std::regex::icase);
 const std::regex measureFailed(R"(^\s*\.meas\w*\s+\w+\s+([a-z0-9_]+)\s.*failed!\s*$)", std::regex::icase);

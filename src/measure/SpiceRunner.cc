@@ -3,6 +3,7 @@
 #include "measure/SpiceRunner.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 
 #include <cctype>
 #include <cerrno>
@@ -21,13 +22,6 @@ extern char **environ;
 namespace otpole {
 
 namespace {
-
-std::string lowerCase(std::string text)
-{
-  for (char &c : text)
-    c = char(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
 
 std::string readFile(const std::string &path)
 {

@@ -3,6 +3,7 @@
 #include "solver/Circuit.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 
 #include <algorithm>
 #include <cctype>
@@ -11,17 +12,9 @@ namespace otpole {
 
 namespace {
 
-std::string lowered(const std::string &text)
-{
-  std::string result = text;
-  for (char &c : result)
-    c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return result;
-}
-
 bool isGround(const std::string &name)
 {
-  std::string key = lowered(name);
+  std::string key = lowerCase(name);
   return key == "0" || key == "gnd";
 }
 
@@ -45,7 +38,7 @@ int Circuit::addNode(const std::string &name)
 {
   if (isGround(name))
     return -1;
-  std::string key = lowered(name);
+  std::string key = lowerCase(name);
   auto found = nodeIndex_.find(key);
   if (found != nodeIndex_.end())
     return found->second;
@@ -59,7 +52,7 @@ int Circuit::node(const std::string &name) const
 {
   if (isGround(name))
     return -1;
-  auto found = nodeIndex_.find(lowered(name));
+  auto found = nodeIndex_.find(lowerCase(name));
   if (found == nodeIndex_.end())
     throw Failure("circuit " + title + " has no node " + name);
   return found->second;
@@ -67,12 +60,12 @@ int Circuit::node(const std::string &name) const
 
 bool Circuit::hasNode(const std::string &name) const
 {
-  return isGround(name) || nodeIndex_.count(lowered(name)) > 0;
+  return isGround(name) || nodeIndex_.count(lowerCase(name)) > 0;
 }
 
 int Circuit::source(const std::string &name) const
 {
-  auto found = sourceIndex_.find(lowered(name));
+  auto found = sourceIndex_.find(lowerCase(name));
   if (found == sourceIndex_.end())
     throw Failure("circuit " + title + " has no source " + name);
   return found->second;
@@ -121,7 +114,7 @@ Circuit buildCircuit(const Deck &deck, const DeviceLibrary &library)
     source.value = card.value;
     source.times = card.times;
     source.values = card.values;
-    circuit.sourceIndex_.emplace(lowered(card.name), circuit.sourceCount());
+    circuit.sourceIndex_.emplace(lowerCase(card.name), circuit.sourceCount());
     circuit.sources.push_back(std::move(source));
   }
 

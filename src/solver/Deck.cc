@@ -3,6 +3,7 @@
 #include "solver/Deck.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 #include "solver/SpiceNumber.hh"
 
 #include <algorithm>
@@ -22,14 +23,6 @@ const int maxNestingDepth = 16;
 
 const std::string devicePrefix = "sky130_fd_pr__";
 
-std::string lowered(const std::string &text)
-{
-  std::string result = text;
-  for (char &c : result)
-    c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return result;
-}
-
 std::string trimmed(const std::string &text)
 {
   std::size_t first = text.find_first_not_of(" \t\r\n");
@@ -41,7 +34,7 @@ std::string trimmed(const std::string &text)
 
 bool isGround(const std::string &node)
 {
-  std::string name = lowered(node);
+  std::string name = lowerCase(node);
   return name == "0" || name == "gnd";
 }
 
@@ -212,7 +205,7 @@ void Reader::readText(const std::string &text, const std::string &file, const st
     // skip a .control block
     if (inControl_) {
       std::vector<Token> words = tokenize(content);
-      if (!words.empty() && lowered(words.front().text) == ".endc")
+      if (!words.empty() && lowerCase(words.front().text) == ".endc")
         inControl_ = false;
       continue;
     }
@@ -240,14 +233,14 @@ void Reader::readLine(const Line &line, const std::filesystem::path &directory, 
 void Reader::readDotCard(const Line &line, const std::vector<Token> &tokens, const std::filesystem::path &directory,
                          int depth)
 {
-  std::string card = lowered(tokens.front().text);
+  std::string card = lowerCase(tokens.front().text);
   const DeckLocation &where = line.where;
 
   // take the cards allowed inside a subcircuit
   if (card == ".ends") {
     if (current_ == &top_)
       fail(where, ".ends with no .subckt");
-    if (tokens.size() > 1 && lowered(tokens[1].text) != lowered(current_->name))
+    if (tokens.size() > 1 && lowerCase(tokens[1].text) != lowerCase(current_->name))
       fail(where, ".ends " + tokens[1].text + " closes .subckt " + current_->name);
     current_ = &top_;
     return;
@@ -266,7 +259,7 @@ void Reader::readDotCard(const Line &line, const std::vector<Token> &tokens, con
         fail(where, "parameters on .subckt " + body.name + " are not supported");
       body.ports.push_back(tokens[i].text);
     }
-    std::string key = lowered(body.name);
+    std::string key = lowerCase(body.name);
     if (subcircuits_.count(key))
       fail(where, "subcircuit " + body.name + " is defined twice");
     current_ = &(subcircuits_[key] = std::move(body));
@@ -356,7 +349,7 @@ void Reader::readOptions(const Line &line, const std::vector<Token> &tokens)
   for (std::size_t i = 1; i < tokens.size(); ++i) {
     if (tokens[i].kind != Token::Kind::Word)
       fail(line.where, "garbled .options");
-    std::string key = lowered(tokens[i].text);
+    std::string key = lowerCase(tokens[i].text);
     std::optional<std::string> value;
     if (i + 1 < tokens.size() && tokens[i + 1].kind == Token::Kind::Equals) {
       if (i + 2 >= tokens.size() || tokens[i + 2].kind != Token::Kind::Word)
@@ -387,7 +380,7 @@ void Reader::readOptions(const Line &line, const std::vector<Token> &tokens)
     }
 
     // accept the settings the solver already follows
-    if (key == "method" && value && lowered(*value) == "trap") {
+    if (key == "method" && value && lowerCase(*value) == "trap") {
       deck.ignoredOptions.push_back(key);
       continue;
     }
@@ -408,7 +401,7 @@ void Reader::readInitialConditions(const Line &line, const std::vector<Token> &t
   // read groups of v ( node ) = value
   std::size_t i = 1;
   while (i < tokens.size()) {
-    if (i + 5 > tokens.size() || lowered(tokens[i].text) != "v" || tokens[i + 1].kind != Token::Kind::Open
+    if (i + 5 > tokens.size() || lowerCase(tokens[i].text) != "v" || tokens[i + 1].kind != Token::Kind::Open
         || tokens[i + 2].kind != Token::Kind::Word || tokens[i + 3].kind != Token::Kind::Close
         || tokens[i + 4].kind != Token::Kind::Equals || i + 5 >= tokens.size())
       fail(line.where, ".ic takes V(node)=value only");
@@ -471,7 +464,7 @@ void Reader::readSource(const Line &line, const std::vector<Token> &tokens)
   source.where = where;
 
   std::size_t i = 3;
-  std::string word = lowered(tokens[i].text);
+  std::string word = lowerCase(tokens[i].text);
   if (word == "dc") {
     if (tokens.size() != 5 || tokens[4].kind != Token::Kind::Word)
       fail(where, "source " + name + " needs one DC value");
@@ -525,7 +518,7 @@ void Reader::readInstance(const Line &line, const std::vector<Token> &tokens)
     if (i + 2 >= tokens.size() || tokens[i].kind != Token::Kind::Word || tokens[i + 1].kind != Token::Kind::Equals
         || tokens[i + 2].kind != Token::Kind::Word)
       fail(line.where, "instance " + instance.name + " has a garbled parameter");
-    instance.parameters.emplace_back(lowered(tokens[i].text), tokens[i + 2].text);
+    instance.parameters.emplace_back(lowerCase(tokens[i].text), tokens[i + 2].text);
     i += 3;
   }
   if (words.size() < 2)
@@ -547,7 +540,7 @@ void Reader::addMosfet(const InstanceCard &instance, const std::string &name, co
   mosfet.gate = nodes[1];
   mosfet.source = nodes[2];
   mosfet.bulk = nodes[3];
-  mosfet.geometry.model = lowered(instance.subcircuit);
+  mosfet.geometry.model = lowerCase(instance.subcircuit);
   mosfet.where = where;
 
   // read the geometry parameters
@@ -598,13 +591,13 @@ void Reader::flatten(const Body &body, const std::string &prefix, const std::vec
   // map local node names to flat ones
   std::map<std::string, std::size_t> portIndex;
   for (std::size_t i = 0; i < body.ports.size(); ++i)
-    portIndex[lowered(body.ports[i])] = i;
+    portIndex[lowerCase(body.ports[i])] = i;
   auto node = [&](const std::string &local) -> std::string {
     if (isGround(local))
       return "0";
     if (prefix.empty())
       return local;
-    auto port = portIndex.find(lowered(local));
+    auto port = portIndex.find(lowerCase(local));
     if (port != portIndex.end())
       return actual[port->second];
     return prefix + "." + local;
@@ -636,7 +629,7 @@ void Reader::flatten(const Body &body, const std::string &prefix, const std::vec
     std::vector<std::string> nodes;
     for (const std::string &local : instance.nodes)
       nodes.push_back(node(local));
-    auto definition = subcircuits_.find(lowered(instance.subcircuit));
+    auto definition = subcircuits_.find(lowerCase(instance.subcircuit));
     if (definition != subcircuits_.end()) {
       const Body &child = definition->second;
       if (!instance.parameters.empty())
@@ -647,7 +640,7 @@ void Reader::flatten(const Body &body, const std::string &prefix, const std::vec
       if (depth + 1 > maxNestingDepth)
         fail(instance.where, "instances nest deeper than " + std::to_string(maxNestingDepth) + " levels");
       flatten(child, element(instance.name), nodes, depth + 1);
-    } else if (lowered(instance.subcircuit).compare(0, devicePrefix.size(), devicePrefix) == 0) {
+    } else if (lowerCase(instance.subcircuit).compare(0, devicePrefix.size(), devicePrefix) == 0) {
       addMosfet(instance, element(instance.name), nodes);
     } else {
       fail(instance.where, "undefined subcircuit " + instance.subcircuit + " in instance " + instance.name);
@@ -666,7 +659,7 @@ void Reader::finish()
   // check that flat names are unique
   std::set<std::string> names;
   auto check = [&](const std::string &name, const DeckLocation &where) {
-    if (!names.insert(lowered(name)).second)
+    if (!names.insert(lowerCase(name)).second)
       fail(where, "element name " + name + " is used twice");
   };
   for (const auto &card : deck.resistors)

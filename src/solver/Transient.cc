@@ -3,6 +3,7 @@
 #include "solver/Transient.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 #include "solver/Engine.hh"
 
 #include <algorithm>
@@ -14,14 +15,6 @@
 namespace otpole {
 
 namespace {
-
-std::string lowered(const std::string &text)
-{
-  std::string result = text;
-  for (char &c : result)
-    c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return result;
-}
 
 std::string timeText(double seconds)
 {
@@ -169,7 +162,7 @@ Waveform TransientResult::column(std::size_t index) const
 
 Waveform TransientResult::voltage(const std::string &node) const
 {
-  std::string key = lowered(node);
+  std::string key = lowerCase(node);
   if (key == "0" || key == "gnd")
     return Waveform(times_, std::vector<double>(times_.size(), 0.0));
   auto found = nodeColumns_.find(key);
@@ -180,7 +173,7 @@ Waveform TransientResult::voltage(const std::string &node) const
 
 Waveform TransientResult::current(const std::string &source) const
 {
-  auto found = sourceColumns_.find(lowered(source));
+  auto found = sourceColumns_.find(lowerCase(source));
   if (found == sourceColumns_.end())
     throw Failure("transient result has no source " + source);
   return column(found->second);
@@ -350,9 +343,9 @@ TransientResult runTransient(const Circuit &circuit, const TransientOptions &opt
     result.kinks_.front() = 0;
   result.width_ = width;
   for (int i = 0; i < nodes; ++i)
-    result.nodeColumns_.emplace(lowered(circuit.nodeNames[static_cast<std::size_t>(i)]), static_cast<std::size_t>(i));
+    result.nodeColumns_.emplace(lowerCase(circuit.nodeNames[static_cast<std::size_t>(i)]), static_cast<std::size_t>(i));
   for (int k = 0; k < circuit.sourceCount(); ++k)
-    result.sourceColumns_.emplace(lowered(circuit.sources[static_cast<std::size_t>(k)].name),
+    result.sourceColumns_.emplace(lowerCase(circuit.sources[static_cast<std::size_t>(k)].name),
                                   static_cast<std::size_t>(nodes + k));
   return result;
 }

@@ -2,7 +2,7 @@
 
 otpole characterises the power-intent cells of sky130_fd_sc_hd, the isolation cells and level shifters that sit across two rails, and writes Liberty that OpenSTA and Yosys read. It extracts the kit's layouts with Magic and checks them against the kit's CDL with netgen. It sweeps every transistor geometry once per corner in ngspice, runs its own transient solver on the extracted RC netlists, and fits each stage with the single-pole method of the paper on transient pair delay of CMOS inverter chains. Because the device tables do not depend on supply voltage, you can characterise a cell again in seconds when a domain voltage moves.
 
-The design is in `doc/` and the review of its faults is in `doc/design_review.rst`.
+You find the user guide in `doc/guide.rst`, the figures of the last recorded run in `doc/results.rst` and the review of the design's faults in `doc/design_review.rst`.
 
 ## Commands
 
