@@ -1,7 +1,7 @@
 Results
 =======
 
-These figures come from one run of ``.ci/run`` on a fresh clone of the code as committed with this file, on this project's 8-core machine with an empty HOME. The run extracted the six cells, swept the tt tables, characterised sky130_fd_sc_hd__lpflow_inputiso1p_1 at tt_025C_1v80, validated it against ngspice and ran ``signoff run signoff/otpole.toml``. Its own reports are ``build/tables/tt_025C_1v80/accuracy.txt``, ``build/report/tt_025C_1v80/lpflow_inputiso1p_1/`` and ``build/signoff/otpole/report.json``, which are not committed.
+These figures come from one run of ``.ci/run`` on a fresh clone of the code as committed with this file, with an empty HOME, held to two cores of this project's 8-core machine by ``taskset -c 0,1``. The run extracted the six cells, swept the tt tables, characterised sky130_fd_sc_hd__lpflow_inputiso1p_1 at tt_025C_1v80, validated it against ngspice and ran ``signoff run signoff/otpole.toml``. Its own reports are ``build/tables/tt_025C_1v80/accuracy.txt``, ``build/report/tt_025C_1v80/lpflow_inputiso1p_1/`` and ``build/signoff/otpole/report.json``, which are not committed.
 
 Device accuracy study
 ---------------------
@@ -90,13 +90,13 @@ Every point of the kit's 7 by 7 grid was simulated. Refinement added these slews
      - 0.4665 ns, 1.0754 ns
      - 0.96
    * - A to X fall
-     - 0.200 ns, 0.467 ns
+     - 0.2024 ns, 0.4665 ns
      - 0.94
    * - SLEEP to X rise
-     - 0.467 ns
-     - 1.0 (the report gave two digits)
+     - 0.4665 ns
+     - 0.997
    * - SLEEP to X fall
-     - 0.200 ns
+     - 0.2024 ns
      - 0.93
 
 Kit median and sign-off
@@ -107,11 +107,11 @@ signoff's ``reference`` gave a median error of 8.92% against the kit's tt tables
 Cost
 ----
 
-The solver ran the 36 solver points of validation in 4.54 s of CPU, 0.126 s a point. ngspice ran 52 points in 49.0 s of CPU in four batches. A lone library load took 9.16 s in the same run, which leaves 0.238 s a point. The solver's cost is therefore 0.53 of ngspice's per point, where the design asks for 0.2 or less, and the miss stands as ``miss:solver-cost``. Counting each deck with its own library load, as a single deck in ngspice costs, the solver takes about a seventieth of ngspice's time.
+The solver ran the 36 solver points of validation in 3.86 s of CPU, 0.107 s a point. ngspice ran 52 points in 36.1 s of CPU in four batches. A lone library load took 5.97 s in the same run, which leaves 0.234 s a point. The solver's cost is therefore 0.46 of ngspice's per point, where the design asks for 0.2 or less, and the miss stands as ``miss:solver-cost``. An earlier run of the same decks on eight cores measured 0.53. Counting each deck with its own library load, as a single deck in ngspice costs, the solver takes about a sixtieth of ngspice's time.
 
-Characterisation of the cell took 224 solver runs in 22.4 s of CPU, including the function check and the input-pin power runs.
+Characterisation of the cell took 224 solver runs in 20.0 s of CPU, including the function check and the input-pin power runs, and the leakage run took 6.0 s of ngspice CPU, most of it the library load.
 
 CI time
 -------
 
-The whole ``.ci/run`` took 458 s of wall time on 8 cores, with 25.5 minutes of user and 1.3 minutes of system CPU time. On 2 cores that CPU time alone divides to about 13.5 minutes of wall time, and the serial parts of the run (the build's link steps, the sign-off's own ngspice runs and the fault builds at 2 jobs each) add to it. The run has not been timed on a 2-core machine.
+The whole ``.ci/run`` took 804 s of wall time on the two cores, with 22.8 minutes of user and 1.2 minutes of system CPU time, well inside the 60 minutes that CI may take on a 2-core machine. The sign-off's three faults took 386 s of it. The previous commit's run on all 8 cores took 458 s.
