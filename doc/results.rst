@@ -107,7 +107,7 @@ signoff's ``reference`` gave a median error of 8.92% against the kit's tt tables
 Cost
 ----
 
-The solver ran the 36 solver points of validation in 3.86 s of CPU, 0.107 s a point. ngspice ran 52 points in 36.1 s of CPU in four batches. A lone library load took 5.97 s in the same run, which leaves 0.234 s a point. The solver's cost is therefore 0.46 of ngspice's per point, where the design asks for 0.2 or less, and the miss stands as ``miss:solver-cost``. An earlier run of the same decks on eight cores measured 0.53. Counting each deck with its own library load, as a single deck in ngspice costs, the solver takes about a sixtieth of ngspice's time.
+The solver ran the 36 solver points of validation in 3.86 s of CPU, 0.107 s a point. ngspice ran 52 points in 36.1 s of CPU in four batches. A lone library load took 5.97 s in the same run, which leaves 0.234 s a point. The solver's cost is therefore 0.46 of ngspice's per point, where the design asks for 0.2 or less, and the miss stands as ``miss:solver-cost``. CPU time depends on what else the machine runs, since cores that share their execution units slow each other: an earlier run of the same decks on eight cores measured 0.53, and one beside other jobs measured 0.98, when a lone library load took 9.3 s. The figure is a benchmark, and no test gates on it. Counting each deck with its own library load, as a single deck in ngspice costs, the solver takes about a sixtieth of ngspice's time.
 
 Characterisation of the cell took 224 solver runs in 20.0 s of CPU, including the function check and the input-pin power runs, and the leakage run took 6.0 s of ngspice CPU, most of it the library load.
 

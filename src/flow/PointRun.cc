@@ -199,8 +199,11 @@ PointResult runWindow(const CellSetup &setup, const DeviceLibrary &devices, cons
   result.transition = transition(result.slewTime, setup.thresholds);
 
   // fit every stage on the path
-  double pinCrossing = *input.crossing(setup.thresholds.input(request.inputEdge) * vpwr, request.inputEdge,
-                                       result.window.start);
+  auto inputCrossing = input.crossing(setup.thresholds.input(request.inputEdge) * vpwr, request.inputEdge,
+                                      result.window.start);
+  if (!inputCrossing)
+    throw Failure(request.name() + ": the input never crosses its delay threshold");
+  double pinCrossing = *inputCrossing;
   double stageInputCrossing = pinCrossing;
   for (const auto &stage : setup.cell.stagesOnPath(request.inputPin, request.inputEdge)) {
     StageResult stageResult;

@@ -147,9 +147,12 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
       batch.cells.emplace_back(i, j);
     }
 
-    // give each point the window that characterisation used
-    for (const auto &point : batch.requests)
-      batch.windows.push_back(pointWindow(setup, point, 0));
+    // give each grid point the window that characterisation used, and each centre a first window
+    for (std::size_t k = 0; k < batch.requests.size(); ++k) {
+      auto [i, j] = batch.cells[k];
+      batch.windows.push_back(batch.isCentre[k] ? pointWindow(setup, batch.requests[k], 0)
+                                                : arcEdge.points[i][j].window);
+    }
     std::string name = arcEdge.arc.relatedPin + "_" + edgeName(arcEdge.edges.output);
     batch.folder = runFolder + "/" + name;
     batches.push_back(batch);
