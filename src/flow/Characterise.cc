@@ -16,8 +16,6 @@
 #include "solver/OperatingPoint.hh"
 #include "tables/DeviceTables.hh"
 
-#include <sys/resource.h>
-
 #include <algorithm>
 #include <cctype>
 #include <cmath>
@@ -114,13 +112,6 @@ LibertyPgType libertyPgType(PgType type)
 
 }  // namespace
 
-double childrenCpuSeconds()
-{
-  struct rusage usage;
-  getrusage(RUSAGE_CHILDREN, &usage);
-  return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
-
 void checkFunction(const CellSetup &setup, const DeviceLibrary &devices, std::ostream &log)
 {
   double vpwr = setup.deck.vpwr;
@@ -173,10 +164,9 @@ LeakageResult measureLeakage(const CellSetup &setup, const std::string &runFolde
   // run the four states in one ngspice process
   std::string text = fillTemplate(setup.leakageTemplate, isolationLeakageValues(setup.deck, data, enable));
   std::ofstream(runFolder + "/leakage.sp") << text;
-  double before = childrenCpuSeconds();
   SpiceRun run = runSpice(runFolder, "leakage.sp");
   SpiceResults values = parseSpiceOutput(run.logText);
-  result.cpuSeconds = childrenCpuSeconds() - before;
+  result.cpuSeconds = run.cpuSeconds;
 
   // file each state and rail
   for (const auto &state : leakageStates(setup.cell)) {

@@ -61,9 +61,6 @@ struct CellResult
   CellModel model;
 };
 
-// CPU seconds of every finished child process so far, ngspice runs among them.
-double childrenCpuSeconds();
-
 // Check the stated function: the DC state of every input vector, and every output edge by a
 // transient from the opposite state. Throws Failure naming the vector or edge that disagrees.
 void checkFunction(const CellSetup &setup, const DeviceLibrary &devices, std::ostream &log);

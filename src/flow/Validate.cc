@@ -11,15 +11,11 @@
 #include "solver/Circuit.hh"
 #include "solver/Deck.hh"
 
-#include <sys/resource.h>
-
 #include <algorithm>
-#include <atomic>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
-#include <thread>
 
 namespace otpole {
 
@@ -43,7 +39,6 @@ struct Batch
   std::vector<PointWindow> windows;
   std::string folder;
   std::vector<std::pair<std::string, SpiceResults>> results;
-  std::string error;
 };
 
 }  // namespace
@@ -169,23 +164,14 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
 
   // run the batches on the workers, one ngspice process each
   log << "  validate: " << batches.size() << " ngspice batches on " << workers << " workers\n";
-  double spiceBefore = childrenCpuSeconds();
-  std::atomic<std::size_t> next{0};
-  std::vector<std::thread> threads;
-  for (int w = 0; w < std::max(1, workers); ++w)
-    threads.emplace_back([&]() {
-      for (std::size_t b = next++; b < batches.size(); b = next++) {
-        try {
-          SpiceRun run = runSpice(batches[b].folder, "batch.sp");
-          batches[b].results = parsePointOutput(run.logText);
-        } catch (const Failure &failure) {
-          batches[b].error = failure.what();
-        }
-      }
-    });
-  for (auto &thread : threads)
-    thread.join();
-  figures.spiceCpuSeconds = childrenCpuSeconds() - spiceBefore;
+  std::vector<SpiceJob> jobs;
+  for (const auto &batch : batches)
+    jobs.push_back({batch.folder, "batch.sp"});
+  std::vector<SpiceRun> runs = runSpiceJobs(jobs, std::max(1, workers));
+  for (std::size_t b = 0; b < batches.size(); ++b) {
+    batches[b].results = parsePointOutput(runs[b].logText);
+    figures.spiceCpuSeconds += runs[b].cpuSeconds;
+  }
   figures.spiceBatches = long(batches.size());
 
   // measure one library load alone, to take it out of the per-point cost
@@ -194,12 +180,7 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
   std::ofstream(loadFolder + "/load.sp") << "* model library load alone\n.lib " << setup.deck.models << " "
                                          << setup.deck.process << "\nvload a 0 1\nrload a 0 1k\n.op\n"
                                          << ".control\nrun\nprint v(a)\nquit\n.endc\n.end\n";
-  double loadBefore = childrenCpuSeconds();
-  runSpice(loadFolder, "load.sp");
-  figures.spiceLoadCpuSeconds = childrenCpuSeconds() - loadBefore;
-  for (const auto &batch : batches)
-    if (!batch.error.empty())
-      throw Failure("validate: " + batch.error);
+  figures.spiceLoadCpuSeconds = runSpice(loadFolder, "load.sp").cpuSeconds;
 
   // compare each point
   for (const auto &batch : batches) {

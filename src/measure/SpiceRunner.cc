@@ -5,15 +5,21 @@
 #include "common/Failure.hh"
 #include "common/Text.hh"
 
+#include <algorithm>
+#include <atomic>
 #include <cctype>
 #include <cerrno>
+#include <cstdio>
 #include <cstdlib>
 #include <cstring>
 #include <filesystem>
 #include <fstream>
+#include <mutex>
 #include <sstream>
+#include <thread>
 
 #include <fcntl.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -90,13 +96,19 @@ SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, con
   // ngspice built with OpenMP sets its own thread count (2 unless num_threads is set) and ignores
   // OMP_NUM_THREADS, and "-D num_threads=1" did not stop its second thread, so the run folder gets
   // a .spiceinit that sets the variable.
+  // Write it under a name of this run and rename it, since runs of a batch may share a folder and an
+  // ngspice starting beside a half-written file would run with two threads.
   std::string spiceInit = (folder / ".spiceinit").string();
+  std::ostringstream unique;
+  unique << spiceInit << "." << ::getpid() << "." << std::this_thread::get_id();
   {
-    std::ofstream init(spiceInit);
+    std::ofstream init(unique.str());
     init << "set num_threads=1\n";
     if (!init)
-      throw Failure("ngspice run: cannot write " + spiceInit);
+      throw Failure("ngspice run: cannot write " + unique.str());
   }
+  if (std::rename(unique.str().c_str(), spiceInit.c_str()) != 0)
+    throw Failure("ngspice run: cannot write " + spiceInit);
 
   // build the arguments and environment before forking
   std::string executable = findProgram(program);
@@ -135,9 +147,12 @@ SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, con
     ::_exit(127);
   }
   int status = 0;
-  while (::waitpid(child, &status, 0) < 0)
+  struct rusage usage {};
+  while (::wait4(child, &status, 0, &usage) < 0)
     if (errno != EINTR)
       throw Failure("ngspice run: lost the process of " + deckText);
+  double cpuSeconds = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec
+      + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 
   // fail on the exit status, a missing log or an error line
   std::string outputLines = readFile(outputText);
@@ -149,13 +164,55 @@ SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, con
   }
   if (!fs::is_regular_file(log))
     throw Failure("ngspice run: " + deckText + " left no log " + log.string());
-  SpiceRun run{log.string(), readFile(log.string())};
+  SpiceRun run{log.string(), readFile(log.string()), cpuSeconds};
   std::vector<std::string> errors = spiceErrorLines(run.logText);
   std::vector<std::string> outputErrors = spiceErrorLines(outputLines);
   errors.insert(errors.end(), outputErrors.begin(), outputErrors.end());
   if (!errors.empty())
     throw Failure("ngspice run: " + deckText + " reported " + joined(errors));
   return run;
+}
+
+std::vector<SpiceRun> runSpiceJobs(const std::vector<SpiceJob> &jobs, int parallel, const std::string &program)
+{
+  if (parallel < 1)
+    throw Failure("ngspice run: at least one worker is needed");
+  std::vector<SpiceRun> runs(jobs.size());
+  std::vector<std::string> failures(jobs.size());
+  std::mutex printing;
+
+  // take jobs in order on each worker thread
+  std::atomic<std::size_t> next{0};
+  auto work = [&]() {
+    for (std::size_t k = next++; k < jobs.size(); k = next++) {
+      const SpiceJob &job = jobs[k];
+      {
+        std::lock_guard<std::mutex> lock(printing);
+        std::printf("ngspice started on %s/%s\n", job.folder.c_str(), job.deck.c_str());
+        std::fflush(stdout);
+      }
+      try {
+        runs[k] = runSpice(job.folder, job.deck, program);
+      } catch (const Failure &failure) {
+        failures[k] = failure.what();
+      }
+      std::lock_guard<std::mutex> lock(printing);
+      std::printf("ngspice finished %s/%s in %.1f s of CPU%s\n", job.folder.c_str(), job.deck.c_str(),
+                  runs[k].cpuSeconds, failures[k].empty() ? "" : ", with an error");
+      std::fflush(stdout);
+    }
+  };
+  std::vector<std::thread> threads;
+  for (int w = 0; w < std::min<int>(parallel, int(jobs.size())); ++w)
+    threads.emplace_back(work);
+  for (auto &thread : threads)
+    thread.join();
+
+  // report the first failure in job order
+  for (const auto &failure : failures)
+    if (!failure.empty())
+      throw Failure(failure);
+  return runs;
 }
 
 }  // namespace otpole

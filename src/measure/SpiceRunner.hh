@@ -11,6 +11,14 @@ struct SpiceRun
 {
   std::string log;       // path of the log that ngspice wrote
   std::string logText;
+  double cpuSeconds = 0.0;  // user and system time of the ngspice process
+};
+
+// One deck in its run folder, for a batch of runs.
+struct SpiceJob
+{
+  std::string folder;
+  std::string deck;
 };
 
 // Run "ngspice -b DECK -o LOG" in the run folder on one thread: OMP_NUM_THREADS=1, and a
@@ -20,6 +28,11 @@ struct SpiceRun
 // the log or the program's output. No time limit is set. program names another executable in its
 // place for tests.
 SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, const std::string &program = "ngspice");
+
+// Run the jobs as separate ngspice processes, at most `parallel` at a time, and print each start and
+// finish. Every job runs even when one fails; then the first failure, in job order, is thrown.
+std::vector<SpiceRun> runSpiceJobs(const std::vector<SpiceJob> &jobs, int parallel,
+                                   const std::string &program = "ngspice");
 
 // The lines of an ngspice log or output that report an error: a line that begins with "error",
 // and lines that say a simulation was interrupted or aborted or that its timestep became too small.

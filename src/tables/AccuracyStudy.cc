@@ -3,6 +3,7 @@
 #include "tables/AccuracyStudy.hh"
 
 #include "common/Failure.hh"
+#include "measure/SpiceRunner.hh"
 #include "tables/Ngspice.hh"
 #include "tables/RawFile.hh"
 #include "tables/TableBuilder.hh"
@@ -300,7 +301,7 @@ StudyReport runAccuracyStudy(const StudyRequest &request)
   makeFolder(runFolder);
   std::string deckFolder = request.deckFolder.empty() ? defaultTableDeckFolder() : request.deckFolder;
   std::string deckTemplate = readTextFile(deckFolder + "/study.sp");
-  std::vector<NgspiceJob> jobs;
+  std::vector<SpiceJob> jobs;
   std::vector<std::string> rawFiles;
   std::vector<std::vector<int>> assigned(workers);
   for (int p = 0; p < request.samples; ++p)
@@ -333,13 +334,13 @@ StudyReport runAccuracyStudy(const StudyRequest &request)
                                      {"devices", "commands"});
     writeTextFile(runFolder + "/" + stem + ".sp", deck);
     std::remove((runFolder + "/" + raw).c_str());
-    jobs.push_back(NgspiceJob{runFolder, stem + ".sp", stem + ".log"});
+    jobs.push_back(SpiceJob{runFolder, stem + ".sp"});
     rawFiles.push_back(runFolder + "/" + raw);
   }
 
   // run the workers
   StudyReport report;
-  for (const auto &result : runNgspice(jobs, workers))
+  for (const auto &result : runSpiceJobs(jobs, workers))
     report.ngspiceCpuSeconds += result.cpuSeconds;
 
   // set up the figures of every geometry

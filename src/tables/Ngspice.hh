@@ -35,24 +35,6 @@ struct MeteredDevice
 std::string deviceLines(const MeteredDevice &device);
 std::string ammeter(const MeteredDevice &device, char terminal);
 
-// One ngspice run: a deck inside a run folder, its log beside it.
-struct NgspiceJob
-{
-  std::string folder;
-  std::string deck;  // file name inside folder
-  std::string log;   // file name inside folder
-};
-
-struct NgspiceResult
-{
-  double cpuSeconds = 0.0;
-};
-
-// Runs the jobs as separate ngspice processes, one thread each, at most `parallel` at a time.
-// Writes a .spiceinit into each job folder to hold ngspice to one thread.
-// Throws Failure when a process cannot start or exits non-zero.
-std::vector<NgspiceResult> runNgspice(const std::vector<NgspiceJob> &jobs, int parallel);
-
 // CPU seconds this process has used so far.
 double processCpuSeconds();
 

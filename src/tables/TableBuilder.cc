@@ -3,6 +3,7 @@
 #include "tables/TableBuilder.hh"
 
 #include "common/Failure.hh"
+#include "measure/SpiceRunner.hh"
 #include "tables/Ngspice.hh"
 #include "tables/RawFile.hh"
 #include "tables/TableFile.hh"
@@ -498,7 +499,7 @@ TableBuildReport buildTables(const TableBuildRequest &request)
   std::string deckFolder = request.deckFolder.empty() ? defaultTableDeckFolder() : request.deckFolder;
   std::string deckTemplate = readTextFile(deckFolder + "/sweep.sp");
   std::string devices = deckDevices(plan);
-  std::vector<NgspiceJob> jobs;
+  std::vector<SpiceJob> jobs;
   std::vector<std::string> rawFiles;
   for (int w = 0; w < workers; ++w) {
     std::string stem = "sweep_" + std::to_string(w);
@@ -512,7 +513,7 @@ TableBuildReport buildTables(const TableBuildRequest &request)
                                      {"devices", "commands"});
     writeTextFile(runFolder + "/" + stem + ".sp", deck);
     std::remove((runFolder + "/" + stem + ".raw").c_str());
-    jobs.push_back(NgspiceJob{runFolder, stem + ".sp", stem + ".log"});
+    jobs.push_back(SpiceJob{runFolder, stem + ".sp"});
     rawFiles.push_back(runFolder + "/" + stem + ".raw");
   }
 
@@ -521,7 +522,7 @@ TableBuildReport buildTables(const TableBuildRequest &request)
   report.pointsPerAxis = n;
   report.bytesPerGeometry = storage.first;
   report.bytesPerWorker = storage.second;
-  for (const auto &result : runNgspice(jobs, workers))
+  for (const auto &result : runSpiceJobs(jobs, workers))
     report.ngspiceCpuSeconds += result.cpuSeconds;
   double assemblyStart = processCpuSeconds();
 

@@ -142,3 +142,30 @@ TEST(SpiceRunner, ErrorLinesAreFound)
   EXPECT_EQ(lines[0], "Error: measure  delay  trig(TARG) : out of interval");
   EXPECT_TRUE(spiceErrorLines("Circuit: * probe\ndelay = 1e-10\n").empty());
 }
+
+TEST(SpiceRunner, JobsShareAFolderAndReportTheFirstFailure)
+{
+  std::printf("running four jobs in one folder on two workers\n");
+  std::string folder = runFolder("jobs");
+  for (int k = 0; k < 4; ++k)
+    writeText(folder + "/job" + std::to_string(k) + ".sp", "* job\n.end\n");
+  std::string program = fakeProgram(folder, "echo \"name = 1\" > \"$4\"");
+  std::vector<SpiceJob> jobs;
+  for (int k = 0; k < 4; ++k)
+    jobs.push_back({folder, "job" + std::to_string(k) + ".sp"});
+  std::vector<SpiceRun> runs = runSpiceJobs(jobs, 2, program);
+  ASSERT_EQ(runs.size(), 4u);
+  for (int k = 0; k < 4; ++k)
+    EXPECT_NE(runs[k].log.find("job" + std::to_string(k) + ".log"), std::string::npos);
+
+  // fail the third job only, and still run the fourth
+  std::printf("failing one job of four\n");
+  std::string failing = fakeProgram(folder, "if [ \"$2\" = job2.sp ]; then exit 3; fi\necho \"name = 1\" > \"$4\"");
+  try {
+    runSpiceJobs(jobs, 2, failing);
+    ADD_FAILURE() << "a failed job passed";
+  } catch (const Failure &failure) {
+    EXPECT_NE(std::string(failure.what()).find("job2.sp"), std::string::npos) << failure.what();
+  }
+  EXPECT_THROW(runSpiceJobs(jobs, 0, program), Failure);
+}
