@@ -89,7 +89,7 @@ std::string deviceLines(const MeteredDevice &device)
   lines += device.instance + " " + drain + " " + gate + " " + source + " " + bulk + " " + g.model + " w=" + number(g.width)
       + " l=" + number(g.length) + " nf=" + std::to_string(g.fingers) + " ad=" + number(device.drainArea)
       + " as=" + number(device.sourceArea) + " pd=" + number(device.drainPerimeter)
-      + " ps=" + number(device.sourcePerimeter) + "\n";
+      + " ps=" + number(device.sourcePerimeter) + (device.noDiffusionResistance ? " nrd=0 nrs=0" : "") + "\n";
   return lines;
 }
 

@@ -31,6 +31,7 @@ struct MeteredDevice
   std::string drain, gate, source, bulk;  // nodes
   double drainArea = 0.0, sourceArea = 0.0, drainPerimeter = 0.0, sourcePerimeter = 0.0;
   bool meterDrain = false, meterGate = false, meterSource = false, meterBulk = false;
+  bool noDiffusionResistance = false;  // nrd = nrs = 0 in place of the kit's default of 0.14 / W
 };
 std::string deviceLines(const MeteredDevice &device);
 std::string ammeter(const MeteredDevice &device, char terminal);

@@ -127,6 +127,12 @@ MeteredDevice junctionDevice(const Plan &plan, int model, int probe)
   device.drainArea = geometry.area;
   device.drainPerimeter = geometry.perimeter;
   device.meterDrain = true;
+
+  // measure the junction alone
+  // The kit's wrapper puts rsh times nrd (0.14 / W squares) and the rbodymod = 1 network in series
+  // with the junction. At ss and 100 C their drop cut a probe's current at 0.65 V forward by a fifth,
+  // which made the probes disagree with any split into area, perimeter and gate edge.
+  device.noDiffusionResistance = true;
   return device;
 }
 
@@ -156,6 +162,18 @@ std::string saveLine(const std::vector<std::string> &vectors)
 std::string probe(const MeteredDevice &device, const char *output)
 {
   return modelInstance(device.instance, device.geometry.model) + "[" + output + "]";
+}
+
+// Short the body resistance network of every junction probe, since nrd = 0 cannot reach it.
+// BSIM4 holds a body conductance at 1000 S or below, so 1 mOhm is the firmest short it takes.
+std::string junctionBodyShorts(const Plan &plan)
+{
+  std::string text;
+  for (std::size_t m = 0; m < plan.models.size(); ++m)
+    for (std::size_t c = 0; c < junctionProbes().size(); ++c)
+      for (const char *resistance : {"rbdb", "rbsb", "rbpb", "rbpd", "rbps"})
+        text += "alter " + probe(junctionDevice(plan, int(m), int(c)), resistance) + " = 1e-3\n";
+  return text;
 }
 
 std::vector<std::string> mainVectors(const Plan &plan, int i)
@@ -195,6 +213,7 @@ std::string workerCommands(const Plan &plan, int worker, const std::string &rawN
         vectors.push_back(probe(device, "capbd"));
       }
     UniformAxis jn = edgeAxis();
+    text += junctionBodyShorts(plan);
     text += "delete all\n" + saveLine(vectors);
     text += "dc vjn " + number(jn.start) + " " + number(jn.stop()) + " " + number(jn.step) + "\n";
     text += "write " + rawName + "\ndestroy all\n";

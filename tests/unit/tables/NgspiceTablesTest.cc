@@ -52,3 +52,24 @@ TEST(TablesNgspice, CoarseGridIsCaughtByTheStudy)
     EXPECT_EQ(line(step).find("MISSES"), std::string::npos) << step;
   }
 }
+
+TEST(TablesNgspice, JunctionSplitHoldsAtSlowHotCorner)
+{
+  const char *root = std::getenv("PDK_ROOT");
+  ASSERT_TRUE(root && *root) << "PDK_ROOT is not set, so the ngspice test cannot run";
+
+  // sweep one PMOS at ss and 100 C, where the probes' forward currents reach tens of microamperes
+  // Before the probes were swept without diffusion and body resistance, this build stopped on the
+  // junction current's split at 0.65 V forward.
+  std::printf("sweeping sky130_fd_pr__pfet_01v8_hvt W 1.0 L 0.15 at ss and 100 C at a 0.1 V step in ngspice\n");
+  TableBuildRequest request;
+  request.identity = CornerIdentity{"ss_100C_1v60", "ss", 100.0};
+  request.geometries = {Geometry{"sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, 1}};
+  request.library = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+  request.folder = testing::TempDir() + "otpole_tables_ngspice_ss";
+  request.workers = 2;
+  request.step = 0.1;
+  makeFolder(request.folder);
+  TableBuildReport built = buildTables(request);
+  EXPECT_EQ(built.files.size(), 2u);
+}

@@ -104,4 +104,9 @@ TEST(TableBuilder, MeteredDeviceLines)
   EXPECT_NE(lines.find("xm0 d_xm0_d g s 0_xm0_b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0 as=0 pd=0.42 ps=0.42"),
             std::string::npos);
   EXPECT_EQ(modelInstance("xm0", device.geometry.model), "@m.xm0.msky130_fd_pr__nfet_01v8");
+
+  // a junction probe has no diffusion resistance
+  EXPECT_EQ(lines.find("nrd="), std::string::npos);
+  device.noDiffusionResistance = true;
+  EXPECT_NE(deviceLines(device).find(" ps=0.42 nrd=0 nrs=0\n"), std::string::npos);
 }
