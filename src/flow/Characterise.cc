@@ -201,6 +201,7 @@ ArcEdgeResult characteriseArcEdge(const CellSetup &setup, const DeviceLibrary &d
     std::vector<PointFigures> figures;
     for (double load : result.loads) {
       PointRequest request;
+      request.stageEnergy = slew == result.slews[middle(result.slews)] && load == result.loads[middle(result.loads)];
       request.inputPin = arc.relatedPin;
       request.outputPin = arc.outputPin;
       request.sideStates = arc.sideStates;
@@ -447,6 +448,25 @@ LibraryModel libraryModel(const CellSetup &setup, const std::vector<CellModel> &
   return library;
 }
 
+void writeStageEnergies(const PointResult &point, std::ostream &out)
+{
+  for (std::size_t s = 0; s < point.stages.size(); ++s) {
+    const StageResult &stage = point.stages[s];
+    if (!stage.energy)
+      throw Failure(point.request.name() + ": stage " + std::to_string(s + 1) + " has no energy figures");
+    const StageEnergy &energy = *stage.energy;
+    double share = energy.supplyEnergy > 0.0 ? energy.shortCircuit.total() / energy.supplyEnergy : 0.0;
+    out << "  stage " << s + 1 << " (" << stage.node << ", input " << edgeName(stage.inputEdge) << "): Vtn "
+        << std::fixed << std::setprecision(3) << energy.vtn << " V, |Vtp| " << energy.vtp << " V, "
+        << windowText(energy.window, energy.rail, energy.vtn, energy.vtp) << "\n";
+    out << "    short-circuit " << std::setprecision(4) << energy.shortCircuit.total() * 1e15 << " fJ (linear "
+        << energy.shortCircuit.linear * 1e15 << ", saturated " << energy.shortCircuit.saturated * 1e15
+        << "), C VDD^2 " << energy.capacitiveEnergy * 1e15 << " fJ (C " << energy.switchedCapacitance * 1e15
+        << " fF), supply " << energy.supplyEnergy * 1e15 << " fJ, short-circuit share of supply "
+        << std::setprecision(1) << 100.0 * share << "%" << std::defaultfloat << std::setprecision(6) << "\n";
+  }
+}
+
 void writeCellReport(const CellResult &result, std::ostream &out)
 {
   out << "# " << result.cell << "\n\n";
@@ -471,6 +491,12 @@ void writeCellReport(const CellResult &result, std::ostream &out)
       for (const auto &point : row)
         worstShape = std::max(worstShape, point.stages.back().fit.residualWorst);
     out << "  worst exponential residual of the output stage " << worstShape << " of the swing\n";
+  }
+  for (const auto &arcEdge : result.arcEdges) {
+    const PointResult &point = arcEdge.points[middle(arcEdge.slews)][middle(arcEdge.loads)];
+    out << "stage energy of " << arcEdge.arc.name() << " output " << edgeName(arcEdge.edges.output) << " at slew "
+        << point.request.slew * 1e9 << " ns and load " << point.request.load * 1e15 << " fF\n";
+    writeStageEnergies(point, out);
   }
   for (const auto &[arc, delays] : result.pairDelays) {
     out << "pair delays of " << arc << " at the grid's middle point:";

@@ -79,6 +79,10 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
 // The library around the characterised cells.
 LibraryModel libraryModel(const CellSetup &setup, const std::vector<CellModel> &cells);
 
+// Each stage's short-circuit energy beside its C VDD^2 term and supply energy, for a point run
+// that measured them. Throws Failure when a stage has no energy figures.
+void writeStageEnergies(const PointResult &point, std::ostream &out);
+
 // A short text report of one cell.
 void writeCellReport(const CellResult &result, std::ostream &out);
 

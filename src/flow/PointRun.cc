@@ -205,6 +205,11 @@ PointResult runWindow(const CellSetup &setup, const DeviceLibrary &devices, cons
     throw Failure(request.name() + ": the input never crosses its delay threshold");
   double pinCrossing = *inputCrossing;
   double stageInputCrossing = pinCrossing;
+  StagePlace place;
+  place.inputNet = place.inputNode = request.inputPin;
+  place.inputEdge = request.inputEdge;
+  place.start = result.window.start;
+  place.stop = result.window.stop;
   for (const auto &stage : setup.cell.stagesOnPath(request.inputPin, request.inputEdge)) {
     StageResult stageResult;
     stageResult.node = stage.extractedName == request.outputPin ? request.outputPin
@@ -213,7 +218,18 @@ PointResult runWindow(const CellSetup &setup, const DeviceLibrary &devices, cons
     Edge edge = waveform.at(result.window.stop) > waveform.at(result.window.start) ? Edge::Rise : Edge::Fall;
     stageResult.fit = fitStage(waveform, edge, setup.edgeThresholds(edge), 0.0, setup.railVoltage(stage.rail));
     stageResult.inputCrossing = stageInputCrossing;
+    stageResult.inputEdge = place.inputEdge;
     stageInputCrossing = stageResult.fit.delayCrossing;
+
+    // measure the stage's energy, when asked
+    place.outputNet = stage.extractedName;
+    place.outputNode = stageResult.node;
+    place.rail = setup.railVoltage(stage.rail);
+    if (request.stageEnergy)
+      stageResult.energy = stageEnergy(circuit, run, place);
+    place.inputNet = stage.extractedName;
+    place.inputNode = stageResult.node;
+    place.inputEdge = edge;
     result.stages.push_back(stageResult);
   }
   if (result.stages.empty() || result.stages.back().node != request.outputPin)

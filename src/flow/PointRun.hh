@@ -4,10 +4,12 @@
 
 #include "common/DeviceModel.hh"
 #include "flow/CellSetup.hh"
+#include "flow/StageEnergy.hh"
 #include "pole/ClosedForm.hh"
 #include "pole/StageFit.hh"
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -22,6 +24,7 @@ struct PointRequest
   Edge inputEdge = Edge::Rise;
   Edge outputEdge = Edge::Rise;
   bool outputSwitches = true;
+  bool stageEnergy = false;  // also measure each stage's short-circuit and supply energy
   double slew = 0.0;  // table slew, s
   double load = 0.0;  // F
 
@@ -41,6 +44,8 @@ struct StageResult
   std::string node;
   StageFit fit;
   double inputCrossing = 0.0;  // crossing of the stage's input at its delay threshold, s
+  Edge inputEdge = Edge::Rise;
+  std::optional<StageEnergy> energy;  // when the request asks for it
 };
 
 struct PointResult
