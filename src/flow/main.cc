@@ -1,7 +1,9 @@
 // otpole command
 
+#include "flow/Chain.hh"
 #include "flow/Commands.hh"
 #include "flow/Pending.hh"
+#include "report/Command.hh"
 #include "tables/Command.hh"
 
 #include <cstring>
@@ -23,6 +25,8 @@ const Command commands[] = {
     {"simulate", otpole::simulateMain, "run the solver on a filled deck and print its statistics"},
     {"tables", otpole::tablesMain, "sweep device tables for geometries given by hand"},
     {"pending", otpole::pendingMain, "print signoff/pending and refuse accuracy gates on it"},
+    {"report", otpole::reportMain, "judge each cell's kit median from signoff's reference tables and plot the errors"},
+    {"chain", otpole::chainMain, "compare the solver's pair delays on two kit inverter chains with ngspice"},
 };
 
 void usage()

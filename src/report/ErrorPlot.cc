@@ -1,0 +1,203 @@
+// Kit error histograms
+
+#include "report/ErrorPlot.hh"
+
+#include "common/Failure.hh"
+#include "common/Text.hh"
+
+#include <cerrno>
+#include <cstdlib>
+#include <cstring>
+#include <filesystem>
+#include <fstream>
+#include <iomanip>
+#include <map>
+#include <sstream>
+
+#include <fcntl.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+namespace otpole {
+
+namespace {
+
+std::string readFile(const std::string &path)
+{
+  std::ifstream file(path);
+  std::ostringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+std::string shortName(const std::string &cell)
+{
+  std::size_t separator = cell.find("__");
+  return separator == std::string::npos ? cell : cell.substr(separator + 2);
+}
+
+std::string findProgram(const std::string &program)
+{
+  if (program.find('/') != std::string::npos) {
+    if (::access(program.c_str(), X_OK) != 0)
+      throw Failure("plot: " + program + " cannot be run");
+    return program;
+  }
+  const char *path = std::getenv("PATH");
+  std::istringstream folders(path ? path : "");
+  for (std::string folder; std::getline(folders, folder, ':');) {
+    std::string candidate = (folder.empty() ? std::string(".") : folder) + "/" + program;
+    if (::access(candidate.c_str(), X_OK) == 0)
+      return candidate;
+  }
+  throw Failure("plot: " + program + " is not on PATH; install Debian's gnuplot-nox");
+}
+
+// Quote a string for gnuplot's single quotes, in which '' stands for one quote.
+std::string gnuplotString(const std::string &text)
+{
+  std::string out = "'";
+  for (char c : text)
+    out += c == '\'' ? std::string("''") : std::string(1, c);
+  return out + "'";
+}
+
+// Run the program with its output and errors in the log, and fail on a non-zero exit.
+void runPlotProgram(const std::string &program, const std::vector<std::string> &arguments, const std::string &log)
+{
+  std::string executable = findProgram(program);
+  std::vector<std::string> words = arguments;
+  words.insert(words.begin(), program);
+  std::vector<char *> argv;
+  for (std::string &word : words)
+    argv.push_back(word.data());
+  argv.push_back(nullptr);
+
+  pid_t child = ::fork();
+  if (child < 0)
+    throw Failure("plot: cannot fork: " + std::string(std::strerror(errno)));
+  if (child == 0) {
+    int sink = ::open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    if (sink < 0)
+      ::_exit(126);
+    ::dup2(sink, 1);
+    ::dup2(sink, 2);
+    ::close(sink);
+    int input = ::open("/dev/null", O_RDONLY);
+    if (input >= 0)
+      ::dup2(input, 0);
+    ::execv(executable.c_str(), argv.data());
+    ::_exit(127);
+  }
+  int status = 0;
+  while (::waitpid(child, &status, 0) < 0)
+    if (errno != EINTR)
+      throw Failure("plot: lost the process of " + program);
+  if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+    std::string how = WIFEXITED(status) ? "exited with " + std::to_string(WEXITSTATUS(status))
+                                        : "ended by signal " + std::to_string(WTERMSIG(status));
+    std::string message = trimmed(readFile(log));
+    throw Failure("plot: " + program + " " + how + (message.empty() ? "" : ": " + message) + " (log " + log + ")");
+  }
+}
+
+}  // namespace
+
+const char *arcClassName(ArcClass arcClass)
+{
+  return arcClass == ArcClass::Enable ? "enable" : "data";
+}
+
+ArcClass arcClassOf(const CellDescription &cell, const std::string &arc)
+{
+  std::size_t dash = arc.find('-');
+  if (dash == std::string::npos || dash == 0 || dash + 1 == arc.size() || arc.find('-', dash + 1) != std::string::npos)
+    throw Failure(cell.name + ": arc " + arc + " is not written FROM-TO");
+  std::string from = arc.substr(0, dash), to = arc.substr(dash + 1);
+  if (to != cell.outputPin().name)
+    throw Failure(cell.name + ": arc " + arc + " ends on " + to + ", not on the output " + cell.outputPin().name);
+  const SignalPin &pin = cell.pin(from);
+  if (pin.role == PinRole::Enable)
+    return ArcClass::Enable;
+  if (pin.role == PinRole::Data)
+    return ArcClass::Data;
+  throw Failure(cell.name + ": pin " + from + " of arc " + arc + " is neither a data nor an enable pin");
+}
+
+std::vector<ArcClass> classifyRows(const std::vector<ReferenceRow> &rows, const std::string &cellsFolder)
+{
+  std::map<std::string, CellDescription> cells;
+  std::vector<ArcClass> classes;
+  for (const auto &row : rows) {
+    auto found = cells.find(row.cell);
+    if (found == cells.end())
+      found = cells.emplace(row.cell, loadCell(cellsFolder + "/" + shortName(row.cell) + ".toml")).first;
+    classes.push_back(arcClassOf(found->second, row.arc));
+  }
+  return classes;
+}
+
+std::vector<ErrorPlot> plotErrors(const std::vector<ReferenceRow> &rows, const std::vector<ArcClass> &classes,
+                                  const PlotSettings &settings, std::ostream &log)
+{
+  if (rows.size() != classes.size())
+    throw Failure("plot: " + std::to_string(rows.size()) + " rows with " + std::to_string(classes.size()) + " classes");
+  std::filesystem::create_directories(settings.folder);
+  if (!std::filesystem::is_regular_file(settings.script))
+    throw Failure("plot: no plot script " + settings.script);
+
+  std::vector<ErrorPlot> plots;
+  for (ArcClass arcClass : {ArcClass::Data, ArcClass::Enable}) {
+    std::string stem = settings.folder + "/kit_error_" + arcClassName(arcClass);
+    ErrorPlot plot;
+    plot.arcClass = arcClass;
+    plot.png = stem + ".png";
+
+    // write the signed errors of each table kind
+    std::map<TableKind, std::string> files;
+    for (TableKind kind : {TableKind::Delay, TableKind::Transition}) {
+      std::ostringstream data;
+      std::size_t count = 0;
+      data << "# " << settings.corner << ", " << arcClassName(arcClass) << " arcs, " << tableKindName(kind)
+           << " tables: 100 (own - kit) / kit in percent, cell, arc, table, index\n";
+      for (std::size_t k = 0; k < rows.size(); ++k) {
+        if (classes[k] != arcClass || rows[k].kind() != kind)
+          continue;
+        const ReferenceRow &row = rows[k];
+        data << std::setprecision(8) << row.signedErrorPct() << " " << row.cell << " " << row.arc << " "
+             << row.table << " \"" << row.index << "\"\n";
+        ++count;
+      }
+      (kind == TableKind::Delay ? plot.delayEntries : plot.transitionEntries) = count;
+      if (count == 0)
+        continue;
+      files[kind] = stem + "_" + tableKindName(kind) + ".dat";
+      std::ofstream out(files[kind]);
+      out << data.str();
+      if (!out)
+        throw Failure("plot: cannot write " + files[kind]);
+    }
+    if (files.empty()) {
+      log << "report: " << settings.corner << " has no " << arcClassName(arcClass) << " arcs, so it has no "
+          << arcClassName(arcClass) << " histogram\n";
+      continue;
+    }
+
+    // run gnuplot on the script
+    std::error_code ignored;
+    std::filesystem::remove(plot.png, ignored);
+    std::string heading = settings.corner + ", " + arcClassName(arcClass) + " arcs against the kit's tables";
+    std::string variables = "delay=" + gnuplotString(files.count(TableKind::Delay) ? files[TableKind::Delay] : "")
+        + "; transition=" + gnuplotString(files.count(TableKind::Transition) ? files[TableKind::Transition] : "")
+        + "; output=" + gnuplotString(plot.png) + "; heading=" + gnuplotString(heading);
+    log << "report: plotting " << plot.delayEntries << " delay and " << plot.transitionEntries
+        << " transition entries of " << arcClassName(arcClass) << " arcs to " << plot.png << "\n";
+    runPlotProgram(settings.program, {"-e", variables, settings.script}, stem + ".gnuplot.log");
+    if (!std::filesystem::is_regular_file(plot.png) || std::filesystem::file_size(plot.png) == 0)
+      throw Failure("plot: " + settings.program + " wrote no " + plot.png);
+    plots.push_back(plot);
+  }
+  return plots;
+}
+
+}  // namespace otpole

@@ -1,0 +1,41 @@
+library ("otpole_tt_025C_1v80") {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, "pf");
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.8;
+  voltage_map ("KAPWR", 1.8);
+  voltage_map ("LOWLVPWR", 1.8);
+  voltage_map ("VGND", 0);
+  voltage_map ("VNB", 0);
+  voltage_map ("VPB", 1.8);
+  voltage_map ("VPWR", 1.8);
+  voltage_map ("VPWRIN", 1.8);
+  operating_conditions ("tt_025C_1v80") {
+    process : 1;
+    temperature : 25;
+    voltage : 1.8;
+  }
+  default_operating_conditions : "tt_025C_1v80";
+  cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
+    area : 6.256;
+    cell_leakage_power : 0.002929017575;
+    is_isolation_cell : true;
+    driver_waveform_rise : "ramp";
+    driver_waveform_fall : "ramp";
+  }
+}
