@@ -1,11 +1,11 @@
 # otpole job control
 
 CORNER ?= tt_025C_1v80
-CELLS ?= sky130_fd_sc_hd__lpflow_inputiso1p_1
+CELLS ?= sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n_1
 WORKERS ?= $(shell nproc)
 OTPOLE := build/cmake/otpole
 
-.PHONY: setup binary unit extract tables characterise validate run signoff test
+.PHONY: setup binary unit extract tables characterise validate run stage-tables stage-energy chains signoff report test
 
 # Install packages and check tools
 setup:
@@ -37,13 +37,30 @@ characterise: tables
 validate: characterise
 	$(OTPOLE) validate --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS))
 
-# Run the main job on the default cell and corner
+# Run the main job on the default cells and corner
 run: characterise
+
+# Sweep the tables that the stage energy test reads, at tt and at ss_100C_1v60
+stage-tables: extract
+	$(OTPOLE) sweep --corner tt_025C_1v80 --workers $(WORKERS) --reuse --cell sky130_fd_sc_hd__lpflow_inputiso1p_1
+	$(OTPOLE) sweep --corner ss_100C_1v60 --workers $(WORKERS) --reuse --cell sky130_fd_sc_hd__lpflow_inputiso1p_1
+
+# Compare the short-circuit and supply energy of each stage with ngspice
+stage-energy: stage-tables
+	build/cmake/tests/unit/flow/otpole_test_stage_energy
+
+# Run the paper's inverter chains through the solver and ngspice
+chains: stage-tables
+	$(OTPOLE) chain --corner tt_025C_1v80 --workers $(WORKERS)
 
 # Sign the library off and print the open items
 signoff: binary
 	$(OTPOLE) pending signoff/pending
 	signoff run signoff/otpole.toml
 
+# Hold every cell to the kit median and plot the errors; RUN names the run in doc/kit_report.rst
+report: signoff
+	$(OTPOLE) report --config signoff/otpole.toml $(if $(RUN),--summary doc/kit_report.rst --run "$(RUN)")
+
 # Run everything CI needs
-test: unit validate signoff
+test: unit validate stage-energy chains report

@@ -2,7 +2,7 @@
 # Install the Debian packages that otpole builds with
 set -euo pipefail
 
-packages=(cmake g++ make libeigen3-dev libgtest-dev libtomlplusplus-dev zlib1g-dev)
+packages=(cmake g++ make libeigen3-dev libgtest-dev libtomlplusplus-dev zlib1g-dev gnuplot-nox)
 
 # list what is missing
 missing=()
@@ -24,7 +24,7 @@ else
 fi
 
 # check the tools that come with the machine
-for tool in ngspice magic netgen sta yosys signoff; do
+for tool in ngspice magic netgen sta yosys signoff gnuplot; do
   if ! command -v "$tool" >/dev/null 2>&1; then
     echo "setup: $tool is not on PATH" >&2
     exit 1
