@@ -13,6 +13,7 @@
 #include "solver/Deck.hh"
 #include "solver/Transient.hh"
 #include "tables/DeviceTables.hh"
+#include "tables/Ngspice.hh"
 
 #include <algorithm>
 #include <cmath>
@@ -58,16 +59,6 @@ double threadCpuSeconds()
 double allowance(double reference, const ErrorBound &bound)
 {
   return std::max(bound.relative * std::fabs(reference), bound.absolute);
-}
-
-std::string readText(const std::string &path)
-{
-  std::ifstream file(path, std::ios::binary);
-  if (!file)
-    throw Failure("cannot read " + path);
-  std::ostringstream text;
-  text << file.rdbuf();
-  return text.str();
 }
 
 std::string format(const char *pattern, double a)
@@ -633,7 +624,7 @@ int chainMain(int argc, char **argv)
       throw Failure("PDK_ROOT is not set");
     std::string kitNetlist = std::string(root) + "/" + corner.kit + "/libs.ref/" + corner.library + "/spice/"
         + corner.library + ".spice";
-    std::string kitText = readText(kitNetlist);
+    std::string kitText = readTextFile(kitNetlist);
     std::string tableFolder = paths.tableFolder(corner.name);
     if (!std::filesystem::is_directory(tableFolder))
       throw Failure("no device tables at " + tableFolder);

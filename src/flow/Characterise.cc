@@ -455,15 +455,21 @@ void writeStageEnergies(const PointResult &point, std::ostream &out)
     if (!stage.energy)
       throw Failure(point.request.name() + ": stage " + std::to_string(s + 1) + " has no energy figures");
     const StageEnergy &energy = *stage.energy;
-    double share = energy.supplyEnergy > 0.0 ? energy.shortCircuit.total() / energy.supplyEnergy : 0.0;
     out << "  stage " << s + 1 << " (" << stage.node << ", input " << edgeName(stage.inputEdge) << "): Vtn "
         << std::fixed << std::setprecision(3) << energy.vtn << " V, |Vtp| " << energy.vtp << " V, "
         << windowText(energy.window, energy.rail, energy.vtn, energy.vtp) << "\n";
     out << "    short-circuit " << std::setprecision(4) << energy.shortCircuit.total() * 1e15 << " fJ (linear "
         << energy.shortCircuit.linear * 1e15 << ", saturated " << energy.shortCircuit.saturated * 1e15
         << "), C VDD^2 " << energy.capacitiveEnergy * 1e15 << " fJ (C " << energy.switchedCapacitance * 1e15
-        << " fF), supply " << energy.supplyEnergy * 1e15 << " fJ, short-circuit share of supply "
-        << std::setprecision(1) << 100.0 * share << "%" << std::defaultfloat << std::setprecision(6) << "\n";
+        << " fF), supply " << energy.supplyEnergy * 1e15 << " fJ, ";
+
+    // give the share only of a supply that delivered energy
+    if (energy.supplyEnergy > 0.0)
+      out << "short-circuit share of supply " << std::setprecision(1)
+          << 100.0 * energy.shortCircuit.total() / energy.supplyEnergy << "%";
+    else
+      out << "no share, since the supply energy is not positive";
+    out << std::defaultfloat << std::setprecision(6) << "\n";
   }
 }
 

@@ -3,6 +3,7 @@
 #include "measure/SpiceRunner.hh"
 
 #include "common/Failure.hh"
+#include "common/Program.hh"
 #include "common/Text.hh"
 
 #include <algorithm>
@@ -40,16 +41,10 @@ std::string readFile(const std::string &path)
 // Find the program on PATH, since the child may only call exec after fork.
 std::string findProgram(const std::string &program)
 {
-  if (program.find('/') != std::string::npos)
-    return program;
-  const char *path = std::getenv("PATH");
-  std::istringstream folders(path ? path : "");
-  for (std::string folder; std::getline(folders, folder, ':');) {
-    std::string candidate = (folder.empty() ? std::string(".") : folder) + "/" + program;
-    if (::access(candidate.c_str(), X_OK) == 0)
-      return candidate;
-  }
-  throw Failure("ngspice run: " + program + " is not on PATH");
+  std::optional<std::string> path = programPath(program);
+  if (!path)
+    throw Failure("ngspice run: " + program + " is not on PATH or cannot be run");
+  return *path;
 }
 
 std::string joined(const std::vector<std::string> &lines)

@@ -3,6 +3,7 @@
 #include "report/ErrorPlot.hh"
 
 #include "common/Failure.hh"
+#include "common/Program.hh"
 #include "common/Text.hh"
 
 #include <cerrno>
@@ -38,19 +39,10 @@ std::string shortName(const std::string &cell)
 
 std::string findProgram(const std::string &program)
 {
-  if (program.find('/') != std::string::npos) {
-    if (::access(program.c_str(), X_OK) != 0)
-      throw Failure("plot: " + program + " cannot be run");
-    return program;
-  }
-  const char *path = std::getenv("PATH");
-  std::istringstream folders(path ? path : "");
-  for (std::string folder; std::getline(folders, folder, ':');) {
-    std::string candidate = (folder.empty() ? std::string(".") : folder) + "/" + program;
-    if (::access(candidate.c_str(), X_OK) == 0)
-      return candidate;
-  }
-  throw Failure("plot: " + program + " is not on PATH; install Debian's gnuplot-nox");
+  std::optional<std::string> path = programPath(program);
+  if (!path)
+    throw Failure("plot: " + program + " is not on PATH or cannot be run; install Debian's gnuplot-nox");
+  return *path;
 }
 
 // Quote a string for gnuplot's single quotes, in which '' stands for one quote.
