@@ -31,6 +31,7 @@ struct EnergyCase
   std::string corner;
   double rail;       // V, or zero for the corner's own rails
   bool emptyWindows; // VDD - |Vtp| not above Vtn in every stage
+  bool slowest;      // the slowest slew and smallest load, or else the grid's middle point
 };
 
 void PrintTo(const EnergyCase &energyCase, std::ostream *out)
@@ -69,11 +70,10 @@ TEST_P(StageEnergySpice, ShortCircuitAndSupplyEnergyAgreeWithNgspice)
   TableSet tables(paths.tableFolder(setup.corner.name),
                   CornerIdentity{setup.corner.name, setup.corner.process, setup.corner.temperature});
   std::string templateText = readTemplate(paths.deckFile("stage_energy_measure.sp"));
-  std::string folder = std::filesystem::absolute("build/runs/stage_energy/" + energyCase.corner + "_"
-                                                 + std::to_string(int(std::lround(setup.deck.vpwr * 1000))) + "mV");
+  std::string folder = std::filesystem::absolute("build/runs/stage_energy/" + energyCase.name);
   std::filesystem::create_directories(folder);
 
-  // run both edges of A to X at the slowest slew and the smallest load
+  // run both edges of A to X at the case's point
   const Arc &arc = setup.arcs.front();
   for (const EdgePair &edges : arc.edges) {
     PointRequest request;
@@ -84,8 +84,8 @@ TEST_P(StageEnergySpice, ShortCircuitAndSupplyEnergyAgreeWithNgspice)
     request.outputEdge = edges.output;
     request.stageEnergy = true;
     const KitTable &grid = setup.grid(arc.relatedPin, edges.output);
-    request.slew = grid.slews.back();
-    request.load = grid.loads.front();
+    request.slew = energyCase.slowest ? grid.slews.back() : grid.slews[grid.slews.size() / 2];
+    request.load = energyCase.slowest ? grid.loads.front() : grid.loads[grid.loads.size() / 2];
     PointResult result = runPoint(setup, tables, request);
     std::string deck = pointDeck(setup, request, result.window);
     Circuit circuit = buildCircuit(parseDeckText(deck, request.name(), "."), tables);
@@ -137,6 +137,7 @@ TEST_P(StageEnergySpice, ShortCircuitAndSupplyEnergyAgreeWithNgspice)
 }
 
 INSTANTIATE_TEST_SUITE_P(Corners, StageEnergySpice,
-                         ::testing::Values(EnergyCase{"ss_100C_1v60", "ss_100C_1v60", 0.0, false},
-                                           EnergyCase{"tt_025C_1v80_rail_1v20", "tt_025C_1v80", 1.2, true}),
+                         ::testing::Values(EnergyCase{"ss_100C_1v60", "ss_100C_1v60", 0.0, false, true},
+                                           EnergyCase{"tt_025C_1v80_rail_1v20", "tt_025C_1v80", 1.2, true, true},
+                                           EnergyCase{"tt_025C_1v80_middle", "tt_025C_1v80", 0.0, false, false}),
                          [](const auto &info) { return info.param.name; });
