@@ -18,6 +18,7 @@ binary: setup
 
 # Run the unit tests
 unit: binary
+	bash tests/scripts/misses_test.sh
 	bash scripts/misses.sh build/cmake
 	cd build/cmake && ctest --output-on-failure -j $(WORKERS) -E "$$(bash ../../scripts/misses.sh --pattern)"
 
