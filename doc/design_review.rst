@@ -40,8 +40,8 @@ First review
    * - 5
      - A kit median gated only per corner lets a cell at 20% pass beside a pooled 8.6%.
      - serious
-     - A per-cell median from signoff's reference table, 10% for every cell (see case 3 of the second review).
-     - Issue 3 (``otpole report``), listed as ``brief:per-cell-kit-median``.
+     - A per-cell median from signoff's reference table, 10% for every cell (see case 3 of the second review). The report fails while a cell over 10% is still in the written library.
+     - ``tests/unit/report``: a cell just over 10% is left out and listed and one just under is kept, two cells' medians in both orders, an even count, a garbled, empty or missing reference table, a ``report.json`` without the reference item or figure, and a pooled median just past its tolerance from signoff's figure. ``otpole report`` runs in every CI run after ``signoff run``.
    * - 6
      - CI on two cores would take 72 to 88 minutes before the build, the tests and the fault builds.
      - serious
@@ -60,8 +60,8 @@ First review
    * - 9
      - A short-circuit window from BSIM4 ``vth`` is reversed on the 1.2 V rail.
      - serious
-     - Constant-current thresholds from the tables, and an empty window printed as such.
-     - Issue 3, listed as ``brief:short-circuit-energy``.
+     - Constant-current thresholds at 100 nA times W/L from the tables, with the drain at the stage's rail, and an empty window printed as such.
+     - ``tests/unit/measure`` (the 1.2 V rail with BSIM4's ``vth`` gives an empty window, a window a millivolt open and one just shut, both input edges against hand-worked ramps), and the stage energy test in every CI run, which compares each stage's short-circuit energy and whole supply energy with ngspice at ss_100C_1v60 and on a 1.2 V rail within 5%. On the 1.2 V rail the constant-current thresholds still leave every window of lpflow_inputiso1p_1 empty (VDD - |Vtp| about 0.40 V against Vtn about 0.62 V), so that case compares the supply energy alone.
    * - 10
      - Inverting the enable polarity changed nothing in the written library.
      - serious
@@ -152,3 +152,29 @@ The plan changed in eight places while the first release was built. Two fresh re
      - The specification's own probe put the isobufsrc cells near 20%, so they would be left out at every kit corner, and the shifted corner has no kit reference at all.
      - serious for the product
      - Kept, as the second review asks: no bound is eased to keep a cell. A cell over 10% is left out and listed with its median, and the shifted corner, which has no kit reference, has no kit median.
+
+Found while building issue 3
+----------------------------
+
+These faults were found by probes while the second isolation cell, the short-circuit energy, the inverter chains and the kit report were built. Each was run in ngspice on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Action
+     - Covered by
+   * - The sweep at ss_100C_1v60 stopped on the junction split of pfet_01v8_hvt, 29.4 uA against 25.4 uA predicted at 0.65 V forward. The kit's wrapper puts 0.14 / W squares of diffusion resistance and the ``rbodymod = 1`` body network in series with each junction, and at 100 C their drop cuts a probe's current by a fifth, which no split by area and perimeter can follow. With ``nrd = nrs = 0`` and the body resistances at 1 mOhm the split holds to the same ratio from 0.3 V to 0.65 V forward.
+     - serious
+     - Fixed. The junction probes are swept without both resistances, so the tables hold the junction alone. The solver has no such resistance in a junction's path, which stands as ``miss:junction-series-resistance``.
+     - ``TablesNgspice.JunctionSplitHoldsAtSlowHotCorner``, which failed before the fix, and the ss sweep with its accuracy study in every CI run.
+   * - ngspice's BSIM4 ``[id]`` is the channel current's magnitude from whichever diffusion acts as drain, not the current into the named drain. A second simulation that signs it by the named terminals got the stack PMOS of lpflow_inputiso1p_1 backwards, 10.50 fJ against the solver's 10.49 fJ with the opposite sign.
+     - minor
+     - The stage energy test signs each current by the voltages of its two diffusions.
+     - The stage energy test, where every stage then agreed within 1.3%.
+   * - ``scripts/misses.sh`` ran each listed failing test from inside its test folder while it wrote the output to a path relative to the project, so the shell could not open the output, the test never ran, and the failed redirection passed as the expected failure. A fixed test would never have been noticed.
+     - minor
+     - Fixed. The script takes the build folder's absolute path and counts a listed test as failing only when gtest prints a FAILED line for it. A run that crashes or never reaches the test fails the script.
+     - ``tests/scripts/misses_test.sh`` on stand-in binaries that fail, pass, crash and are missing, in every ``make unit``.

@@ -3,7 +3,7 @@ otpole user guide
 
 otpole writes Liberty for the power-intent cells of sky130_fd_sc_hd from the kit's layouts. It extracts each cell with Magic and checks it against the kit's CDL with netgen, sweeps every transistor geometry once per corner in ngspice, and then runs its own transient solver on the extracted RC netlist at every point of the kit's grid. Each stage output is fitted as a delayed single exponential, as in the paper on transient pair delay of CMOS inverter chains, and a closed form over each 3 by 3 block of the grid decides where the table needs more points. Because the device tables do not depend on the supply, you can characterise a cell again at another domain voltage without running ngspice again.
 
-The first release covers sky130_fd_sc_hd__lpflow_inputiso1p_1 at tt_025C_1v80. The other cells and corners stand on ``signoff/pending`` with their reasons.
+The library at tt_025C_1v80 holds the two input isolation cells, sky130_fd_sc_hd__lpflow_inputiso1p_1 and sky130_fd_sc_hd__lpflow_inputiso0n_1. The other cells and corners stand on ``signoff/pending`` with their reasons.
 
 Running the flow
 ----------------
@@ -28,11 +28,20 @@ Running the flow
    * - validate
      - ``otpole validate --corner C --cell CELL``
      - ``build/report/C/CELL/validate.txt``
+   * - stage energy
+     - ``build/cmake/tests/unit/flow/otpole_test_stage_energy``
+     - the short-circuit and supply energy of every stage against ngspice, at ss_100C_1v60 and on a 1.2 V rail
+   * - inverter chains
+     - ``otpole chain --corner tt_025C_1v80``
+     - ``build/report/chains/chain4.txt`` and ``chain29.txt``
    * - sign-off
      - ``signoff run signoff/otpole.toml``
      - ``build/signoff/otpole/report.json``
+   * - kit report
+     - ``otpole report --config signoff/otpole.toml``
+     - ``build/report/C/kit_report.txt`` and the error histograms beside it
 
-``otpole simulate DECK --corner C --node NODE`` runs the solver alone on any filled deck, which helps when a run fails. A run that fails keeps its deck under ``build/runs/failed`` and names it in the message, so that you can run the same deck in ngspice.
+``make test`` runs these stages in this order, and ``make report RUN="TEXT"`` also writes ``doc/kit_report.rst``, the committed summary of the kit report, naming the run in TEXT. ``otpole simulate DECK --corner C --node NODE`` runs the solver alone on any filled deck, which helps when a run fails. A run that fails keeps its deck under ``build/runs/failed`` and names it in the message, so that you can run the same deck in ngspice.
 
 What characterisation does
 --------------------------
@@ -69,6 +78,43 @@ Device tables
 
 Each geometry has a 3-D table of drain and bulk current and the four terminal charges over gate, drain and source voltages referred to the bulk, in steps of 50 mV. The tables reach from -0.6 V to 2.7 V, which is 0.2 V beyond the specification's -0.4 V to 2.5 V on each side. The extra room is there because a floating node overshoots. On lpflow_inputiso1p_1, with A high and SLEEP rising in 10 ps, the node between the two series PMOS reaches 2.29 V in ngspice, 0.49 V above a 1.8 V well. The accuracy study draws its 200 points per geometry from the specification's range. ``src/tables/README.md`` gives the table format and the junction model.
 
+Short-circuit energy
+--------------------
+
+At the grid's middle point of every arc and edge, characterisation measures each stage's short-circuit energy between the three times of section 2.2 of the paper on transient pair delay of CMOS inverter chains. The window opens when the stage input passes the threshold of the device that turns on and closes when it passes the threshold of the device that turns off, so a rising input runs from Vtn to VDD - |Vtp| and a falling input from VDD - |Vtp| to Vtn. The middle time is where the output leaves the linear region of the opposing device, which carries the through current. Vtn and Vtp are constant-current thresholds, the gate voltage at which the device's table gives 100 nA times W/L with the drain at the stage's rail. Where several devices of one polarity sit on the stage input, the least threshold counts, since that device conducts first and stops last. Where VDD - |Vtp| is not above Vtn, the devices are never on together, and the report prints an empty window with zero energy.
+
+The report ``build/report/C/CELL/characterise.txt`` gives these figures for every stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - short-circuit energy
+     - rail voltage times the integral of the opposing devices' channel current over the window, split at the middle time into a linear and a saturated part
+   * - C VDD^2 term
+     - the charge that the stage's channels moved onto its output net, over the net's voltage change, times the square of the rail
+   * - supply energy
+     - rail voltage times the charge that the stage's PMOS delivered into the output net over the whole run
+   * - share
+     - short-circuit energy over supply energy, printed only where the supply energy is positive
+
+Channel currents come from the device tables at the run's node voltages, so no capacitive current of a terminal is counted. A short-circuit energy can be negative. When a fast input couples the output beyond its rail, the opposing device first carries current back into the output, and at a fast edge that can outweigh the through current.
+
+The stage energy test runs both edges of lpflow_inputiso1p_1's A to X arc three times: at the slowest slew and smallest load at ss_100C_1v60, at the same point with VPWR at 1.2 V at tt, and at the grid's middle point at tt, where the report takes its figures. It compares every stage's short-circuit and supply energy with ngspice ``meas ... integ`` of the same device currents between the same times, within 5%. On the 1.2 V rail the window is empty in every stage, so that case compares only the supply energy.
+
+The paper's inverter chains
+---------------------------
+
+``otpole chain`` builds the two chains of section 3.3 of the paper from the kit's inverters. The 4-stage chain is inv_1, inv_2, inv_4 and inv_8 with a taper of 2, loaded by inv_16. The kit's inverters stop at size 16, so the 29-stage chain is 29 inv_1 with a taper of 1, loaded by one more inv_1. One deck drives each chain with a pulse of the kit's driver waveform, so every stage sees both edges, and the solver and ngspice run the same filled deck. The command prints each stage's rise, fall and average pair delay (equation 1 of the paper) and the total pair delay (equation 2) from both simulators, and the paper's own figures beside them for comparison only.
+
+The one gate is stage 1 of the 4-stage chain. Its rise and fall pair delays must each be within 5% or 2 ps of ngspice, and they must differ from each other by more than twice that bound, so that a factor of 2 or a swapped rise and fall cannot pass. The command exits non-zero when the gate fails or a run cannot be made.
+
+Kit report
+----------
+
+``otpole report`` reads signoff's ``report.json`` and its reference table of each corner, and takes each cell's median of |own - kit| / kit over its delay and transition entries. It first takes the median over all rows of the corner and requires it to equal signoff's own figure within 0.01 points, which shows that both use one definition. Every cell is held to 10%, and no class of arcs has a wider bound. A cell over 10% must be left out of the written library and listed in ``signoff/pending`` as ``otpole:liberty:CELL/CORNER/present`` with its median, and the report fails while the library still holds it. It also lists the corners and cells that have no kit tables, and writes a histogram of the signed errors for data arcs and for enable arcs, each with a panel for delay and one for transition tables. ``src/report/README.md`` describes its checks and files.
+
 Parts not built yet
 -------------------
 
@@ -77,8 +123,6 @@ These parts are described here so that their rules are fixed before they are bui
 The level shifters' range study shows each end of a stated voltage range by a transient from the opposite state, and a range is written only as far as the output crosses 50% within 2 ns. Liberty's input and output ranges are independent, so the study proves them at their opposite extremes together, the lowest input rail with the highest output rail and the highest input rail with the lowest output rail. It runs at ss_100C_1v60, at ss and -40 C, and at sf and -40 C, since cold and slow NMOS with fast PMOS are harder on the latch than ss_100C.
 
 The KAPWR cell, lpflow_isobufsrckapwr_16, is checked with VPWR and KAPWR unequal, because at equal rails an exchange of the two sources or of ``related_pg_pin`` changes no delay. The check compares the written library's delay, per-rail energy and leakage with a separately written ngspice deck.
-
-The per-cell kit median holds every cell to 10%. A cell over it is left out of the library and listed with its median, and the measured cause of the difference is reported beside it without easing the bound.
 
 Special cases
 -------------

@@ -17,6 +17,8 @@ BSIM4's `qg`, `qd`, `qs` and `qb` outputs in ngspice hold the intrinsic charge o
 
 The table device has no diffusion area, and its perimeter equals its width. The kit's models count the gate edge in PD, so PD = 0 would mean a perimeter of minus the width. The area and the perimeter beyond the gate edge come from a separate junction table per model, which the builder separates with six probe devices of different areas, perimeters and widths. The builder stops with an error if a seventh combination does not follow the split.
 
+The junction probes run with `nrd = nrs = 0` and with every body resistance of the `rbodymod = 1` network at 1 mOhm, so that a junction table holds the junction alone. The kit's wrapper gives each device 0.14 / W squares of diffusion resistance at its default, and at ss and 100 C the drop across it and the body network cut a probe's current at 0.65 V forward by a fifth. No split by area and perimeter can follow such a drop, and the ss sweep stopped on it. The solver therefore has no series resistance in a junction's path, which matters only where a node overshoots a rail by more than half a volt. It stands on `signoff/pending` as `miss:junction-series-resistance`.
+
 A table stores forward operation only, over vgb, vds from 0 V and vsb. You read a bias with vds below zero through the same table with drain and source exchanged. This puts the kink that BSIM4's charges have at vds = 0 on the edge of the grid. Before folding, that kink inside the cells cost 1.7 times the accuracy bound on one sample of 200 points. The builder checks that drain and source are interchangeable at vds = 0 before it folds a table.
 
 A PMOS table is stored as its mirror image in the n-type frame, over bulk minus terminal voltages, with currents and charges negated. You always see real polarity when you read it.
