@@ -61,7 +61,7 @@ First review
      - A short-circuit window from BSIM4 ``vth`` is reversed on the 1.2 V rail.
      - serious
      - Constant-current thresholds at 100 nA times W/L from the tables, with the drain at the stage's rail, and an empty window printed as such.
-     - ``tests/unit/measure`` (the 1.2 V rail with BSIM4's ``vth`` gives an empty window, a window a millivolt open and one just shut, both input edges against hand-worked ramps), and the stage energy test in every CI run, which compares each stage's short-circuit energy and whole supply energy with ngspice at ss_100C_1v60 and on a 1.2 V rail within 5%. On the 1.2 V rail the constant-current thresholds still leave every window of lpflow_inputiso1p_1 empty (VDD - |Vtp| about 0.40 V against Vtn about 0.62 V), so that case compares the supply energy alone.
+     - ``tests/unit/measure`` (the 1.2 V rail with BSIM4's ``vth`` gives an empty window, a window a millivolt open and one just shut, both input edges against hand-worked ramps), and the stage energy test in every CI run, which compares each stage's short-circuit energy and whole supply energy with ngspice at ss_100C_1v60 and on a 1.2 V rail within 5%. On the 1.2 V rail the constant-current thresholds still leave every window of lpflow_inputiso1p_1 empty (VDD - \|Vtp\| about 0.40 V against Vtn about 0.62 V), so that case compares the supply energy alone.
    * - 10
      - Inverting the enable polarity changed nothing in the written library.
      - serious

@@ -81,7 +81,7 @@ Each geometry has a 3-D table of drain and bulk current and the four terminal ch
 Short-circuit energy
 --------------------
 
-At the grid's middle point of every arc and edge, characterisation measures each stage's short-circuit energy between the three times of section 2.2 of the paper on transient pair delay of CMOS inverter chains. The window opens when the stage input passes the threshold of the device that turns on and closes when it passes the threshold of the device that turns off, so a rising input runs from Vtn to VDD - |Vtp| and a falling input from VDD - |Vtp| to Vtn. The middle time is where the output leaves the linear region of the opposing device, which carries the through current. Vtn and Vtp are constant-current thresholds, the gate voltage at which the device's table gives 100 nA times W/L with the drain at the stage's rail. Where several devices of one polarity sit on the stage input, the least threshold counts, since that device conducts first and stops last. Where VDD - |Vtp| is not above Vtn, the devices are never on together, and the report prints an empty window with zero energy.
+At the grid's middle point of every arc and edge, characterisation measures each stage's short-circuit energy between the three times of section 2.2 of the paper on transient pair delay of CMOS inverter chains. The window opens when the stage input passes the threshold of the device that turns on and closes when it passes the threshold of the device that turns off, so a rising input runs from Vtn to VDD - \|Vtp\| and a falling input from VDD - \|Vtp\| to Vtn. The middle time is where the output leaves the linear region of the opposing device, which carries the through current. Vtn and Vtp are constant-current thresholds, the gate voltage at which the device's table gives 100 nA times W/L with the drain at the stage's rail. Where several devices of one polarity sit on the stage input, the least threshold counts, since that device conducts first and stops last. Where VDD - \|Vtp\| is not above Vtn, the devices are never on together, and the report prints an empty window with zero energy.
 
 The report ``build/report/C/CELL/characterise.txt`` gives these figures for every stage.
 
@@ -113,7 +113,7 @@ The one gate is stage 1 of the 4-stage chain. Its rise and fall pair delays must
 Kit report
 ----------
 
-``otpole report`` reads signoff's ``report.json`` and its reference table of each corner, and takes each cell's median of |own - kit| / kit over its delay and transition entries. It first takes the median over all rows of the corner and requires it to equal signoff's own figure within 0.01 points, which shows that both use one definition. Every cell is held to 10%, and no class of arcs has a wider bound. A cell over 10% must be left out of the written library and listed in ``signoff/pending`` as ``otpole:liberty:CELL/CORNER/present`` with its median, and the report fails while the library still holds it. It also lists the corners and cells that have no kit tables, and writes a histogram of the signed errors for data arcs and for enable arcs, each with a panel for delay and one for transition tables. ``src/report/README.md`` describes its checks and files.
+``otpole report`` reads signoff's ``report.json`` and its reference table of each corner, and takes each cell's median of \|own - kit\| / kit over its delay and transition entries. It first takes the median over all rows of the corner and requires it to equal signoff's own figure within 0.01 points, which shows that both use one definition. Every cell is held to 10%, and no class of arcs has a wider bound. A cell over 10% must be left out of the written library and listed in ``signoff/pending`` as ``otpole:liberty:CELL/CORNER/present`` with its median, and the report fails while the library still holds it. It also lists the corners and cells that have no kit tables, and writes a histogram of the signed errors for data arcs and for enable arcs, each with a panel for delay and one for transition tables. ``src/report/README.md`` describes its checks and files.
 
 Parts not built yet
 -------------------

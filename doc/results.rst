@@ -146,7 +146,7 @@ The stage energy test compared every stage of lpflow_inputiso1p_1's A to X arc, 
      - -1.52% (stage 2, input rise, -0.1506 fJ against -0.1529 fJ)
      - +0.41% (stage 1, input rise, -0.1663 fJ against -0.1656 fJ)
 
-On the 1.2 V rail every stage's constant-current thresholds leave VDD - |Vtp| about 0.40 V against Vtn about 0.62 V, so each window is empty and its short-circuit energy is zero, as the spec asks for a reversed window.
+On the 1.2 V rail every stage's constant-current thresholds leave VDD - \|Vtp\| about 0.40 V against Vtn about 0.62 V, so each window is empty and its short-circuit energy is zero, as the spec asks for a reversed window.
 
 The paper's inverter chains
 ---------------------------
