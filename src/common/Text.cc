@@ -2,6 +2,8 @@
 
 #include "common/Text.hh"
 
+#include "common/Failure.hh"
+
 #include <cctype>
 
 namespace otpole {
@@ -20,6 +22,13 @@ std::string trimmed(const std::string &text)
     return "";
   std::size_t last = text.find_last_not_of(" \t\r");
   return text.substr(first, last - first + 1);
+}
+
+std::string optionValue(int argc, char **argv, int &index, const std::string &usage)
+{
+  if (index + 1 >= argc)
+    throw Failure(std::string(argv[index]) + " needs a value; usage: " + usage);
+  return argv[++index];
 }
 
 }  // namespace otpole

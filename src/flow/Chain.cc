@@ -450,21 +450,16 @@ ChainOptions parseChainOptions(int argc, char **argv, const char *usage)
   options.workers = int(std::max(1u, std::thread::hardware_concurrency()));
   for (int k = 1; k < argc; ++k) {
     std::string word = argv[k];
-    auto value = [&]() -> std::string {
-      if (k + 1 >= argc)
-        throw Failure(word + " needs a value; usage: " + usage);
-      return argv[++k];
-    };
     if (word == "--corner")
-      options.corner = value();
+      options.corner = optionValue(argc, argv, k, usage);
     else if (word == "--workers")
-      options.workers = std::stoi(value());
+      options.workers = std::stoi(optionValue(argc, argv, k, usage));
     else if (word == "--runs")
-      options.paths.runs = value();
+      options.paths.runs = optionValue(argc, argv, k, usage);
     else if (word == "--tables")
-      options.paths.tables = value();
+      options.paths.tables = optionValue(argc, argv, k, usage);
     else if (word == "--slew")
-      options.slew = std::stod(value()) * 1e-9;
+      options.slew = std::stod(optionValue(argc, argv, k, usage)) * 1e-9;
     else
       throw Failure("unknown option " + word + "; usage: " + usage);
   }

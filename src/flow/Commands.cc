@@ -3,6 +3,7 @@
 #include "flow/Commands.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 #include "flow/Characterise.hh"
 #include "flow/Validate.hh"
 #include "liberty/LibertyWriter.hh"
@@ -39,19 +40,14 @@ FlowOptions parseOptions(int argc, char **argv, const char *usage)
   options.workers = std::max(1u, std::thread::hardware_concurrency());
   for (int k = 1; k < argc; ++k) {
     std::string word = argv[k];
-    auto value = [&]() -> std::string {
-      if (k + 1 >= argc)
-        throw Failure(word + " needs a value; usage: " + usage);
-      return argv[++k];
-    };
     if (word == "--corner")
-      options.corner = value();
+      options.corner = optionValue(argc, argv, k, usage);
     else if (word == "--cell")
-      options.cells.push_back(value());
+      options.cells.push_back(optionValue(argc, argv, k, usage));
     else if (word == "--workers")
-      options.workers = std::stoi(value());
+      options.workers = std::stoi(optionValue(argc, argv, k, usage));
     else if (word == "--netlists")
-      options.paths.netlists = value();
+      options.paths.netlists = optionValue(argc, argv, k, usage);
     else if (word == "--reuse")
       options.reuse = true;
     else

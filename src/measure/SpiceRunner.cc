@@ -9,7 +9,6 @@
 #include <algorithm>
 #include <atomic>
 #include <cctype>
-#include <cerrno>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
@@ -19,9 +18,6 @@
 #include <sstream>
 #include <thread>
 
-#include <fcntl.h>
-#include <sys/resource.h>
-#include <sys/wait.h>
 #include <unistd.h>
 
 extern char **environ;
@@ -105,61 +101,30 @@ SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, con
   if (std::rename(unique.str().c_str(), spiceInit.c_str()) != 0)
     throw Failure("ngspice run: cannot write " + spiceInit);
 
-  // build the arguments and environment before forking
-  std::string executable = findProgram(program);
-  std::string deckText = deck.filename().string(), logText = log.filename().string();
-  std::vector<std::string> arguments{program, "-b", deckText, "-o", logText};
-  std::vector<char *> argv;
-  for (std::string &argument : arguments)
-    argv.push_back(argument.data());
-  argv.push_back(nullptr);
-  std::vector<std::string> environment;
+  // pass ngspice one thread through its environment too
+  ProgramCall call;
+  call.executable = findProgram(program);
+  std::string deckText = deck.filename().string(), outputText = output.string();
+  call.arguments = {program, "-b", deckText, "-o", log.filename().string()};
+  call.output = outputText;
+  call.folder = folder.string();
   for (char **entry = environ; *entry; ++entry)
     if (std::strncmp(*entry, "OMP_NUM_THREADS=", 16) != 0)
-      environment.emplace_back(*entry);
-  environment.emplace_back("OMP_NUM_THREADS=1");
-  std::vector<char *> envp;
-  for (std::string &entry : environment)
-    envp.push_back(entry.data());
-  envp.push_back(nullptr);
-  std::string folderText = folder.string(), outputText = output.string();
+      call.environment.emplace_back(*entry);
+  call.environment.emplace_back("OMP_NUM_THREADS=1");
 
   // run the program in the run folder
-  pid_t child = ::fork();
-  if (child < 0)
-    throw Failure("ngspice run: cannot fork: " + std::string(std::strerror(errno)));
-  if (child == 0) {
-    int sink = ::open(outputText.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    if (sink < 0 || ::chdir(folderText.c_str()) != 0)
-      ::_exit(126);
-    ::dup2(sink, 1);
-    ::dup2(sink, 2);
-    ::close(sink);
-    int input = ::open("/dev/null", O_RDONLY);
-    if (input >= 0)
-      ::dup2(input, 0);
-    ::execve(executable.c_str(), argv.data(), envp.data());
-    ::_exit(127);
-  }
-  int status = 0;
-  struct rusage usage {};
-  while (::wait4(child, &status, 0, &usage) < 0)
-    if (errno != EINTR)
-      throw Failure("ngspice run: lost the process of " + deckText);
-  double cpuSeconds = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec
-      + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+  ProgramRun process = runProgram(call, "ngspice run");
 
   // fail on the exit status, a missing log or an error line
   std::string outputLines = readFile(outputText);
-  if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
-    std::string how = WIFEXITED(status) ? "exited with " + std::to_string(WEXITSTATUS(status))
-                                        : "ended by signal " + std::to_string(WTERMSIG(status));
+  if (!process.succeeded()) {
     std::vector<std::string> errors = spiceErrorLines(fs::exists(log) ? readFile(log.string()) : outputLines);
-    throw Failure("ngspice run: " + deckText + " " + how + (errors.empty() ? "" : ": " + joined(errors)));
+    throw Failure("ngspice run: " + deckText + " " + process.how() + (errors.empty() ? "" : ": " + joined(errors)));
   }
   if (!fs::is_regular_file(log))
     throw Failure("ngspice run: " + deckText + " left no log " + log.string());
-  SpiceRun run{log.string(), readFile(log.string()), cpuSeconds};
+  SpiceRun run{log.string(), readFile(log.string()), process.cpuSeconds};
   std::vector<std::string> errors = spiceErrorLines(run.logText);
   std::vector<std::string> outputErrors = spiceErrorLines(outputLines);
   errors.insert(errors.end(), outputErrors.begin(), outputErrors.end());

@@ -33,23 +33,18 @@ ReportOptions parseOptions(int argc, char **argv)
   ReportOptions options;
   for (int k = 1; k < argc; ++k) {
     std::string word = argv[k];
-    auto value = [&]() -> std::string {
-      if (k + 1 >= argc)
-        throw Failure(word + " needs a value; usage: " + usage);
-      return argv[++k];
-    };
     if (word == "--config")
-      options.config = value();
+      options.config = optionValue(argc, argv, k, usage);
     else if (word == "--signoff")
-      options.signoff = value();
+      options.signoff = optionValue(argc, argv, k, usage);
     else if (word == "--out")
-      options.out = value();
+      options.out = optionValue(argc, argv, k, usage);
     else if (word == "--plot-script")
-      options.script = value();
+      options.script = optionValue(argc, argv, k, usage);
     else if (word == "--summary")
-      options.summary = value();
+      options.summary = optionValue(argc, argv, k, usage);
     else if (word == "--run")
-      options.run = value();
+      options.run = optionValue(argc, argv, k, usage);
     else
       throw Failure("unknown option " + word + "; usage: " + usage);
   }

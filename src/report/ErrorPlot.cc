@@ -6,18 +6,13 @@
 #include "common/Program.hh"
 #include "common/Text.hh"
 
-#include <cerrno>
 #include <cstdlib>
-#include <cstring>
 #include <filesystem>
 #include <fstream>
 #include <iomanip>
 #include <map>
 #include <sstream>
 
-#include <fcntl.h>
-#include <sys/wait.h>
-#include <unistd.h>
 
 namespace otpole {
 
@@ -57,39 +52,15 @@ std::string gnuplotString(const std::string &text)
 // Run the program with its output and errors in the log, and fail on a non-zero exit.
 void runPlotProgram(const std::string &program, const std::vector<std::string> &arguments, const std::string &log)
 {
-  std::string executable = findProgram(program);
-  std::vector<std::string> words = arguments;
-  words.insert(words.begin(), program);
-  std::vector<char *> argv;
-  for (std::string &word : words)
-    argv.push_back(word.data());
-  argv.push_back(nullptr);
-
-  pid_t child = ::fork();
-  if (child < 0)
-    throw Failure("plot: cannot fork: " + std::string(std::strerror(errno)));
-  if (child == 0) {
-    int sink = ::open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    if (sink < 0)
-      ::_exit(126);
-    ::dup2(sink, 1);
-    ::dup2(sink, 2);
-    ::close(sink);
-    int input = ::open("/dev/null", O_RDONLY);
-    if (input >= 0)
-      ::dup2(input, 0);
-    ::execv(executable.c_str(), argv.data());
-    ::_exit(127);
-  }
-  int status = 0;
-  while (::waitpid(child, &status, 0) < 0)
-    if (errno != EINTR)
-      throw Failure("plot: lost the process of " + program);
-  if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
-    std::string how = WIFEXITED(status) ? "exited with " + std::to_string(WEXITSTATUS(status))
-                                        : "ended by signal " + std::to_string(WTERMSIG(status));
+  ProgramCall call;
+  call.executable = findProgram(program);
+  call.arguments = arguments;
+  call.arguments.insert(call.arguments.begin(), program);
+  call.output = log;
+  ProgramRun run = runProgram(call, "plot");
+  if (!run.succeeded()) {
     std::string message = trimmed(readFile(log));
-    throw Failure("plot: " + program + " " + how + (message.empty() ? "" : ": " + message) + " (log " + log + ")");
+    throw Failure("plot: " + program + " " + run.how() + (message.empty() ? "" : ": " + message) + " (log " + log + ")");
   }
 }
 
