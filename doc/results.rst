@@ -1,7 +1,7 @@
 Results
 =======
 
-These figures come from one run of ``.ci/run`` on a fresh clone of commit 444c725, with an empty HOME, held to two cores of this project's 8-core machine by ``taskset -c 0,1``. The commits after it change ``scripts/misses.sh``, its test, the unit step of the Makefile and documents, and none of them moves a figure below except the CI time. The run extracted the six cells, swept the tt tables for both input isolation cells and the ss_100C_1v60 tables for lpflow_inputiso1p_1, characterised sky130_fd_sc_hd__lpflow_inputiso1p_1 and sky130_fd_sc_hd__lpflow_inputiso0n_1 at tt_025C_1v80, validated both against ngspice, ran the stage energy test and the inverter chains, ran ``signoff run signoff/otpole.toml`` and ``otpole report``. Its own reports are under ``build/tables/``, ``build/report/`` and ``build/signoff/otpole/``, which are not committed. ``doc/kit_report.rst`` is the kit report's summary of the same run.
+These figures come from one run of ``.ci/run`` on a fresh clone of commit 444c725, with an empty HOME, held to two cores of this project's 8-core machine by ``taskset -c 0,1``. The commits after it change ``scripts/misses.sh`` and its test, the unit step of the Makefile, the process runner that ngspice and gnuplot share, the reading of command options, and documents, and none of them moves a figure below except the CI time. The run extracted the six cells, swept the tt tables for both input isolation cells and the ss_100C_1v60 tables for lpflow_inputiso1p_1, characterised sky130_fd_sc_hd__lpflow_inputiso1p_1 and sky130_fd_sc_hd__lpflow_inputiso0n_1 at tt_025C_1v80, validated both against ngspice, ran the stage energy test and the inverter chains, ran ``signoff run signoff/otpole.toml`` and ``otpole report``. Its own reports are under ``build/tables/``, ``build/report/`` and ``build/signoff/otpole/``, which are not committed. ``doc/kit_report.rst`` is the kit report's summary of the same run.
 
 Device accuracy study
 ---------------------
