@@ -5,7 +5,7 @@ CELLS ?= sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n
 WORKERS ?= $(shell nproc)
 OTPOLE := build/cmake/otpole
 
-.PHONY: setup binary unit extract tables characterise validate run stage-tables stage-energy chains signoff report test
+.PHONY: setup binary unit extract tables characterise validate power run stage-tables stage-energy chains signoff report test
 
 # Install packages and check tools
 setup:
@@ -38,6 +38,10 @@ characterise: tables
 validate: characterise
 	$(OTPOLE) validate --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS))
 
+# Compare leakage read by OpenSTA and input power with ngspice
+power: characterise
+	build/cmake/tests/unit/flow/otpole_test_power
+
 # Run the main job on the default cells and corner
 run: characterise
 
@@ -64,4 +68,4 @@ report: signoff
 	$(OTPOLE) report --config signoff/otpole.toml $(if $(RUN),--summary doc/kit_report.rst --run "$(RUN)")
 
 # Run everything CI needs
-test: unit validate stage-energy chains report
+test: unit validate power stage-energy chains report

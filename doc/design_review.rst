@@ -56,7 +56,7 @@ First review
      - A DC solution cannot show a level shifter's function or range, since a latch holds a state it cannot reach.
      - serious
      - Function and each range end shown by a transient from the opposite state.
-     - Not built. The function stage shows every output edge of the isolation cell by a transient already. The range study is listed as ``brief:level-shifter-ranges``.
+     - Not built. The function stage shows every output edge of the isolation cell by a transient already. The range study is listed as ``spec:level-shifter-ranges``.
    * - 9
      - A short-circuit window from BSIM4 ``vth`` is reversed on the 1.2 V rail.
      - serious
@@ -71,7 +71,7 @@ First review
      - A rail-exchange fault dropped the cell instead of failing its arcs.
      - serious
      - Every threshold is a share of the deck's source on the pin's related rail.
-     - The isolation decks take every threshold from the VPWR source. The fault itself needs the shifted corner, listed as ``brief:fault-vpwr-lowlvpwr``.
+     - The isolation decks take every threshold from the VPWR source. The fault itself needs the shifted corner, listed as ``spec:fault-vpwr-lowlvpwr``.
 
 Second review (issue 5)
 -----------------------
@@ -91,17 +91,17 @@ The cases of the second review were found by reading the plan. Each was run in t
      - Level-shifter ranges are proved one end at a time, so a permitted pair of rails can fail. The probe drove lpflow_lsbuf_lh_isowell_tap_1 from the opposite state with 10 fF on X. With LOWLVPWR at 0.8 V, X never switched at VPWR 1.6 V or 2.1 V, at ss 100 C, ss -40 C or sf -40 C. At ss 100 C, LOWLVPWR 0.96 V switched within 2 ns at VPWR 1.6 V but not at 2.1 V, where the fall took 2.39 ns. At ss -40 C and sf -40 C, both edges needed 1.2 V.
      - serious
      - Prove each range by transient at its opposite extremes together, lowest input with highest output and the reverse, at ss 100 C, ss -40 C and sf -40 C.
-     - Held. Not built yet: the rule is written into the range study's description in ``doc/guide.rst``, and the case stands as ``brief:level-shifter-ranges``.
+     - Held. Not built yet: the rule is written into the range study's description in ``doc/guide.rst``, and the case stands as ``spec:level-shifter-ranges``.
    * - 2
      - Exchanging VPWR and KAPWR in lpflow_isobufsrckapwr_16 passes every check at equal rails. The probe's ``.op`` at A = 0 and SLEEP = 0 with VPWR at 1.6 V and KAPWR at 1.8 V put 26.2 pW on the well source with the rails as drawn and 12.6 pW with the two sources exchanged, while at equal rails the two decks are the same circuit. Its transients did not finish in ngspice within the probe's CPU limit, so delay and per-rail energy at unequal rails were not measured.
      - serious
      - A project check of this cell with VPWR and KAPWR unequal, comparing the written Liberty's delay, per-rail energy and leakage with a separately written ngspice deck.
-     - Held for leakage, open for delay and energy. Not built yet: ``brief:kapwr-unequal-rails``, with the ngspice run time listed as ``miss:kapwr-ngspice-runtime``.
+     - Held for leakage, open for delay and energy. Not built yet: ``spec:kapwr-unequal-rails``, with the ngspice run time listed as ``miss:kapwr-ngspice-runtime``.
    * - 3
      - A class of arcs may carry a wider kit-median bound of up to 20%, so a cell at 19% would be written as passing, which eases a gate.
      - serious
      - Every cell is held to a per-cell median of 10%. The measured cause, such as the share that wiring causes, is reported beside the error and eases nothing.
-     - Held by reasoning. The plan drops the wider bound. ``otpole report`` is issue 3's and stands as ``brief:per-cell-kit-median``.
+     - Held. The plan drops the wider bound, and ``otpole report`` holds every cell to 10% in every CI run (first review, case 5).
 
 Review of the changed plan
 --------------------------
@@ -178,3 +178,67 @@ These faults were found by probes while the second isolation cell, the short-cir
      - minor
      - Fixed. The script takes the build folder's absolute path and counts a listed test as failing only when gtest prints a FAILED line for it. A run that crashes or never reaches the test fails the script.
      - ``tests/scripts/misses_test.sh`` on stand-in binaries that fail, pass, crash and are missing, in every ``make unit``.
+
+Repairs after the review of the first release (issue 7)
+-------------------------------------------------------
+
+The first release was timed on a path its tests never saw, compared with separately written ngspice decks and checked item by item against sign-off's report. These are the items that did not hold, and what each became.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Action
+     - Covered by
+   * - Leakage was written as a VPB group and a VPWR group for each state. OpenSTA ignores ``related_pg_pin`` on leakage and keeps one group for each ``when``, so ``report_power`` on lpflow_inputiso1p_1 with both inputs at 0 gave 0.124 pW where the cell leaks 2.827 pW.
+     - serious
+     - Fixed. Each state's leakage is written once as the sum over every rail's source, and the writer refuses a second group with the same ``when``. The split by rail stays in the characterisation report.
+     - ``Power.LeakageInOpenStaEqualsNgspice`` in ``make power``, which runs ``report_power`` on one instance of each written cell in each input state and failed on every state before the fix (-42% to -99%). ``Leakage.*`` and ``LibertyWriter.BrokenModelsAreRefused``.
+   * - The SLEEP fall of lpflow_inputiso1p_1's input-pin power was 1.628 fJ against 1.015 fJ in a separately written deck, and no well energy was written. The cause is the start state. The node between the two series PMOS floats with A and SLEEP at 1. The solver's DC solution put it at 1.20 V, ngspice's at 1.80 V, while a SLEEP rise leaves it at 2.1 V, so the fall charged it from a level that no real sequence of edges gives.
+     - serious
+     - Fixed. An input-pin power run makes the opposite edge first and measures the second, and every powered rail, VPB included, has its own ``internal_power`` group on the input pins and on the output's arcs.
+     - ``Power.InputPowerAgreesWithSecondDeck`` in ``make power``, against ``tests/cases/flow/input_power_inputiso1p_1.sp`` within 5% or 1 aJ for each rail and edge, which failed before the fix on the missing VPB groups. ``IsolationArc.InputPowerPointRunsTheOppositeEdgeFirst`` and ``InputEdge.OppositeEdgeComesFirst``.
+   * - Entries filled from the closed form were not monotone. At 0.5 fF, A to X fall_transition was 39.91 ps at the added slew 0.2024 ns, below the measured 40.61 ps and 40.67 ps on either side. The two edges of one arc also carried different ``index_1`` vectors, and validation never ran ngspice at an added point.
+     - serious
+     - Fixed. A filled entry is held between its two measured neighbours along an axis where the four simulated entries around the interval are monotone, and refinement checks midpoints against that same fill. Both edges of an arc are extended to one index. Validation runs ngspice at every entry of every added row and column, under the 5% or 2 ps gate.
+     - ``tests/unit/pole`` (a row whose form dips, the last interval, both directions, a peaked row left free, both edges on one index) and ``tests/unit/flow`` (the list of added points, and added points just inside and just past 5%), which failed on the old code. The added-point figures of ``otpole validate`` in every CI run.
+   * - The written header lacked ``technology``, the library defaults and each cell's ``cell_footprint``, and an input's ``max_transition`` was the largest table slew.
+     - minor
+     - Fixed. The reader takes these from the kit and fails when one is missing or garbled. Inputs carry the kit's ``default_max_transition``. Outputs keep the largest value of their own transition tables, which is the kit's rule for every output at every corner but the two ss corners at 1.60 V.
+     - ``KitHeader.*`` (each attribute read, missing, garbled and just past its limit), ``LibertyWriter.DefaultsSitBesideTheUnits`` and ``LibertyToolRead.*``.
+   * - ``scripts/misses.sh`` could not notice a listed test that passes.
+     - minor
+     - Fixed while building issue 3, as the last row of the table above says.
+     - ``tests/scripts/misses_test.sh`` in every ``make unit``.
+   * - The fault ``output_pmos_length`` was caught by a leakage item, not on its arc.
+     - minor
+     - The fault now names the A to X rise delay item with ``fails``, and ``doc/results.rst`` gives the faulted delay against ngspice.
+     - signoff's ``faults`` check in every CI run.
+   * - A mutant that exchanged rise and fall in ``CellSetup::grid`` survived, since every sky130_fd_sc_hd corner gives both tables one grid.
+     - minor
+     - A kit case whose cell_rise and cell_fall grids differ in length and in every value on both axes. The code was right, and the case now fails on the mutant.
+     - ``CellSetup.GridFollowsTheOutputEdge``.
+   * - The pending list keyed unbuilt parts of the specification as ``brief:``.
+     - minor
+     - Renamed to ``spec:`` in ``signoff/pending``, in the pending check and its tests, and in this document.
+     - ``Pending.AccuracyGatesAreFound``.
+
+These weaknesses were found while the repairs were built and are not fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Finding
+     - Where it stands
+   * - The monotone hold assumes that the simulated entries around an interval show its shape. On lpflow_inputiso1p_1, A to X rise delay at 0.5 fF is 156.6 ps at 0.651 ns and 164.65 ps at 1.5 ns, while ngspice gives 167.0 ps at 1.075 ns, a peak inside the last interval. The closed form predicts 164.46 ps there, below the cap, so the hold does not act and the entry misses by 1.5%. A form that followed the peak would be held down to 164.65 ps.
+     - Named here and in the closing note of issue 7. Validation at every added point would fail on it past 5%.
+   * - After both edges of an arc share one index, refinement does not check the midpoints beside the rows that came from the other edge again. Validation compares those entries with ngspice, and the printed interpolation figures cover a few midpoints, but no gate holds interpolation there.
+     - Named here and in the closing note of issue 7.
+   * - The solver's DC solution of a node that floats between two off transistors is not ngspice's. On lpflow_inputiso1p_1 with A and SLEEP at 1 the solver gives 1.20 V and ngspice 1.80 V, since the tables do not resolve the picoampere leakage that sets it. Input-pin power no longer starts from such a state, but an arc run still starts from DC.
+     - ``miss:solver-floating-node-dc``. Every arc of the two isolation cells starts with its stack nodes driven.
+   * - At the two ss corners at 1.60 V the kit stops ``max_capacitance`` short of the grid's last load, near the load where the rise transition reaches 1.5 ns, where otpole would write the last load.
+     - To be settled when an ss corner is characterised. It stands under ``otpole:liberty:ss_100C_1v60/present``.
+

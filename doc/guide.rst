@@ -28,6 +28,9 @@ Running the flow
    * - validate
      - ``otpole validate --corner C --cell CELL``
      - ``build/report/C/CELL/validate.txt``
+   * - power
+     - ``build/cmake/tests/unit/flow/otpole_test_power``
+     - the leakage that OpenSTA reads and the input-pin power of lpflow_inputiso1p_1 against ngspice
    * - stage energy
      - ``build/cmake/tests/unit/flow/otpole_test_stage_energy``
      - the short-circuit and supply energy of every stage against ngspice, at ss_100C_1v60 and on a 1.2 V rail
@@ -60,13 +63,24 @@ Every point of the kit's 7 by 7 grid is simulated, and a table entry there is th
    * - transition
      - time between the slew thresholds divided by ``slew_derate_from_library``
    * - internal power
-     - energy from VPWR over the run, less its leakage over the window and, on a rising output, the load's C V^2
+     - energy from each powered rail over the run, less its leakage over the window and, on the output's own rail at a rising output, the load's C V^2
    * - input capacitance
      - charge drawn from the input source over the run divided by the swing, at the middle slew and smallest load
    * - input-pin power
-     - energy from VPWR when the input moves and the output holds, at each slew of the kit's input power grid
+     - energy from each powered rail when the input moves and the output holds, each edge after the opposite edge, less leakage
    * - leakage
-     - power of the VPWR and VPB sources in ngspice ``.op`` with gmin at 1e-15 S, per input state
+     - sum of the power of every rail's source in ngspice ``.op`` with gmin at 1e-15 S, per input state
+
+Power and leakage
+-----------------
+
+Every powered rail of the cell has its own ``internal_power`` group with ``related_pg_pin``, on each arc of the output and on each input pin. On the isolation cells these are VPWR and the n-well VPB. The well's share is real energy. When A moves with SLEEP at 1 on lpflow_inputiso1p_1, the gate's charge against the well moves 0.68 fJ in and out of VPB, twenty times what VPWR sees. Tools that read the library sum the groups, and in a design the well is biased from VPWR, so the sum is what the supply delivers.
+
+Input-pin power is the energy of one input edge while the other inputs hold the output still, less each rail's leakage over the window. The input first makes the opposite edge and settles, and the measured edge follows, so that a floating node starts where the last edge left it. On lpflow_inputiso1p_1 the node between the two series PMOS floats when A and SLEEP are both 1. A SLEEP rise leaves it at 2.1 V, while a DC solution of the same state puts it at 1.80 V in ngspice and at 1.20 V in the solver. Measured from a DC start, a SLEEP fall drew 0.6 fJ more than it does in a cycle. In a cycle, the energy of a rise and the following fall sum to what the cycle really costs, which is close to zero for an input that does not move the output.
+
+Leakage is written once for each input state, as the sum over every rail's source. OpenSTA keeps only one ``leakage_power`` group for each ``when`` and ignores ``related_pg_pin`` on leakage, so a split by rail would lose most of the cell's leakage. The split by rail stays in ``build/report/C/CELL/characterise.txt``, together with the input-pin power of each rail at the middle slew.
+
+``make power`` checks both figures after characterisation. For every cell in the written library and every input state, it runs ``report_power`` in OpenSTA on a netlist of one instance with the inputs held by case analysis, and compares the leakage with the sum of ngspice's rail sources within 1%. It also runs ``tests/cases/flow/input_power_inputiso1p_1.sp``, a deck written apart from the templates, in which A and then SLEEP make a rise, a fall and a second rise in 100 ps. Each rail's energy of the fall and of the second rise must agree with the library's input-pin power at a 60 ps slew within 5% or 1 aJ.
 
 Extraction
 ----------

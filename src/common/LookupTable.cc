@@ -53,4 +53,21 @@ double LookupTable::interpolate(double x1, double x2) const
       + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1];
 }
 
+double interpolateLine(const std::vector<double> &index, const std::vector<double> &values, double x)
+{
+  // check the line
+  if (index.size() < 2)
+    throw Failure("lookup line: fewer than two points");
+  if (values.size() != index.size())
+    throw Failure("lookup line: value count differs from the index");
+  for (std::size_t i = 1; i < index.size(); ++i)
+    if (!(index[i] > index[i - 1]))
+      throw Failure("lookup line: the index does not increase");
+
+  // blend the two neighbours
+  std::size_t i = lowerIndex(index, x);
+  double u = (x - index[i]) / (index[i + 1] - index[i]);
+  return (1 - u) * values[i] + u * values[i + 1];
+}
+
 }  // namespace otpole

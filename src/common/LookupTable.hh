@@ -18,4 +18,9 @@ struct LookupTable
   void check() const;
 };
 
+// Linear interpolation of values over one increasing index, as Liberty reads a one-axis table.
+// Throws Failure on fewer than two points, sizes that differ, an index that does not increase or a
+// point outside the index range.
+double interpolateLine(const std::vector<double> &index, const std::vector<double> &values, double x);
+
 }  // namespace otpole

@@ -24,6 +24,7 @@
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <iterator>
 
 namespace otpole {
 
@@ -91,6 +92,18 @@ LookupTable tableOf(const std::vector<double> &slews, const std::vector<double> 
   table.values = values;
   table.check();
   return table;
+}
+
+// The cell's rails held above ground, whose sources deliver energy.
+std::vector<std::string> poweredRails(const CellSetup &setup)
+{
+  std::vector<std::string> rails;
+  for (const auto &rail : setup.cell.rails)
+    if (setup.railVoltage(rail.name) != 0.0)
+      rails.push_back(rail.name);
+  if (rails.empty())
+    throw Failure(setup.cell.fullName() + ": no rail is above ground");
+  return rails;
 }
 
 LibertyPgType libertyPgType(PgType type)
@@ -224,6 +237,8 @@ ArcEdgeResult characteriseArcEdge(const CellSetup &setup, const DeviceLibrary &d
   settings.thresholds = setup.edgeThresholds(edges.output);
   settings.slewDerate = setup.header.slewDerate;
   result.refined = refineArc(grid, settings);
+  result.grid = grid;
+  result.settings = settings;
   for (const auto &added : result.refined.added)
     log << "  " << arc.name() << " " << edgeName(edges.output) << ": added " << axisName(added.axis) << " "
         << added.value << " (pass " << added.pass << ", bound ratio " << added.cause.boundRatio() << ")\n";
@@ -245,7 +260,9 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
   result.leakage = measureLeakage(setup, runFolder, log);
 
   // simulate and refine every arc and edge
-  for (const auto &arc : setup.arcs)
+  for (const auto &arc : setup.arcs) {
+    std::size_t first = result.arcEdges.size();
+    std::vector<double> slews, loads;
     for (const auto &edges : arc.edges) {
       result.arcEdges.push_back(characteriseArcEdge(setup, devices, arc, edges, log));
       for (const auto &row : result.arcEdges.back().points)
@@ -253,7 +270,29 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
           result.solverRuns++;
           result.solverCpuSeconds += point.cpuSeconds;
         }
+
+      // gather the union of the edges' indices
+      const LookupTable &table = result.arcEdges.back().refined.delay;
+      std::vector<double> mergedSlews, mergedLoads;
+      std::set_union(slews.begin(), slews.end(), table.index1.begin(), table.index1.end(),
+                     std::back_inserter(mergedSlews));
+      std::set_union(loads.begin(), loads.end(), table.index2.begin(), table.index2.end(),
+                     std::back_inserter(mergedLoads));
+      slews = mergedSlews;
+      loads = mergedLoads;
     }
+
+    // give both edges of the arc one index, filled from each edge's own closed form
+    for (std::size_t k = first; k < result.arcEdges.size(); ++k) {
+      ArcEdgeResult &arcEdge = result.arcEdges[k];
+      std::size_t before = arcEdge.refined.added.size();
+      extendArc(arcEdge.grid, arcEdge.settings, arcEdge.refined, slews, loads);
+      for (std::size_t a = before; a < arcEdge.refined.added.size(); ++a)
+        log << "  " << arc.name() << " " << edgeName(arcEdge.edges.output) << ": added "
+            << axisName(arcEdge.refined.added[a].axis) << " " << arcEdge.refined.added[a].value
+            << " to match the other edge\n";
+    }
+  }
 
   // take pin capacitance at the middle slew and smallest load
   for (const auto &arcEdge : result.arcEdges) {
@@ -278,18 +317,23 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
         request.inputEdge = edge;
         request.outputEdge = edge;
         request.outputSwitches = false;
+        request.oppositeEdgeFirst = true;
         request.slew = slew;
         request.load = grid.loads.front();
         PointResult point = runPoint(setup, devices, request);
         result.solverRuns++;
         result.solverCpuSeconds += point.cpuSeconds;
+
+        // take each powered rail's energy less its leakage
         InputVector before = side, after = side;
         before[pin] = edge == Edge::Rise ? Level::Low : Level::High;
         after[pin] = opposite(before[pin]);
-        double leakage = 0.5 * (stateLeakage(setup, result.leakage, before, "VPWR")
-                                + stateLeakage(setup, result.leakage, after, "VPWR"));
-        double energy = lessLeakage(point.suppliedEnergy.at("VPWR"), point.window.start, point.window.stop, leakage);
-        (edge == Edge::Rise ? power.rise : power.fall).push_back(energy);
+        for (const auto &rail : poweredRails(setup)) {
+          double leakage = 0.5 * (stateLeakage(setup, result.leakage, before, rail)
+                                  + stateLeakage(setup, result.leakage, after, rail));
+          double energy = lessLeakage(point.suppliedEnergy.at(rail), point.window.start, point.window.stop, leakage);
+          (edge == Edge::Rise ? power.rise : power.fall)[rail].push_back(energy);
+        }
       }
     result.inputPower[pin] = power;
   }
@@ -327,6 +371,7 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
   CellModel &model = result.model;
   model.name = setup.cell.fullName();
   model.area = readLefArea(setup.lef, model.name);
+  model.footprint = setup.header.cell(model.name).footprint;
   model.isIsolationCell = setup.cell.kind == CellKind::Isolation;
   for (const auto &rail : setup.cell.rails) {
     PgPinModel pg;
@@ -356,81 +401,108 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
       pinModel.riseCapacitance = capacitance.rise;
       pinModel.fallCapacitance = capacitance.fall;
       pinModel.capacitance = 0.5 * (capacitance.rise + capacitance.fall);
-      pinModel.maxTransition = largestSlew;
+      // Limit inputs to default_max_transition, as the kit does.
+      pinModel.maxTransition = setup.header.inputMaxTransition(largestSlew);
       pinModel.isolationCellEnablePin = pin.role == PinRole::Enable;
       pinModel.isolationCellDataPin = pin.role == PinRole::Data;
+      // write one input power group per powered rail
       const InputPower &power = result.inputPower.at(pin.name);
-      InputPowerModel powerModel;
-      powerModel.relatedPgPin = pin.relatedPower;
-      powerModel.risePower = {power.slews, power.rise};
-      powerModel.fallPower = {power.slews, power.fall};
-      pinModel.inputPower.push_back(powerModel);
+      for (const auto &rail : poweredRails(setup)) {
+        InputPowerModel powerModel;
+        powerModel.relatedPgPin = rail;
+        powerModel.risePower = {power.slews, power.rise.at(rail)};
+        powerModel.fallPower = {power.slews, power.fall.at(rail)};
+        pinModel.inputPower.push_back(powerModel);
+      }
     } else {
       pinModel.direction = LibertyDirection::Output;
       pinModel.function = pin.function;
       pinModel.powerDownFunction = pin.powerDownFunction;
       pinModel.maxCapacitance = largestLoad;
+      // Limit the output to the largest transition of its tables, as the kit does.
+      // Kit outputs carry that value, never default_max_transition. Only the two ss 1.60 V corners
+      // differ, since there the kit stops max_capacitance short of the grid's last load.
       pinModel.maxTransition = largestTransition;
 
-      // write one timing group and one power group per arc
+      // write one timing group per arc and one power group per arc and powered rail
       for (const auto &arc : setup.arcs) {
         TimingArcModel timing;
         timing.relatedPin = arc.relatedPin;
         timing.sense = arc.sense == TimingSense::PositiveUnate ? LibertySense::PositiveUnate : LibertySense::NegativeUnate;
-        OutputPowerModel power;
-        power.relatedPin = arc.relatedPin;
-        power.relatedPgPin = pin.relatedPower;
         for (const auto &arcEdge : result.arcEdges) {
           if (arcEdge.arc.relatedPin != arc.relatedPin)
             continue;
           bool rise = arcEdge.edges.output == Edge::Rise;
           (rise ? timing.cellRise : timing.cellFall) = arcEdge.refined.delay;
           (rise ? timing.riseTransition : timing.fallTransition) = arcEdge.refined.transition;
-
-          // take internal energy at the simulated points
-          std::vector<std::vector<double>> energy;
-          for (const auto &row : arcEdge.points) {
-            std::vector<double> values;
-            for (const auto &point : row) {
-              InputVector before = arc.sideStates, after = arc.sideStates;
-              before[arc.relatedPin] = arcEdge.edges.input == Edge::Rise ? Level::Low : Level::High;
-              after[arc.relatedPin] = opposite(before[arc.relatedPin]);
-              double leakage = 0.5 * (stateLeakage(setup, result.leakage, before, pin.relatedPower)
-                                      + stateLeakage(setup, result.leakage, after, pin.relatedPower));
-              double supplied = lessLeakage(point.suppliedEnergy.at(pin.relatedPower), point.window.start,
-                                            point.window.stop, leakage);
-              values.push_back(internalEnergy(supplied, point.request.load, vpwr, arcEdge.edges.output, true));
-            }
-            energy.push_back(values);
-          }
-          (rise ? power.risePower : power.fallPower) = tableOf(arcEdge.slews, arcEdge.loads, energy);
         }
         pinModel.timing.push_back(timing);
-        pinModel.outputPower.push_back(power);
+
+        for (const auto &rail : poweredRails(setup)) {
+          OutputPowerModel power;
+          power.relatedPin = arc.relatedPin;
+          power.relatedPgPin = rail;
+          for (const auto &arcEdge : result.arcEdges) {
+            if (arcEdge.arc.relatedPin != arc.relatedPin)
+              continue;
+
+            // take internal energy at the simulated points
+            // Only the output's own rail charges the load, so only its energy loses the load's C V^2.
+            std::vector<std::vector<double>> energy;
+            for (const auto &row : arcEdge.points) {
+              std::vector<double> values;
+              for (const auto &point : row) {
+                InputVector before = arc.sideStates, after = arc.sideStates;
+                before[arc.relatedPin] = arcEdge.edges.input == Edge::Rise ? Level::Low : Level::High;
+                after[arc.relatedPin] = opposite(before[arc.relatedPin]);
+                double leakage = 0.5 * (stateLeakage(setup, result.leakage, before, rail)
+                                        + stateLeakage(setup, result.leakage, after, rail));
+                double supplied = lessLeakage(point.suppliedEnergy.at(rail), point.window.start,
+                                              point.window.stop, leakage);
+                values.push_back(internalEnergy(supplied, point.request.load, setup.railVoltage(rail),
+                                                arcEdge.edges.output, rail == pin.relatedPower));
+              }
+              energy.push_back(values);
+            }
+            bool rise = arcEdge.edges.output == Edge::Rise;
+            (rise ? power.risePower : power.fallPower) = tableOf(arcEdge.slews, arcEdge.loads, energy);
+          }
+          pinModel.outputPower.push_back(power);
+        }
       }
     }
     model.pins.push_back(pinModel);
   }
 
-  // write leakage per state and rail
+  // write one leakage total per state
+  model.leakage = leakageModels(result.leakage);
   double total = 0.0;
-  int states = 0;
-  for (const auto &state : leakageStates(setup.cell)) {
-    ++states;
-    for (const auto &[rail, power] : result.leakage.power.at(state.when)) {
-      const Rail &railDescription = setup.cell.rail(rail);
-      if (setup.railVoltage(rail) == 0.0)
-        continue;
-      LeakageModel leakage;
-      leakage.when = state.when;
-      leakage.relatedPgPin = railDescription.name;
-      leakage.power = power;
-      model.leakage.push_back(leakage);
-      total += power;
-    }
-  }
-  model.cellLeakagePower = total / states;
+  for (const auto &leakage : model.leakage)
+    total += leakage.power;
+  model.cellLeakagePower = total / double(model.leakage.size());
   return result;
+}
+
+std::vector<LeakageModel> leakageModels(const LeakageResult &leakage)
+{
+  std::vector<LeakageModel> models;
+  for (const auto &[when, rails] : leakage.power) {
+    if (rails.empty())
+      throw Failure("leakage: no rail was measured in state " + when);
+
+    // sum every rail's source
+    LeakageModel model;
+    model.when = when;
+    for (const auto &[rail, power] : rails) {
+      if (!std::isfinite(power))
+        throw Failure("leakage: the " + rail + " figure of state " + when + " is not finite");
+      model.power += power;
+    }
+    models.push_back(model);
+  }
+  if (models.empty())
+    throw Failure("leakage: no state was measured");
+  return models;
 }
 
 LibraryModel libraryModel(const CellSetup &setup, const std::vector<CellModel> &cells)
@@ -481,9 +553,13 @@ void writeCellReport(const CellResult &result, std::ostream &out)
   for (const auto &arcEdge : result.arcEdges) {
     out << arcEdge.arc.name() << " output " << edgeName(arcEdge.edges.output) << ", " << arcEdge.slews.size() << " by "
         << arcEdge.loads.size() << " simulated, " << arcEdge.refined.added.size() << " index points added\n";
-    for (const auto &added : arcEdge.refined.added)
-      out << "  added " << axisName(added.axis) << " " << added.value << " in pass " << added.pass
-          << ", bound ratio " << added.cause.boundRatio() << "\n";
+    for (const auto &added : arcEdge.refined.added) {
+      out << "  added " << axisName(added.axis) << " " << added.value;
+      if (added.fromOtherEdge)
+        out << " to match the other edge\n";
+      else
+        out << " in pass " << added.pass << ", bound ratio " << added.cause.boundRatio() << "\n";
+    }
     out << "  worst midpoint bound ratio in the last pass " << arcEdge.refined.worst.boundRatio() << "\n";
     out << "  delay (ps), slews down, loads across\n";
     for (const auto &row : arcEdge.points) {
@@ -514,6 +590,26 @@ void writeCellReport(const CellResult &result, std::ostream &out)
   for (const auto &[pin, capacitance] : result.capacitance)
     out << "capacitance of " << pin << ": rise " << capacitance.rise * 1e15 << " fF, fall " << capacitance.fall * 1e15
         << " fF\n";
+
+  // give input power by rail at the middle slew
+  for (const auto &[pin, power] : result.inputPower) {
+    std::size_t k = middle(power.slews);
+    out << "input power of " << pin << " at slew " << power.slews[k] * 1e9 << " ns, each edge after the opposite one:";
+    for (const auto &[rail, values] : power.rise)
+      out << " " << rail << " rise " << values[k] * 1e15 << " fJ fall " << power.fall.at(rail)[k] * 1e15 << " fJ;";
+    out << "\n";
+  }
+
+  // give leakage by rail and its total
+  for (const auto &[when, rails] : result.leakage.power) {
+    double total = 0.0;
+    out << "leakage in " << when << ":";
+    for (const auto &[rail, power] : rails) {
+      out << " " << rail << " " << power * 1e12 << " pW,";
+      total += power;
+    }
+    out << " total " << total * 1e12 << " pW\n";
+  }
 }
 
 }  // namespace otpole

@@ -24,6 +24,8 @@ struct ArcEdgeResult
   std::vector<double> slews;
   std::vector<double> loads;
   std::vector<std::vector<PointResult>> points;  // [slew][load]
+  ArcGrid grid;                                  // the simulated figures that refinement fitted
+  RefinementSettings settings;
   RefinedArc refined;
 };
 
@@ -41,11 +43,13 @@ struct PinCapacitance
   double fall = 0.0;
 };
 
+// Energy of an input pin's edges with the output held, by rail, each edge measured after the
+// opposite edge so that a floating node starts where the last edge left it.
 struct InputPower
 {
   std::vector<double> slews;
-  std::vector<double> rise;  // J
-  std::vector<double> fall;  // J
+  std::map<std::string, std::vector<double>> rise;  // J, by rail
+  std::map<std::string, std::vector<double>> fall;  // J, by rail
 };
 
 struct CellResult
@@ -75,6 +79,11 @@ ArcEdgeResult characteriseArcEdge(const CellSetup &setup, const DeviceLibrary &d
 // The whole cell: function, arcs, refinement, capacitance, input power, leakage and its Liberty model.
 CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices, const std::string &runFolder,
                             std::ostream &log);
+
+// One leakage group for each input state, holding the sum over every rail's source, since OpenSTA
+// keeps one group for each when and ignores related_pg_pin on leakage. Throws Failure for a state
+// with no rail.
+std::vector<LeakageModel> leakageModels(const LeakageResult &leakage);
 
 // The library around the characterised cells.
 LibraryModel libraryModel(const CellSetup &setup, const std::vector<CellModel> &cells);

@@ -73,7 +73,7 @@ bool namesAccuracyGate(const std::string &key)
     if (part == "arcs" || part == "reference" || part == "validate")
       return true;
   }
-  return parts.size() >= 2 && parts[0] != "brief" && parts[0] != "miss"
+  return parts.size() >= 2 && parts[0] != "spec" && parts[0] != "miss"
       && (parts[1] == "kit-median" || parts[1] == "timed-paths");
 }
 

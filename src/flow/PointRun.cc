@@ -95,6 +95,12 @@ PointWindow pointWindow(const CellSetup &setup, const PointRequest &request, int
   PointWindow window;
   window.start = 0.1e-9;
   double settle = 1.0e-9 + 60.0 * request.load / 1e-15 * 1e-12;
+
+  // settle the opposite edge first, when asked
+  if (request.oppositeEdgeFirst) {
+    window.oppositeEdgeStart = window.start;
+    window.start += ramp + settle;
+  }
   window.stop = window.start + ramp + settle * std::pow(2.0, attempt);
 
   // cap the step at a thousandth of the run, within 1 ps and 5 ps
@@ -117,6 +123,7 @@ IsolationArcPoint arcPoint(const CellSetup &setup, const PointRequest &request, 
   point.inputShape = setup.header.inputEdge(request.slew, request.inputEdge);
   point.load = request.load;
   point.start = window.start;
+  point.oppositeEdgeStart = window.oppositeEdgeStart;
   point.step = window.step;
   point.stop = window.stop;
   point.thresholds = setup.thresholds;

@@ -25,6 +25,7 @@ struct PointRequest
   Edge outputEdge = Edge::Rise;
   bool outputSwitches = true;
   bool stageEnergy = false;  // also measure each stage's short-circuit and supply energy
+  bool oppositeEdgeFirst = false;  // run the opposite input edge first and measure from the second
   double slew = 0.0;  // table slew, s
   double load = 0.0;  // F
 
@@ -34,6 +35,7 @@ struct PointRequest
 // The window and step of a point's run.
 struct PointWindow
 {
+  double oppositeEdgeStart = 0.0;  // 0 when the input makes one edge
   double start = 0.0;
   double step = 0.0;
   double stop = 0.0;
@@ -69,7 +71,8 @@ IsolationArcPoint arcPoint(const CellSetup &setup, const PointRequest &request, 
 // The deck text of a point, filled from decks/isolation_arc.sp.
 std::string pointDeck(const CellSetup &setup, const PointRequest &request, const PointWindow &window);
 
-// The window of a point, long enough for the slowest edge at its load.
+// The window of a point, long enough for the slowest edge at its load. A point that asks for the
+// opposite edge first gets that edge at 0.1 ns and its own edge one settling time after it.
 PointWindow pointWindow(const CellSetup &setup, const PointRequest &request, int attempt);
 
 // Run a point with the solver. Throws Failure when the output moves against the arc, when the

@@ -35,7 +35,8 @@ struct Batch
   const ArcEdgeResult *arcEdge = nullptr;
   std::vector<PointRequest> requests;
   std::vector<bool> isCentre;
-  std::vector<std::pair<std::size_t, std::size_t>> cells;
+  std::vector<bool> isAdded;
+  std::vector<std::pair<std::size_t, std::size_t>> cells;  // grid point, centre by lower index, or table entry
   std::vector<PointWindow> windows;
   std::string folder;
   std::vector<std::pair<std::string, SpiceResults>> results;
@@ -108,6 +109,35 @@ ValidationSample validationSample(std::size_t slews, std::size_t loads)
   return sample;
 }
 
+std::vector<AddedPoint> addedPoints(const RefinedArc &refined, const std::vector<double> &simulatedSlews,
+                                    const std::vector<double> &simulatedLoads)
+{
+  const LookupTable &table = refined.delay;
+  table.check();
+  refined.transition.check();
+  if (refined.transition.index1 != table.index1 || refined.transition.index2 != table.index2)
+    throw Failure("validate: the delay and transition tables of an arc differ in their indices");
+
+  // check that every simulated value is still in the index
+  auto contains = [](const std::vector<double> &index, double value) {
+    return std::find(index.begin(), index.end(), value) != index.end();
+  };
+  for (double slew : simulatedSlews)
+    if (!contains(table.index1, slew))
+      throw Failure("validate: a simulated slew is missing from the refined table");
+  for (double load : simulatedLoads)
+    if (!contains(table.index2, load))
+      throw Failure("validate: a simulated load is missing from the refined table");
+
+  // take every entry whose slew or load was not simulated
+  std::vector<AddedPoint> points;
+  for (std::size_t i = 0; i < table.index1.size(); ++i)
+    for (std::size_t j = 0; j < table.index2.size(); ++j)
+      if (!contains(simulatedSlews, table.index1[i]) || !contains(simulatedLoads, table.index2[j]))
+        points.push_back({i, j, table.index1[i], table.index2[j]});
+  return points;
+}
+
 ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devices, const CellResult &result,
                                const std::string &runFolder, int workers, std::ostream &log)
 {
@@ -148,10 +178,28 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
       batch.windows.push_back(batch.isCentre[k] ? pointWindow(setup, batch.requests[k], 0)
                                                 : arcEdge.points[i][j].window);
     }
+    batch.isAdded.assign(batch.requests.size(), false);
+
+    // add every entry of the added rows and columns, with a first window
+    // They share the batch's process, since each process loads the model library once.
+    std::vector<AddedPoint> added = addedPoints(arcEdge.refined, arcEdge.slews, arcEdge.loads);
+    figures.addedEntries += long(added.size());
+    log << "  validate: " << arcEdge.arc.name() << " " << edgeName(arcEdge.edges.output) << " has "
+        << added.size() << " added entries\n";
+    for (const AddedPoint &point : added) {
+      batch.requests.push_back(request(point.slew, point.load));
+      batch.isCentre.push_back(false);
+      batch.isAdded.push_back(true);
+      batch.cells.emplace_back(point.row, point.column);
+      batch.windows.push_back(pointWindow(setup, batch.requests.back(), 0));
+    }
     std::string name = arcEdge.arc.relatedPin + "_" + edgeName(arcEdge.edges.output);
     batch.folder = runFolder + "/" + name;
     batches.push_back(batch);
   }
+  if (figures.addedEntries == 0)
+    log << "  validate: no table of this cell has an added row or column, so no filled entry is compared"
+        << " with ngspice\n";
 
   // write every batch deck
   for (auto &batch : batches) {
@@ -196,6 +244,16 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
       double spiceTransition = spice.value("slew_time") / setup.header.slewDerate;
       figures.spicePoints++;
 
+      // compare the written entry at an added point
+      if (batch.isAdded[k]) {
+        auto [row, column] = batch.cells[k];
+        figures.addedPoints.push_back(
+            compare(label + " delay", arcEdge.refined.delay.values[row][column], spiceDelay, timingBound));
+        figures.addedPoints.push_back(compare(label + " transition", arcEdge.refined.transition.values[row][column],
+                                              spiceTransition, timingBound));
+        continue;
+      }
+
       if (!batch.isCentre[k]) {
         // compare the solver on the same deck
         PointResult solver = runPointIn(setup, devices, request, batch.windows[k]);
@@ -222,10 +280,9 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
           prediction = &midpoint;
       if (!prediction)
         throw Failure("validate: no closed-form prediction at " + label);
-      TableFigures table = tableFigures(prediction->figures, arcEdge.edges.output,
-                                        setup.edgeThresholds(arcEdge.edges.output), setup.header.slewDerate);
-      figures.closedForm.push_back(compare(label + " delay", table.delay, spiceDelay, timingBound));
-      figures.closedForm.push_back(compare(label + " transition", table.transition, spiceTransition, timingBound));
+      figures.closedForm.push_back(compare(label + " delay", prediction->delay.predicted, spiceDelay, timingBound));
+      figures.closedForm.push_back(
+          compare(label + " transition", prediction->transition.predicted, spiceTransition, timingBound));
       figures.interpolation.push_back(compare(label + " delay",
                                               arcEdge.refined.delay.interpolate(request.slew, request.load),
                                               spiceDelay, timingBound));
@@ -255,6 +312,7 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
   print("solver delay and transition against ngspice", figures.solverTiming);
   print("solver energy per rail against ngspice INTEG", figures.solverEnergy);
   print("closed form against ngspice at unseen midpoints", figures.closedForm);
+  print("written entries against ngspice at added points", figures.addedPoints);
   print("written tables against ngspice at the same midpoints (printed, signoff judges these)", figures.interpolation);
   // name every gated set that fails
   auto verdict = [&](const char *title, const std::vector<Comparison> &set) {
@@ -267,13 +325,14 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
   verdict("solver delay and transition", figures.solverTiming);
   verdict("solver energy per rail", figures.solverEnergy);
   verdict("closed form at unseen midpoints", figures.closedForm);
+  verdict("written entries at added points", figures.addedPoints);
 
   log << "  cost per point: solver " << figures.solverCpuSeconds / std::max(1L, figures.solverPoints)
       << " s CPU, ngspice " << spicePointCpuSeconds(figures) << " s CPU without the library load of "
       << figures.spiceLoadCpuSeconds << " s, ratio " << solverCostRatio(figures) << " (the design asks for 0.2 or less)\n";
   log << "  cost: solver " << figures.solverCpuSeconds << " s CPU for " << figures.solverPoints
       << " points, ngspice " << figures.spiceCpuSeconds << " s CPU for " << figures.spicePoints
-      << " points (library loads included)\n";
+      << " points (library loads included), " << figures.addedEntries << " of them at added points\n";
   return figures;
 }
 
@@ -309,6 +368,13 @@ bool validationPasses(const ValidationFigures &figures)
       if (!comparison.passes())
         return false;
   }
+
+  // compare every added entry, of which a cell may have none
+  if (figures.addedEntries < 0 || figures.addedPoints.size() != 2 * std::size_t(figures.addedEntries))
+    return false;
+  for (const auto &comparison : figures.addedPoints)
+    if (!comparison.passes())
+      return false;
   return true;
 }
 

@@ -21,6 +21,21 @@ struct ValidationSample
 // Nine grid points (first, middle and last of each axis) and four cell centres that no fit saw.
 ValidationSample validationSample(std::size_t slews, std::size_t loads);
 
+// An entry of a refined table whose slew or load was not simulated, by its row and column.
+struct AddedPoint
+{
+  std::size_t row = 0;
+  std::size_t column = 0;
+  double slew = 0.0;  // s
+  double load = 0.0;  // F
+};
+
+// Every entry of the added rows and columns of one arc and edge, row by row. These entries are
+// the closed form's only written output. Throws Failure when the delay and transition tables
+// differ in their indices or a simulated value is missing from them.
+std::vector<AddedPoint> addedPoints(const RefinedArc &refined, const std::vector<double> &simulatedSlews,
+                                    const std::vector<double> &simulatedLoads);
+
 // The output stage's 1/P against the square-law hand calculation, at the fastest slew and largest load.
 struct HandFigure
 {
@@ -40,6 +55,8 @@ struct ValidationFigures
   std::vector<Comparison> solverTiming;
   std::vector<Comparison> solverEnergy;
   std::vector<Comparison> closedForm;
+  std::vector<Comparison> addedPoints;    // written entries at added points, two per entry
+  long addedEntries = 0;                  // entries of added rows and columns in the cell's tables
   std::vector<Comparison> interpolation;  // bilinear in the written tables, printed only
   double solverCpuSeconds = 0.0;
   double spiceCpuSeconds = 0.0;
@@ -60,7 +77,8 @@ std::vector<HandFigure> handCalculation(const CellSetup &setup, const DeviceLibr
 double spicePointCpuSeconds(const ValidationFigures &figures);
 double solverCostRatio(const ValidationFigures &figures);
 
-// Pass when every gated figure is within its bound.
+// Pass when every gated figure is within its bound. The added points are gated too. A cell with no
+// added entry has none to compare, and fewer comparisons than two per added entry fail.
 bool validationPasses(const ValidationFigures &figures);
 
 

@@ -113,6 +113,39 @@ Units readUnits(const LibertyGroup &library)
   return units;
 }
 
+std::string readTechnology(const LibertyGroup &library)
+{
+  const LibertyAttribute *technology = library.find("technology");
+  if (!technology)
+    throw Failure("liberty: the library has no technology");
+  if (!technology->complex || technology->values.size() != 1)
+    throw Failure("liberty: technology at line " + std::to_string(technology->line) + " is not technology (name)");
+  if (technology->values.front() != "cmos")
+    throw Failure("liberty: technology '" + technology->values.front() + "' is not cmos");
+  return technology->values.front();
+}
+
+double readDefault(const LibertyGroup &library, const std::string &attribute, double scale)
+{
+  double value = parseLibertyNumber(library.value(attribute), attribute);
+  if (value < 0.0)
+    throw Failure("liberty: " + attribute + " is negative");
+  return value * scale;
+}
+
+LibraryDefaults readDefaults(const LibertyGroup &library, const Units &units)
+{
+  LibraryDefaults defaults;
+  defaults.maxTransition = readDefault(library, "default_max_transition", units.time.scale);
+  if (!(defaults.maxTransition > 0.0))
+    throw Failure("liberty: default_max_transition is not positive");
+  defaults.fanoutLoad = readDefault(library, "default_fanout_load", 1.0);
+  defaults.inoutPinCapacitance = readDefault(library, "default_inout_pin_cap", units.capacitiveLoadScale);
+  defaults.inputPinCapacitance = readDefault(library, "default_input_pin_cap", units.capacitiveLoadScale);
+  defaults.outputPinCapacitance = readDefault(library, "default_output_pin_cap", units.capacitiveLoadScale);
+  return defaults;
+}
+
 Templates readTemplates(const LibertyGroup &library)
 {
   Templates templates;
@@ -382,6 +415,20 @@ std::vector<std::pair<double, double>> LibraryHeader::inputEdge(double slew, Edg
   return points;
 }
 
+double LibraryHeader::inputMaxTransition(double largestSlew) const
+{
+  if (!(largestSlew > 0.0) || !std::isfinite(largestSlew))
+    throw Failure("liberty: input max_transition asked for a largest slew of " + std::to_string(largestSlew) + " s");
+  if (!(defaults.maxTransition > 0.0))
+    throw Failure("liberty: the header has no default_max_transition for an input's max_transition");
+
+  // take the limit itself where it misses the last slew by a rounding error of the time unit
+  if (defaults.maxTransition > largestSlew * (1.0 + 1e-9))
+    throw Failure("liberty: default_max_transition of " + std::to_string(defaults.maxTransition * 1e9)
+                  + " ns lies past the largest table slew of " + std::to_string(largestSlew * 1e9) + " ns");
+  return defaults.maxTransition;
+}
+
 const KitTable &KitCell::table(const std::string &pin, const std::string &kind, const std::string &relatedPin,
                                const std::string &relatedPgPin) const
 {
@@ -424,10 +471,12 @@ KitHeader readKitHeader(const std::string &path, const std::vector<std::string> 
   };
   LibertyGroup library = readLibertyFile(path, filter);
 
-  // read units, thresholds and derate
+  // read technology, units, defaults, thresholds and derate
   KitHeader header;
   header.libraryName = library.name();
+  header.technology = readTechnology(library);
   header.units = readUnits(library);
+  header.defaults = readDefaults(library, header.units);
   Thresholds &thresholds = header.thresholds;
   thresholds.inputRisePercent = readPercent(library, "input_threshold_pct_rise");
   thresholds.inputFallPercent = readPercent(library, "input_threshold_pct_fall");
@@ -466,6 +515,9 @@ KitHeader readKitHeader(const std::string &path, const std::vector<std::string> 
       throw Failure("liberty: " + path + " has no cell " + name);
     KitCell cell;
     cell.name = name;
+    cell.footprint = optionalValue(*found, "cell_footprint");
+    if (found->find("cell_footprint") && cell.footprint.empty())
+      throw Failure("liberty: cell " + name + " has an empty cell_footprint");
     for (const LibertyGroup *pin : found->children("pin"))
       for (const std::string &pinName : pin->arguments)
         readPin(*pin, pinName, templates, header.units, cell);

@@ -67,15 +67,31 @@ struct DriverWaveform
   std::vector<std::vector<double>> times;
 };
 
-// A written library takes its thresholds, derate, units and input edge over from the kit.
-// Every voltage comes from the corner file instead.
+// Defaults of the library group, with times in seconds and capacitances in farads.
+struct LibraryDefaults
+{
+  double maxTransition = 0.0;
+  double fanoutLoad = 0.0;
+  double inoutPinCapacitance = 0.0;
+  double inputPinCapacitance = 0.0;
+  double outputPinCapacitance = 0.0;
+};
+
+// A written library takes its technology, defaults, thresholds, derate, units and input edge over
+// from the kit. Every voltage comes from the corner file instead.
 struct LibraryHeader
 {
+  std::string technology;
+  LibraryDefaults defaults;
   Thresholds thresholds;
   double slewDerate = 0.0;
   Units units;
   bool hasDriverWaveform = false;
   DriverWaveform driverWaveform;
+
+  // The max_transition of an input pin, which the kit sets to default_max_transition. Throws Failure
+  // where that lies past the largest slew of the cell's tables, since a reader would then extrapolate.
+  double inputMaxTransition(double largestSlew) const;
 
   // The input edge for a table slew, both in seconds, as (time, share of swing) points from 0 to 1
   // of the swing, starting at time 0. A falling input follows 1 minus the share. With a driver
@@ -101,6 +117,7 @@ struct KitTable
 struct KitCell
 {
   std::string name;
+  std::string footprint;  // empty where the kit gives the cell no cell_footprint
   std::vector<KitTable> tables;
 
   // The one table that matches exactly. Throws Failure if there is none or more than one.
@@ -117,9 +134,13 @@ struct KitHeader : LibraryHeader
   const KitCell &cell(const std::string &name) const;
 };
 
-// Read the header of a kit Liberty file, plain or gzipped, and the index grids of the named cells.
-// Value arrays are skipped, except the driver waveform's. Throws Failure on a missing cell, threshold,
-// derate or unit, a garbled value, an unparsed construct or a truncated file.
+// Read the header of a kit Liberty file, plain or gzipped, and the index grids and footprints of the
+// named cells. Value arrays are skipped, except the driver waveform's. Throws Failure on a missing
+// cell, threshold, derate or unit, a garbled value, an unparsed construct or a truncated file.
+// Liberty lets a library leave out technology, default_max_transition, default_fanout_load and the
+// three default pin capacitances, but the reader requires them, since the written library copies
+// them and default_max_transition sets its input limits. A cell without cell_footprint is valid
+// Liberty that only keeps the cell out of footprint swaps, so the reader takes it as optional.
 KitHeader readKitHeader(const std::string &path, const std::vector<std::string> &cells);
 
 // Where a kit keeps its files under $PDK_ROOT. The kits are sky130hd and sky130hdll.

@@ -119,6 +119,7 @@ struct LeakageModel
 struct CellModel
 {
   std::string name;
+  std::string footprint;  // the kit cell's cell_footprint, written only where set
   double area = 0.0;
 
   bool isLevelShifter = false;

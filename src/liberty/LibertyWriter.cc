@@ -123,7 +123,12 @@ public:
       fail("is an isolation cell without an enable pin and a data pin");
 
     // check the leakage groups
+    // OpenSTA keeps one group of each when and drops the others without a word, so a state's leakage
+    // must come as one total.
+    std::set<std::string> states;
     for (const LeakageModel &leakage : cell_.leakage) {
+      if (!states.insert(leakage.when).second)
+        fail("has two leakage_power groups when '" + leakage.when + "'");
       finite(leakage.power, "leakage_power when '" + leakage.when + "'");
       if (!leakage.relatedPgPin.empty())
         pgPin(leakage.relatedPgPin, "leakage_power when '" + leakage.when + "'");
@@ -320,7 +325,8 @@ private:
     const LibraryHeader &header = library_.header;
     const Thresholds &thresholds = header.thresholds;
 
-    // write the delay model and units
+    // write the technology, delay model and units
+    line("technology (" + header.technology + ");");
     simple("delay_model", "table_lookup");
     quoted("time_unit", units_.time.text);
     quoted("voltage_unit", units_.voltage.text);
@@ -329,6 +335,14 @@ private:
     quoted("pulling_resistance_unit", units_.pullingResistance.text);
     line("capacitive_load_unit (" + libertyNumber(units_.capacitiveLoadValue) + ", \"" + units_.capacitiveLoadText
          + "\");");
+
+    // write the defaults
+    const LibraryDefaults &defaults = header.defaults;
+    simple("default_max_transition", libertyNumber(defaults.maxTransition / time()));
+    simple("default_fanout_load", libertyNumber(defaults.fanoutLoad));
+    simple("default_inout_pin_cap", libertyNumber(defaults.inoutPinCapacitance / load()));
+    simple("default_input_pin_cap", libertyNumber(defaults.inputPinCapacitance / load()));
+    simple("default_output_pin_cap", libertyNumber(defaults.outputPinCapacitance / load()));
 
     // write the thresholds and the slew derate
     simple("input_threshold_pct_rise", libertyNumber(thresholds.inputRisePercent));
@@ -453,6 +467,8 @@ private:
 
     // write the cell's own attributes
     simple("area", libertyNumber(cell.area));
+    if (!cell.footprint.empty())
+      quoted("cell_footprint", cell.footprint);
     simple("cell_leakage_power", libertyNumber(*cell.cellLeakagePower / units_.leakagePower.scale));
     if (cell.isIsolationCell)
       simple("is_isolation_cell", "true");
@@ -596,6 +612,15 @@ void checkLibrary(const LibraryModel &library)
     throw Failure("liberty writer: the library has no name");
 
   // check the header taken from the kit
+  if (header.technology != "cmos")
+    throw Failure("liberty writer: technology '" + header.technology + "' is not cmos");
+  const LibraryDefaults &defaults = header.defaults;
+  if (!(defaults.maxTransition > 0.0) || !std::isfinite(defaults.maxTransition))
+    throw Failure("liberty writer: default_max_transition is missing or not a positive finite number");
+  for (double figure : {defaults.fanoutLoad, defaults.inoutPinCapacitance, defaults.inputPinCapacitance,
+                        defaults.outputPinCapacitance})
+    if (!(figure >= 0.0) || !std::isfinite(figure))
+      throw Failure("liberty writer: a default fanout load or pin capacitance is negative or not finite");
   header.thresholds.check();
   if (!(header.slewDerate > 0.0 && header.slewDerate <= 1.0))
     throw Failure("liberty writer: slew_derate_from_library lies outside (0, 1]");

@@ -62,7 +62,8 @@ bool sameThresholds(const MeasureThresholds &a, const MeasureThresholds &b)
 bool sameRun(const IsolationArcPoint &a, const IsolationArcPoint &b)
 {
   return a.inputPin == b.inputPin && a.sidePin == b.sidePin && a.sideHigh == b.sideHigh && a.inputEdge == b.inputEdge
-      && a.outputEdge == b.outputEdge && a.start == b.start && sameThresholds(a.thresholds, b.thresholds);
+      && a.outputEdge == b.outputEdge && a.start == b.start && a.oppositeEdgeStart == b.oppositeEdgeStart
+      && sameThresholds(a.thresholds, b.thresholds);
 }
 
 }  // namespace
@@ -98,6 +99,29 @@ std::string edgePwl(const EdgeShape &shape, double start, double low, double hig
   return text;
 }
 
+std::string afterOppositePwl(const EdgeShape &shape, double oppositeStart, double start, double low, double high,
+                             Edge edge)
+{
+  // place the opposite edge first
+  std::string text = edgePwl(shape, oppositeStart, low, high, opposite(edge));
+  if (!(start > oppositeStart + shape.back().first) || !std::isfinite(start))
+    throw Failure("input edge: the measured edge does not start after the opposite edge has ended");
+
+  // follow it with the measured edge
+  double from = edge == Edge::Rise ? low : high;
+  double swing = edge == Edge::Rise ? high - low : low - high;
+  for (const auto &[time, share] : shape)
+    text += " " + deckNumber(start + time) + " " + deckNumber(from + share * swing);
+  return text;
+}
+
+std::string inputPwl(const IsolationArcPoint &point, double vpwr)
+{
+  if (point.oppositeEdgeStart == 0.0)
+    return edgePwl(point.inputShape, point.start, 0.0, vpwr, point.inputEdge);
+  return afterOppositePwl(point.inputShape, point.oppositeEdgeStart, point.start, 0.0, vpwr, point.inputEdge);
+}
+
 std::map<std::string, std::string> isolationArcValues(const DeckSetting &setting, const IsolationArcPoint &point)
 {
   std::map<std::string, std::string> values = settingValues(setting);
@@ -117,7 +141,7 @@ std::map<std::string, std::string> isolationArcValues(const DeckSetting &setting
   values["in_pin"] = point.inputPin;
   values["side_pin"] = point.sidePin;
   values["side_level"] = deckNumber(point.sideHigh ? vpwr : 0.0);
-  values["in_pwl"] = edgePwl(point.inputShape, point.start, 0.0, vpwr, point.inputEdge);
+  values["in_pwl"] = inputPwl(point, vpwr);
   values["load"] = deckNumber(point.load);
   values["t_start"] = deckNumber(point.start);
   values["t_step"] = deckNumber(point.step);
@@ -200,8 +224,7 @@ std::string isolationArcBatch(const std::string &templateText, const DeckSetting
     // alter the load and the edge, then run the point's own window
     control << "echo otpole point " << named.name << "\n";
     control << "alter cload " << deckNumber(point.load) << "\n";
-    control << "alter @vin[pwl] = [ " << edgePwl(point.inputShape, point.start, 0.0, setting.vpwr, point.inputEdge)
-            << " ]\n";
+    control << "alter @vin[pwl] = [ " << inputPwl(point, setting.vpwr) << " ]\n";
     control << "tran " << deckNumber(point.step) << " " << deckNumber(point.stop) << "\n";
 
     // measure with the template's lines, filled for this point

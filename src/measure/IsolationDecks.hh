@@ -22,6 +22,12 @@ using EdgeShape = std::vector<std::pair<double, double>>;
 // outside [0, 1], on a start that is not positive, and on high not above low.
 std::string edgePwl(const EdgeShape &shape, double start, double low, double high, Edge edge);
 
+// The same corner list with the opposite edge first, placed at oppositeStart, and the edge itself at
+// start, so that the measured edge starts from the state that the opposite edge left. Throws Failure
+// as edgePwl does, and when the measured edge starts before the opposite edge has ended.
+std::string afterOppositePwl(const EdgeShape &shape, double oppositeStart, double start, double low, double high,
+                             Edge edge);
+
 // What every isolation deck of a cell and corner shares.
 struct DeckSetting
 {
@@ -46,10 +52,15 @@ struct IsolationArcPoint
   EdgeShape inputShape;
   double load = 0.0;     // farads
   double start = 0.0;    // start of the input edge and of the measurement window, seconds
+  double oppositeEdgeStart = 0.0;  // start of an opposite edge ahead of the measured one, or 0 for none
   double step = 0.0;     // .tran step, seconds
   double stop = 0.0;     // end of the run and of the measurement window, seconds
   MeasureThresholds thresholds;
 };
+
+// The input's corner list of a point: its edge alone, or after the opposite edge when the point
+// sets oppositeEdgeStart.
+std::string inputPwl(const IsolationArcPoint &point, double vpwr);
 
 // Values for decks/isolation_arc.sp.
 std::map<std::string, std::string> isolationArcValues(const DeckSetting &setting, const IsolationArcPoint &point);

@@ -89,7 +89,58 @@ public:
     return tableFigures(figures, settings_.outputEdge, settings_.thresholds, settings_.slewDerate);
   }
 
+  // The closed form at a point, limited by the simulated entries around it
+  TableFigures fill(double slew, double load)
+  {
+    std::size_t row = simulatedPosition(grid_.slews, slew);
+    std::size_t column = simulatedPosition(grid_.loads, load);
+    bool slewSimulated = row < grid_.slews.size(), loadSimulated = column < grid_.loads.size();
+    if (slewSimulated && loadSimulated)
+      return table(grid_.points[row][column]);
+    TableFigures predicted = table(figures(slew, load));
+
+    // limit an added load along a simulated row
+    std::vector<double> delays, transitions;
+    if (slewSimulated) {
+      for (const PointFigures &point : grid_.points[row]) {
+        TableFigures entry = table(point);
+        delays.push_back(entry.delay);
+        transitions.push_back(entry.transition);
+      }
+      return limited(predicted, delays, transitions, intervalOf(grid_.loads, load));
+    }
+
+    // limit an added slew along the load's column, or along the load-limited fills of the rows
+    for (std::size_t i = 0; i < grid_.slews.size(); ++i) {
+      TableFigures entry =
+          loadSimulated ? table(grid_.points[i][column]) : fill(grid_.slews[i], load);
+      delays.push_back(entry.delay);
+      transitions.push_back(entry.transition);
+    }
+    return limited(predicted, delays, transitions, intervalOf(grid_.slews, slew));
+  }
+
 private:
+  // Position of a value in a simulated index, or the index's size when it is not there
+  static std::size_t simulatedPosition(const std::vector<double> &index, double value)
+  {
+    return std::size_t(std::find(index.begin(), index.end(), value) - index.begin());
+  }
+
+  // Interval of the simulated index that holds a value, which blockStart has already placed inside
+  static std::size_t intervalOf(const std::vector<double> &index, double value)
+  {
+    auto upper = std::upper_bound(index.begin(), index.end(), value);
+    return std::min(std::size_t(upper - index.begin()) - 1, index.size() - 2);
+  }
+
+  static TableFigures limited(const TableFigures &predicted, const std::vector<double> &delays,
+                              const std::vector<double> &transitions, std::size_t interval)
+  {
+    return {monotoneLimit(predicted.delay, delays, interval),
+            monotoneLimit(predicted.transition, transitions, interval)};
+  }
+
   const BlockForms &formsAt(double slew, double load)
   {
     std::size_t slewStart = blockStart(grid_.slews, slew, true);
@@ -120,6 +171,35 @@ private:
   const RefinementSettings &settings_;
   std::map<std::pair<std::size_t, std::size_t>, BlockForms> forms_;
 };
+
+// Move both tables onto new indices, keeping each entry whose slew and load were there already
+void fillTables(Predictor &predictor, RefinedArc &refined, const std::vector<double> &slews,
+                const std::vector<double> &loads)
+{
+  const std::vector<double> &oldSlews = refined.delay.index1, &oldLoads = refined.delay.index2;
+  LookupTable delay, transition;
+  delay.index1 = transition.index1 = slews;
+  delay.index2 = transition.index2 = loads;
+  for (double slew : slews) {
+    delay.values.emplace_back();
+    transition.values.emplace_back();
+    auto row = std::find(oldSlews.begin(), oldSlews.end(), slew);
+    for (double load : loads) {
+      auto column = std::find(oldLoads.begin(), oldLoads.end(), load);
+      if (row != oldSlews.end() && column != oldLoads.end()) {
+        std::size_t i = std::size_t(row - oldSlews.begin()), j = std::size_t(column - oldLoads.begin());
+        delay.values.back().push_back(refined.delay.values[i][j]);
+        transition.values.back().push_back(refined.transition.values[i][j]);
+        continue;
+      }
+      TableFigures filled = predictor.fill(slew, load);
+      delay.values.back().push_back(filled.delay);
+      transition.values.back().push_back(filled.transition);
+    }
+  }
+  refined.delay = std::move(delay);
+  refined.transition = std::move(transition);
+}
 
 // Keep the prediction with the larger bound ratio, the first one on a tie
 const MidpointPrediction &worseOf(const MidpointPrediction &first, const MidpointPrediction &second)
@@ -221,6 +301,40 @@ std::size_t blockStart(const std::vector<double> &index, double value, bool loga
   return best;
 }
 
+double monotoneLimit(double predicted, const std::vector<double> &values, std::size_t interval)
+{
+  if (values.size() < 2 || interval + 1 >= values.size())
+    throw Failure("refinement: a limit needs two simulated entries around its interval");
+  if (!std::isfinite(predicted))
+    throw Failure("refinement: a prediction to limit is not finite");
+  for (double value : values)
+    if (!std::isfinite(value))
+      throw Failure("refinement: a simulated entry is not finite");
+
+  // look at the simulated entries from interval - 1 to interval + 2
+  std::size_t first = interval == 0 ? 0 : interval - 1;
+  std::size_t last = std::min(interval + 2, values.size() - 1);
+  bool rising = true, falling = true;
+  for (std::size_t k = first; k < last; ++k) {
+    rising = rising && values[k + 1] >= values[k];
+    falling = falling && values[k + 1] <= values[k];
+  }
+  if (!rising && !falling)
+    return predicted;
+
+  // hold the prediction between the interval's ends
+  double low = std::min(values[interval], values[interval + 1]);
+  double high = std::max(values[interval], values[interval + 1]);
+  return std::clamp(predicted, low, high);
+}
+
+TableFigures filledEntry(const ArcGrid &grid, const RefinementSettings &settings, double slew, double load)
+{
+  checkGrid(grid, settings);
+  Predictor predictor(grid, settings);
+  return predictor.fill(slew, load);
+}
+
 RefinedArc refineArc(const ArcGrid &grid, const RefinementSettings &settings)
 {
   checkGrid(grid, settings);
@@ -272,7 +386,7 @@ RefinedArc refineArc(const ArcGrid &grid, const RefinementSettings &settings)
       prediction.load = point.second;
       prediction.figures = predictor.figures(point.first, point.second);
       prediction.formResidual = predictor.residual(point.first, point.second);
-      TableFigures predicted = predictor.table(prediction.figures);
+      TableFigures predicted = predictor.fill(point.first, point.second);
       prediction.delay =
           checkFigure(predicted.delay, result.delay.interpolate(point.first, point.second),
                       settings.relativeBound, settings.absoluteBound);
@@ -324,33 +438,53 @@ RefinedArc refineArc(const ArcGrid &grid, const RefinementSettings &settings)
     std::sort(newLoads.begin(), newLoads.end());
 
     // keep the old entries and fill the new ones from the closed form
-    std::map<double, std::size_t> oldSlew, oldLoad;
-    for (std::size_t i = 0; i < slews.size(); ++i)
-      oldSlew[slews[i]] = i;
-    for (std::size_t j = 0; j < loads.size(); ++j)
-      oldLoad[loads[j]] = j;
-    LookupTable delay, transition;
-    delay.index1 = transition.index1 = newSlews;
-    delay.index2 = transition.index2 = newLoads;
-    for (double slew : newSlews) {
-      delay.values.emplace_back();
-      transition.values.emplace_back();
-      for (double load : newLoads) {
-        auto i = oldSlew.find(slew);
-        auto j = oldLoad.find(load);
-        if (i != oldSlew.end() && j != oldLoad.end()) {
-          delay.values.back().push_back(result.delay.values[i->second][j->second]);
-          transition.values.back().push_back(result.transition.values[i->second][j->second]);
-          continue;
-        }
-        TableFigures filled = predictor.table(predictor.figures(slew, load));
-        delay.values.back().push_back(filled.delay);
-        transition.values.back().push_back(filled.transition);
-      }
-    }
-    result.delay = std::move(delay);
-    result.transition = std::move(transition);
+    fillTables(predictor, result, newSlews, newLoads);
   }
+}
+
+void extendArc(const ArcGrid &grid, const RefinementSettings &settings, RefinedArc &refined,
+               const std::vector<double> &slews, const std::vector<double> &loads)
+{
+  checkGrid(grid, settings);
+  refined.delay.check();
+  refined.transition.check();
+  if (refined.transition.index1 != refined.delay.index1 || refined.transition.index2 != refined.delay.index2)
+    throw Failure("refinement: the delay and transition tables of an arc differ in their indices");
+
+  // check that the new indices increase, keep every current value and stay on the grid
+  for (const auto *index : {&slews, &loads}) {
+    const auto &current = index == &slews ? refined.delay.index1 : refined.delay.index2;
+    const auto &simulated = index == &slews ? grid.slews : grid.loads;
+    const char *name = index == &slews ? "slew" : "load";
+    for (std::size_t k = 1; k < index->size(); ++k)
+      if (!((*index)[k] > (*index)[k - 1]))
+        throw Failure(std::string("refinement: the extended ") + name + " index does not increase");
+    for (double value : current)
+      if (!std::binary_search(index->begin(), index->end(), value))
+        throw Failure(std::string("refinement: the extended ") + name + " index drops a value");
+    if (index->empty() || index->front() < simulated.front() || index->back() > simulated.back())
+      throw Failure(std::string("refinement: the extended ") + name
+                    + " index leaves the simulated grid, where the closed form cannot fill it");
+  }
+
+  // list each new value as added to match the other edge
+  std::vector<AddedIndex> additions;
+  for (const auto *index : {&slews, &loads}) {
+    const auto &current = index == &slews ? refined.delay.index1 : refined.delay.index2;
+    for (double value : *index)
+      if (std::find(current.begin(), current.end(), value) == current.end()) {
+        AddedIndex added;
+        added.axis = index == &slews ? Axis::Slew : Axis::Load;
+        added.value = value;
+        added.fromOtherEdge = true;
+        additions.push_back(added);
+      }
+  }
+
+  // keep the current entries and fill the new ones
+  Predictor predictor(grid, settings);
+  fillTables(predictor, refined, slews, loads);
+  refined.added.insert(refined.added.end(), additions.begin(), additions.end());
 }
 
 }  // namespace otpole

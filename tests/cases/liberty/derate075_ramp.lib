@@ -1,7 +1,9 @@
 /* Case header with a slew derate of 0.75 and no driver waveform, as the hdll libraries have.
    The fall slew thresholds differ from the rise ones so that each edge's ramp can be told apart.
-   The power template lists its load axis first, and the cell's figures are made up. */
+   The power template lists its load axis first, and the cell's figures are made up.
+   Each default differs from the others, so that a swap between two of them shows. */
 library ("case_derate075") {
+    technology ("cmos");
     delay_model : "table_lookup";
     time_unit : "1ps";
     voltage_unit : "1V";
@@ -9,6 +11,11 @@ library ("case_derate075") {
     current_unit : "1uA";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0, "ff");
+    default_fanout_load : 1.25;
+    default_inout_pin_cap : 1.5;
+    default_input_pin_cap : 2.0;
+    default_max_transition : 1000.0;
+    default_output_pin_cap : 0.5;
     input_threshold_pct_rise : 50.0;
     input_threshold_pct_fall : 50.0;
     output_threshold_pct_rise : 50.0;
@@ -36,6 +43,7 @@ library ("case_derate075") {
     }
     cell ("case_iso_1") {
         area : 1.0;
+        cell_footprint : "case_iso";
         pin ("A") {
             direction : "input";
             capacitance : 1.5;

@@ -5,6 +5,8 @@
 
 #include <gtest/gtest.h>
 
+#include <cstdio>
+
 using namespace otpole;
 
 namespace {
@@ -63,4 +65,28 @@ TEST(LookupTable, MalformedOrOutsideFails)
   LookupTable unsorted = bilinearTable();
   unsorted.index2 = {0.004, 0.001, 0.02};
   EXPECT_THROW(unsorted.check(), Failure);
+}
+
+TEST(LookupLine, OffGridAndInTheLastInterval)
+{
+  std::printf("reading a line of unequal steps between points, at its ends and in its last interval\n");
+  std::vector<double> index{0.01, 0.05, 0.12, 0.3};
+  std::vector<double> values{-1.0, -0.8, 0.4, 2.2};
+  EXPECT_NEAR(interpolateLine(index, values, 0.03), -0.9, 1e-12);
+  EXPECT_NEAR(interpolateLine(index, values, 0.06), -0.8 + 1.2 * (0.01 / 0.07), 1e-12);
+  EXPECT_NEAR(interpolateLine(index, values, 0.21), 0.4 + 1.8 * 0.5, 1e-12);
+  EXPECT_NEAR(interpolateLine(index, values, 0.01), -1.0, 1e-12);
+  EXPECT_NEAR(interpolateLine(index, values, 0.3), 2.2, 1e-12);
+}
+
+TEST(LookupLine, MalformedOrOutsideFails)
+{
+  std::printf("refusing a point outside the line, a short line, unequal sizes and a falling index\n");
+  std::vector<double> index{0.01, 0.05, 0.12};
+  std::vector<double> values{1.0, 2.0, 3.0};
+  EXPECT_THROW(interpolateLine(index, values, 0.009), Failure);
+  EXPECT_THROW(interpolateLine(index, values, 0.121), Failure);
+  EXPECT_THROW(interpolateLine({0.01}, {1.0}, 0.01), Failure);
+  EXPECT_THROW(interpolateLine(index, {1.0, 2.0}, 0.02), Failure);
+  EXPECT_THROW(interpolateLine({0.01, 0.05, 0.04}, values, 0.02), Failure);
 }

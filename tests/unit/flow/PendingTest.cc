@@ -13,7 +13,7 @@ TEST(Pending, ReadsRowsAndSkipsComments)
 {
   std::printf("reading a list with a comment, a blank line and two rows\n");
   std::istringstream in("# open items\n\notpole:liberty:ss_100C_1v60/present  not swept yet\n"
-                        "brief:hdll-twins   not built\n");
+                        "spec:hdll-twins   not built\n");
   auto rows = readPending(in, "case");
   ASSERT_EQ(rows.size(), 2u);
   EXPECT_EQ(rows[0].key, "otpole:liberty:ss_100C_1v60/present");
@@ -31,7 +31,9 @@ TEST(Pending, AccuracyGatesAreFound)
   EXPECT_TRUE(namesAccuracyGate("otpole:validate:closed-form"));
   EXPECT_FALSE(namesAccuracyGate("otpole:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_8/tt_025C_1v80/present"));
   EXPECT_FALSE(namesAccuracyGate("otpole:faults:pmos_length"));
-  EXPECT_FALSE(namesAccuracyGate("brief:error-histograms"));
+  EXPECT_FALSE(namesAccuracyGate("spec:error-histograms"));
+  EXPECT_TRUE(namesAccuracyGate("otpole:kit-median"));
+  EXPECT_FALSE(namesAccuracyGate("spec:kit-median"));
   EXPECT_FALSE(namesAccuracyGate("miss:solver-dc-latch"));
 }
 

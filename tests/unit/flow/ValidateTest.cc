@@ -72,3 +72,108 @@ TEST(Validate, CostWithoutLibraryLoads)
   figures.spiceLoadCpuSeconds = 13.0;
   EXPECT_THROW(solverCostRatio(figures), Failure);
 }
+
+namespace {
+
+// A refined table of 4 by 4 whose second slew and third load were added
+RefinedArc refinedWithAddedRowAndColumn(std::vector<double> &simulatedSlews, std::vector<double> &simulatedLoads)
+{
+  simulatedSlews = {0.01e-9, 0.1e-9, 1.0e-9};
+  simulatedLoads = {1e-15, 2e-15, 8e-15};
+  RefinedArc refined;
+  refined.delay.index1 = refined.transition.index1 = {0.01e-9, 0.055e-9, 0.1e-9, 1.0e-9};
+  refined.delay.index2 = refined.transition.index2 = {1e-15, 2e-15, 5e-15, 8e-15};
+  for (std::size_t i = 0; i < 4; ++i) {
+    refined.delay.values.emplace_back();
+    refined.transition.values.emplace_back();
+    for (std::size_t j = 0; j < 4; ++j) {
+      refined.delay.values.back().push_back(10e-12 * double(i + 1) + 1e-12 * double(j));
+      refined.transition.values.back().push_back(20e-12 * double(i + 1) + 2e-12 * double(j));
+    }
+  }
+  return refined;
+}
+
+// Every set passing, for a verdict test to spoil one figure of
+ValidationFigures passingFigures()
+{
+  ValidationFigures figures;
+  figures.solverTiming.push_back(compare("delay", 101e-12, 100e-12, timingBound));
+  figures.solverEnergy.push_back(compare("energy", 10.1e-15, 10e-15, energyBound));
+  figures.closedForm.push_back(compare("midpoint", 99e-12, 100e-12, timingBound));
+  HandFigure hand;
+  hand.measured = 1.2e-10;
+  hand.hand = 1e-10;
+  figures.handCalculation.push_back(hand);
+  return figures;
+}
+
+}  // namespace
+
+TEST(Validate, AddedPointsAreTheEntriesOfAddedRowsAndColumns)
+{
+  std::printf("listing the added entries of a 4 by 4 table with one added row and column\n");
+  std::vector<double> slews, loads;
+  RefinedArc refined = refinedWithAddedRowAndColumn(slews, loads);
+  std::vector<AddedPoint> points = addedPoints(refined, slews, loads);
+  std::set<std::pair<std::size_t, std::size_t>> found;
+  for (const AddedPoint &point : points) {
+    std::printf("  row %zu column %zu at %.4g ns, %.4g fF\n", point.row, point.column, point.slew * 1e9,
+                point.load * 1e15);
+    EXPECT_EQ(point.slew, refined.delay.index1[point.row]);
+    EXPECT_EQ(point.load, refined.delay.index2[point.column]);
+    found.insert({point.row, point.column});
+  }
+
+  // expect the whole of row 1 and column 2, each once
+  std::set<std::pair<std::size_t, std::size_t>> expected{{1, 0}, {1, 1}, {1, 2}, {1, 3},
+                                                         {0, 2}, {2, 2}, {3, 2}};
+  EXPECT_EQ(points.size(), 7u);
+  EXPECT_EQ(found, expected);
+
+  // find none in a table of simulated points only
+  RefinedArc plain;
+  plain.delay.index1 = plain.transition.index1 = slews;
+  plain.delay.index2 = plain.transition.index2 = loads;
+  plain.delay.values = plain.transition.values = std::vector<std::vector<double>>(3, std::vector<double>(3, 1e-11));
+  EXPECT_TRUE(addedPoints(plain, slews, loads).empty());
+
+  // refuse tables whose indices differ or that lost a simulated value
+  RefinedArc differing = refined;
+  differing.transition.index1[1] = 0.06e-9;
+  EXPECT_THROW(addedPoints(differing, slews, loads), Failure);
+  RefinedArc lost = refined;
+  std::vector<double> moreLoads = {1e-15, 2e-15, 3e-15, 8e-15};
+  EXPECT_THROW(addedPoints(lost, slews, moreLoads), Failure);
+}
+
+TEST(Validate, AddedPointJustPastAndJustInsideTheBound)
+{
+  // pass with one added entry compared just inside 5%
+  std::printf("judging an added point just inside and just past 5%%\n");
+  ValidationFigures figures = passingFigures();
+  figures.addedEntries = 1;
+  figures.addedPoints.push_back(compare("added delay", 100e-12 * 1.049, 100e-12, timingBound));
+  figures.addedPoints.push_back(compare("added transition", 200e-12 * 0.951, 200e-12, timingBound));
+  EXPECT_TRUE(validationPasses(figures));
+
+  // fail it just past 5%, above and below the reference
+  ValidationFigures high = figures;
+  high.addedPoints[0] = compare("added delay", 100e-12 * 1.051, 100e-12, timingBound);
+  EXPECT_FALSE(validationPasses(high));
+  ValidationFigures low = figures;
+  low.addedPoints[1] = compare("added transition", 200e-12 * 0.949, 200e-12, timingBound);
+  EXPECT_FALSE(validationPasses(low));
+
+  // fail a cell whose added entries were not all compared
+  ValidationFigures missing = figures;
+  missing.addedPoints.pop_back();
+  EXPECT_FALSE(validationPasses(missing));
+  ValidationFigures none = figures;
+  none.addedPoints.clear();
+  EXPECT_FALSE(validationPasses(none));
+
+  // pass a cell that has no added entry at all
+  ValidationFigures plain = passingFigures();
+  EXPECT_TRUE(validationPasses(plain));
+}

@@ -64,6 +64,16 @@ TEST(KitHeader, KitTtHeaderAndGrids)
   }
   EXPECT_DOUBLE_EQ(header.slewDerate, 1.0);
 
+  // check technology, defaults and footprint
+  // The kit's limit is its largest table slew, and its default pin capacitances are zero.
+  EXPECT_EQ(header.technology, "cmos");
+  EXPECT_NEAR(header.defaults.maxTransition, 1.5e-9, 1e-24);
+  EXPECT_DOUBLE_EQ(header.defaults.fanoutLoad, 1.0);
+  EXPECT_DOUBLE_EQ(header.defaults.inoutPinCapacitance, 0.0);
+  EXPECT_DOUBLE_EQ(header.defaults.inputPinCapacitance, 0.0);
+  EXPECT_DOUBLE_EQ(header.defaults.outputPinCapacitance, 0.0);
+  EXPECT_EQ(header.cell(kIsolationCell).footprint, "sky130_fd_sc_hd__inputiso1p");
+
   // check the units and the energy convention
   EXPECT_EQ(header.units.time.text, "1ns");
   EXPECT_DOUBLE_EQ(header.units.time.scale, 1e-9);
@@ -177,6 +187,58 @@ TEST(KitHeader, DerateCaseGivesStraightRamp)
   EXPECT_THROW(header.cell("case_other_1"), Failure);
 }
 
+TEST(KitHeader, DerateCaseDefaultsAndFootprints)
+{
+  std::printf("reading the derate case's technology, defaults and footprints\n");
+  KitHeader header = readKitHeader(caseFile("derate075_ramp.lib"), {"case_iso_1", "case_other_1"});
+  EXPECT_EQ(header.technology, "cmos");
+
+  // take times in ps and capacitances in fF
+  const LibraryDefaults &defaults = header.defaults;
+  EXPECT_NEAR(defaults.maxTransition, 1000e-12, 1e-24);
+  EXPECT_DOUBLE_EQ(defaults.fanoutLoad, 1.25);
+  EXPECT_NEAR(defaults.inoutPinCapacitance, 1.5e-15, 1e-27);
+  EXPECT_NEAR(defaults.inputPinCapacitance, 2.0e-15, 1e-27);
+  EXPECT_NEAR(defaults.outputPinCapacitance, 0.5e-15, 1e-27);
+
+  // give a cell without cell_footprint an empty one
+  EXPECT_EQ(header.cell("case_iso_1").footprint, "case_iso");
+  EXPECT_EQ(header.cell("case_other_1").footprint, "");
+}
+
+TEST(KitHeader, KitSsInputLimitIsTheDefault)
+{
+  // At ss 1.60 V the kit's grid runs past default_max_transition, and its inputs keep the default.
+  std::printf("reading the kit's ss_100C_1v60 header\n");
+  std::string path = kitPath("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib");
+  KitHeader header = readKitHeader(path, {kIsolationCell});
+  const KitTable &grid = header.cell(kIsolationCell).table("X", "cell_rise", "A");
+  std::printf("  default_max_transition %g ns, last slew %g ns\n", header.defaults.maxTransition * 1e9,
+              grid.slews.back() * 1e9);
+  EXPECT_LT(header.defaults.maxTransition, grid.slews.back());
+  EXPECT_DOUBLE_EQ(header.inputMaxTransition(grid.slews.back()), header.defaults.maxTransition);
+}
+
+TEST(KitHeader, InputMaxTransitionAtTheLastSlew)
+{
+  LibraryHeader header;
+  header.defaults.maxTransition = 1.5e-9;
+
+  // take the default at, below and within a rounding error of the last slew
+  std::printf("limiting inputs with a default of 1.5 ns\n");
+  EXPECT_DOUBLE_EQ(header.inputMaxTransition(1.5e-9), 1.5e-9);
+  EXPECT_DOUBLE_EQ(header.inputMaxTransition(5.0e-9), 1.5e-9);
+  EXPECT_DOUBLE_EQ(header.inputMaxTransition(1.5e-9 * (1 - 1e-10)), 1.5e-9);
+
+  // refuse a default just past the last slew, a missing default and a slew that is no number
+  std::printf("refusing a default past the last slew or missing\n");
+  expectFailure([&] { header.inputMaxTransition(1.5e-9 * (1 - 1e-8)); }, "lies past the largest table slew");
+  expectFailure([&] { header.inputMaxTransition(NAN); }, "asked for a largest slew");
+  expectFailure([&] { header.inputMaxTransition(0.0); }, "asked for a largest slew");
+  header.defaults.maxTransition = 0.0;
+  expectFailure([&] { header.inputMaxTransition(1.5e-9); }, "has no default_max_transition");
+}
+
 TEST(KitHeader, GzippedCaseReadsAsPlain)
 {
   std::printf("reading a gzipped copy of the derate case\n");
@@ -206,6 +268,56 @@ TEST(KitHeader, MissingThresholdFails)
   expectFailure([] { readMutatedCase("no_derate.lib", "slew_derate_from_library : 0.75;", ""); },
                 "has no 'slew_derate_from_library'");
   expectFailure([] { readMutatedCase("no_unit.lib", "time_unit : \"1ps\";", ""); }, "has no 'time_unit'");
+}
+
+TEST(KitHeader, MissingDefaultFails)
+{
+  std::printf("reading the case without technology or one of the defaults\n");
+  expectFailure([] { readMutatedCase("no_technology.lib", "technology (\"cmos\");", ""); },
+                "the library has no technology");
+  for (const char *line : {"default_fanout_load : 1.25;", "default_inout_pin_cap : 1.5;",
+                           "default_input_pin_cap : 2.0;", "default_max_transition : 1000.0;",
+                           "default_output_pin_cap : 0.5;"}) {
+    std::string attribute = std::string(line).substr(0, std::string(line).find(' '));
+    expectFailure([&] { readMutatedCase("no_" + attribute + ".lib", line, ""); }, "has no '" + attribute + "'");
+  }
+}
+
+TEST(KitHeader, GarbledDefaultFails)
+{
+  std::printf("reading cases with garbled technology, defaults and footprint\n");
+  expectFailure([] { readMutatedCase("simple_technology.lib", "technology (\"cmos\");", "technology : cmos;"); },
+                "is not technology (name)");
+  expectFailure([] { readMutatedCase("fpga_technology.lib", "(\"cmos\")", "(\"fpga\")"); },
+                "technology 'fpga' is not cmos");
+  expectFailure([] { readMutatedCase("garbled_max_transition.lib", "transition : 1000.0;", "transition : 10x0;"); },
+                "default_max_transition is not a number");
+  expectFailure(
+      [] { readMutatedCase("complex_fanout.lib", "default_fanout_load : 1.25;", "default_fanout_load (1.25);"); },
+      "'default_fanout_load' at line");
+  expectFailure([] { readMutatedCase("empty_footprint.lib", "\"case_iso\"", "\"\""); },
+                "cell case_iso_1 has an empty cell_footprint");
+  expectFailure([] { readMutatedCase("complex_footprint.lib", "cell_footprint : \"case_iso\";",
+                                     "cell_footprint (\"case_iso\", \"b\");"); },
+                "'cell_footprint' at line");
+}
+
+TEST(KitHeader, DefaultsJustPastTheirLimits)
+{
+  // keep default_max_transition above zero and the other defaults at zero or more
+  std::printf("reading defaults at and just past their limits\n");
+  EXPECT_NEAR(readMutatedCase("small_max_transition.lib", "transition : 1000.0;", "transition : 1e-6;")
+                  .defaults.maxTransition,
+              1e-18, 1e-30);
+  expectFailure([] { readMutatedCase("zero_max_transition.lib", "transition : 1000.0;", "transition : 0;"); },
+                "default_max_transition is not positive");
+  EXPECT_DOUBLE_EQ(
+      readMutatedCase("zero_input_cap.lib", "input_pin_cap : 2.0;", "input_pin_cap : 0;").defaults.inputPinCapacitance,
+      0.0);
+  expectFailure([] { readMutatedCase("negative_input_cap.lib", "input_pin_cap : 2.0;", "input_pin_cap : -1e-9;"); },
+                "default_input_pin_cap is negative");
+  expectFailure([] { readMutatedCase("negative_fanout.lib", "fanout_load : 1.25;", "fanout_load : -1e-9;"); },
+                "default_fanout_load is negative");
 }
 
 TEST(KitHeader, GarbledValueFails)

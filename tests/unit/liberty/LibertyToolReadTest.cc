@@ -50,6 +50,14 @@ std::string writeSample(const std::string &name, const LibraryModel &library = s
 // Read a library in OpenSTA and demand a clean exit, both cells and no complaint.
 void expectCleanStaRead(const std::string &library)
 {
+  // check that the library carries the kit's technology, defaults and a footprint
+  std::string text = readText(library);
+  for (const char *attribute : {"technology (cmos);", "default_max_transition :", "default_fanout_load :",
+                                "default_inout_pin_cap :", "default_input_pin_cap :", "default_output_pin_cap :",
+                                "cell_footprint :"})
+    EXPECT_NE(text.find(attribute), std::string::npos) << "the library has no " << attribute;
+
+  // read it and count its cells and pins
   std::string script = scratchFile("read.tcl");
   writeText(script, "read_liberty " + library + "\n"
                     "puts \"cells: [llength [get_lib_cells otpole_sample_tt_025C_1v80/*]]\"\n"

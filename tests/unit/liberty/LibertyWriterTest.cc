@@ -70,6 +70,16 @@ TEST(LibertyWriter, ParsesBackInLibraryUnits)
   EXPECT_EQ(library.value("nom_voltage"), "1.8");
   EXPECT_EQ(library.value("default_operating_conditions"), "tt_025C_1v80");
 
+  // check technology and defaults in ns and pF
+  ASSERT_NE(library.find("technology"), nullptr);
+  EXPECT_TRUE(library.find("technology")->complex);
+  EXPECT_EQ(library.find("technology")->values, (std::vector<std::string>{"cmos"}));
+  EXPECT_EQ(library.value("default_max_transition"), "1.25");
+  EXPECT_EQ(library.value("default_fanout_load"), "1.5");
+  EXPECT_EQ(library.value("default_inout_pin_cap"), "0.00075");
+  EXPECT_EQ(library.value("default_input_pin_cap"), "0.002");
+  EXPECT_EQ(library.value("default_output_pin_cap"), "0.0005");
+
   // check every rail of the corner in voltage_map
   int maps = 0;
   for (const LibertyAttribute &attribute : library.attributes) {
@@ -85,6 +95,7 @@ TEST(LibertyWriter, ParsesBackInLibraryUnits)
   // check cell, pin and pg_pin attributes
   const LibertyGroup &iso = child(library, "cell", "otpole_sample_iso_1");
   EXPECT_EQ(iso.value("area"), "7.5");
+  EXPECT_EQ(iso.value("cell_footprint"), "otpole_sample_iso");
   EXPECT_EQ(iso.value("is_isolation_cell"), "true");
   EXPECT_EQ(iso.value("cell_leakage_power"), "0.005");
   EXPECT_EQ(child(iso, "pg_pin", "KAPWR").value("pg_type"), "backup_power");
@@ -95,8 +106,9 @@ TEST(LibertyWriter, ParsesBackInLibraryUnits)
   EXPECT_EQ(enable.value("always_on"), "true");
   EXPECT_EQ(enable.value("related_power_pin"), "KAPWR");
   EXPECT_EQ(enable.value("capacitance"), "0.005");
-  EXPECT_EQ(iso.children("leakage_power").size(), 8u);
-  EXPECT_EQ(iso.children("leakage_power").front()->value("value"), "0.002");
+  EXPECT_EQ(iso.children("leakage_power").size(), 4u);
+  EXPECT_EQ(iso.children("leakage_power").front()->value("value"), "0.003");
+  EXPECT_EQ(iso.children("leakage_power").front()->find("related_pg_pin"), nullptr);
 
   // check one table in ns and pF, and one in pJ
   const LibertyGroup &output = child(iso, "pin", "X");
@@ -120,6 +132,7 @@ TEST(LibertyWriter, ParsesBackInLibraryUnits)
   // check the shifter's attributes
   const LibertyGroup &shifter = child(library, "cell", "otpole_sample_ls_1");
   EXPECT_EQ(shifter.value("level_shifter_type"), "LH");
+  EXPECT_EQ(shifter.find("cell_footprint"), nullptr);
   EXPECT_EQ(shifter.find("input_voltage_range")->values, (std::vector<std::string>{"1.2", "1.95"}));
   EXPECT_EQ(child(shifter, "pin", "A").value("input_signal_level"), "LOWLVPWR");
   EXPECT_EQ(child(shifter, "pin", "A").value("level_shifter_data_pin"), "true");
@@ -138,6 +151,16 @@ TEST(LibertyWriter, ReadsBackThroughKitHeader)
   EXPECT_DOUBLE_EQ(header.thresholds.slewLower(Edge::Fall), 0.2);
   EXPECT_DOUBLE_EQ(header.slewDerate, 1.0);
   EXPECT_DOUBLE_EQ(header.units.energyScale(), 1e-12);
+  EXPECT_EQ(header.technology, "cmos");
+  const LibraryDefaults &defaults = library.header.defaults;
+  EXPECT_NEAR(header.defaults.maxTransition, defaults.maxTransition, 1e-9 * defaults.maxTransition);
+  EXPECT_DOUBLE_EQ(header.defaults.fanoutLoad, defaults.fanoutLoad);
+  EXPECT_NEAR(header.defaults.inoutPinCapacitance, defaults.inoutPinCapacitance, 1e-9 * defaults.inoutPinCapacitance);
+  EXPECT_NEAR(header.defaults.inputPinCapacitance, defaults.inputPinCapacitance, 1e-9 * defaults.inputPinCapacitance);
+  EXPECT_NEAR(header.defaults.outputPinCapacitance, defaults.outputPinCapacitance,
+              1e-9 * defaults.outputPinCapacitance);
+  EXPECT_EQ(header.cell("otpole_sample_iso_1").footprint, "otpole_sample_iso");
+  EXPECT_EQ(header.cell("otpole_sample_ls_1").footprint, "");
   ASSERT_TRUE(header.hasDriverWaveform);
   EXPECT_EQ(header.driverWaveform.name, "ramp");
   auto edge = header.inputEdge(0.5e-9);
@@ -156,6 +179,32 @@ TEST(LibertyWriter, ReadsBackThroughKitHeader)
   }
   EXPECT_EQ(header.cell("otpole_sample_ls_1").table("X", "rise_power", "A", "LOWLVPWR").loads.size(), 3u);
   EXPECT_EQ(header.cell("otpole_sample_ls_1").table("A", "fall_power", "", "LOWLVPWR").slews.size(), 3u);
+}
+
+TEST(LibertyWriter, DefaultsSitBesideTheUnits)
+{
+  // put technology first, and the defaults after the last unit and before the thresholds
+  std::printf("checking where technology and the defaults are written\n");
+  std::string text = written(sampleLibrary());
+  std::size_t technology = text.find("  technology (cmos);\n");
+  std::size_t delayModel = text.find("  delay_model : table_lookup;\n");
+  std::size_t loadUnit = text.find("  capacitive_load_unit (");
+  std::size_t firstDefault = text.find("  default_max_transition : ");
+  std::size_t lastDefault = text.find("  default_output_pin_cap : ");
+  std::size_t thresholds = text.find("  input_threshold_pct_rise : ");
+  std::size_t footprint = text.find("    cell_footprint : \"otpole_sample_iso\";\n");
+  for (std::size_t at : {technology, delayModel, loadUnit, firstDefault, lastDefault, thresholds, footprint})
+    ASSERT_NE(at, std::string::npos);
+  EXPECT_LT(technology, delayModel);
+  EXPECT_LT(loadUnit, firstDefault);
+  EXPECT_LT(lastDefault, thresholds);
+  EXPECT_LT(text.find("cell (\"otpole_sample_iso_1\")"), footprint);
+  EXPECT_LT(footprint, text.find("pg_pin (\"KAPWR\")"));
+
+  // write default pin capacitances of zero, as the kit has them
+  LibraryModel zero = sampleLibrary();
+  zero.header.defaults.inputPinCapacitance = 0.0;
+  EXPECT_NE(written(zero).find("  default_input_pin_cap : 0;\n"), std::string::npos);
 }
 
 TEST(LibertyWriter, GridsMayDifferBetweenTables)
@@ -200,6 +249,10 @@ TEST(LibertyWriter, BrokenModelsAreRefused)
   library = sampleLibrary();
   library.cells[0].leakage[0].relatedPgPin = "VDDX";
   expectRefused(library, "leakage on a rail that is no pg_pin", "names 'VDDX', which is no pg_pin");
+
+  library = sampleLibrary();
+  library.cells[0].leakage.push_back({library.cells[0].leakage[1].when, "VPWR", 1e-12});
+  expectRefused(library, "two leakage groups of one state", "has two leakage_power groups when '!A&!SLEEP'");
 
   library = sampleLibrary();
   library.cells[0].pins[2].timing[0].relatedPin = "X";
@@ -252,6 +305,22 @@ TEST(LibertyWriter, BrokenModelsAreRefused)
   library = sampleLibrary();
   library.header.slewDerate = 0.0;
   expectRefused(library, "a derate of zero", "slew_derate_from_library lies outside");
+
+  library = sampleLibrary();
+  library.header.technology.clear();
+  expectRefused(library, "a header without technology", "technology '' is not cmos");
+
+  library = sampleLibrary();
+  library.header.defaults.maxTransition = 0.0;
+  expectRefused(library, "a default_max_transition of zero", "default_max_transition is missing");
+
+  library = sampleLibrary();
+  library.header.defaults.inputPinCapacitance = -1e-21;
+  expectRefused(library, "a negative default_input_pin_cap", "pin capacitance is negative or not finite");
+
+  library = sampleLibrary();
+  library.header.defaults.fanoutLoad = NAN;
+  expectRefused(library, "a default_fanout_load that is no number", "pin capacitance is negative or not finite");
 
   library = sampleLibrary();
   library.header.units.time = {};

@@ -72,6 +72,8 @@ inline PinModel sampleInput(const std::string &name, const std::string &power, d
 inline LibraryHeader sampleHeader()
 {
   LibraryHeader header;
+  header.technology = "cmos";
+  header.defaults = {1.25e-9, 1.5, 0.75e-15, 2.0e-15, 0.5e-15};
   header.thresholds = {50, 50, 50, 50, 20, 20, 80, 80};
   header.slewDerate = 1.0;
   header.units.time = {"1ns", 1e-9};
@@ -94,7 +96,7 @@ inline LibraryHeader sampleHeader()
 }
 
 // An isolation cell with a backup rail (as lpflow_isobufsrckapwr_16) and a low-to-high shifter
-// (as lpflow_lsbuf_lh_isowell_tap_1), with made-up figures.
+// (as lpflow_lsbuf_lh_isowell_tap_1), with made-up figures. Only the isolation cell has a footprint.
 inline LibraryModel sampleLibrary()
 {
   LibraryModel library;
@@ -107,6 +109,7 @@ inline LibraryModel sampleLibrary()
   CellModel iso;
   iso.name = "otpole_sample_iso_1";
   iso.area = 7.5;
+  iso.footprint = "otpole_sample_iso";
   iso.isIsolationCell = true;
   iso.pgPins = {{"KAPWR", "KAPWR", LibertyPgType::BackupPower, ""},
                 {"VGND", "VGND", LibertyPgType::PrimaryGround, "VNB"},
@@ -131,10 +134,8 @@ inline LibraryModel sampleLibrary()
   output.timing = {sampleArc("A", LibertySense::PositiveUnate, 0.0), sampleArc("SLEEP", LibertySense::NegativeUnate, 8e-12)};
   output.outputPower = {sampleOutputPower("A", "KAPWR", 1.0), sampleOutputPower("SLEEP", "KAPWR", 1.2)};
   iso.pins = {data, enable, output};
-  iso.leakage = {{"!A&SLEEP", "KAPWR", 2e-12}, {"!A&!SLEEP", "KAPWR", 3e-12}, {"A&SLEEP", "KAPWR", 4e-12},
-                 {"A&!SLEEP", "KAPWR", 5e-12}, {"!A&SLEEP", "VPWR", 1e-12},  {"!A&!SLEEP", "VPWR", 1e-12},
-                 {"A&SLEEP", "VPWR", 2e-12},   {"A&!SLEEP", "VPWR", 2e-12}};
-  iso.cellLeakagePower = (2e-12 + 3e-12 + 4e-12 + 5e-12 + 1e-12 + 1e-12 + 2e-12 + 2e-12) / 4.0;
+  iso.leakage = {{"!A&SLEEP", "", 3e-12}, {"!A&!SLEEP", "", 4e-12}, {"A&SLEEP", "", 6e-12}, {"A&!SLEEP", "", 7e-12}};
+  iso.cellLeakagePower = (3e-12 + 4e-12 + 6e-12 + 7e-12) / 4.0;
   library.cells.push_back(iso);
 
   // build the level shifter
@@ -164,8 +165,8 @@ inline LibraryModel sampleLibrary()
   shifterOutput.timing = {sampleArc("A", LibertySense::PositiveUnate, 120e-12)};
   shifterOutput.outputPower = {sampleOutputPower("A", "VPWR", 1.0), sampleOutputPower("A", "LOWLVPWR", 0.3)};
   shifter.pins = {shifted, shifterOutput};
-  shifter.leakage = {{"A", "VPWR", 6e-12}, {"!A", "VPWR", 3e-12}, {"A", "LOWLVPWR", 1e-12}, {"!A", "LOWLVPWR", 2e-12}};
-  shifter.cellLeakagePower = (6e-12 + 3e-12 + 1e-12 + 2e-12) / 2.0;
+  shifter.leakage = {{"A", "", 7e-12}, {"!A", "", 5e-12}};
+  shifter.cellLeakagePower = (7e-12 + 5e-12) / 2.0;
   library.cells.push_back(shifter);
   return library;
 }

@@ -61,6 +61,22 @@ TEST(InputEdge, RisingAndFallingCorners)
   EXPECT_EQ(edgePwl(ramp, 5e-11, 0.2, 1.2, Edge::Rise), "0 0.2 5e-11 0.2 1.5e-10 0.7 2.5e-10 1.2");
 }
 
+TEST(InputEdge, OppositeEdgeComesFirst)
+{
+  std::printf("placing a fall after a rise and a rise after a fall\n");
+  EdgeShape ramp{{0.0, 0.0}, {1e-10, 0.5}, {2e-10, 1.0}};
+  EXPECT_EQ(afterOppositePwl(ramp, 1e-10, 1e-9, 0.0, 1.8, Edge::Fall),
+            "0 0 1e-10 0 2e-10 0.9 3e-10 1.8 1e-09 1.8 1.1e-09 0.9 1.2e-09 0");
+  EXPECT_EQ(afterOppositePwl(ramp, 1e-10, 1e-9, 0.0, 1.8, Edge::Rise),
+            "0 1.8 1e-10 1.8 2e-10 0.9 3e-10 0 1e-09 0 1.1e-09 0.9 1.2e-09 1.8");
+
+  std::printf("refusing a measured edge that starts as the opposite edge ends, or before\n");
+  EXPECT_THROW(afterOppositePwl(ramp, 1e-10, 3e-10, 0.0, 1.8, Edge::Fall), Failure);
+  EXPECT_THROW(afterOppositePwl(ramp, 1e-10, 2e-10, 0.0, 1.8, Edge::Fall), Failure);
+  EXPECT_NO_THROW(afterOppositePwl(ramp, 1e-10, 3.001e-10, 0.0, 1.8, Edge::Fall));
+  EXPECT_THROW(afterOppositePwl({}, 1e-10, 1e-9, 0.0, 1.8, Edge::Fall), Failure);
+}
+
 TEST(InputEdge, GarbledShapeFails)
 {
   EXPECT_THROW(edgePwl({}, 1e-10, 0.0, 1.8, Edge::Rise), Failure);
@@ -94,6 +110,22 @@ TEST(IsolationArc, ThresholdsFollowTheRailSource)
   EXPECT_NE(deck.find("vin SLEEP 0 pwl(0 1.2 1e-10 1.2 3e-10 0)"), std::string::npos);
   EXPECT_NE(deck.find(".meas tran slew_time trig v(X) val=0.96 fall=1 targ v(X) val=0.24 fall=1"), std::string::npos);
   EXPECT_NE(deck.find("integ par('-i(vvpwr)*1.2') from=1e-10 to=2e-09"), std::string::npos);
+}
+
+TEST(IsolationArc, InputPowerPointRunsTheOppositeEdgeFirst)
+{
+  std::printf("filling a SLEEP fall that follows a SLEEP rise, with the window on the fall\n");
+  IsolationArcPoint point = sleepFall();
+  point.oppositeEdgeStart = 0.1e-9;
+  point.start = 1.4e-9;
+  point.stop = 3e-9;
+  auto values = isolationArcValues(setting(), point);
+  EXPECT_EQ(values.at("in_pwl"), "0 0 1e-10 0 3e-10 1.8 1.4e-09 1.8 1.6e-09 0");
+  EXPECT_EQ(values.at("t_start"), "1.4e-09");
+
+  std::printf("refusing a fall placed before the rise has ended\n");
+  point.start = 0.25e-9;
+  EXPECT_THROW(isolationArcValues(setting(), point), Failure);
 }
 
 TEST(IsolationArc, RisingOutputOrdersSlewThresholds)

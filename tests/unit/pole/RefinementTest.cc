@@ -8,6 +8,7 @@
 #include <algorithm>
 #include <cmath>
 #include <functional>
+#include <iterator>
 
 using namespace otpole;
 
@@ -40,6 +41,19 @@ RefinementSettings risingSettings()
   return settings;
 }
 
+// Finding 1's delay, which peaks inside the slew interval from 0.282 ns to 1.5 ns
+double peakedDelay(double slew, double load)
+{
+  double u = (std::log(slew / ns) + 0.20743) / 1.5;
+  return 79.4216 * ps + 53.4598 * ps * std::exp(-0.5 * u * u) + 2.0 * ps / fF * (load - 1.31 * fF);
+}
+
+// td of that delay with a constant 1/P
+Figure peakedInitialDelay(double timeConstant)
+{
+  return [timeConstant](double slew, double load) { return peakedDelay(slew, load) - std::log(2.0) * timeConstant; };
+}
+
 Figure constant(double value)
 {
   return [value](double, double) { return value; };
@@ -64,11 +78,15 @@ std::vector<double> addedValues(const RefinedArc &arc, Axis axis)
 void printAdded(const RefinedArc &arc)
 {
   for (const AddedIndex &added : arc.added)
-    std::printf("  pass %d added %s %.5g (cause: %s midpoint at %.4g ns, %.4g fF, ratio %.3f)\n",
-                added.pass, axisName(added.axis),
-                added.axis == Axis::Slew ? added.value / ns : added.value / fF,
-                midpointKindName(added.cause.kind), added.cause.slew / ns, added.cause.load / fF,
-                added.cause.boundRatio());
+    if (added.fromOtherEdge)
+      std::printf("  added %s %.5g to match the other edge\n", axisName(added.axis),
+                  added.axis == Axis::Slew ? added.value / ns : added.value / fF);
+    else
+      std::printf("  pass %d added %s %.5g (cause: %s midpoint at %.4g ns, %.4g fF, ratio %.3f)\n",
+                  added.pass, axisName(added.axis),
+                  added.axis == Axis::Slew ? added.value / ns : added.value / fF,
+                  midpointKindName(added.cause.kind), added.cause.slew / ns, added.cause.load / fF,
+                  added.cause.boundRatio());
 }
 
 bool contains(const std::vector<double> &values, double value)
@@ -161,15 +179,8 @@ TEST(Refinement, PeakInsideSlewIntervalIsAdded)
   // simulate the peaked delay of finding 1 with 0.651 ns left out
   // The peak then lies inside the interval from 0.282 ns to 1.5 ns.
   std::printf("refining a delay that peaks inside a slew interval\n");
-  Figure delay = [](double slew, double load) {
-    double u = (std::log(slew / ns) + 0.20743) / 1.5;
-    return 79.4216 * ps + 53.4598 * ps * std::exp(-0.5 * u * u)
-        + 2.0 * ps / fF * (load - 1.31 * fF);
-  };
   const double timeConstant = 45 * ps;
-  Figure initialDelay = [&](double slew, double load) {
-    return delay(slew, load) - std::log(2.0) * timeConstant;
-  };
+  Figure initialDelay = peakedInitialDelay(timeConstant);
   std::vector<double> slews{0.122 * ns, 0.282 * ns, 1.5 * ns, 3.5 * ns};
   std::vector<double> loads{0.5 * fF, 1.31 * fF, 3.0 * fF};
   RefinedArc arc = refineArc(makeGrid(slews, loads, initialDelay, constant(timeConstant)),
@@ -183,7 +194,7 @@ TEST(Refinement, PeakInsideSlewIntervalIsAdded)
     if (m.pass == 1 && m.kind == MidpointKind::Slew && m.slew == middle && m.load == 1.31 * fF)
       peak = &m;
   ASSERT_NE(peak, nullptr);
-  double truth = delay(middle, 1.31 * fF);
+  double truth = peakedDelay(middle, 1.31 * fF);
   std::printf("  at %.4g ns: curve %.2f ps, closed form %.2f ps, bilinear %.2f ps\n", middle / ns,
               truth / ps, peak->delay.predicted / ps, peak->delay.interpolated / ps);
 
@@ -429,4 +440,286 @@ TEST(Refinement, FormMissingSimulatedPointFails)
       EXPECT_GT(offset, 1 * ps);
     }
   }
+}
+
+namespace {
+
+// Make 1/P give a chosen transition at each simulated slew, plus a share of the load
+// The slews must be those the shape lists. With 20/80 thresholds and no derate, transition is
+// ln 4 times 1/P.
+Figure transitionShape(const std::vector<double> &slews, const std::vector<double> &transitions,
+                       double perFarad)
+{
+  return [=](double slew, double load) {
+    auto found = std::find(slews.begin(), slews.end(), slew);
+    EXPECT_NE(found, slews.end());
+    return (transitions[found - slews.begin()] + perFarad * load) / std::log(4.0);
+  };
+}
+
+// Check that every column of a table is monotone in slew, in the given direction
+bool columnsMonotone(const LookupTable &table, bool rising)
+{
+  for (std::size_t j = 0; j < table.index2.size(); ++j)
+    for (std::size_t i = 0; i + 1 < table.index1.size(); ++i) {
+      double step = table.values[i + 1][j] - table.values[i][j];
+      if (rising ? step < 0.0 : step > 0.0) {
+        std::printf("  column %zu steps %s from %.4f ps to %.4f ps at %.6g ns\n", j,
+                    rising ? "down" : "up", table.values[i][j] / ps, table.values[i + 1][j] / ps,
+                    table.index1[i + 1] / ns);
+        return false;
+      }
+    }
+  return true;
+}
+
+// Print the first column of both tables
+void printColumn(const RefinedArc &arc)
+{
+  for (std::size_t i = 0; i < arc.delay.index1.size(); ++i)
+    std::printf("  %.6g ns: delay %.4f ps, transition %.4f ps\n", arc.delay.index1[i] / ns,
+                arc.delay.values[i][0] / ps, arc.transition.values[i][0] / ps);
+}
+
+}  // namespace
+
+TEST(Refinement, MonotoneLimitOnNumbers)
+{
+  // hold a fill between rising and falling neighbours
+  std::printf("limiting fills between monotone neighbours\n");
+  EXPECT_EQ(monotoneLimit(1.5, {1, 2, 3, 4}, 1), 2.0);
+  EXPECT_EQ(monotoneLimit(3.5, {1, 2, 3, 4}, 1), 3.0);
+  EXPECT_EQ(monotoneLimit(2.5, {1, 2, 3, 4}, 1), 2.5);
+  EXPECT_EQ(monotoneLimit(3.5, {4, 3, 2, 1}, 1), 3.0);
+  EXPECT_EQ(monotoneLimit(1.5, {4, 3, 2, 1}, 1), 2.0);
+
+  // count equal neighbours as monotone
+  EXPECT_EQ(monotoneLimit(1.9, {2, 2, 3, 3}, 1), 2.0);
+  EXPECT_EQ(monotoneLimit(3.1, {2, 2, 3, 3}, 1), 3.0);
+  EXPECT_EQ(monotoneLimit(2.2, {2, 2, 2, 2}, 1), 2.0);
+
+  // leave a peak free, and limit only by the four points around the interval
+  std::printf("leaving fills free around a peak\n");
+  EXPECT_EQ(monotoneLimit(5.0, {1, 3, 4, 2}, 1), 5.0);
+  EXPECT_EQ(monotoneLimit(0.5, {5, 1, 2, 3}, 1), 0.5);
+  EXPECT_EQ(monotoneLimit(5.0, {1, 3, 4, 2, 0}, 0), 3.0);
+  EXPECT_EQ(monotoneLimit(5.0, {1, 2, 3, 4, 0}, 1), 3.0);
+  EXPECT_EQ(monotoneLimit(5.0, {1, 2, 3, 4, 0}, 2), 5.0);
+
+  // limit in the first and last interval and on an axis of two points
+  std::printf("limiting at the ends of an axis\n");
+  EXPECT_EQ(monotoneLimit(4.5, {4, 3, 2, 1}, 0), 4.0);
+  EXPECT_EQ(monotoneLimit(4.5, {1, 2, 3, 4}, 2), 4.0);
+  EXPECT_EQ(monotoneLimit(2.5, {1, 2, 3, 4}, 2), 3.0);
+  EXPECT_EQ(monotoneLimit(3.5, {5, 1, 2, 3}, 2), 3.0);
+  EXPECT_EQ(monotoneLimit(0.5, {3, 4, 2, 1}, 2), 1.0);
+  EXPECT_EQ(monotoneLimit(3.0, {1, 2}, 0), 2.0);
+
+  // refuse a short axis, an interval past the end and values that are not numbers
+  EXPECT_THROW(monotoneLimit(1.0, {1}, 0), Failure);
+  EXPECT_THROW(monotoneLimit(1.0, {1, 2, 3}, 2), Failure);
+  EXPECT_THROW(monotoneLimit(1.0, {1, std::nan(""), 3}, 0), Failure);
+  EXPECT_THROW(monotoneLimit(std::nan(""), {1, 2, 3}, 0), Failure);
+}
+
+TEST(Refinement, RisingRowWhoseFormDipsStaysMonotone)
+{
+  // give the transition a knee, flat and then rising, as A to X fall of lpflow_inputiso1p_1
+  // The quadratic through 100, 101 and 160 ps dips to about 94 ps at 0.202 ns.
+  std::printf("refining a rising row whose closed form dips below its neighbours\n");
+  std::vector<double> slews{0.01 * ns,   0.023 * ns,  0.053 * ns, 0.1225 * ns,
+                            0.2823 * ns, 0.6507 * ns, 1.5 * ns};
+  std::vector<double> loads{0.5 * fF, 1.3 * fF, 3.5 * fF};
+  std::vector<double> shape{100 * ps, 100 * ps, 100 * ps, 100 * ps, 101 * ps, 160 * ps, 250 * ps};
+  ArcGrid grid = makeGrid(slews, loads, constant(5 * ps), transitionShape(slews, shape, 2 * ps / fF));
+  RefinedArc arc = refineArc(grid, risingSettings());
+  printAdded(arc);
+  printColumn(arc);
+
+  // expect both tables monotone, and the fill at 0.202 ns inside its neighbours
+  EXPECT_TRUE(columnsMonotone(arc.transition, true));
+  EXPECT_TRUE(columnsMonotone(arc.delay, true));
+  TableFigures fill = filledEntry(grid, risingSettings(), 0.2024 * ns, 0.5 * fF);
+  std::printf("  fill at 0.2024 ns: transition %.4f ps\n", fill.transition / ps);
+  EXPECT_GE(fill.transition, 101 * ps - 1e-6 * ps);
+  EXPECT_LE(fill.transition, 102 * ps + 1e-6 * ps);
+}
+
+TEST(Refinement, FallingRowLimitedInLastInterval)
+{
+  // fall steeply and then level off in the last interval, where the quadratic dips below both ends
+  std::printf("refining a falling row whose form dips in its last interval\n");
+  std::vector<double> slews{0.1 * ns, 0.2 * ns, 0.4 * ns, 0.8 * ns};
+  std::vector<double> loads{1 * fF, 2 * fF, 4 * fF};
+  std::vector<double> shape{250 * ps, 160 * ps, 101 * ps, 100 * ps};
+  ArcGrid grid = makeGrid(slews, loads, constant(5 * ps), transitionShape(slews, shape, 1 * ps / fF));
+  RefinedArc arc = refineArc(grid, risingSettings());
+  printAdded(arc);
+  printColumn(arc);
+
+  // expect both tables to fall monotonely and the last interval's fill held between its ends
+  EXPECT_TRUE(columnsMonotone(arc.transition, false));
+  EXPECT_TRUE(columnsMonotone(arc.delay, false));
+  TableFigures fill = filledEntry(grid, risingSettings(), 0.6 * ns, 1 * fF);
+  std::printf("  fill at 0.6 ns: transition %.4f ps\n", fill.transition / ps);
+  EXPECT_NEAR(fill.transition, 101 * ps, 1e-6 * ps);
+}
+
+TEST(Refinement, FillLimitedAlongLoadThenSlew)
+{
+  // make the transition flat in load up to 2 fF and then rise, so the line in C overshoots at 1.5 fF,
+  // and give the slew axis a knee whose quadratic dips at 0.3 ns
+  std::printf("filling points off the grid in load, and in both slew and load\n");
+  std::vector<double> slews{0.1 * ns, 0.2 * ns, 0.4 * ns, 0.8 * ns};
+  std::vector<double> loads{1 * fF, 2 * fF, 4 * fF, 8 * fF};
+  std::vector<double> shape{100 * ps, 100 * ps, 101 * ps, 160 * ps};
+  Figure timeConstant = [&](double slew, double load) {
+    double inLoad = load <= 2 * fF ? 0.0 : 15 * ps / fF * (load - 2 * fF);
+    return transitionShape(slews, shape, 0.0)(slew, load) + inLoad / std::log(4.0);
+  };
+  ArcGrid grid = makeGrid(slews, loads, constant(5 * ps), timeConstant);
+  RefinementSettings settings = risingSettings();
+
+  // hold an added load on a simulated row between its simulated neighbours
+  TableFigures onRow = filledEntry(grid, settings, 0.2 * ns, 1.5 * fF);
+  std::printf("  at 0.2 ns and 1.5 fF: transition %.4f ps, delay %.4f ps\n", onRow.transition / ps,
+              onRow.delay / ps);
+  EXPECT_NEAR(onRow.transition, 100 * ps, 1e-6 * ps);
+  EXPECT_NEAR(onRow.delay, 5 * ps + 50 * ps, 1e-6 * ps);
+
+  // limit a point off both axes in load at the rows first, then in slew
+  TableFigures offBoth = filledEntry(grid, settings, 0.3 * ns, 1.5 * fF);
+  std::printf("  at 0.3 ns and 1.5 fF: transition %.4f ps\n", offBoth.transition / ps);
+  EXPECT_GE(offBoth.transition, 100 * ps - 1e-6 * ps);
+  EXPECT_LE(offBoth.transition, 101 * ps + 1e-6 * ps);
+
+  // return measured entries at simulated points, and refuse a point outside the grid
+  TableFigures measured = filledEntry(grid, settings, 0.4 * ns, 4 * fF);
+  EXPECT_NEAR(measured.transition, 131 * ps, 1e-6 * ps);
+  EXPECT_THROW(filledEntry(grid, settings, 0.9 * ns, 1.5 * fF), Failure);
+}
+
+TEST(Refinement, PeakedRowIsNotLimited)
+{
+  // take the peaked delay of finding 1 with 0.651 ns left out, whose peak lies above both neighbours
+  std::printf("filling inside a slew interval that holds a peak\n");
+  const double timeConstant = 45 * ps;
+  Figure initialDelay = peakedInitialDelay(timeConstant);
+  std::vector<double> slews{0.122 * ns, 0.282 * ns, 1.5 * ns, 3.5 * ns};
+  std::vector<double> loads{0.5 * fF, 1.31 * fF, 3.0 * fF};
+  ArcGrid grid = makeGrid(slews, loads, initialDelay, constant(timeConstant));
+  const double middle = 0.5 * (slews[1] + slews[2]);
+
+  // expect the fill above both neighbours and within 1% of the curve
+  TableFigures fill = filledEntry(grid, risingSettings(), middle, 1.31 * fF);
+  double low = peakedDelay(slews[1], 1.31 * fF), high = peakedDelay(slews[2], 1.31 * fF);
+  std::printf("  neighbours %.2f and %.2f ps, fill %.2f ps, curve %.2f ps\n", low / ps, high / ps,
+              fill.delay / ps, peakedDelay(middle, 1.31 * fF) / ps);
+  EXPECT_GT(fill.delay, std::max(low, high) + 1 * ps);
+  EXPECT_NEAR(fill.delay, peakedDelay(middle, 1.31 * fF), 0.01 * peakedDelay(middle, 1.31 * fF));
+}
+
+TEST(Refinement, ExtendedEdgesShareOneIndex)
+{
+  // refine two edges of one grid that add different slews
+  // The rising edge follows 2.5 ps ln s and adds 0.055 ns. The falling edge follows the square of
+  // ln s and adds 0.6 ns.
+  std::printf("refining two edges that add different slews\n");
+  std::vector<double> slews{0.01 * ns, 0.1 * ns, 0.2 * ns, 1.0 * ns};
+  std::vector<double> loads{1 * fF, 2 * fF, 4 * fF};
+  Figure rising = [](double slew, double load) {
+    return 20 * ps + 2.5 * ps * std::log(slew / ns) + 1 * ps / fF * load;
+  };
+  Figure falling = [](double slew, double load) {
+    double v = std::log(slew / (0.01 * ns));
+    return 20 * ps + 1 * ps * v * v + 1 * ps / fF * load;
+  };
+  RefinementSettings riseSettings = risingSettings();
+  RefinementSettings fallSettings = risingSettings();
+  fallSettings.outputEdge = Edge::Fall;
+  ArcGrid riseGrid = makeGrid(slews, loads, rising, constant(10 * ps));
+  ArcGrid fallGrid = makeGrid(slews, loads, falling, constant(12 * ps));
+  RefinedArc rise = refineArc(riseGrid, riseSettings);
+  RefinedArc fall = refineArc(fallGrid, fallSettings);
+  printAdded(rise);
+  printAdded(fall);
+  ASSERT_NE(rise.delay.index1, fall.delay.index1);
+  RefinedArc riseBefore = rise, fallBefore = fall;
+
+  // extend both to the union of their indices
+  std::vector<double> unionSlews, unionLoads;
+  std::set_union(rise.delay.index1.begin(), rise.delay.index1.end(), fall.delay.index1.begin(),
+                 fall.delay.index1.end(), std::back_inserter(unionSlews));
+  std::set_union(rise.delay.index2.begin(), rise.delay.index2.end(), fall.delay.index2.begin(),
+                 fall.delay.index2.end(), std::back_inserter(unionLoads));
+  extendArc(riseGrid, riseSettings, rise, unionSlews, unionLoads);
+  extendArc(fallGrid, fallSettings, fall, unionSlews, unionLoads);
+  printAdded(rise);
+  printAdded(fall);
+
+  // expect one index in all four tables
+  EXPECT_EQ(rise.delay.index1, fall.delay.index1);
+  EXPECT_EQ(rise.delay.index2, fall.delay.index2);
+  EXPECT_EQ(rise.transition.index1, fall.transition.index1);
+  EXPECT_EQ(rise.delay.index1, rise.transition.index1);
+  EXPECT_EQ(fall.delay.index1, unionSlews);
+
+  // expect every entry that was there to be unchanged, measured ones included
+  for (const auto *pair : {&rise, &fall}) {
+    const RefinedArc &after = *pair;
+    const RefinedArc &before = pair == &rise ? riseBefore : fallBefore;
+    for (std::size_t i = 0; i < before.delay.index1.size(); ++i)
+      for (std::size_t j = 0; j < before.delay.index2.size(); ++j) {
+        auto row = std::find(after.delay.index1.begin(), after.delay.index1.end(),
+                             before.delay.index1[i]) - after.delay.index1.begin();
+        auto column = std::find(after.delay.index2.begin(), after.delay.index2.end(),
+                                before.delay.index2[j]) - after.delay.index2.begin();
+        ASSERT_LT(std::size_t(row), after.delay.index1.size());
+        EXPECT_EQ(after.delay.values[row][column], before.delay.values[i][j]);
+        EXPECT_EQ(after.transition.values[row][column], before.transition.values[i][j]);
+      }
+  }
+
+  // record the other edge's slews as added, filled from this edge's own limited form
+  for (const auto *pair : {&rise, &fall}) {
+    const RefinedArc &arc = *pair;
+    const ArcGrid &grid = pair == &rise ? riseGrid : fallGrid;
+    const RefinementSettings &settings = pair == &rise ? riseSettings : fallSettings;
+    std::size_t fromOther = 0;
+    for (const AddedIndex &added : arc.added) {
+      if (!added.fromOtherEdge)
+        continue;
+      ++fromOther;
+      EXPECT_EQ(added.pass, 0);
+      auto row = std::find(arc.delay.index1.begin(), arc.delay.index1.end(), added.value)
+          - arc.delay.index1.begin();
+      ASSERT_LT(std::size_t(row), arc.delay.index1.size());
+      for (std::size_t j = 0; j < arc.delay.index2.size(); ++j) {
+        TableFigures fill = filledEntry(grid, settings, added.value, arc.delay.index2[j]);
+        EXPECT_EQ(arc.delay.values[row][j], fill.delay);
+        EXPECT_EQ(arc.transition.values[row][j], fill.transition);
+      }
+    }
+    EXPECT_EQ(fromOther, 1u);
+  }
+}
+
+TEST(Refinement, ExtensionRefusesBadIndices)
+{
+  std::printf("extending to indices that drop a value, do not increase or leave the grid\n");
+  std::vector<double> slews{0.1 * ns, 0.2 * ns, 1.0 * ns}, loads{1 * fF, 2 * fF, 4 * fF};
+  ArcGrid grid = makeGrid(slews, loads, constant(20 * ps), constant(10 * ps));
+  RefinedArc arc = refineArc(grid, risingSettings());
+  EXPECT_THROW(extendArc(grid, risingSettings(), arc, {0.1 * ns, 1.0 * ns}, loads), Failure);
+  EXPECT_THROW(extendArc(grid, risingSettings(), arc, {0.1 * ns, 0.6 * ns, 0.2 * ns, 1.0 * ns}, loads),
+               Failure);
+  EXPECT_THROW(extendArc(grid, risingSettings(), arc, {0.1 * ns, 0.2 * ns, 1.0 * ns, 1.5 * ns}, loads),
+               Failure);
+  EXPECT_THROW(extendArc(grid, risingSettings(), arc, slews, {0.5 * fF, 1 * fF, 2 * fF, 4 * fF}), Failure);
+
+  // extend to the same indices without change
+  RefinedArc same = arc;
+  extendArc(grid, risingSettings(), same, slews, loads);
+  EXPECT_EQ(same.delay.values, arc.delay.values);
+  EXPECT_TRUE(same.added.empty());
 }

@@ -11,7 +11,7 @@ You need only two commands. Both install the Debian packages that the build uses
 | Command | What it does |
 |---|---|
 | `make run` | Extracts the six cells, sweeps the device tables and writes `build/lib/tt_025C_1v80/otpole_tt_025C_1v80.lib` for the default cells, sky130_fd_sc_hd__lpflow_inputiso1p_1 and sky130_fd_sc_hd__lpflow_inputiso0n_1 at tt_025C_1v80. |
-| `make test` | Builds, runs the unit tests, runs the flow, compares the solver and the closed form with ngspice (`otpole validate`), compares each stage's short-circuit and supply energy with ngspice, runs the paper's inverter chains (`otpole chain`), prints `signoff/pending`, runs `signoff run signoff/otpole.toml` and holds every cell to the kit median (`otpole report`). CI runs this through `.ci/run`. |
+| `make test` | Builds, runs the unit tests, runs the flow, compares the solver and the closed form with ngspice (`otpole validate`), compares the leakage that OpenSTA reads and the input-pin power with ngspice (`make power`), compares each stage's short-circuit and supply energy with ngspice, runs the paper's inverter chains (`otpole chain`), prints `signoff/pending`, runs `signoff run signoff/otpole.toml` and holds every cell to the kit median (`otpole report`). CI runs this through `.ci/run`. |
 
 You can choose the cells and the corner with `make run CELLS="..." CORNER=...` and the number of workers with `WORKERS=N`.
 
@@ -21,7 +21,7 @@ You can choose the cells and the corner with `make run CELLS="..." CORNER=...` a
 |---|---|
 | Magic 8.3 and netgen | extraction and LVS against the kit's CDL |
 | ngspice 45 | device tables, leakage and the validation runs |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty, and the leakage check's `report_power` |
 | gnuplot (Debian's `gnuplot-nox`) | the kit report's error histograms |
 | `signoff` | the project's sign-off |
 | the sky130A kit under `$PDK_ROOT` | layouts, CDL, Liberty headers and grids, device models |

@@ -27,11 +27,15 @@ The header holds these results. Every time is in seconds and every capacitance i
 | `slewDerate` | `slew_derate_from_library`, which is 1.0 for hd and 0.75 for hdll |
 | `units` | each unit as written and its size in SI units, and `energyScale()` for internal power tables |
 | `driverWaveform` | the times of `normalized_driver_waveform` for each of its slews, where `hasDriverWaveform` is true |
-| `cells` | for each cell, the slew and load axes of every delay, transition and internal power table |
+| `technology` | the library's `technology`, which must be `cmos` |
+| `defaults` | `default_max_transition`, `default_fanout_load` and the default input, output and inout pin capacitances |
+| `cells` | for each cell, its `cell_footprint` and the slew and load axes of every delay, transition and internal power table |
+
+The written library carries the technology, the five defaults and each cell's footprint as the kit states them. An input pin's `max_transition` is the kit's `default_max_transition`, which `inputMaxTransition` refuses where it lies past the largest slew of the cell's tables. An output pin's `max_transition` is the largest value of its own transition tables, which is the kit's rule for outputs at every corner but the two ss corners at 1.60 V.
 
 `inputEdge` gives the input edge for a table slew as points of time and share of the swing, starting at time zero. Where the library has a driver waveform, the times are interpolated between its slews, and a slew outside them fails. Where it has none, as in hdll, the edge is a straight ramp whose full swing takes the slew times the derate divided by the share of the swing between the slew thresholds. With a derate of 0.75 and thresholds of 20% and 80%, a 100 ps slew gives a ramp of 125 ps.
 
-The reader fails with `otpole::Failure` on a missing cell, threshold, derate or unit, on a garbled number, on syntax it cannot parse, on a template variable other than a slew or a load, and on a file that is cut short, whether plain or gzipped. `kitFiles` fails for a kit other than sky130hd and sky130hdll, for an unset `PDK_ROOT` and for a corner that the kit does not ship.
+The reader fails with `otpole::Failure` on a missing cell, threshold, derate, unit, technology or default, on a garbled number, on syntax it cannot parse, on a template variable other than a slew or a load, and on a file that is cut short, whether plain or gzipped. `kitFiles` fails for a kit other than sky130hd and sky130hdll, for an unset `PDK_ROOT` and for a corner that the kit does not ship.
 
 ## Writing a library
 
@@ -45,6 +49,8 @@ You fill a `LibraryModel` with the header from the reader, the corner's operatin
 | leakage | `leakage_power_unit` |
 | voltages | `voltage_unit` |
 | area | square microns, as the LEF gives it |
+
+Each input state has one `leakage_power` group, holding the total over every rail, and the writer refuses a second group with the same `when`, since OpenSTA would keep only one of them. Internal power keeps one group for each rail with `related_pg_pin`, which the tools sum.
 
 Every table keeps its own `index_1` and `index_2`, so a refined grid needs no template of its own. The writer adds one template for each table shape in use. Numbers are written with ten significant digits, so the same model always gives the same text.
 
