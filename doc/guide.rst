@@ -51,7 +51,7 @@ What characterisation does
 
 The function stage solves the DC state of every input vector and shows every output edge by a transient from the opposite state. The arc generator takes the enable pin's active level and the clamp value from ``cells/CELL.toml``, sets the side states, and checks each arc's sense against the Boolean difference of the function. A run whose output moves against its arc stops the cell and names the arc with the delay it saw on the other edge.
 
-Every point of the kit's 7 by 7 grid is simulated, and a table entry there is the measured value. The closed form, quadratic in the logarithm of the slew and linear in the load with a cross term, predicts the 120 midpoints of the grid. Where bilinear interpolation of the table misses that prediction by more than 2.5% and 1 ps, the midpoint's slew or load joins the index and the new entries come from the closed form.
+Every point of the kit's 7 by 7 grid is simulated, and a table entry there is the measured value. The closed form, quadratic in the logarithm of the slew and linear in the load with a cross term, predicts the 120 midpoints of the grid. Where bilinear interpolation of the table misses that prediction by more than 2.5% and 1 ps, the midpoint's slew or load joins the index and the new entries come from the closed form. A new entry whose measured neighbours along an axis run one way, together with the next ones out, is held between those two neighbours, so a table stays monotone where the simulated points are. Where they do not run one way, as with a delay that peaks inside a slew interval, the closed form stands. Both output edges of an arc then take the union of their indices, so cell_rise and cell_fall carry one index, and ``otpole validate`` runs ngspice at every entry of every added row and column.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Results
 =======
 
-These figures come from one run of ``.ci/run`` on a fresh clone of commit 444c725, with an empty HOME, held to two cores of this project's 8-core machine by ``taskset -c 0,1``. The commits after it change ``scripts/misses.sh`` and its test, the unit step of the Makefile, the process runner that ngspice and gnuplot share, the reading of command options, and documents, and none of them moves a figure below except the CI time. The run extracted the six cells, swept the tt tables for both input isolation cells and the ss_100C_1v60 tables for lpflow_inputiso1p_1, characterised sky130_fd_sc_hd__lpflow_inputiso1p_1 and sky130_fd_sc_hd__lpflow_inputiso0n_1 at tt_025C_1v80, validated both against ngspice, ran the stage energy test and the inverter chains, ran ``signoff run signoff/otpole.toml`` and ``otpole report``. Its own reports are under ``build/tables/``, ``build/report/`` and ``build/signoff/otpole/``, which are not committed. ``doc/kit_report.rst`` is the kit report's summary of the same run.
+These figures come from one run of ``.ci/run`` on a fresh clone of commit 8f9afea, with an empty HOME, held to two cores of this project's 8-core machine by ``taskset -c 0,1``. The commits after it change documents only. The run extracted the six cells, swept the tt tables for both input isolation cells and the ss_100C_1v60 tables for lpflow_inputiso1p_1, characterised sky130_fd_sc_hd__lpflow_inputiso1p_1 and sky130_fd_sc_hd__lpflow_inputiso0n_1 at tt_025C_1v80, validated both against ngspice, ran the power checks, the stage energy test and the inverter chains, and ran ``signoff run signoff/otpole.toml`` and ``otpole report``. Its own reports are under ``build/tables/``, ``build/report/`` and ``build/signoff/otpole/``, which are not committed. ``doc/kit_report.rst`` is the kit report's summary of the same run.
 
 Device accuracy study
 ---------------------
@@ -24,7 +24,7 @@ The study compares the tables with ngspice ``.op`` at 200 seeded off-grid points
 Validation against ngspice
 --------------------------
 
-``otpole validate`` ran the same filled decks in ngspice at 9 grid points and 4 unseen cell centres for each arc and edge. The bound is 5% or 2 ps, and 5% or 2 fJ for energy.
+``otpole validate`` ran the same filled decks in ngspice at 9 grid points and 4 unseen cell centres for each arc and edge, and at every entry of every row and column that refinement added. The bound is 5% or 2 ps, and 5% or 2 fJ for energy.
 
 .. list-table::
    :header-rows: 1
@@ -41,14 +41,106 @@ Validation against ngspice
    * - closed form at unseen midpoints
      - -1.51% (A to X fall delay, 0.0878 ns, 43.28 fF)
      - +1.31% (A to X rise transition, 0.4665 ns, 6.15 fF)
+   * - written entries at added points, delay
+     - -2.44% (A to X rise, 1.0754 ns, 3.45 fF)
+     - -1.98% (A to X rise, 1.0754 ns, 3.41 fF)
+   * - written entries at added points, transition
+     - +3.40% (A to X rise, 1.0754 ns, 9.08 fF)
+     - +3.36% (A to X rise, 1.0754 ns, 8.90 fF)
    * - written tables at the same midpoints (printed, signoff judges these)
-     - +1.96% (A to X rise transition, 0.4665 ns, 6.27 fF)
-     - -2.01% (A to X fall delay, 0.4665 ns, 6.15 fF)
+     - -1.87% (SLEEP to X fall delay, 0.4665 ns, 6.27 fF)
+     - -1.77% (A to X fall delay, 0.4665 ns, 6.15 fF)
    * - square-law hand calculation of 1/P, rise and fall (factor 1.5)
      - 1.10 and 0.86
      - 1.11 and 0.85
 
-Refinement added two slews to each of lpflow_inputiso0n_1's data arcs and to its SLEEP_B fall, and one to its SLEEP_B rise, and no load. After refinement every midpoint lay within 0.91 of the bound.
+Refinement added slews only, and both edges of each arc then took the union of the two edges' indices. lpflow_inputiso1p_1's A to X arc carries 0.4665 ns and 1.0754 ns beyond the kit's seven slews and its SLEEP to X arc 0.4665 ns. lpflow_inputiso0n_1's A to X arc carries 0.2024 ns, 0.4665 ns and 1.0754 ns, and its SLEEP_B to X arc 0.4665 ns and 1.0754 ns. After refinement every midpoint lay within 0.997 of the bound. That comes to 42 added entries on lpflow_inputiso1p_1 and 70 on lpflow_inputiso0n_1, each compared with ngspice. Four of those 224 figures, all rise transitions at 1.0754 ns, are past the design's 2.5% target for a filled entry, though inside the 5% gate. The worst is a closed form that overshoots inside its interval, 124.2 ps written against 120.1 ps in ngspice, between measured ends of 117.0 ps and 124.6 ps, where the monotone hold does not act.
+
+The monotone hold acts on a filled entry whose simulated neighbours run one way. Without it, lpflow_inputiso1p_1's A to X fall_transition at 0.5 fF had 39.91 ps at 0.2024 ns between 40.61 ps and 40.67 ps. With it that midpoint no longer misses, so 0.2024 ns is not added to that arc, and the row reads 40.61, 40.61, 40.61, 40.61, 40.67, 44.70, 49.84, 61.05 and 70.53 ps.
+
+Power and leakage
+-----------------
+
+``make power`` ran ``report_power`` in OpenSTA on one instance of each written cell in each of its four input states and compared the leakage with the sum of ngspice's rail sources. All eight states agreed to the printed digits, within 0.01%. Before the repair the same test read -42% to -99% on every state, since OpenSTA kept one of the two groups of each state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, state
+     - VPB (pW)
+     - VPWR (pW)
+     - OpenSTA's leakage (pW)
+   * - lpflow_inputiso1p_1, !A&!SLEEP
+     - 2.703
+     - 0.124
+     - 2.827
+   * - lpflow_inputiso1p_1, A&SLEEP
+     - 4.052
+     - 0.209
+     - 4.261
+   * - lpflow_inputiso0n_1, !A&!SLEEP_B
+     - 2.703
+     - 0.016
+     - 2.719
+   * - lpflow_inputiso0n_1, A&SLEEP_B
+     - 8.102
+     - 0.217
+     - 8.320
+
+The second deck, ``tests/cases/flow/input_power_inputiso1p_1.sp``, moved each input of lpflow_inputiso1p_1 through a rise, a fall and a second rise in 100 ps while the other input held X at 1. The library's input-pin power is read at the deck's 60 ps slew between its index points. The bound is 5% or 1 aJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Rail
+     - Library (fJ)
+     - Second deck (fJ)
+     - Error
+   * - A rise
+     - VPWR
+     - -0.03136
+     - -0.03144
+     - +0.23%
+   * - A rise
+     - VPB
+     - -0.6882
+     - -0.6751
+     - -1.93%
+   * - A fall
+     - VPWR
+     - +0.03139
+     - +0.03141
+     - -0.06%
+   * - A fall
+     - VPB
+     - +0.6752
+     - +0.6752
+     - 0.00%
+   * - SLEEP rise
+     - VPWR
+     - -1.0113
+     - -1.0142
+     - +0.28%
+   * - SLEEP rise
+     - VPB
+     - -0.4967
+     - -0.4946
+     - -0.43%
+   * - SLEEP fall
+     - VPWR
+     - +1.0112
+     - +1.0149
+     - -0.37%
+   * - SLEEP fall
+     - VPB
+     - +0.4980
+     - +0.4947
+     - +0.67%
+
+The first release wrote 1.628 fJ for the SLEEP fall, measured from a DC start, and no VPB figure.
+
+signoff's ``arcs`` check has its own rough energy items, which it compares within a factor of 1.35. They take the rise and fall energy of an input at 10 ps and 0.5 fF, and the library's figures there are -0.0125 fJ for A and +0.0266 fJ for SLEEP of lpflow_inputiso1p_1, summed over both rails. signoff's own ngspice runs gave 0.3685 fJ and 0.1097 fJ a cycle. The second deck, run by hand at a 10 ps slew, gives -0.0020 fJ and +0.0495 fJ a cycle over both rails, so signoff's figures rest on another definition of the cycle, whose decks the project did not study. The items pass only because the factor is wide and both sides are small, and the project's bound is the second deck's 5%.
 
 Short-circuit energy
 --------------------
@@ -186,28 +278,28 @@ Kit median and sign-off
      - Transition
      - Verdict
    * - lpflow_inputiso0n_1
-     - 490
-     - 4.23%
-     - 4.11%
-     - 4.36%
+     - 532
+     - 4.27%
+     - 4.16%
+     - 4.39%
      - kept
    * - lpflow_inputiso1p_1
      - 476
-     - 8.92%
-     - 7.98%
-     - 11.28%
+     - 9.03%
+     - 8.03%
+     - 10.86%
      - kept
 
-The median over all 966 entries was 6.0009%, against signoff's own figure of 6.0011%. signoff's ``arcs`` passed 48 of 48 items, ``logic``, ``rebuilt`` and ``reference`` passed, and the four faults were each caught. The verdict was SIGNOFF OPEN, because four cells and two corners stand on ``signoff/pending``.
+The median over all 1008 entries was 5.9767%, equal to signoff's own figure to four decimals. The count grew from 966 with the rows that the arcs' second edges now share. signoff's ``arcs`` passed 48 of 48 items, ``logic``, ``rebuilt`` and ``reference`` passed, and the four faults were each caught. The fault ``output_pmos_length`` now fails on the item it names, A to X rise delay of lpflow_inputiso1p_1 at a slew of 282.3 ps and 1.314 fF, where the faulted library gives 179.5 ps against 134.1 ps in ngspice (+33.9%, with 6.7 ps allowed). The verdict was SIGNOFF OPEN, because four cells and two corners stand on ``signoff/pending``.
 
 Cost
 ----
 
-Validation ran 36 solver points of each cell in 5.8 s (lpflow_inputiso1p_1) and 6.1 s (lpflow_inputiso0n_1) of CPU, and 52 ngspice points in 49.2 s and 50.7 s in four batches each. A lone library load took 9.4 s, which leaves 0.22 s and 0.26 s of ngspice a point. The solver's cost is therefore 0.73 and 0.65 of ngspice's per point, where the design asks for 0.2 or less, and the miss stands as ``miss:solver-cost``. The figure is a benchmark, and no test gates on it. Characterisation took 224 solver runs a cell, in 29.4 s and 29.1 s of CPU with the function check and the input-pin power runs.
+Validation ran 36 solver points of each cell in 5.5 s (lpflow_inputiso1p_1) and 4.8 s (lpflow_inputiso0n_1) of CPU, and 94 and 122 ngspice points, the added points among them, in 57.9 s and 49.9 s in four batches each. Lone library loads took 9.1 s and 7.9 s, which leaves 0.23 s and 0.15 s of ngspice a point. The solver's cost is therefore 0.68 and 0.89 of ngspice's per point, where the design asks for 0.2 or less, and the miss stands as ``miss:solver-cost``. The figure is a benchmark, and no test gates on it. The second cell's ratio grew from 0.65 because its 70 added points are cheap ones, which lower ngspice's mean. Characterisation took 224 solver runs a cell, in 34.8 s and 36.6 s of CPU with the function check and the input-pin power runs, which now make the opposite edge first.
 
-The inverter chains took the solver 0.40 s (4 stages, 1027 steps) and 0.61 s (29 stages, 1068 steps) of CPU, against 12.2 s and 11.2 s of ngspice, of which one library load alone took 9.2 s. These are printed for information, as the paper's run-time ratios are not a test.
+The inverter chains took the solver 0.47 s (4 stages, 1027 steps) and 0.54 s (29 stages, 1068 steps) of CPU, against 11.5 s and 11.0 s of ngspice, of which one library load alone took 8.9 s. These are printed for information, as the paper's run-time ratios are not a test.
 
 CI time
 -------
 
-The whole ``.ci/run`` took 1437 s of wall time on the two cores, with 38.6 minutes of user and 1.9 minutes of system CPU time, inside the 60 minutes that CI may take on a 2-core machine. The sign-off took 616 s of it, most of that in the four faults, each of which builds the tool again in a copy. A run of commit 1a5baae on all 8 cores took 816 s.
+The whole ``.ci/run`` took 1653 s of wall time on the two cores, with 43.4 minutes of user and 2.1 minutes of system CPU time, inside the 60 minutes that CI may take on a 2-core machine. The sign-off took about 770 s of it, 747 s of that in the four faults, each of which builds the tool again in a copy. A run of commit 1a5baae on all 8 cores took 816 s.
