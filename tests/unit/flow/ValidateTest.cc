@@ -9,6 +9,24 @@
 
 using namespace otpole;
 
+namespace {
+
+// Every set passing, for a verdict test to spoil one figure of
+ValidationFigures passingFigures()
+{
+  ValidationFigures figures;
+  figures.solverTiming.push_back(compare("delay", 101e-12, 100e-12, timingBound));
+  figures.solverEnergy.push_back(compare("energy", 10.1e-15, 10e-15, energyBound));
+  figures.closedForm.push_back(compare("midpoint", 99e-12, 100e-12, timingBound));
+  HandFigure hand;
+  hand.measured = 1.2e-10;
+  hand.hand = 1e-10;
+  figures.handCalculation.push_back(hand);
+  return figures;
+}
+
+}  // namespace
+
 TEST(Validate, FixedSampleOfTheKitGrid)
 {
   std::printf("drawing the validation sample of a 7 by 7 grid\n");
@@ -33,13 +51,7 @@ TEST(Validate, VerdictNeedsEverySetAndEveryFigure)
   EXPECT_FALSE(validationPasses(figures));
 
   // fill every set with a passing figure
-  figures.solverTiming.push_back(compare("delay", 101e-12, 100e-12, timingBound));
-  figures.solverEnergy.push_back(compare("energy", 10.1e-15, 10e-15, energyBound));
-  figures.closedForm.push_back(compare("midpoint", 99e-12, 100e-12, timingBound));
-  HandFigure hand;
-  hand.measured = 1.2e-10;
-  hand.hand = 1e-10;
-  figures.handCalculation.push_back(hand);
+  figures = passingFigures();
   EXPECT_TRUE(validationPasses(figures));
 
   // fail it by one figure just past both bounds
@@ -92,20 +104,6 @@ RefinedArc refinedWithAddedRowAndColumn(std::vector<double> &simulatedSlews, std
     }
   }
   return refined;
-}
-
-// Every set passing, for a verdict test to spoil one figure of
-ValidationFigures passingFigures()
-{
-  ValidationFigures figures;
-  figures.solverTiming.push_back(compare("delay", 101e-12, 100e-12, timingBound));
-  figures.solverEnergy.push_back(compare("energy", 10.1e-15, 10e-15, energyBound));
-  figures.closedForm.push_back(compare("midpoint", 99e-12, 100e-12, timingBound));
-  HandFigure hand;
-  hand.measured = 1.2e-10;
-  hand.hand = 1e-10;
-  figures.handCalculation.push_back(hand);
-  return figures;
 }
 
 }  // namespace
