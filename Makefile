@@ -1,7 +1,10 @@
 # otpole job control
 
 CORNER ?= tt_025C_1v80
-CELLS ?= sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n_1
+CELLS ?= sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n_1 \
+	sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
+# Left out of the library for a kit median over 10% (signoff/pending), but swept and validated all the same
+LEFT_OUT ?= sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1
 WORKERS ?= $(shell nproc)
 OTPOLE := build/cmake/otpole
 
@@ -28,7 +31,7 @@ extract: binary
 
 # Sweep the device tables of the corner
 tables: extract
-	$(OTPOLE) sweep --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS))
+	$(OTPOLE) sweep --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS) $(LEFT_OUT))
 
 # Characterise the cells and write Liberty
 characterise: tables
@@ -36,9 +39,9 @@ characterise: tables
 
 # Compare the solver and the closed form with ngspice
 validate: characterise
-	$(OTPOLE) validate --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS))
+	$(OTPOLE) validate --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS) $(LEFT_OUT))
 
-# Compare leakage read by OpenSTA and input power with ngspice
+# Compare leakage read by OpenSTA, input power and a shifter's power by rail with ngspice
 power: characterise
 	build/cmake/tests/unit/flow/otpole_test_power
 

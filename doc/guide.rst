@@ -3,12 +3,12 @@ otpole user guide
 
 otpole writes Liberty for the power-intent cells of sky130_fd_sc_hd from the kit's layouts. It extracts each cell with Magic and checks it against the kit's CDL with netgen, sweeps every transistor geometry once per corner in ngspice, and then runs its own transient solver on the extracted RC netlist at every point of the kit's grid. Each stage output is fitted as a delayed single exponential, as in the paper on transient pair delay of CMOS inverter chains, and a closed form over each 3 by 3 block of the grid decides where the table needs more points. Because the device tables do not depend on the supply, you can characterise a cell again at another domain voltage without running ngspice again.
 
-The library at tt_025C_1v80 holds the two input isolation cells, sky130_fd_sc_hd__lpflow_inputiso1p_1 and sky130_fd_sc_hd__lpflow_inputiso0n_1. The other cells and corners stand on ``signoff/pending`` with their reasons.
+The library at tt_025C_1v80 holds the two input isolation cells, sky130_fd_sc_hd__lpflow_inputiso1p_1 and sky130_fd_sc_hd__lpflow_inputiso0n_1, and the level shifter sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2. The other level shifter, sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1, is characterised and validated in every run but left out of the library, since its tables lie more than 10% from the kit's. It and the other cells and corners stand on ``signoff/pending`` with their reasons.
 
 Running the flow
 ----------------
 
-``make run`` builds the tool, extracts the six cells, sweeps the device tables of the corner and writes the library. ``make test`` does the same, runs the unit tests, compares the solver and the closed form with ngspice and runs the sign-off. You choose the corner and cells with ``CORNER`` and ``CELLS``, and the number of workers with ``WORKERS``.
+``make run`` builds the tool, extracts the six cells, sweeps the device tables of the corner and writes the library. ``make test`` does the same, runs the unit tests, compares the solver and the closed form with ngspice and runs the sign-off. You choose the corner and cells with ``CORNER`` and ``CELLS``, and the number of workers with ``WORKERS``. ``LEFT_OUT`` names the cells that are swept and validated but not written, which is lpflow_lsbuf_lh_isowell_tap_1 by default.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ Running the flow
      - ``build/report/C/CELL/validate.txt``
    * - power
      - ``build/cmake/tests/unit/flow/otpole_test_power``
-     - the leakage that OpenSTA reads and the input-pin power of lpflow_inputiso1p_1 against ngspice
+     - the leakage that OpenSTA reads, the input-pin power of lpflow_inputiso1p_1 and the power by rail of lpflow_lsbuf_lh_hl_isowell_tap_2 against ngspice
    * - stage energy
      - ``build/cmake/tests/unit/flow/otpole_test_stage_energy``
      - the short-circuit and supply energy of every stage against ngspice, at ss_100C_1v60 and on a 1.2 V rail
@@ -49,7 +49,7 @@ Running the flow
 What characterisation does
 --------------------------
 
-The function stage solves the DC state of every input vector and shows every output edge by a transient from the opposite state. The arc generator takes the enable pin's active level and the clamp value from ``cells/CELL.toml``, sets the side states, and checks each arc's sense against the Boolean difference of the function. A run whose output moves against its arc stops the cell and names the arc with the delay it saw on the other edge.
+The function stage solves the DC state of every input vector and shows every output edge by a transient from the opposite state. The output must cross half of VPWR within 2 ns of the input's crossing, at the kit's middle slew and smallest load, or the cell is left out with what the run saw. The arc generator takes the enable pin's active level and the clamp value from ``cells/CELL.toml``, sets the side states, and checks each arc's sense against the Boolean difference of the function. A run whose output moves against its arc stops the cell and names the arc with the delay it saw on the other edge.
 
 Every point of the kit's 7 by 7 grid is simulated, and a table entry there is the measured value. The closed form, quadratic in the logarithm of the slew and linear in the load with a cross term, predicts the 120 midpoints of the grid. Where bilinear interpolation of the table misses that prediction by more than 2.5% and 1 ps, the midpoint's slew or load joins the index and the new entries come from the closed form. A new entry whose measured neighbours along an axis run one way, together with the next ones out, is held between those two neighbours, so a table stays monotone where the simulated points are. Where they do not run one way, as with a delay that peaks inside a slew interval, the closed form stands. Both output edges of an arc then take the union of their indices, so cell_rise and cell_fall carry one index, and ``otpole validate`` runs ngspice at every entry of every added row and column.
 
@@ -59,7 +59,7 @@ Every point of the kit's 7 by 7 grid is simulated, and a table entry there is th
    * - Figure
      - How it is measured
    * - delay
-     - output crossing at the output threshold less input crossing at the input threshold, each a share of the deck's VPWR source
+     - output crossing at the output threshold less input crossing at the input threshold, each a share of the deck's source on the pin's related rail
    * - transition
      - time between the slew thresholds divided by ``slew_derate_from_library``
    * - internal power
@@ -80,7 +80,36 @@ Input-pin power is the energy of one input edge while the other inputs hold the 
 
 Leakage is written once for each input state, as the sum over every rail's source. OpenSTA keeps only one ``leakage_power`` group for each ``when`` and ignores ``related_pg_pin`` on leakage, so a split by rail would lose most of the cell's leakage. The split by rail stays in ``build/report/C/CELL/characterise.txt``, together with the input-pin power of each rail at the middle slew.
 
-``make power`` checks both figures after characterisation. For every cell in the written library and every input state, it runs ``report_power`` in OpenSTA on a netlist of one instance with the inputs held by case analysis, and compares the leakage with the sum of ngspice's rail sources within 1%. It also runs ``tests/cases/flow/input_power_inputiso1p_1.sp``, a deck written apart from the templates, in which A and then SLEEP make a rise, a fall and a second rise in 100 ps. Each rail's energy of the fall and of the second rise must agree with the library's input-pin power at a 60 ps slew within 5% or 1 aJ.
+``make power`` checks these figures after characterisation. For every cell in the written library and every input state, it runs ``report_power`` in OpenSTA on a netlist of one instance with the inputs held by case analysis, and compares the leakage with the sum of ngspice's rail sources within 1%. It also runs ``tests/cases/flow/input_power_inputiso1p_1.sp``, a deck written apart from the templates, in which A and then SLEEP make a rise, a fall and a second rise in 100 ps. Each rail's energy of the fall and of the second rise must agree with the library's input-pin power at a 60 ps slew within 5% or 1 aJ. Last, it runs ``tests/cases/flow/arc_power_lsbuf_tap_2.sp``, where A of lpflow_lsbuf_lh_hl_isowell_tap_2 rises and falls in 100 ps with 5 fF on X, and compares each rail's energy of each edge with the library's ``internal_power`` at 60 ps and 5 fF within 5% or 0.1 fJ. The test also shows that an exchange of VPWRIN and VPWR, or a factor of 2 on any rail above 1 fJ, would fail that bound.
+
+Level shifters
+--------------
+
+The two level shifters take their input on one rail and drive X from VPWR. Each has its own deck templates, ``decks/level_shifter_arc.sp``, ``level_shifter_function.sp`` and ``level_shifter_leakage.sp``, with one source for each rail, named for it. The input edge runs between VGND and the input rail. Every threshold is a share of the source that the filled deck ties to the pin's related rail, the input rail for A and VPWR for X, so the measurement code reads the deck's own sources rather than the corner. A deck whose rails are exchanged then measures a slow arc, which sign-off fails, instead of never reaching a threshold and dropping the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Input rail
+     - ``level_shifter_type``
+     - Ports
+   * - lpflow_lsbuf_lh_isowell_tap_1
+     - LOWLVPWR
+     - LH
+     - A LOWLVPWR VGND VPB VPWR X
+   * - lpflow_lsbuf_lh_hl_isowell_tap_2
+     - VPWRIN
+     - HL_LH
+     - A VGND VPB VPWRIN VPWR X
+
+A level shifter's latch holds whatever state it is given, so a DC solution shows only that X can sit at the right level. The function stage therefore also runs each output edge from the opposite state, as for every cell. The latch is set through one net and reset through another, so its rising and falling input take different stages, and the report gives no pair delays for these arcs. Its set and reset stages drive one polarity each, and the report prints no short-circuit figure for them.
+
+The written cell carries ``is_level_shifter``, ``level_shifter_type`` from the cell description, ``level_shifter_data_pin`` and ``input_signal_level`` on A, ``related_power_pin`` on the input rail for A and on VPWR for X, ``power_down_function`` naming both power rails and VGND, and one ``pg_pin`` for each supply port. These cells have no VNB. X carries one ``internal_power`` group for each powered rail, the input rail, VPB and VPWR, each holding its own charge times its own voltage. A has no input-pin power, since X follows A in every state and the arcs carry its energy.
+
+``input_voltage_range`` and ``output_voltage_range`` are proven by transient at the library's own process and temperature, within the kit's statement for the cell. Liberty lets a user combine any input voltage with any output voltage, so a pair of rails is judged as such. A pair passes when both output edges cross half of VPWR within 2 ns of the input's crossing, from the opposite state, at the kit's middle slew with 10 fF on X. The four pairs of range ends must all pass, the lowest input rail with the highest VPWR and the reverse among them. Where one fails, the range narrows in 50 mV steps. A failing pair at the input's low end raises that end, one at the output's low end raises that end, and any other lowers the output's high end. Each end is then scanned outward in 50 mV steps, between 0.8 V and 2.1 V, to the first pair that fails, and the report prints every pair it ran. ``otpole validate`` runs the four pairs of ends and each first failing pair in ngspice on the same filled decks. The solver and ngspice must agree on every verdict, and their delays must agree within 5% or 2 ps where both switch.
+
+The flow stops before it writes anything when the input is wrong. A cell description whose data pin sits on the output's own rail, a ``level_shifter_type`` that the corner's rails contradict (LH with the input rail above VPWR, HL with it below), a corner without a rail that a cell uses, and a power rail at 0 V or below each stop ``otpole characterise`` with a message that names the cell, the rail and the value, and no library is written. The cases are in ``tests/cases/arcs/``.
 
 Extraction
 ----------
@@ -134,11 +163,11 @@ Parts not built yet
 
 These parts are described here so that their rules are fixed before they are built. Each stands on ``signoff/pending``.
 
-The level shifters' range study shows each end of a stated voltage range by a transient from the opposite state, and a range is written only as far as the output crosses 50% within 2 ns. Liberty's input and output ranges are independent, so the study proves them at their opposite extremes together, the lowest input rail with the highest output rail and the highest input rail with the lowest output rail. It runs at ss_100C_1v60, at ss and -40 C, and at sf and -40 C, since cold and slow NMOS with fast PMOS are harder on the latch than ss_100C.
+The level shifters' range study runs the same pairs over the whole grid from 0.8 V to 2.1 V on each rail at ss_100C_1v60, at ss and -40 C, and at sf and -40 C, since cold and slow NMOS with fast PMOS are harder on the latch. At tt the library claims only what the four pairs of ends proved.
 
 The KAPWR cell, lpflow_isobufsrckapwr_16, is checked with VPWR and KAPWR unequal, because at equal rails an exchange of the two sources or of ``related_pg_pin`` changes no delay. The check compares the written library's delay, per-rail energy and leakage with a separately written ngspice deck.
 
 Special cases
 -------------
 
-A cell whose run fails is left out of the written library, and ``otpole characterise`` exits non-zero after writing the cells that passed. Known failing unit tests are listed in ``tests/misses.txt`` with their pending rows, and CI requires each of them still to fail, so that a fixed one is noticed and taken off the list.
+A cell whose run fails is left out of the written library, and ``otpole characterise`` exits non-zero after writing the cells that passed. Bad input is different. It stops the command before any cell runs, as the section on level shifters says. Known failing unit tests are listed in ``tests/misses.txt`` with their pending rows, and CI requires each of them still to fail, so that a fixed one is noticed and taken off the list.

@@ -308,16 +308,27 @@ IsolationSpec readIsolation(const TomlTable &top, const std::vector<SignalPin> &
 }
 
 // Read the level-shifter section
-LevelShifterSpec readLevelShifter(const TomlTable &top, const std::vector<SignalPin> &pins)
+LevelShifterSpec readLevelShifter(const TomlTable &top, const CellDescription &cell)
 {
   TomlTable table = top.table("level_shifter");
   table.allowOnly({"type", "data_pin"});
   LevelShifterSpec shifter;
   shifter.type = chooseWord<std::string>(table, "type", {{"LH", "LH"}, {"HL", "HL"}, {"HL_LH", "HL_LH"}});
   shifter.dataPin = table.string("data_pin");
-  const SignalPin *data = findNamed(pins, shifter.dataPin);
+  const SignalPin *data = findNamed(cell.pins, shifter.dataPin);
   if (!data || data->direction != PinDirection::Input || data->role != PinRole::Data)
     table.fail("data_pin", shifter.dataPin + " is not an input pin with the role data");
+
+  // check that the data pin has a primary power rail of its own
+  const Rail *input = findNamed(cell.rails, data->relatedPower);
+  if (!input || input->type != PgType::PrimaryPower)
+    table.fail("data_pin", "level shifter " + cell.name + ": data pin " + data->name + " is related to " +
+                               data->relatedPower + ", which is not a primary_power rail");
+  const SignalPin &output = cell.outputPin();
+  if (data->relatedPower == output.relatedPower)
+    table.fail("data_pin", "level shifter " + cell.name + ": data pin " + data->name + " is related to " +
+                               data->relatedPower + ", the same rail as output " + output.name +
+                               ", so the cell shifts no level");
   return shifter;
 }
 
@@ -389,7 +400,7 @@ CellDescription loadCell(const std::string &path)
   } else {
     if (top.has("isolation"))
       top.fail("isolation", "a level shifter has no isolation section");
-    cell.levelShifter = readLevelShifter(top, cell.pins);
+    cell.levelShifter = readLevelShifter(top, cell);
     if (enablePins != 0)
       top.fail("pins", "a level shifter has no enable pin");
   }

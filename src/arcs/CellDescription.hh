@@ -94,7 +94,8 @@ struct CellDescription
   std::vector<Stage> stagesOnPath(const std::string &pinName, Edge inputEdge) const;
 };
 
-// Throws Failure naming the file and key on a missing, unknown or garbled key.
+// Throws Failure naming the file and key on a missing, unknown or garbled key. A level shifter's
+// data pin must be related to a primary_power rail other than the output's related power.
 CellDescription loadCell(const std::string &path);
 
 }  // namespace otpole

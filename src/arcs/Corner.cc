@@ -203,9 +203,45 @@ std::string kitLibertyPath(const Corner &corner)
 
 void checkCornerRails(const Corner &corner, const CellDescription &cell)
 {
+  std::string where = "cell " + cell.name + " at corner " + corner.name + ": ";
+
+  // check that every rail has a value
   for (const Rail &rail : cell.rails)
     if (!corner.rails.count(rail.voltageName))
-      throw Failure("corner " + corner.name + " sets no voltage " + rail.voltageName + " for " + cell.name);
+      throw Failure(where + "no value is set for rail " + rail.name + ", since the corner sets no voltage " +
+                    rail.voltageName);
+
+  // keep the power rails above 0 V
+  for (const Rail &rail : cell.rails) {
+    if (rail.type != PgType::PrimaryPower && rail.type != PgType::BackupPower && rail.type != PgType::Nwell)
+      continue;
+    double voltage = corner.rails.at(rail.voltageName);
+    if (!(voltage > 0.0))
+      throw Failure(where + "the " + pgTypeName(rail.type) + " rail " + rail.name + " is at " + volts(voltage) +
+                    ", not above 0 V");
+  }
+
+  // check the shift direction against the input and output rails
+  if (!cell.levelShifter)
+    return;
+  const std::string &type = cell.levelShifter->type;
+  const Rail &input = cell.rail(cell.pin(cell.levelShifter->dataPin).relatedPower);
+  const Rail &output = cell.rail(cell.outputPin().relatedPower);
+  double inputVoltage = corner.rails.at(input.voltageName);
+  double outputVoltage = corner.rails.at(output.voltageName);
+  std::string rails = "input rail " + input.name + " at " + volts(inputVoltage) + " and output rail " + output.name +
+                      " at " + volts(outputVoltage);
+  if (type == "LH") {
+    if (!(inputVoltage <= outputVoltage))
+      throw Failure(where + "a level shifter of type LH needs its input rail at or below its output rail, but has " +
+                    rails);
+  } else if (type == "HL") {
+    if (!(inputVoltage >= outputVoltage))
+      throw Failure(where + "a level shifter of type HL needs its input rail at or above its output rail, but has " +
+                    rails);
+  } else if (type != "HL_LH") {
+    throw Failure(where + "unknown level shifter type " + type + ", so its " + rails + " cannot be checked");
+  }
 }
 
 }  // namespace otpole

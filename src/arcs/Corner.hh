@@ -35,7 +35,9 @@ Corner loadCorner(const std::string &path);
 // The kit Liberty under $PDK_ROOT. Throws Failure when PDK_ROOT is unset or the file is missing.
 std::string kitLibertyPath(const Corner &corner);
 
-// Throws Failure when a voltage name of the cell has no rail in the corner.
+// Throws Failure naming the cell when one of its rails has no voltage in the corner, when a power,
+// backup power or n-well rail is at 0 V or below, or when a level shifter's type disagrees with its
+// rails. Type LH needs the input rail at or below the output rail, HL at or above, and HL_LH takes either.
 void checkCornerRails(const Corner &corner, const CellDescription &cell);
 
 }  // namespace otpole

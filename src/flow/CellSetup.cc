@@ -115,8 +115,6 @@ CellSetup loadCellSetup(const FlowPaths &paths, const std::string &cornerName, c
   setup.corner = loadCorner(paths.cornerFile(cornerName));
   setup.cell = loadCell(paths.cellFile(cellName));
   checkCornerRails(setup.corner, setup.cell);
-  if (setup.cell.kind != CellKind::Isolation)
-    throw Failure(setup.cell.fullName() + ": only isolation cells have deck templates so far");
 
   // read the kit header and this cell's grids
   setup.header = readKitHeader(kitLibertyPath(setup.corner), {setup.cell.fullName()});
@@ -139,6 +137,11 @@ CellSetup loadCellSetup(const FlowPaths &paths, const std::string &cornerName, c
   setup.deck.process = setup.corner.process;
   setup.deck.temperature = setup.corner.temperature;
   setup.deck.vpwr = setup.railVoltage("VPWR");
+  if (setup.cell.kind == CellKind::LevelShifter) {
+    setup.deck.inputRail = setup.dataPin().relatedPower;
+    setup.deck.inputRailLevel = setup.railVoltage(setup.deck.inputRail);
+    setup.deck.vpb = setup.railVoltage("VPB");
+  }
 
   // take the thresholds as shares of the rail
   const Thresholds &kit = setup.header.thresholds;
@@ -154,9 +157,10 @@ CellSetup loadCellSetup(const FlowPaths &paths, const std::string &cornerName, c
   setup.thresholds.check();
 
   // read the templates
-  setup.arcTemplate = readTemplate(paths.deckFile("isolation_arc.sp"));
-  setup.functionTemplate = readTemplate(paths.deckFile("isolation_function.sp"));
-  setup.leakageTemplate = readTemplate(paths.deckFile("isolation_leakage.sp"));
+  std::string kind = setup.cell.kind == CellKind::LevelShifter ? "level_shifter" : "isolation";
+  setup.arcTemplate = readTemplate(paths.deckFile(kind + "_arc.sp"));
+  setup.functionTemplate = readTemplate(paths.deckFile(kind + "_function.sp"));
+  setup.leakageTemplate = readTemplate(paths.deckFile(kind + "_leakage.sp"));
   return setup;
 }
 

@@ -9,6 +9,8 @@
 #include "liberty/LefArea.hh"
 #include "liberty/LibertyWriter.hh"
 #include "measure/DeckTemplate.hh"
+#include "measure/LevelShifterDecks.hh"
+#include "flow/Switching.hh"
 #include "measure/SpiceOutput.hh"
 #include "measure/SpiceRunner.hh"
 #include "solver/Circuit.hh"
@@ -25,6 +27,7 @@
 #include <iomanip>
 #include <iostream>
 #include <iterator>
+#include <optional>
 
 namespace otpole {
 
@@ -47,8 +50,8 @@ std::size_t middle(const std::vector<double> &index)
   return index.size() / 2;
 }
 
-// The side state of an input pin under which the output holds still.
-InputVector quietSideStates(const CellSetup &setup, const std::string &pin)
+// The side state of an input pin under which the output holds still, if there is one.
+std::optional<InputVector> quietSideStates(const CellSetup &setup, const std::string &pin)
 {
   BooleanFunction function = outputFunction(setup.cell);
   for (const auto &vector : allInputVectors(setup.cell.inputPins())) {
@@ -61,13 +64,15 @@ InputVector quietSideStates(const CellSetup &setup, const std::string &pin)
       return side;
     }
   }
-  throw Failure(setup.cell.fullName() + ": the output follows " + pin + " in every state");
+  return std::nullopt;
 }
 
 // The leakage key of a vector in the isolation leakage deck.
 std::string leakageSuffix(const CellSetup &setup, const InputVector &vector)
 {
   std::string data = isHigh(vector.at(setup.dataPin().name)) ? "1" : "0";
+  if (setup.cell.kind == CellKind::LevelShifter)
+    return "data" + data;
   std::string enable = isHigh(vector.at(setup.enablePin().name)) ? "1" : "0";
   return "data" + data + "_enable" + enable;
 }
@@ -129,14 +134,19 @@ void checkFunction(const CellSetup &setup, const DeviceLibrary &devices, std::os
 {
   double vpwr = setup.deck.vpwr;
   const std::string &data = setup.dataPin().name;
-  const std::string &enable = setup.enablePin().name;
+  bool shifter = setup.cell.kind == CellKind::LevelShifter;
 
   // solve the DC state of every vector
   for (const auto &row : truthTable(setup.cell)) {
-    bool dataHigh = isHigh(row.inputs.at(data)), enableHigh = isHigh(row.inputs.at(enable));
-    std::string text = fillTemplate(setup.functionTemplate,
-                                    isolationFunctionValues(setup.deck, data, enable, dataHigh, enableHigh));
-    Deck deck = parseDeckText(text, "function", ".");
+    bool dataHigh = isHigh(row.inputs.at(data));
+    std::map<std::string, std::string> values;
+    if (shifter) {
+      values = levelShifterFunctionValues(setup.deck, data, dataHigh);
+    } else {
+      const std::string &enable = setup.enablePin().name;
+      values = isolationFunctionValues(setup.deck, data, enable, dataHigh, isHigh(row.inputs.at(enable)));
+    }
+    Deck deck = parseDeckText(fillTemplate(setup.functionTemplate, values), "function", ".");
     Circuit circuit = buildCircuit(deck, devices);
     OperatingPoint point = solveOperatingPoint(circuit);
     double out = point.voltage(setup.cell.outputPin().name);
@@ -150,20 +160,18 @@ void checkFunction(const CellSetup &setup, const DeviceLibrary &devices, std::os
   }
 
   // show every output edge from the opposite state
+  // A DC state shows only that a latch can hold a state, not that it can reach it.
   for (const auto &edge : functionEdges(setup.cell)) {
-    PointRequest request;
-    request.inputPin = edge.pin;
-    request.outputPin = setup.cell.outputPin().name;
-    request.sideStates = edge.before;
-    request.sideStates.erase(edge.pin);
-    request.inputEdge = edge.input;
-    request.outputEdge = edge.output;
+    InputVector side = edge.before;
+    side.erase(edge.pin);
     const KitTable &grid = setup.grid(edge.pin, edge.output);
-    request.slew = grid.slews[middle(grid.slews)];
-    request.load = grid.loads.front();
-    PointResult result = runPoint(setup, devices, request);
-    log << "  function: " << request.name() << " reaches the other rail, delay " << result.delay * 1e12
-        << " ps\n";
+    double slew = grid.slews[middle(grid.slews)];
+    EdgeSwitch shown = switchEdge(setup, devices, edge.pin, side, edge.input, edge.output, slew, grid.loads.front());
+    if (!shown.crossed)
+      throw Failure(setup.cell.fullName() + ": " + edge.pin + " " + edgeName(edge.input) + " from the opposite state at "
+                    + std::to_string(slew * 1e9) + " ns does not switch X within 2 ns: " + shown.seen());
+    log << "  function: " << edge.pin << " " << edgeName(edge.input) << " from the opposite state, " << shown.seen()
+        << "\n";
   }
 }
 
@@ -172,13 +180,17 @@ LeakageResult measureLeakage(const CellSetup &setup, const std::string &runFolde
   LeakageResult result;
   std::filesystem::create_directories(runFolder);
   const std::string &data = setup.dataPin().name;
-  const std::string &enable = setup.enablePin().name;
 
-  // run the four states in one ngspice process
-  std::string text = fillTemplate(setup.leakageTemplate, isolationLeakageValues(setup.deck, data, enable));
+  // run every state in one ngspice process
+  std::map<std::string, std::string> values;
+  if (setup.cell.kind == CellKind::LevelShifter)
+    values = levelShifterLeakageValues(setup.deck, data);
+  else
+    values = isolationLeakageValues(setup.deck, data, setup.enablePin().name);
+  std::string text = fillTemplate(setup.leakageTemplate, values);
   std::ofstream(runFolder + "/leakage.sp") << text;
   SpiceRun run = runSpice(runFolder, "leakage.sp");
-  SpiceResults values = parseSpiceOutput(run.logText);
+  SpiceResults figures = parseSpiceOutput(run.logText);
   result.cpuSeconds = run.cpuSeconds;
 
   // file each state and rail
@@ -186,10 +198,13 @@ LeakageResult measureLeakage(const CellSetup &setup, const std::string &runFolde
     std::string suffix = leakageSuffix(setup, state.inputs);
     for (const auto &[rail, source] : railSources(setup)) {
       std::string name = "leakage_" + lowerCase(rail) + "_" + suffix;
-      if (!values.contains(name))
+      if (!figures.contains(name)) {
+        if (setup.railVoltage(rail) != 0.0)
+          throw Failure(setup.cell.fullName() + ": the leakage run gave no " + name + " for the powered rail " + rail);
         continue;
-      result.power[state.when][rail] = values.value(name);
-      log << "  leakage: " << state.when << " on " << rail << " " << values.value(name) * 1e12 << " pW\n";
+      }
+      result.power[state.when][rail] = figures.value(name);
+      log << "  leakage: " << state.when << " on " << rail << " " << figures.value(name) * 1e12 << " pW\n";
     }
     if (result.power[state.when].empty())
       throw Failure(setup.cell.fullName() + ": the leakage run gave nothing for " + state.when);
@@ -250,11 +265,18 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
 {
   CellResult result;
   result.cell = setup.cell.fullName();
-  double vpwr = setup.deck.vpwr;
 
   // check the function first
   log << setup.cell.fullName() << " at " << setup.corner.name << "\n";
   checkFunction(setup, devices, log);
+
+  // prove a level shifter's voltage ranges
+  if (setup.cell.kind == CellKind::LevelShifter) {
+    result.ranges = proveShifterRanges(setup, devices);
+    writeRangeProof(*result.ranges, log);
+    if (!result.ranges->proven)
+      throw Failure(setup.cell.fullName() + ": no voltage range is proven: " + result.ranges->reason);
+  }
 
   // measure leakage in ngspice
   result.leakage = measureLeakage(setup, runFolder, log);
@@ -294,20 +316,27 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
     }
   }
 
-  // take pin capacitance at the middle slew and smallest load
+  // take pin capacitance at the middle slew and smallest load, over the swing of the pin's rail
   for (const auto &arcEdge : result.arcEdges) {
     const PointResult &point = arcEdge.points[middle(arcEdge.slews)].front();
-    double capacitance = inputCapacitance(point.inputCharge, vpwr, arcEdge.edges.input);
+    double swing = setup.railVoltage(setup.cell.pin(arcEdge.arc.relatedPin).relatedPower);
+    double capacitance = inputCapacitance(point.inputCharge, swing, arcEdge.edges.input);
     PinCapacitance &pin = result.capacitance[arcEdge.arc.relatedPin];
     (arcEdge.edges.input == Edge::Rise ? pin.rise : pin.fall) = capacitance;
   }
 
   // measure input power with the output held
+  // A pin that the output follows in every state has no such power, and its arcs carry its energy.
   for (const auto &pin : setup.cell.inputPins()) {
+    std::optional<InputVector> quiet = quietSideStates(setup, pin);
+    if (!quiet) {
+      log << "  input power: X follows " << pin << " in every state, so its energy stays in the arcs\n";
+      continue;
+    }
+    InputVector side = *quiet;
     InputPower power;
     const KitTable &grid = setup.grid(pin, Edge::Rise);
     power.slews = grid.slews;
-    InputVector side = quietSideStates(setup, pin);
     for (double slew : power.slews)
       for (Edge edge : {Edge::Rise, Edge::Fall}) {
         PointRequest request;
@@ -353,6 +382,17 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
     }
     if (!rising || !falling || rising->stages.size() != falling->stages.size())
       continue;
+
+    // pair stages only along one path
+    // A level shifter's latch is set through one net and reset through another, so its two
+    // edges pass through different stages and the paper's pairs do not exist.
+    bool samePath = true;
+    for (std::size_t s = 0; s < rising->stages.size(); ++s)
+      samePath = samePath && rising->stages[s].node == falling->stages[s].node;
+    if (!samePath) {
+      log << "  " << arc.name() << ": no pair delays, since the rising and falling input take different stages\n";
+      continue;
+    }
     // file each stage's crossings by the edge at its own input
     std::vector<StageCrossings> stages(rising->stages.size());
     for (const PointResult *point : {rising, falling}) {
@@ -373,6 +413,16 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
   model.area = readLefArea(setup.lef, model.name);
   model.footprint = setup.header.cell(model.name).footprint;
   model.isIsolationCell = setup.cell.kind == CellKind::Isolation;
+  if (setup.cell.levelShifter) {
+    model.isLevelShifter = true;
+    model.levelShifterType = setup.cell.levelShifter->type;
+    if (!result.ranges || !result.ranges->proven)
+      throw Failure(setup.cell.fullName() + ": no voltage range is proven");
+    model.inputVoltageRange = std::make_pair(result.ranges->input.lowMillivolts * 1e-3,
+                                             result.ranges->input.highMillivolts * 1e-3);
+    model.outputVoltageRange = std::make_pair(result.ranges->output.lowMillivolts * 1e-3,
+                                              result.ranges->output.highMillivolts * 1e-3);
+  }
   for (const auto &rail : setup.cell.rails) {
     PgPinModel pg;
     pg.name = rail.name;
@@ -403,10 +453,20 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
       pinModel.capacitance = 0.5 * (capacitance.rise + capacitance.fall);
       // Limit inputs to default_max_transition, as the kit does.
       pinModel.maxTransition = setup.header.inputMaxTransition(largestSlew);
-      pinModel.isolationCellEnablePin = pin.role == PinRole::Enable;
-      pinModel.isolationCellDataPin = pin.role == PinRole::Data;
-      // write one input power group per powered rail
-      const InputPower &power = result.inputPower.at(pin.name);
+      bool shifter = setup.cell.kind == CellKind::LevelShifter;
+      pinModel.isolationCellEnablePin = !shifter && pin.role == PinRole::Enable;
+      pinModel.isolationCellDataPin = !shifter && pin.role == PinRole::Data;
+      pinModel.levelShifterDataPin = shifter && pin.role == PinRole::Data;
+      if (pinModel.levelShifterDataPin)
+        pinModel.inputSignalLevel = setup.cell.rail(pin.relatedPower).voltageName;
+
+      // write one input power group per powered rail, where the pin has input power
+      auto measured = result.inputPower.find(pin.name);
+      if (measured == result.inputPower.end()) {
+        model.pins.push_back(pinModel);
+        continue;
+      }
+      const InputPower &power = measured->second;
       for (const auto &rail : poweredRails(setup)) {
         InputPowerModel powerModel;
         powerModel.relatedPgPin = rail;
@@ -524,6 +584,11 @@ void writeStageEnergies(const PointResult &point, std::ostream &out)
 {
   for (std::size_t s = 0; s < point.stages.size(); ++s) {
     const StageResult &stage = point.stages[s];
+    if (!stage.energy && !stage.energyNote.empty()) {
+      out << "  stage " << s + 1 << " (" << stage.node << ", input " << edgeName(stage.inputEdge)
+          << "): no short-circuit figure, since " << stage.energyNote << "\n";
+      continue;
+    }
     if (!stage.energy)
       throw Failure(point.request.name() + ": stage " + std::to_string(s + 1) + " has no energy figures");
     const StageEnergy &energy = *stage.energy;

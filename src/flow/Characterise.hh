@@ -5,11 +5,13 @@
 #include "common/DeviceModel.hh"
 #include "flow/CellSetup.hh"
 #include "flow/PointRun.hh"
+#include "flow/VoltageRanges.hh"
 #include "liberty/LibertyModel.hh"
 #include "pole/PairDelay.hh"
 #include "pole/Refinement.hh"
 
 #include <map>
+#include <optional>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -59,6 +61,7 @@ struct CellResult
   std::map<std::string, PinCapacitance> capacitance;
   std::map<std::string, InputPower> inputPower;
   LeakageResult leakage;
+  std::optional<RangeProof> ranges;  // level shifters only
   std::map<std::string, PairDelays> pairDelays;  // by arc name, at the grid's middle point
   long solverRuns = 0;
   double solverCpuSeconds = 0.0;

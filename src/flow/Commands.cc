@@ -145,16 +145,39 @@ int characteriseMain(int argc, char **argv)
   const char *usage = "otpole characterise --corner NAME --cell CELL... [--workers N]";
   try {
     FlowOptions options = parseOptions(argc, argv, usage);
-    Corner corner = loadCorner(options.paths.cornerFile(options.corner));
+
+    // read the corner, naming the cells that would use it
+    Corner corner;
+    try {
+      corner = loadCorner(options.paths.cornerFile(options.corner));
+    } catch (const Failure &failure) {
+      std::string cells;
+      for (const auto &cell : options.cells)
+        cells += (cells.empty() ? "" : ", ") + cell;
+      std::cout << "characterise: stopped, no library written: corner " << options.corner << " for " << cells << ": "
+                << failure.what() << "\n";
+      return 1;
+    }
     TableSet tables(options.paths.tableFolder(corner.name), identityOf(corner));
+
+    // load every cell first, so that bad input stops the run before anything is written
+    std::vector<CellSetup> setups;
+    for (const auto &cell : options.cells) {
+      try {
+        setups.push_back(loadCellSetup(options.paths, corner.name, cell));
+      } catch (const Failure &failure) {
+        std::cout << "characterise: stopped, no library written: " << failure.what() << "\n";
+        return 1;
+      }
+    }
 
     // characterise each cell, leaving out any that fails
     std::vector<CellModel> models;
     std::vector<std::string> failed;
     CellSetup lastSetup;
-    for (const auto &cell : options.cells) {
+    for (const auto &setup : setups) {
+      const std::string &cell = setup.cell.fullName();
       try {
-        CellSetup setup = loadCellSetup(options.paths, corner.name, cell);
         std::string runFolder = options.paths.runs + "/characterise/" + corner.name + "/" + setup.cell.name;
         CellResult result = characteriseCell(setup, tables, runFolder, std::cout);
         std::string reportFolder = options.paths.reportFolder(corner.name, cell);

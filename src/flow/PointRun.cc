@@ -5,6 +5,7 @@
 #include "common/Failure.hh"
 #include "common/Text.hh"
 #include "measure/DeckTemplate.hh"
+#include "measure/LevelShifterDecks.hh"
 #include "solver/Circuit.hh"
 #include "solver/Deck.hh"
 #include "solver/Transient.hh"
@@ -130,9 +131,24 @@ IsolationArcPoint arcPoint(const CellSetup &setup, const PointRequest &request, 
   return point;
 }
 
+std::map<std::string, std::string> pointValues(const CellSetup &setup, const IsolationArcPoint &point)
+{
+  if (setup.cell.kind == CellKind::LevelShifter)
+    return levelShifterArcValues(setup.arcTemplate, setup.deck, point);
+  return isolationArcValues(setup.deck, point);
+}
+
 std::string pointDeck(const CellSetup &setup, const PointRequest &request, const PointWindow &window)
 {
-  return fillTemplate(setup.arcTemplate, isolationArcValues(setup.deck, arcPoint(setup, request, window)));
+  return fillTemplate(setup.arcTemplate, pointValues(setup, arcPoint(setup, request, window)));
+}
+
+std::map<std::string, double> deckRails(const CellSetup &setup, const std::string &deckText)
+{
+  std::vector<std::string> nodes;
+  for (const auto &rail : setup.cell.rails)
+    nodes.push_back(rail.name);
+  return railLevels(deckText, nodes);
 }
 
 namespace {
@@ -141,17 +157,23 @@ namespace {
 PointResult runWindow(const CellSetup &setup, const DeviceLibrary &devices, const PointRequest &request,
                       const PointWindow &window, bool &settled)
 {
-  if (request.sideStates.size() != 1)
-    throw Failure(request.name() + ": the isolation deck holds exactly one side pin");
+  std::size_t sidePins = setup.cell.kind == CellKind::LevelShifter ? 0 : 1;
+  if (request.sideStates.size() != sidePins)
+    throw Failure(request.name() + ": the deck of " + setup.cell.fullName() + " holds " + std::to_string(sidePins)
+                  + " side pins, not " + std::to_string(request.sideStates.size()));
   double begin = cpuNow();
-  double vpwr = setup.deck.vpwr;
   PointResult result;
   result.request = request;
   result.window = window;
   settled = true;
 
-  // solve the filled deck
+  // read each pin's rail from the deck's own sources
   std::string text = pointDeck(setup, request, window);
+  std::map<std::string, double> rails = deckRails(setup, text);
+  double inputRail = rails.at(setup.cell.pin(request.inputPin).relatedPower);
+  double outputRail = rails.at(setup.cell.pin(request.outputPin).relatedPower);
+
+  // solve the filled deck
   Deck deck = parseDeckText(text, request.name(), ".");
   Circuit circuit = buildCircuit(deck, devices);
   TransientResult run;
@@ -171,7 +193,7 @@ PointResult runWindow(const CellSetup &setup, const DeviceLibrary &devices, cons
 
   // take the energy of every rail and the input charge
   for (const auto &[rail, source] : railSources(setup)) {
-    double volts = setup.railVoltage(rail);
+    double volts = rails.at(rail);
     result.suppliedEnergy[rail] = volts == 0.0 ? 0.0 : railEnergy(volts, run.current(source), result.window.start, result.window.stop, 0.0);
   }
   result.inputCharge = chargeDrawn(run.current("vin"), result.window.start, result.window.stop);
@@ -179,7 +201,7 @@ PointResult runWindow(const CellSetup &setup, const DeviceLibrary &devices, cons
   // stop here for an input-power run
   if (!request.outputSwitches) {
     double moved = output.maximum(result.window.start, result.window.stop) - output.minimum(result.window.start, result.window.stop);
-    if (moved > 0.5 * vpwr)
+    if (moved > 0.5 * outputRail)
       throw Failure(request.name() + ": the output switched in an input-power run");
     result.cpuSeconds = cpuNow() - begin;
     return result;
@@ -191,11 +213,11 @@ PointResult runWindow(const CellSetup &setup, const DeviceLibrary &devices, cons
   arcRun.outputPin = request.outputPin;
   arcRun.inputEdge = request.inputEdge;
   arcRun.outputEdge = request.outputEdge;
-  arcRun.inputRail = vpwr;
-  arcRun.outputRail = vpwr;
+  arcRun.inputRail = inputRail;
+  arcRun.outputRail = outputRail;
   checkDirection(input, output, arcRun, setup.thresholds);
-  double target = request.outputEdge == Edge::Rise ? vpwr : 0.0;
-  if (std::fabs(output.at(result.window.stop) - target) > 0.01 * vpwr) {
+  double target = request.outputEdge == Edge::Rise ? outputRail : 0.0;
+  if (std::fabs(output.at(result.window.stop) - target) > 0.01 * outputRail) {
     settled = false;
     return result;
   }
@@ -206,7 +228,7 @@ PointResult runWindow(const CellSetup &setup, const DeviceLibrary &devices, cons
   result.transition = transition(result.slewTime, setup.thresholds);
 
   // fit every stage on the path
-  auto inputCrossing = input.crossing(setup.thresholds.input(request.inputEdge) * vpwr, request.inputEdge,
+  auto inputCrossing = input.crossing(setup.thresholds.input(request.inputEdge) * inputRail, request.inputEdge,
                                       result.window.start);
   if (!inputCrossing)
     throw Failure(request.name() + ": the input never crosses its delay threshold");
@@ -223,7 +245,7 @@ PointResult runWindow(const CellSetup &setup, const DeviceLibrary &devices, cons
                                                                   : stageNode(circuit, stage.extractedName);
     Waveform waveform = run.voltage(stageResult.node);
     Edge edge = waveform.at(result.window.stop) > waveform.at(result.window.start) ? Edge::Rise : Edge::Fall;
-    stageResult.fit = fitStage(waveform, edge, setup.edgeThresholds(edge), 0.0, setup.railVoltage(stage.rail));
+    stageResult.fit = fitStage(waveform, edge, setup.edgeThresholds(edge), 0.0, rails.at(stage.rail));
     stageResult.inputCrossing = stageInputCrossing;
     stageResult.inputEdge = place.inputEdge;
     stageInputCrossing = stageResult.fit.delayCrossing;
@@ -231,9 +253,12 @@ PointResult runWindow(const CellSetup &setup, const DeviceLibrary &devices, cons
     // measure the stage's energy, when asked
     place.outputNet = stage.extractedName;
     place.outputNode = stageResult.node;
-    place.rail = setup.railVoltage(stage.rail);
-    if (request.stageEnergy)
+    place.rail = rails.at(stage.rail);
+    if (request.stageEnergy && drivesBothPolarities(circuit, place))
       stageResult.energy = stageEnergy(circuit, run, place);
+    else if (request.stageEnergy)
+      stageResult.energyNote = "its input " + place.inputNet + " does not drive an NMOS and a PMOS, so the paper's"
+                               " short-circuit window does not apply";
     place.inputNet = stage.extractedName;
     place.inputNode = stageResult.node;
     place.inputEdge = edge;

@@ -47,7 +47,8 @@ struct StageResult
   StageFit fit;
   double inputCrossing = 0.0;  // crossing of the stage's input at its delay threshold, s
   Edge inputEdge = Edge::Rise;
-  std::optional<StageEnergy> energy;  // when the request asks for it
+  std::optional<StageEnergy> energy;  // when the request asks for it and the stage is an inverter
+  std::string energyNote;             // why a stage asked for energy has none
 };
 
 struct PointResult
@@ -65,11 +66,18 @@ struct PointResult
   double cpuSeconds = 0.0;
 };
 
-// The deck values of a point for decks/isolation_arc.sp.
+// The deck values of a point for the cell's arc template.
 IsolationArcPoint arcPoint(const CellSetup &setup, const PointRequest &request, const PointWindow &window);
 
-// The deck text of a point, filled from decks/isolation_arc.sp.
+// The values that fill the cell's arc template at a point: decks/isolation_arc.sp or
+// decks/level_shifter_arc.sp.
+std::map<std::string, std::string> pointValues(const CellSetup &setup, const IsolationArcPoint &point);
+
+// The deck text of a point, filled from the cell's arc template.
 std::string pointDeck(const CellSetup &setup, const PointRequest &request, const PointWindow &window);
+
+// The volts of the source that a filled deck ties to each rail of the cell, by rail name.
+std::map<std::string, double> deckRails(const CellSetup &setup, const std::string &deckText);
 
 // The window of a point, long enough for the slowest edge at its load. A point that asks for the
 // opposite edge first gets that edge at 0.1 ns and its own edge one settling time after it.

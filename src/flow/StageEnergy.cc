@@ -82,6 +82,16 @@ Waveform drainCurrent(const Circuit &circuit, const TransientResult &run, const 
   return Waveform(times, current);
 }
 
+bool drivesBothPolarities(const Circuit &circuit, const StagePlace &place)
+{
+  std::vector<int> input = netNodes(circuit, place.inputNet);
+  bool nmos = false, pmos = false;
+  for (const auto &mosfet : circuit.mosfets)
+    if (contains(input, mosfet.gate))
+      (mosfet.model->isPmos() ? pmos : nmos) = true;
+  return nmos && pmos;
+}
+
 StageEnergy stageEnergy(const Circuit &circuit, const TransientResult &run, const StagePlace &place)
 {
   StageEnergy energy;

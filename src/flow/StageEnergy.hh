@@ -46,6 +46,10 @@ struct StagePlace
   double stop = 0.0;
 };
 
+// Whether the stage's input net drives the gate of at least one NMOS and one PMOS, as an inverter's
+// does. A latch's set node drives one polarity only, and the paper's window does not apply to it.
+bool drivesBothPolarities(const Circuit &circuit, const StagePlace &place);
+
 // The ngspice names of a stage's channel currents, for a second simulation of its energy figures:
 // the vectors to save and the expressions of the opposing and the pulling-up current at the
 // output net, each counted as stageEnergy counts it.

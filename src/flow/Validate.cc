@@ -7,6 +7,7 @@
 #include "measure/SpiceOutput.hh"
 #include "measure/SpiceRunner.hh"
 #include "flow/HandCheck.hh"
+#include "flow/Switching.hh"
 #include "pole/ClosedForm.hh"
 #include "solver/Circuit.hh"
 #include "solver/Deck.hh"
@@ -15,6 +16,8 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <iomanip>
+#include <set>
 #include <sstream>
 
 namespace otpole {
@@ -42,7 +45,94 @@ struct Batch
   std::vector<std::pair<std::string, SpiceResults>> results;
 };
 
+// The energy that ngspice measured on a rail. The level-shifter deck measures each rail's charge,
+// which takes the volts of the rail's own source, and the isolation deck measures energy.
+double spiceRailEnergy(const CellSetup &setup, const SpiceResults &spice, const std::string &rail,
+                       const std::string &source)
+{
+  if (setup.cell.kind != CellKind::LevelShifter)
+    return spice.value("energy_" + source.substr(1));
+  return spice.value("charge_" + source.substr(1)) * setup.railVoltage(rail);
+}
+
+// Run every range pair's edges in ngspice and with the solver, on the same filled decks.
+void validateRanges(const CellSetup &setup, const DeviceLibrary &devices, const RangeProof &proof,
+                    const std::string &runFolder, int workers, ValidationFigures &figures, std::ostream &log)
+{
+  struct RangeRun
+  {
+    CellSetup setup;
+    PointRequest request;
+    std::string label;
+  };
+  figures.rangesJudged = true;
+  const std::string &pin = setup.dataPin().name;
+
+  // write one deck for each pair and edge
+  std::vector<RangeRun> runs;
+  std::vector<SpiceJob> jobs;
+  for (const RailPair &pair : rangeCheckPairs(proof))
+    for (Edge edge : {Edge::Rise, Edge::Fall}) {
+      RangeRun run{withShifterRails(setup, pair.inputMillivolts * 1e-3, pair.outputMillivolts * 1e-3), {}, ""};
+      const KitTable &grid = run.setup.grid(pin, edge);
+      run.request = switchRequest(run.setup, pin, {}, edge, edge, grid.slews[grid.slews.size() / 2], rangeLoad);
+      std::ostringstream label;
+      label << std::fixed << std::setprecision(2) << pair.inputMillivolts * 1e-3 << " V in, "
+            << pair.outputMillivolts * 1e-3 << " V out, " << edgeName(edge);
+      run.label = label.str();
+      std::string folder = runFolder + "/ranges/in" + std::to_string(pair.inputMillivolts) + "_out"
+                         + std::to_string(pair.outputMillivolts) + "_" + edgeName(edge);
+      std::filesystem::create_directories(folder);
+      std::ofstream(folder + "/switch.sp") << pointDeck(run.setup, run.request, switchWindow(run.setup, run.request));
+      jobs.push_back({folder, "switch.sp", {"delay", "slew_time"}});
+      runs.push_back(run);
+    }
+  log << "  validate: " << jobs.size() << " range runs in ngspice on " << workers << " workers\n";
+  std::vector<SpiceRun> spiceRuns = runSpiceJobs(jobs, std::max(1, workers));
+
+  // compare each verdict, and the delays where both switch
+  for (std::size_t k = 0; k < runs.size(); ++k) {
+    const RangeRun &run = runs[k];
+    std::set<std::string> failed;
+    SpiceResults spice = parseSpiceOutput(spiceRuns[k].logText, {"delay", "slew_time"}, failed);
+    figures.spiceCpuSeconds += spiceRuns[k].cpuSeconds;
+    RangeVerdict verdict;
+    verdict.label = run.label;
+    verdict.spiceSwitches = !failed.count("delay") && spice.value("delay") <= switchingLimit;
+    EdgeSwitch solver = switchEdge(run.setup, devices, pin, {}, run.request.inputEdge, run.request.outputEdge,
+                                   run.request.slew, run.request.load);
+    verdict.solverSwitches = solver.crossed;
+    verdict.solverSeen = solver.seen();
+    figures.rangeVerdicts.push_back(verdict);
+    if (verdict.solverSwitches && verdict.spiceSwitches)
+      figures.rangeDelays.push_back(compare(run.label + " delay", solver.delay, spice.value("delay"), timingBound));
+  }
+}
+
 }  // namespace
+
+std::vector<RailPair> rangeCheckPairs(const RangeProof &proof)
+{
+  if (!proof.proven)
+    throw Failure("validate: the ranges are not proven, so no pair is checked");
+
+  // take the four ends together, then each end's first failing pair
+  const MillivoltRange &in = proof.input, &out = proof.output;
+  std::vector<RailPair> pairs{{in.lowMillivolts, out.highMillivolts},
+                              {in.highMillivolts, out.lowMillivolts},
+                              {in.lowMillivolts, out.lowMillivolts},
+                              {in.highMillivolts, out.highMillivolts}};
+  for (const auto &end : proof.ends)
+    if (end.firstFailing)
+      pairs.push_back(end.firstFailing->pair);
+
+  // keep each pair once
+  std::vector<RailPair> unique;
+  for (const auto &pair : pairs)
+    if (std::find(unique.begin(), unique.end(), pair) == unique.end())
+      unique.push_back(pair);
+  return unique;
+}
 
 std::vector<HandFigure> handCalculation(const CellSetup &setup, const DeviceLibrary &devices, const CellResult &result)
 {
@@ -207,7 +297,9 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
     for (std::size_t k = 0; k < batch.requests.size(); ++k)
       points.push_back({"p" + std::to_string(k), arcPoint(setup, batch.requests[k], batch.windows[k])});
     std::filesystem::create_directories(batch.folder);
-    std::ofstream(batch.folder + "/batch.sp") << isolationArcBatch(setup.arcTemplate, setup.deck, points);
+    std::ofstream(batch.folder + "/batch.sp")
+        << arcBatch(setup.arcTemplate, [&](const IsolationArcPoint &point) { return pointValues(setup, point); },
+                    points);
   }
 
   // run the batches on the workers, one ngspice process each
@@ -262,11 +354,10 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
         figures.solverTiming.push_back(compare(label + " delay", solver.delay, spiceDelay, timingBound));
         figures.solverTiming.push_back(compare(label + " transition", solver.transition, spiceTransition, timingBound));
         for (const auto &[rail, source] : railSources(setup)) {
-          std::string name = "energy_" + source.substr(1);
           if (setup.railVoltage(rail) == 0.0)
             continue;
-          figures.solverEnergy.push_back(
-              compare(label + " energy " + rail, solver.suppliedEnergy.at(rail), spice.value(name), energyBound));
+          figures.solverEnergy.push_back(compare(label + " energy " + rail, solver.suppliedEnergy.at(rail),
+                                                 spiceRailEnergy(setup, spice, rail, source), energyBound));
         }
         continue;
       }
@@ -292,6 +383,10 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
     }
   }
 
+  // run a level shifter's range pairs in ngspice
+  if (result.ranges)
+    validateRanges(setup, devices, *result.ranges, runFolder, workers, figures, log);
+
   // compare the output stage with the square law
   figures.handCalculation = handCalculation(setup, devices, result);
   log << "  square-law hand calculation of the output stage (factor 1.5):\n";
@@ -314,6 +409,14 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
   print("closed form against ngspice at unseen midpoints", figures.closedForm);
   print("written entries against ngspice at added points", figures.addedPoints);
   print("written tables against ngspice at the same midpoints (printed, signoff judges these)", figures.interpolation);
+  if (figures.rangesJudged) {
+    log << "  range pairs, solver against ngspice on the same decks (X must cross half of VPWR within 2 ns):\n";
+    for (const auto &verdict : figures.rangeVerdicts)
+      log << "    " << verdict.label << ": solver " << (verdict.solverSwitches ? "switches" : "does not switch")
+          << " (" << verdict.solverSeen << "), ngspice " << (verdict.spiceSwitches ? "switches" : "does not switch")
+          << (verdict.agrees() ? ", agree" : ", DISAGREE") << "\n";
+    print("range pair delays against ngspice", figures.rangeDelays);
+  }
   // name every gated set that fails
   auto verdict = [&](const char *title, const std::vector<Comparison> &set) {
     for (const auto &comparison : set)
@@ -326,6 +429,12 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
   verdict("solver energy per rail", figures.solverEnergy);
   verdict("closed form at unseen midpoints", figures.closedForm);
   verdict("written entries at added points", figures.addedPoints);
+  verdict("range pair delays", figures.rangeDelays);
+  for (const auto &range : figures.rangeVerdicts)
+    if (!range.agrees()) {
+      log << "  range pair verdicts FAIL: " << range.label << "\n";
+      break;
+    }
 
   log << "  cost per point: solver " << figures.solverCpuSeconds / std::max(1L, figures.solverPoints)
       << " s CPU, ngspice " << spicePointCpuSeconds(figures) << " s CPU without the library load of "
@@ -365,6 +474,18 @@ bool validationPasses(const ValidationFigures &figures)
     if (set->empty())
       return false;
     for (const auto &comparison : *set)
+      if (!comparison.passes())
+        return false;
+  }
+
+  // agree on every range pair of a level shifter
+  if (figures.rangesJudged) {
+    if (figures.rangeVerdicts.empty())
+      return false;
+    for (const auto &verdict : figures.rangeVerdicts)
+      if (!verdict.agrees())
+        return false;
+    for (const auto &comparison : figures.rangeDelays)
       if (!comparison.passes())
         return false;
   }

@@ -49,6 +49,17 @@ struct HandFigure
   bool passes() const { return ratio() <= 1.5 && ratio() >= 1.0 / 1.5; }
 };
 
+// A level shifter's verdict at one pair of rails and one edge, from the solver and from ngspice
+// on the same filled deck.
+struct RangeVerdict
+{
+  std::string label;  // "1.20 V in, 2.10 V out, rise"
+  bool solverSwitches = false;
+  bool spiceSwitches = false;
+  std::string solverSeen;
+  bool agrees() const { return solverSwitches == spiceSwitches; }
+};
+
 struct ValidationFigures
 {
   std::vector<HandFigure> handCalculation;
@@ -58,6 +69,9 @@ struct ValidationFigures
   std::vector<Comparison> addedPoints;    // written entries at added points, two per entry
   long addedEntries = 0;                  // entries of added rows and columns in the cell's tables
   std::vector<Comparison> interpolation;  // bilinear in the written tables, printed only
+  bool rangesJudged = false;              // a level shifter's range pairs were run in ngspice
+  std::vector<RangeVerdict> rangeVerdicts;
+  std::vector<Comparison> rangeDelays;    // at edges that switch in both
   double solverCpuSeconds = 0.0;
   double spiceCpuSeconds = 0.0;
   double spiceLoadCpuSeconds = 0.0;  // one load of the model library, measured alone
@@ -76,6 +90,10 @@ std::vector<HandFigure> handCalculation(const CellSetup &setup, const DeviceLibr
 // ngspice CPU seconds per point without the library loads, and the solver's per point over it.
 double spicePointCpuSeconds(const ValidationFigures &figures);
 double solverCostRatio(const ValidationFigures &figures);
+
+// The pairs of rails at which validation runs a level shifter's edges in ngspice: the four ends
+// of the claimed ranges together, and the first failing pair outside each end.
+std::vector<RailPair> rangeCheckPairs(const RangeProof &proof);
 
 // Pass when every gated figure is within its bound. The added points are gated too. A cell with no
 // added entry has none to compare, and fewer comparisons than two per added entry fail.

@@ -293,6 +293,24 @@ void readPin(const LibertyGroup &pin, const std::string &pinName, const Template
   }
 }
 
+// Read a cell's input_voltage_range or output_voltage_range, where it states one
+std::optional<std::pair<double, double>> readVoltageRange(const LibertyGroup &cell, const std::string &attribute,
+                                                          const Units &units)
+{
+  const LibertyAttribute *range = cell.find(attribute);
+  if (!range)
+    return std::nullopt;
+  std::string where = "cell " + cell.name() + " " + attribute + " at line " + std::to_string(range->line);
+  if (!range->complex || range->values.size() != 2)
+    throw Failure("liberty: " + where + " is not two numbers (low, high)");
+  double low = parseLibertyNumber(range->values[0], where + " low end") * units.voltage.scale;
+  double high = parseLibertyNumber(range->values[1], where + " high end") * units.voltage.scale;
+  if (low > high)
+    throw Failure("liberty: " + where + " has its low end " + range->values[0] + " above its high end " +
+                  range->values[1]);
+  return std::make_pair(low, high);
+}
+
 DriverWaveform readDriverWaveform(const LibertyGroup &group, const Templates &templates, const Units &units)
 {
   std::string where = "normalized_driver_waveform at line " + std::to_string(group.line);
@@ -518,6 +536,8 @@ KitHeader readKitHeader(const std::string &path, const std::vector<std::string> 
     cell.footprint = optionalValue(*found, "cell_footprint");
     if (found->find("cell_footprint") && cell.footprint.empty())
       throw Failure("liberty: cell " + name + " has an empty cell_footprint");
+    cell.inputVoltageRange = readVoltageRange(*found, "input_voltage_range", header.units);
+    cell.outputVoltageRange = readVoltageRange(*found, "output_voltage_range", header.units);
     for (const LibertyGroup *pin : found->children("pin"))
       for (const std::string &pinName : pin->arguments)
         readPin(*pin, pinName, templates, header.units, cell);

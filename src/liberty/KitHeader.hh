@@ -4,6 +4,7 @@
 
 #include "common/Waveform.hh"
 
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -120,6 +121,11 @@ struct KitCell
   std::string footprint;  // empty where the kit gives the cell no cell_footprint
   std::vector<KitTable> tables;
 
+  // The cell's stated input_voltage_range and output_voltage_range as (low, high) in volts. The kit
+  // states them for level shifters only, so other cells leave them empty.
+  std::optional<std::pair<double, double>> inputVoltageRange;
+  std::optional<std::pair<double, double>> outputVoltageRange;
+
   // The one table that matches exactly. Throws Failure if there is none or more than one.
   const KitTable &table(const std::string &pin, const std::string &kind, const std::string &relatedPin,
                         const std::string &relatedPgPin = "") const;
@@ -141,6 +147,8 @@ struct KitHeader : LibraryHeader
 // three default pin capacitances, but the reader requires them, since the written library copies
 // them and default_max_transition sets its input limits. A cell without cell_footprint is valid
 // Liberty that only keeps the cell out of footprint swaps, so the reader takes it as optional.
+// A voltage range that is not two numbers, or whose low end lies above its high end, throws Failure
+// naming the cell.
 KitHeader readKitHeader(const std::string &path, const std::vector<std::string> &cells);
 
 // Where a kit keeps its files under $PDK_ROOT. The kits are sky130hd and sky130hdll.

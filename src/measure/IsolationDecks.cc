@@ -187,6 +187,13 @@ std::map<std::string, std::string> isolationFunctionValues(const DeckSetting &se
 std::string isolationArcBatch(const std::string &templateText, const DeckSetting &setting,
                               const std::vector<NamedArcPoint> &points)
 {
+  return arcBatch(templateText, [&](const IsolationArcPoint &point) { return isolationArcValues(setting, point); },
+                  points);
+}
+
+std::string arcBatch(const std::string &templateText, const PointValues &valuesOf,
+                     const std::vector<NamedArcPoint> &points)
+{
   // check the points against the first
   if (points.empty())
     throw Failure("isolation batch: no points");
@@ -204,7 +211,7 @@ std::string isolationArcBatch(const std::string &templateText, const DeckSetting
   // fill the deck from the first point, without its measures
   // Each point runs its own window, so its .meas lines go into the control block as meas commands,
   // filled from the template with that point's values.
-  std::string filled = fillTemplate(templateText, isolationArcValues(setting, points.front().point));
+  std::string filled = fillTemplate(templateText, valuesOf(points.front().point));
   if (lowerCase(filled).find(".control") != std::string::npos)
     throw Failure("isolation batch: the template already has a .control block");
   std::string deck;
@@ -220,16 +227,20 @@ std::string isolationArcBatch(const std::string &templateText, const DeckSetting
   control << ".control\n";
   for (const NamedArcPoint &named : points) {
     const IsolationArcPoint &point = named.point;
+    std::map<std::string, std::string> values = valuesOf(point);
+    for (const char *key : {"load", "in_pwl"})
+      if (!values.count(key))
+        throw Failure(std::string("isolation batch: the point values give no ") + key);
 
     // alter the load and the edge, then run the point's own window
     control << "echo otpole point " << named.name << "\n";
-    control << "alter cload " << deckNumber(point.load) << "\n";
-    control << "alter @vin[pwl] = [ " << inputPwl(point, setting.vpwr) << " ]\n";
+    control << "alter cload " << values.at("load") << "\n";
+    control << "alter @vin[pwl] = [ " << values.at("in_pwl") << " ]\n";
     control << "tran " << deckNumber(point.step) << " " << deckNumber(point.stop) << "\n";
 
     // measure with the template's lines, filled for this point
     int measures = 0;
-    std::istringstream reader(fillTemplate(templateText, isolationArcValues(setting, point)));
+    std::istringstream reader(fillTemplate(templateText, values));
     for (std::string line; std::getline(reader, line);) {
       std::string text = trimmed(line);
       if (lowerCase(text).rfind(".meas", 0) != 0)

@@ -5,6 +5,7 @@
 #include "common/Waveform.hh"
 #include "measure/Measurements.hh"
 
+#include <functional>
 #include <map>
 #include <string>
 #include <utility>
@@ -37,15 +38,21 @@ struct DeckSetting
   std::string models;    // path of libs.tech/combined/sky130.lib.spice
   std::string process;   // library section: tt, ss or ff
   double temperature = 25.0;
-  double vpwr = 0.0;     // volts of vvpwr, which also feeds VPB
+  double vpwr = 0.0;     // volts of vvpwr, which also feeds VPB on an isolation deck
+
+  // Level-shifter decks only: the data pin's rail, its source's volts and the volts of vvpb.
+  std::string inputRail;
+  double inputRailLevel = 0.0;
+  double vpb = 0.0;
 };
 
-// One point of one arc in decks/isolation_arc.sp. Every input of the cell is on VPWR, so each
-// threshold is filled as its share of vpwr and a high side state as vpwr itself.
+// One point of one arc in decks/isolation_arc.sp or decks/level_shifter_arc.sp. Every input of an
+// isolation cell is on VPWR, so each threshold is filled as its share of vpwr and a high side state
+// as vpwr itself. A level shifter has no side pin.
 struct IsolationArcPoint
 {
   std::string inputPin;
-  std::string sidePin;
+  std::string sidePin;  // empty on a level-shifter deck
   bool sideHigh = false;
   Edge inputEdge = Edge::Rise;
   Edge outputEdge = Edge::Rise;
@@ -79,6 +86,14 @@ struct NamedArcPoint
   std::string name;
   IsolationArcPoint point;
 };
+
+// The values of one point's deck.
+using PointValues = std::function<std::map<std::string, std::string>(const IsolationArcPoint &)>;
+
+// One deck that runs several points of one arc and edge in a single ngspice process, filled by
+// values, which must give in_pwl and load. Throws Failure as isolationArcBatch does.
+std::string arcBatch(const std::string &templateText, const PointValues &values,
+                     const std::vector<NamedArcPoint> &points);
 
 // One deck that runs several points of one arc and edge in a single ngspice process, so the model
 // library is loaded once. The deck is filled from the first point, and a .control block alters the

@@ -22,14 +22,22 @@ const std::regex resultLine(R"(^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)(.*)$)", std::r
 const std::regex resultFields(R"(^(\s*[a-z]+=\s*\S+)*\s*$)", std::regex::icase);
 const std::regex pointLine(R"(^\s*otpole point (\S+)\s*$)");
 
-// Read one log line into the results. Lines that are not results are left alone.
-void readLine(const std::string &line, SpiceResults &results)
+// Read one log line into the results. Lines that are not results are left alone. A measure named
+// in mayFail that failed goes into failed.
+void readLine(const std::string &line, SpiceResults &results, const std::set<std::string> &mayFail,
+              std::set<std::string> &failed)
 {
   std::smatch match;
 
   // fail on a failed measure
-  if (std::regex_search(line, match, measureError) || std::regex_search(line, match, measureFailed))
-    throw Failure("ngspice measure " + lowerCase(match[1]) + " failed: " + trimmed(line));
+  if (std::regex_search(line, match, measureError) || std::regex_search(line, match, measureFailed)) {
+    std::string name = lowerCase(match[1]);
+    if (mayFail.count(name)) {
+      failed.insert(name);
+      return;
+    }
+    throw Failure("ngspice measure " + name + " failed: " + trimmed(line));
+  }
 
   // take a result line with nothing or measure fields after its value
   if (!std::regex_match(line, match, resultLine))
@@ -39,8 +47,13 @@ void readLine(const std::string &line, SpiceResults &results)
     return;
   std::string name = lowerCase(match[1]);
   std::string text = match[2];
-  if (lowerCase(text) == "failed")
+  if (lowerCase(text) == "failed") {
+    if (mayFail.count(name)) {
+      failed.insert(name);
+      return;
+    }
     throw Failure("ngspice measure " + name + " failed: " + trimmed(line));
+  }
 
   // parse the whole value as a number
   char *end = nullptr;
@@ -73,12 +86,28 @@ double SpiceResults::value(const std::string &name) const
 
 SpiceResults parseSpiceOutput(const std::string &logText)
 {
+  std::set<std::string> failed;
+  return parseSpiceOutput(logText, {}, failed);
+}
+
+SpiceResults parseSpiceOutput(const std::string &logText, const std::set<std::string> &mayFail,
+                              std::set<std::string> &failed)
+{
   SpiceResults results;
+  failed.clear();
+  std::set<std::string> names;
+  for (const auto &name : mayFail)
+    names.insert(lowerCase(name));
   std::istringstream reader(logText);
   for (std::string line; std::getline(reader, line);)
-    readLine(line, results);
+    readLine(line, results, names, failed);
   if (results.values().empty())
     throw Failure("ngspice output: no results in the log");
+
+  // a measure that failed and still gave a value is garbled
+  for (const auto &name : failed)
+    if (results.contains(name))
+      throw Failure("ngspice output: measure " + name + " both failed and gave a value");
   return results;
 }
 
@@ -101,7 +130,8 @@ std::vector<std::pair<std::string, SpiceResults>> parsePointOutput(const std::st
 
     // read the line into the current point
     SpiceResults ahead;
-    readLine(line, points.empty() ? ahead : points.back().second);
+    std::set<std::string> failed;
+    readLine(line, points.empty() ? ahead : points.back().second, {}, failed);
     if (!ahead.values().empty())
       throw Failure("ngspice output: a result ahead of the first point: '" + trimmed(line) + "'");
   }

@@ -3,6 +3,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <utility>
 #include <vector>
@@ -32,6 +33,12 @@ private:
 // .meas failed, and on a result line whose value is not a finite number, a name given twice, or a
 // log with no results at all.
 SpiceResults parseSpiceOutput(const std::string &logText);
+
+// The same, except that a measure named in mayFail may fail: it then has no result and is listed
+// in failed, which is cleared first. Throws Failure as parseSpiceOutput does, and on a measure that both failed and gave a
+// value.
+SpiceResults parseSpiceOutput(const std::string &logText, const std::set<std::string> &mayFail,
+                              std::set<std::string> &failed);
 
 // Read a batch log, split at its "otpole point NAME" lines, in the order of the points. Throws
 // Failure as parseSpiceOutput does, on a result ahead of the first point, on a point named twice

@@ -69,7 +69,8 @@ std::vector<std::string> spiceErrorLines(const std::string &text)
   return lines;
 }
 
-SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, const std::string &program)
+SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, const std::string &program,
+                  const std::set<std::string> &mayFail)
 {
   namespace fs = std::filesystem;
 
@@ -128,6 +129,17 @@ SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, con
   std::vector<std::string> errors = spiceErrorLines(run.logText);
   std::vector<std::string> outputErrors = spiceErrorLines(outputLines);
   errors.insert(errors.end(), outputErrors.begin(), outputErrors.end());
+
+  // allow the failure of a measure that the caller reads as an answer
+  std::vector<std::string> kept;
+  for (const auto &line : errors) {
+    std::istringstream words(lowerCase(line));
+    std::string first, second, name;
+    words >> first >> second >> name;
+    if (!(first == "error:" && second == "measure" && mayFail.count(name)))
+      kept.push_back(line);
+  }
+  errors = kept;
   if (!errors.empty())
     throw Failure("ngspice run: " + deckText + " reported " + joined(errors));
   return run;
@@ -152,7 +164,7 @@ std::vector<SpiceRun> runSpiceJobs(const std::vector<SpiceJob> &jobs, int parall
         std::fflush(stdout);
       }
       try {
-        runs[k] = runSpice(job.folder, job.deck, program);
+        runs[k] = runSpice(job.folder, job.deck, program, job.mayFail);
       } catch (const Failure &failure) {
         failures[k] = failure.what();
       }

@@ -2,6 +2,7 @@
 
 #pragma once
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -19,15 +20,18 @@ struct SpiceJob
 {
   std::string folder;
   std::string deck;
+  std::set<std::string> mayFail;  // measures whose failure is an answer, not an error
 };
 
 // Run "ngspice -b DECK -o LOG" in the run folder on one thread: OMP_NUM_THREADS=1, and a
 // .spiceinit in the run folder that sets num_threads=1. LOG is the deck's name with ".log" in place
 // of its extension, and the program's own output goes to ".out" beside it. Throws Failure on a
 // missing deck, a program that cannot start, a non-zero exit, a missing log, and an error line in
-// the log or the program's output. No time limit is set. program names another executable in its
-// place for tests.
-SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, const std::string &program = "ngspice");
+// the log or the program's output. An error line that says a measure named in mayFail failed is
+// allowed, since the caller reads that failure as an answer. No time limit is set. program names
+// another executable in its place for tests.
+SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, const std::string &program = "ngspice",
+                  const std::set<std::string> &mayFail = {});
 
 // Run the jobs as separate ngspice processes, at most `parallel` at a time, and print each start and
 // finish. Every job runs even when one fails; then the first failure, in job order, is thrown.

@@ -176,7 +176,26 @@ Waveform TransientResult::current(const std::string &source) const
   auto found = sourceColumns_.find(lowerCase(source));
   if (found == sourceColumns_.end())
     throw Failure("transient result has no source " + source);
-  return column(found->second);
+
+  // join the samples by straight lines
+  // The trapezoidal rule makes a branch current ring from step to step, and a cubic through the
+  // ringing samples integrates to the wrong charge, a sign flip of a 0.7 fC well charge in one case.
+  // The trapezoid of the samples is the charge that a trapezoidal step moved. A backward Euler step,
+  // the first and each after a breakpoint, moved its step times its end current, so that current
+  // starts a millionth of the step after the step's start.
+  std::size_t count = times_.size();
+  std::vector<double> time, value;
+  time.reserve(count + 16);
+  value.reserve(count + 16);
+  for (std::size_t i = 0; i < count; ++i) {
+    time.push_back(times_[i]);
+    value.push_back(samples_[i * width_ + found->second]);
+    if (i + 1 < count && (i == 0 || kinks_[i])) {
+      time.push_back(times_[i] + 1e-6 * (times_[i + 1] - times_[i]));
+      value.push_back(samples_[(i + 1) * width_ + found->second]);
+    }
+  }
+  return Waveform(std::move(time), std::move(value));
 }
 
 TransientResult runTransient(const Circuit &circuit)

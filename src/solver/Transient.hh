@@ -56,11 +56,13 @@ public:
   // The accepted step times from the start time on.
   const std::vector<double> &times() const { return times_; }
 
-  // Cubic Hermite waveforms through the accepted steps. At each source breakpoint the waveform
+  // Node voltages are cubic Hermite waveforms through the accepted steps. At each source breakpoint the waveform
   // holds a second sample a millionth of the next step later, so that the slope may change there.
   // Names are case-insensitive, and an unknown name throws Failure.
   Waveform voltage(const std::string &node) const;
-  Waveform current(const std::string &source) const;  // as ngspice's i(vname)
+  // A source current, as ngspice's i(vname), is joined by straight lines, with a backward Euler
+  // step's end current held over that step, so that its integral is the charge that the steps moved.
+  Waveform current(const std::string &source) const;
 
   OperatingPoint initialState;
   TransientStatistics statistics;

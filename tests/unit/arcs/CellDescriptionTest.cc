@@ -217,3 +217,34 @@ TEST(CellDescription, MissingOrGarbledFileFails)
   message = failureOf([&] { loadCell(garbled); });
   EXPECT_NE(message.find("garbled_cell.toml: line"), std::string::npos);
 }
+
+TEST(CellDescription, LevelShifterDataOnOutputRailFails)
+{
+  std::cout << "  loading level_shifter_data_on_output_rail.toml\n";
+  std::string message = failureOf([] { loadCell(casePath("level_shifter_data_on_output_rail.toml")); });
+  EXPECT_NE(message.find("level_shifter_data_on_output_rail.toml"), std::string::npos) << message;
+  EXPECT_NE(message.find("key level_shifter.data_pin"), std::string::npos) << message;
+  EXPECT_NE(message.find("lpflow_lsbuf_lh_isowell_tap_1"), std::string::npos) << message;
+  EXPECT_NE(message.find("data pin A is related to VPWR"), std::string::npos) << message;
+  EXPECT_NE(message.find("same rail as output X"), std::string::npos) << message;
+
+  // move the other shifter's data pin onto its output rail
+  std::string path = mutated(cellPath("lpflow_lsbuf_lh_hl_isowell_tap_2"), "related_power = \"VPWRIN\"",
+                             "related_power = \"VPWR\"", "data_on_output_rail.toml");
+  message = failureOf([&] { loadCell(path); });
+  EXPECT_NE(message.find("lpflow_lsbuf_lh_hl_isowell_tap_2"), std::string::npos) << message;
+  EXPECT_NE(message.find("data pin A is related to VPWR"), std::string::npos) << message;
+}
+
+TEST(CellDescription, LevelShifterDataOnBackupPowerFails)
+{
+  // make the input rail a backup power rail, which readPins still takes for a pin
+  std::string path = mutated(cellPath("lpflow_lsbuf_lh_isowell_tap_1"),
+                             "name = \"LOWLVPWR\"\npg_type = \"primary_power\"",
+                             "name = \"LOWLVPWR\"\npg_type = \"backup_power\"", "data_on_backup_power.toml");
+  std::string message = failureOf([&] { loadCell(path); });
+  EXPECT_NE(message.find("key level_shifter.data_pin"), std::string::npos) << message;
+  EXPECT_NE(message.find("lpflow_lsbuf_lh_isowell_tap_1"), std::string::npos) << message;
+  EXPECT_NE(message.find("data pin A is related to LOWLVPWR, which is not a primary_power rail"), std::string::npos)
+      << message;
+}

@@ -9,6 +9,8 @@
 #include <gtest/gtest.h>
 
 #include <cstdlib>
+#include <map>
+#include <utility>
 
 using namespace otpole;
 using namespace otpole::testing;
@@ -184,4 +186,138 @@ TEST(Corner, CellVoltageNamesMustBeSet)
                              "voltage_name_mutated.toml");
   std::string message = failureOf([&] { checkCornerRails(corner, loadCell(path)); });
   EXPECT_NE(message.find("VDDX"), std::string::npos);
+  EXPECT_NE(message.find("cell lpflow_inputiso1p_1"), std::string::npos) << message;
+  EXPECT_NE(message.find("no value is set for rail VPWR"), std::string::npos) << message;
+}
+
+namespace {
+
+// A release corner with some rails set in memory, past the checks of loadCorner
+Corner cornerWith(const std::string &name, const std::map<std::string, double> &rails)
+{
+  Corner corner = loadCorner(cornerPath(name));
+  for (const auto &[rail, voltage] : rails)
+    corner.rails[rail] = voltage;
+  return corner;
+}
+
+// The rails must fail naming the cell and each given piece of text
+void expectRailsRejected(const Corner &corner, const CellDescription &cell, const std::vector<std::string> &texts)
+{
+  std::string message = failureOf([&] { checkCornerRails(corner, cell); });
+  EXPECT_NE(message.find("cell " + cell.name), std::string::npos) << message;
+  for (const std::string &text : texts)
+    EXPECT_NE(message.find(text), std::string::npos) << "no \"" << text << "\" in " << message;
+}
+
+}  // namespace
+
+TEST(Corner, MissingInputRailCaseFails)
+{
+  // check the case file, which loadCorner already refuses
+  std::cout << "  loading corner_missing_input_rail.toml\n";
+  std::string message = failureOf([] { loadCorner(casePath("corner_missing_input_rail.toml")); });
+  EXPECT_NE(message.find("corner_missing_input_rail.toml"), std::string::npos) << message;
+  EXPECT_NE(message.find("key rails.LOWLVPWR: missing"), std::string::npos) << message;
+
+  // take the rail out in memory, so the check of the cell's rails sees it
+  std::cout << "  checking lpflow_lsbuf_lh_isowell_tap_1 without LOWLVPWR\n";
+  Corner corner = loadCorner(cornerPath("tt_025C_1v80_in1v20"));
+  corner.rails.erase("LOWLVPWR");
+  CellDescription shifter = loadCell(cellPath("lpflow_lsbuf_lh_isowell_tap_1"));
+  expectRailsRejected(corner, shifter, {"rail LOWLVPWR", "no value is set"});
+  checkCornerRails(corner, loadCell(cellPath("lpflow_lsbuf_lh_hl_isowell_tap_2")));
+}
+
+TEST(Corner, InputRailAtZeroCaseFails)
+{
+  std::cout << "  loading corner_input_rail_zero.toml\n";
+  Corner corner = loadCorner(casePath("corner_input_rail_zero.toml"));
+  EXPECT_EQ(corner.railVoltage("LOWLVPWR"), 0.0);
+
+  // fail the one cell on LOWLVPWR and pass the others
+  CellDescription shifter = loadCell(cellPath("lpflow_lsbuf_lh_isowell_tap_1"));
+  expectRailsRejected(corner, shifter, {"rail LOWLVPWR", "0 V"});
+  for (const std::string &name : releaseCells()) {
+    if (name == shifter.name)
+      continue;
+    std::cout << "  rails of " << name << "\n";
+    checkCornerRails(corner, loadCell(cellPath(name)));
+  }
+}
+
+TEST(Corner, PowerRailJustAboveZeroPasses)
+{
+  CellDescription shifter = loadCell(cellPath("lpflow_lsbuf_lh_isowell_tap_1"));
+  CellDescription keeper = loadCell(cellPath("lpflow_isobufsrckapwr_16"));
+
+  // check a primary power, a backup power and an n-well rail at +1 mV, 0 and -1 mV
+  for (const auto &[rail, cell] : {std::pair<std::string, const CellDescription *>{"LOWLVPWR", &shifter},
+                                   {"VPWR", &keeper},
+                                   {"KAPWR", &keeper},
+                                   {"VPB", &keeper}}) {
+    std::cout << "  " << rail << " of " << cell->name << " at 1 mV, 0 V and -1 mV\n";
+    checkCornerRails(cornerWith("tt_025C_1v80", {{rail, 0.001}}), *cell);
+    expectRailsRejected(cornerWith("tt_025C_1v80", {{rail, 0.0}}), *cell, {"rail " + rail, "is at 0 V"});
+    expectRailsRejected(cornerWith("tt_025C_1v80", {{rail, -0.001}}), *cell, {"rail " + rail, "is at -0.001 V"});
+  }
+}
+
+TEST(Corner, LevelShifterTypeHlCaseFails)
+{
+  std::cout << "  loading level_shifter_type_hl.toml\n";
+  CellDescription cell = loadCell(casePath("level_shifter_type_hl.toml"));
+  ASSERT_TRUE(cell.levelShifter.has_value());
+  EXPECT_EQ(cell.levelShifter->type, "HL");
+  expectRailsRejected(loadCorner(cornerPath("tt_025C_1v80_in1v20")), cell,
+                      {"type HL", "input rail LOWLVPWR at 1.2 V", "output rail VPWR at 1.8 V"});
+  checkCornerRails(loadCorner(cornerPath("tt_025C_1v80")), cell);
+}
+
+TEST(Corner, LevelShifterTypeLhJustPastEqualRails)
+{
+  CellDescription cell = loadCell(cellPath("lpflow_lsbuf_lh_isowell_tap_1"));
+
+  // pass equal rails and an input below the output
+  std::cout << "  LH with LOWLVPWR at 1.8 V and 1.2 V under VPWR at 1.8 V\n";
+  checkCornerRails(cornerWith("tt_025C_1v80", {{"LOWLVPWR", 1.8}}), cell);
+  checkCornerRails(cornerWith("tt_025C_1v80", {{"LOWLVPWR", 1.2}}), cell);
+
+  // fail an input 1 mV above the output, and the unequal rails the other way round
+  std::cout << "  LH with LOWLVPWR 1 mV above VPWR, and 1.8 V over 1.2 V\n";
+  expectRailsRejected(cornerWith("tt_025C_1v80", {{"LOWLVPWR", 1.801}}), cell,
+                      {"type LH", "input rail LOWLVPWR at 1.801 V", "output rail VPWR at 1.8 V"});
+  expectRailsRejected(cornerWith("tt_025C_1v80", {{"LOWLVPWR", 1.8}, {"VPWR", 1.2}, {"VPB", 1.2}}), cell,
+                      {"type LH", "input rail LOWLVPWR at 1.8 V", "output rail VPWR at 1.2 V"});
+}
+
+TEST(Corner, LevelShifterTypeHlJustPastEqualRails)
+{
+  CellDescription cell = loadCell(casePath("level_shifter_type_hl.toml"));
+
+  // pass equal rails and an input above the output
+  std::cout << "  HL with LOWLVPWR at 1.8 V over VPWR at 1.8 V and 1.2 V\n";
+  checkCornerRails(cornerWith("tt_025C_1v80", {{"LOWLVPWR", 1.8}}), cell);
+  checkCornerRails(cornerWith("tt_025C_1v80", {{"LOWLVPWR", 1.8}, {"VPWR", 1.2}, {"VPB", 1.2}}), cell);
+
+  // fail an input 1 mV below the output, and the unequal rails the other way round
+  std::cout << "  HL with LOWLVPWR 1 mV below VPWR, and 1.2 V under 1.8 V\n";
+  expectRailsRejected(cornerWith("tt_025C_1v80", {{"LOWLVPWR", 1.799}}), cell,
+                      {"type HL", "input rail LOWLVPWR at 1.799 V", "output rail VPWR at 1.8 V"});
+  expectRailsRejected(cornerWith("tt_025C_1v80", {{"LOWLVPWR", 1.2}}), cell,
+                      {"type HL", "input rail LOWLVPWR at 1.2 V", "output rail VPWR at 1.8 V"});
+}
+
+TEST(Corner, LevelShifterTypeHlLhTakesEitherOrder)
+{
+  CellDescription cell = loadCell(cellPath("lpflow_lsbuf_lh_hl_isowell_tap_2"));
+  EXPECT_EQ(cell.levelShifter->type, "HL_LH");
+  std::cout << "  HL_LH with VPWRIN at 1.2 V under and 1.8 V over the output\n";
+  checkCornerRails(cornerWith("tt_025C_1v80", {{"VPWRIN", 1.2}}), cell);
+  checkCornerRails(cornerWith("tt_025C_1v80", {{"VPWRIN", 1.8}, {"VPWR", 1.2}, {"VPB", 1.2}}), cell);
+  checkCornerRails(cornerWith("tt_025C_1v80", {{"VPWRIN", 1.8}}), cell);
+
+  // refuse a type that the check does not know, which only a cell built in memory can have
+  cell.levelShifter->type = "LHL";
+  expectRailsRejected(cornerWith("tt_025C_1v80", {}), cell, {"unknown level shifter type LHL"});
 }

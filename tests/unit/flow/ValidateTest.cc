@@ -175,3 +175,63 @@ TEST(Validate, AddedPointJustPastAndJustInsideTheBound)
   ValidationFigures plain = passingFigures();
   EXPECT_TRUE(validationPasses(plain));
 }
+
+namespace {
+
+// A proven proof of input and output 1.20 V to 2.10 V whose low ends fail just outside
+RangeProof provenRanges()
+{
+  RangeProof proof;
+  proof.proven = true;
+  proof.input = {1200, 2100};
+  proof.output = {1200, 2100};
+  RangeEnd inputLow{"input low", 1200, 2100, false, PairOutcome{{950, 2100}, false, "X stayed low"}, {}};
+  RangeEnd inputHigh{"input high", 2100, 1200, true, std::nullopt, {}};
+  RangeEnd outputLow{"output low", 1200, 2100, false, PairOutcome{{2100, 1000}, false, "X stayed low"}, {}};
+  RangeEnd outputHigh{"output high", 2100, 1200, true, std::nullopt, {}};
+  proof.ends = {inputLow, inputHigh, outputLow, outputHigh};
+  return proof;
+}
+
+void expectPairs(const std::vector<RailPair> &pairs, const std::vector<RailPair> &expected)
+{
+  for (const RailPair &pair : pairs)
+    std::printf("  %d mV in, %d mV out\n", pair.inputMillivolts, pair.outputMillivolts);
+  ASSERT_EQ(pairs.size(), expected.size());
+  for (std::size_t k = 0; k < pairs.size(); ++k) {
+    EXPECT_EQ(pairs[k].inputMillivolts, expected[k].inputMillivolts) << "pair " << k;
+    EXPECT_EQ(pairs[k].outputMillivolts, expected[k].outputMillivolts) << "pair " << k;
+  }
+}
+
+}  // namespace
+
+TEST(Validate, RangeCheckPairsAreTheEndsThenTheFirstFailures)
+{
+  std::printf("listing the range check pairs of a proof with two failing ends\n");
+  expectPairs(rangeCheckPairs(provenRanges()),
+              {{1200, 2100}, {2100, 1200}, {1200, 1200}, {2100, 2100}, {950, 2100}, {2100, 1000}});
+}
+
+TEST(Validate, RangeCheckPairKeptOnce)
+{
+  std::printf("listing a failing pair that two ends share once\n");
+  RangeProof proof = provenRanges();
+  proof.ends[2].firstFailing = proof.ends[0].firstFailing;
+  expectPairs(rangeCheckPairs(proof), {{1200, 2100}, {2100, 1200}, {1200, 1200}, {2100, 2100}, {950, 2100}});
+
+  std::printf("listing the ends of a range of one input level once each\n");
+  proof = provenRanges();
+  proof.input = {1200, 1200};
+  expectPairs(rangeCheckPairs(proof), {{1200, 2100}, {1200, 1200}, {950, 2100}, {2100, 1000}});
+}
+
+TEST(Validate, UnprovenRangesHaveNoCheckPairs)
+{
+  std::printf("refusing to list pairs of an unproven proof\n");
+  RangeProof proof = provenRanges();
+  proof.proven = false;
+  proof.ends.clear();
+  proof.reason = "input low emptied the range";
+  EXPECT_THROW(rangeCheckPairs(proof), Failure);
+}

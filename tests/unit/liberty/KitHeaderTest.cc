@@ -434,3 +434,121 @@ TEST(KitHeader, KitNamesNeedPdkRoot)
   expectFailure([] { kitFiles("sky130hd", "tt_025C_1v80"); }, "PDK_ROOT is not set");
   setenv("PDK_ROOT", saved.c_str(), 1);
 }
+
+namespace {
+
+const char *const kFootprintLine = "cell_footprint : \"case_iso\";";
+
+// Read the derate case with extra lines in case_iso_1
+KitHeader readCaseWithLines(const std::string &name, const std::string &lines)
+{
+  return readMutatedCase(name, kFootprintLine, std::string(kFootprintLine) + "\n        " + lines);
+}
+
+}  // namespace
+
+TEST(KitHeader, VoltageRangesPresent)
+{
+  // give the two ranges different ends, so that a swap between them shows
+  std::printf("reading case_iso_1 with both voltage ranges\n");
+  KitHeader header = readCaseWithLines(
+      "voltage_ranges.lib", "input_voltage_range(1.2, 2.1);\n        output_voltage_range(1.5, 1.95);");
+  const KitCell &cell = header.cell("case_iso_1");
+  ASSERT_TRUE(cell.inputVoltageRange.has_value());
+  ASSERT_TRUE(cell.outputVoltageRange.has_value());
+  EXPECT_DOUBLE_EQ(cell.inputVoltageRange->first, 1.2);
+  EXPECT_DOUBLE_EQ(cell.inputVoltageRange->second, 2.1);
+  EXPECT_DOUBLE_EQ(cell.outputVoltageRange->first, 1.5);
+  EXPECT_DOUBLE_EQ(cell.outputVoltageRange->second, 1.95);
+
+  // take one range without the other
+  std::printf("reading case_iso_1 with the output range only\n");
+  KitHeader outputOnly = readCaseWithLines("output_range_only.lib", "output_voltage_range(1.5, 1.95);");
+  const KitCell &output = outputOnly.cell("case_iso_1");
+  EXPECT_FALSE(output.inputVoltageRange.has_value());
+  ASSERT_TRUE(output.outputVoltageRange.has_value());
+  EXPECT_DOUBLE_EQ(output.outputVoltageRange->first, 1.5);
+}
+
+TEST(KitHeader, VoltageRangesInMillivolts)
+{
+  // scale the ends by the library's voltage unit
+  std::printf("reading the ranges with a voltage unit of 1mV\n");
+  std::string path = scratchFile("voltage_ranges_mv.lib");
+  std::string text = replaced(readText(caseFile("derate075_ramp.lib")), "voltage_unit : \"1V\";",
+                              "voltage_unit : \"1mV\";");
+  writeText(path, replaced(text, kFootprintLine,
+                           std::string(kFootprintLine) + "\n        input_voltage_range(1200, 2100);"));
+  KitHeader header = readKitHeader(path, {"case_iso_1"});
+  const KitCell &cell = header.cell("case_iso_1");
+  ASSERT_TRUE(cell.inputVoltageRange.has_value());
+  EXPECT_DOUBLE_EQ(cell.inputVoltageRange->first, 1.2);
+  EXPECT_DOUBLE_EQ(cell.inputVoltageRange->second, 2.1);
+}
+
+TEST(KitHeader, VoltageRangesAbsent)
+{
+  std::printf("reading cells without voltage ranges\n");
+  KitHeader header = readKitHeader(caseFile("derate075_ramp.lib"), {"case_iso_1", "case_other_1"});
+  for (const char *name : {"case_iso_1", "case_other_1"}) {
+    EXPECT_FALSE(header.cell(name).inputVoltageRange.has_value()) << name;
+    EXPECT_FALSE(header.cell(name).outputVoltageRange.has_value()) << name;
+  }
+}
+
+TEST(KitHeader, GarbledVoltageRangeFails)
+{
+  std::printf("reading garbled voltage ranges\n");
+  expectFailure([] { readCaseWithLines("range_garbled.lib", "input_voltage_range(1.2x, 2.1);"); },
+                "cell case_iso_1 input_voltage_range at line");
+  expectFailure([] { readCaseWithLines("range_garbled_high.lib", "output_voltage_range(1.2, 2..1);"); },
+                "high end is not a number");
+  expectFailure([] { readCaseWithLines("range_one.lib", "input_voltage_range(1.2);"); },
+                "cell case_iso_1 input_voltage_range at line");
+  expectFailure([] { readCaseWithLines("range_three.lib", "output_voltage_range(1.2, 1.8, 2.1);"); },
+                "cell case_iso_1 output_voltage_range at line");
+  expectFailure([] { readCaseWithLines("range_quoted.lib", "input_voltage_range(\"1.2, 2.1\");"); },
+                "is not two numbers (low, high)");
+  expectFailure([] { readCaseWithLines("range_simple.lib", "input_voltage_range : 1.2;"); },
+                "is not two numbers (low, high)");
+  expectFailure([] { readCaseWithLines("range_twice.lib", "input_voltage_range(1.2, 2.1);\n"
+                                                          "        input_voltage_range(1.2, 2.1);"); },
+                "stated twice in cell (case_iso_1)");
+}
+
+TEST(KitHeader, ReversedVoltageRangeFails)
+{
+  // take equal ends, and refuse a low end just above the high end and both ends swapped
+  std::printf("reading voltage ranges with equal, just reversed and swapped ends\n");
+  KitHeader header = readCaseWithLines("range_equal.lib", "input_voltage_range(1.5, 1.5);");
+  const KitCell &cell = header.cell("case_iso_1");
+  ASSERT_TRUE(cell.inputVoltageRange.has_value());
+  EXPECT_DOUBLE_EQ(cell.inputVoltageRange->first, 1.5);
+  EXPECT_DOUBLE_EQ(cell.inputVoltageRange->second, 1.5);
+  expectFailure([] { readCaseWithLines("range_just_reversed.lib", "input_voltage_range(1.501, 1.5);"); },
+                "cell case_iso_1 input_voltage_range at line");
+  expectFailure([] { readCaseWithLines("range_reversed.lib", "output_voltage_range(2.1, 1.2);"); },
+                "has its low end 2.1 above its high end 1.2");
+}
+
+TEST(KitHeader, KitLevelShifterVoltageRanges)
+{
+  // read both level shifters and an isolation cell from the kit's tt file
+  std::printf("reading the kit's voltage ranges of both level shifters\n");
+  std::vector<std::string> shifters = {"sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
+                                       "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2"};
+  KitHeader header = readKitHeader(kitTtLiberty(), {shifters[0], shifters[1], kIsolationCell});
+  for (const std::string &name : shifters) {
+    const KitCell &cell = header.cell(name);
+    ASSERT_TRUE(cell.inputVoltageRange.has_value()) << name;
+    ASSERT_TRUE(cell.outputVoltageRange.has_value()) << name;
+    std::printf("  %s input %g V to %g V, output %g V to %g V\n", name.c_str(), cell.inputVoltageRange->first,
+                cell.inputVoltageRange->second, cell.outputVoltageRange->first, cell.outputVoltageRange->second);
+    EXPECT_DOUBLE_EQ(cell.inputVoltageRange->first, 1.2);
+    EXPECT_DOUBLE_EQ(cell.inputVoltageRange->second, 2.1);
+    EXPECT_DOUBLE_EQ(cell.outputVoltageRange->first, 1.2);
+    EXPECT_DOUBLE_EQ(cell.outputVoltageRange->second, 2.1);
+  }
+  EXPECT_FALSE(header.cell(kIsolationCell).inputVoltageRange.has_value());
+  EXPECT_FALSE(header.cell(kIsolationCell).outputVoltageRange.has_value());
+}

@@ -7,6 +7,7 @@
 
 #include <fstream>
 #include <iostream>
+#include <set>
 #include <sstream>
 
 using namespace otpole;
@@ -105,4 +106,85 @@ TEST(SpiceOutput, GarbledBatchFails)
   EXPECT_THROW(parsePointOutput("otpole point p0\notpole point p1\ndelay = 1e-10\n"), Failure);
   EXPECT_THROW(parsePointOutput("otpole point p0\ndelay = 1e-10\notpole point p1\n"), Failure);
   EXPECT_THROW(parsePointOutput(caseText("arc_a_rise.txt")), Failure);
+}
+
+namespace {
+
+// Lines of arc_a_rise.txt with the delay failed, in the line form that a param measure gives
+const std::string delayLineFailed = "delay               =   failed\n"
+                                    "slew_time           =  5.967979e-11 targ=  3.208433e-10 trig=  2.611635e-10\n"
+                                    "energy_vpwr         =   2.05000e-14 from=  1.00000e-10 to=  2.00000e-09\n";
+
+// The same with the error lines of arc_wrong_way.txt, as a .meas that found no crossing writes them
+const std::string delayErrorFailed =
+    "Error: measure  delay  trig(TARG) : out of interval\n"
+    " .meas tran delay trig v(a) val=0.9 rise=1 targ v(x) val=0.9 fall=1 failed!\n"
+    "slew_time           =  5.967979e-11 targ=  3.208433e-10 trig=  2.611635e-10\n"
+    "energy_vpwr         =   2.05000e-14 from=  1.00000e-10 to=  2.00000e-09\n";
+
+}  // namespace
+
+TEST(SpiceOutput, MeasureThatMayFailIsListed)
+{
+  for (const std::string &log : {delayLineFailed, delayErrorFailed}) {
+    std::printf("reading a log whose delay failed, with delay allowed to fail\n");
+    std::set<std::string> failed;
+    SpiceResults results;
+    ASSERT_NO_THROW(results = parseSpiceOutput(log, {"delay"}, failed));
+    EXPECT_EQ(failed, std::set<std::string>{"delay"});
+    EXPECT_FALSE(results.contains("delay"));
+    EXPECT_DOUBLE_EQ(results.value("slew_time"), 5.967979e-11);
+    EXPECT_DOUBLE_EQ(results.value("energy_vpwr"), 2.05000e-14);
+    EXPECT_EQ(results.values().size(), 2u);
+
+    std::printf("refusing the same log when only slew_time may fail, or none\n");
+    failed.clear();
+    EXPECT_THROW(parseSpiceOutput(log, {"slew_time"}, failed), Failure);
+    failed.clear();
+    EXPECT_THROW(parseSpiceOutput(log, {}, failed), Failure);
+    expectFailureNaming(log, "measure delay failed");
+  }
+
+  std::printf("naming the allowed measure in another case\n");
+  std::set<std::string> failed;
+  EXPECT_NO_THROW(parseSpiceOutput(delayErrorFailed, {"DELAY"}, failed));
+  EXPECT_EQ(failed, std::set<std::string>{"delay"});
+}
+
+TEST(SpiceOutput, RealLogWithTwoFailedMeasures)
+{
+  std::printf("reading the wrong-way arc log with delay and slew_time allowed to fail\n");
+  std::set<std::string> failed;
+  SpiceResults results = parseSpiceOutput(caseText("arc_wrong_way.txt"), {"delay", "slew_time"}, failed);
+  EXPECT_EQ(failed, (std::set<std::string>{"delay", "slew_time"}));
+  EXPECT_EQ(results.values().size(), 3u);
+  EXPECT_DOUBLE_EQ(results.value("charge_in"), 1.96228e-15);
+
+  std::printf("refusing it when only delay may fail\n");
+  failed.clear();
+  EXPECT_THROW(parseSpiceOutput(caseText("arc_wrong_way.txt"), {"delay"}, failed), Failure);
+}
+
+TEST(SpiceOutput, MeasureThatMayFailButPassedIsRead)
+{
+  std::printf("reading a full arc log with delay and slew_time allowed to fail\n");
+  std::set<std::string> failed;
+  SpiceResults results = parseSpiceOutput(caseText("arc_a_rise.txt"), {"delay", "slew_time"}, failed);
+  EXPECT_TRUE(failed.empty());
+  EXPECT_DOUBLE_EQ(results.value("delay"), 1.038095e-10);
+  EXPECT_DOUBLE_EQ(results.value("slew_time"), 5.967979e-11);
+  EXPECT_EQ(results.values().size(), 5u);
+}
+
+TEST(SpiceOutput, MeasureThatFailedAndHasAValueFails)
+{
+  std::printf("refusing a delay that failed and gave a value, in either order and either form\n");
+  std::set<std::string> failed;
+  EXPECT_THROW(parseSpiceOutput(delayLineFailed + "delay = 1e-10\n", {"delay"}, failed), Failure);
+  failed.clear();
+  EXPECT_THROW(parseSpiceOutput("delay = 1e-10\n" + delayLineFailed, {"delay"}, failed), Failure);
+  failed.clear();
+  EXPECT_THROW(parseSpiceOutput(delayErrorFailed + "delay = 1e-10\n", {"delay"}, failed), Failure);
+  failed.clear();
+  EXPECT_THROW(parseSpiceOutput("delay = 1e-10\n" + delayErrorFailed, {"delay"}, failed), Failure);
 }

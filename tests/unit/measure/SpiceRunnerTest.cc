@@ -169,3 +169,34 @@ TEST(SpiceRunner, JobsShareAFolderAndReportTheFirstFailure)
   }
   EXPECT_THROW(runSpiceJobs(jobs, 0, program), Failure);
 }
+
+TEST(SpiceRunner, OnlyNamedMeasuresMayFail)
+{
+  std::string folder = runFolder("mayfail");
+  writeText(folder + "/probe.sp", rcDeck);
+  std::string program = fakeProgram(
+      folder, "printf 'charge = 1e-15\\nError: measure  delay  trig(TARG) : out of interval\\n' > \"$4\"");
+
+  // allow the named measure
+  SpiceRun run = runSpice(folder, "probe.sp", program, {"delay"});
+  std::cout << "allowed: " << run.logText;
+  EXPECT_NE(run.logText.find("charge = 1e-15"), std::string::npos);
+
+  // refuse it unnamed, under another name, and beside another error
+  expectFailure(folder, program, "measure  delay");
+  try {
+    runSpice(folder, "probe.sp", program, {"slew_time"});
+    FAIL() << "a measure outside the list was allowed";
+  } catch (const Failure &failure) {
+    std::cout << failure.what() << std::endl;
+  }
+  std::string twoErrors = fakeProgram(
+      folder, "printf 'Error: measure  delay  trig(TARG) : out of interval\\nError: unknown subckt\\n' > \"$4\"");
+  try {
+    runSpice(folder, "probe.sp", twoErrors, {"delay"});
+    FAIL() << "another error passed beside an allowed measure";
+  } catch (const Failure &failure) {
+    std::cout << failure.what() << std::endl;
+    EXPECT_NE(std::string(failure.what()).find("unknown subckt"), std::string::npos);
+  }
+}

@@ -181,6 +181,39 @@ TEST(Transient, NonlinearCapacitorConservesCharge)
   EXPECT_NEAR(-dense, stored, 1e-3 * std::abs(stored));
 }
 
+TEST(Transient, RingingCurrentIntegratesToTheStoredCharge)
+{
+  // drive a capacitor through 1 ohm, whose 0.1 ps time constant is far below the 5 ps step
+  AnalyticLibrary library;
+  Deck deck = parseDeckText("stiff rc\n"
+                            ".options reltol=1e-4 abstol=1e-12 chgtol=1e-16 trtol=7\n"
+                            "vin in 0 pwl(0 0 100p 0 130p 0.9 200p 1.8)\n"
+                            "r1 in out 1\n"
+                            "c1 out 0 100f\n"
+                            ".tran 5p 1n\n");
+  Circuit circuit = buildCircuit(deck, library);
+  TransientResult result = runTransient(circuit);
+  report("stiff RC", result);
+
+  // count the sign changes of the current's step-to-step differences
+  Waveform current = result.current("vin");
+  int turns = 0;
+  for (std::size_t i = 2; i < current.value().size(); ++i) {
+    double before = current.value()[i - 1] - current.value()[i - 2];
+    double after = current.value()[i] - current.value()[i - 1];
+    if (before * after < 0.0)
+      ++turns;
+  }
+
+  // compare the delivered charge with the stored charge
+  double delivered = -current.integral(0.0, 1e-9);
+  double stored = 100e-15 * result.voltage("out").at(1e-9);
+  std::cout << "stiff RC: " << turns << " turns of the current, delivered " << delivered << " C, stored " << stored
+            << " C" << std::endl;
+  EXPECT_GT(turns, 0);
+  EXPECT_NEAR(delivered, stored, 1e-4 * stored);
+}
+
 TEST(Transient, InverterChainSwitchesAndConverges)
 {
   AnalyticLibrary library;

@@ -1,0 +1,171 @@
+// Level-shifter decks
+
+#include "measure/LevelShifterDecks.hh"
+
+#include "common/Failure.hh"
+#include "common/Text.hh"
+#include "measure/DeckTemplate.hh"
+
+#include <cmath>
+#include <cstdlib>
+#include <sstream>
+
+namespace otpole {
+
+namespace {
+
+std::vector<std::string> words(const std::string &line)
+{
+  std::vector<std::string> list;
+  std::istringstream reader(line);
+  for (std::string word; reader >> word;)
+    list.push_back(word);
+  return list;
+}
+
+// A plain number as deckNumber writes it, with nothing after it.
+bool plainNumber(const std::string &text, double &value)
+{
+  char *end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  return !text.empty() && end == text.c_str() + text.size() && std::isfinite(value);
+}
+
+std::map<std::string, std::string> railValues(const DeckSetting &setting)
+{
+  if (setting.cell.empty() || setting.ports.empty() || setting.netlist.empty() || setting.models.empty()
+      || setting.process.empty())
+    throw Failure("level-shifter deck: cell, ports, netlist, models or process is missing");
+  if (setting.inputRail.empty())
+    throw Failure("level-shifter deck: no input rail is set for " + setting.cell);
+  for (auto [name, level] : {std::pair<const char *, double>{"VPWR", setting.vpwr},
+                             {"VPB", setting.vpb},
+                             {setting.inputRail.c_str(), setting.inputRailLevel}})
+    if (!(level > 0.0) || !std::isfinite(level))
+      throw Failure("level-shifter deck: " + setting.cell + " has " + name + " at "
+                    + (std::isfinite(level) ? deckNumber(level) : std::string("no number")) + " V, where a power rail must be above 0 V");
+  if (!std::isfinite(setting.temperature))
+    throw Failure("level-shifter deck: the temperature of " + setting.cell + " is not finite");
+  return {{"cell", setting.cell},
+          {"ports", setting.ports},
+          {"netlist", setting.netlist},
+          {"models", setting.models},
+          {"process", setting.process},
+          {"temp", deckNumber(setting.temperature)},
+          {"vpwr", deckNumber(setting.vpwr)},
+          {"vpb", deckNumber(setting.vpb)},
+          {"in_rail", setting.inputRail},
+          {"in_rail_lower", lowerCase(setting.inputRail)},
+          {"in_rail_level", deckNumber(setting.inputRailLevel)}};
+}
+
+}  // namespace
+
+std::map<std::string, double> railLevels(const std::string &deckText, const std::vector<std::string> &nodes)
+{
+  std::map<std::string, double> levels;
+  std::map<std::string, int> found;
+  std::istringstream reader(deckText);
+  for (std::string line; std::getline(reader, line);) {
+    std::vector<std::string> tokens = words(line);
+    if (tokens.size() < 4 || std::tolower(static_cast<unsigned char>(tokens[0][0])) != 'v' || tokens[2] != "0")
+      continue;
+    for (const std::string &node : nodes) {
+      if (lowerCase(tokens[1]) != lowerCase(node))
+        continue;
+
+      // take the value, after an optional dc
+      std::size_t at = lowerCase(tokens[3]) == "dc" ? 4 : 3;
+      if (tokens.size() != at + 1)
+        throw Failure("deck rails: the source " + tokens[0] + " on " + node + " is not a plain DC source");
+      double value = 0.0;
+      if (!plainNumber(tokens[at], value))
+        throw Failure("deck rails: the source " + tokens[0] + " on " + node + " has the value '" + tokens[at]
+                      + "', which is not a number");
+      levels[node] = value;
+      found[node]++;
+    }
+  }
+
+  // check that each node has one source
+  for (const std::string &node : nodes) {
+    if (found[node] == 0)
+      throw Failure("deck rails: no source ties " + node + " to ground");
+    if (found[node] > 1)
+      throw Failure("deck rails: " + std::to_string(found[node]) + " sources tie " + node + " to ground");
+  }
+  return levels;
+}
+
+std::map<std::string, std::string> levelShifterArcValues(const std::string &templateText, const DeckSetting &setting,
+                                                         const IsolationArcPoint &point)
+{
+  std::map<std::string, std::string> values = railValues(setting);
+  if (!point.sidePin.empty())
+    throw Failure("level-shifter deck: " + setting.cell + " has no side pin, but " + point.sidePin + " is held");
+  if (point.inputPin.empty() || point.inputPin == "X")
+    throw Failure("level-shifter deck: the input pin of " + setting.cell + " is not usable");
+  point.thresholds.check();
+
+  // check the window
+  if (!(point.step > 0.0) || !(point.stop > point.start) || !std::isfinite(point.stop))
+    throw Failure("level-shifter deck: step, start or stop of " + setting.cell + " is not usable");
+  if (!(point.load >= 0.0) || !std::isfinite(point.load))
+    throw Failure("level-shifter deck: load of " + setting.cell + " is not usable");
+  if (point.inputShape.empty() || !(point.start + point.inputShape.back().first < point.stop))
+    throw Failure("level-shifter deck: the input edge of " + setting.cell + " does not end before the run stops");
+
+  // place the pin, the edge on the input rail and the load
+  values["in_pin"] = point.inputPin;
+  if (point.oppositeEdgeStart == 0.0)
+    values["in_pwl"] = edgePwl(point.inputShape, point.start, 0.0, setting.inputRailLevel, point.inputEdge);
+  else
+    values["in_pwl"] = afterOppositePwl(point.inputShape, point.oppositeEdgeStart, point.start, 0.0,
+                                        setting.inputRailLevel, point.inputEdge);
+  values["load"] = deckNumber(point.load);
+  values["t_start"] = deckNumber(point.start);
+  values["t_step"] = deckNumber(point.step);
+  values["t_stop"] = deckNumber(point.stop);
+  values["in_edge"] = edgeName(point.inputEdge);
+  values["out_edge"] = edgeName(point.outputEdge);
+
+  // read the sources that the filled template ties to each rail
+  for (const char *key : {"in_mid", "out_mid", "out_slew_trig", "out_slew_targ"})
+    values[key] = "0";
+  std::map<std::string, double> levels = railLevels(fillTemplate(templateText, values), {setting.inputRail, "VPWR"});
+  double input = levels.at(setting.inputRail);
+  double output = levels.at("VPWR");
+
+  // take each threshold as a share of its pin's rail source
+  const MeasureThresholds &thresholds = point.thresholds;
+  Edge out = point.outputEdge;
+  double lower = thresholds.slewLower(out) * output;
+  double upper = thresholds.slewUpper(out) * output;
+  values["in_mid"] = deckNumber(thresholds.input(point.inputEdge) * input);
+  values["out_mid"] = deckNumber(thresholds.output(out) * output);
+  values["out_slew_trig"] = deckNumber(out == Edge::Rise ? lower : upper);
+  values["out_slew_targ"] = deckNumber(out == Edge::Rise ? upper : lower);
+  return values;
+}
+
+std::map<std::string, std::string> levelShifterFunctionValues(const DeckSetting &setting, const std::string &dataPin,
+                                                              bool dataHigh)
+{
+  std::map<std::string, std::string> values = railValues(setting);
+  if (dataPin.empty())
+    throw Failure("level-shifter deck: no data pin for " + setting.cell);
+  values["data_pin"] = dataPin;
+  values["data_level"] = deckNumber(dataHigh ? setting.inputRailLevel : 0.0);
+  return values;
+}
+
+std::map<std::string, std::string> levelShifterLeakageValues(const DeckSetting &setting, const std::string &dataPin)
+{
+  std::map<std::string, std::string> values = railValues(setting);
+  if (dataPin.empty())
+    throw Failure("level-shifter deck: no data pin for " + setting.cell);
+  values["data_pin"] = dataPin;
+  return values;
+}
+
+}  // namespace otpole
