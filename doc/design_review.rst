@@ -56,7 +56,7 @@ First review
      - A DC solution cannot show a level shifter's function or range, since a latch holds a state it cannot reach.
      - serious
      - Function and each range end shown by a transient from the opposite state.
-     - Not built. The function stage shows every output edge of the isolation cell by a transient already. The range study is listed as ``spec:level-shifter-ranges``.
+     - Fixed at tt. The function stage shows every output edge of both shifters from the opposite state and requires X to cross half of VPWR within 2 ns. The written ranges are proven at the four pairs of their ends together, and ``otpole validate`` runs those pairs and the first failing pair outside each end in ngspice on the same decks. ``Shifter.DcStateIsNoProofOfSwitching`` in ``make power`` runs the probe's case, LOWLVPWR 0.8 V with VPWR 2.1 V, where ngspice's DC state holds X at 2.1 V with A high while A rising from the opposite state leaves X at 26 nV in the solver and below half of VPWR in ngspice. The cold and skewed corners stay with ``spec:level-shifter-ranges``.
    * - 9
      - A short-circuit window from BSIM4 ``vth`` is reversed on the 1.2 V rail.
      - serious
@@ -71,7 +71,7 @@ First review
      - A rail-exchange fault dropped the cell instead of failing its arcs.
      - serious
      - Every threshold is a share of the deck's source on the pin's related rail.
-     - The isolation decks take every threshold from the VPWR source. The fault itself needs the shifted corner, listed as ``spec:fault-vpwr-lowlvpwr``.
+     - Built. The level-shifter decks read each rail from the source that the filled deck ties to it, the input rail for A and VPWR for X, in the solver's measurements and in the deck's ``.meas`` lines alike. ``LevelShifterArc.ExchangedRailSourcesMoveTheThresholdsSoTheArcFails`` exchanges the two rail sources in a copy of the template and shows the thresholds following the sources while the input edge keeps its level. The fault itself needs the shifted corner, listed as ``spec:fault-vpwr-lowlvpwr``.
 
 Second review (issue 5)
 -----------------------
@@ -91,7 +91,7 @@ The cases of the second review were found by reading the plan. Each was run in t
      - Level-shifter ranges are proved one end at a time, so a permitted pair of rails can fail. The probe drove lpflow_lsbuf_lh_isowell_tap_1 from the opposite state with 10 fF on X. With LOWLVPWR at 0.8 V, X never switched at VPWR 1.6 V or 2.1 V, at ss 100 C, ss -40 C or sf -40 C. At ss 100 C, LOWLVPWR 0.96 V switched within 2 ns at VPWR 1.6 V but not at 2.1 V, where the fall took 2.39 ns. At ss -40 C and sf -40 C, both edges needed 1.2 V.
      - serious
      - Prove each range by transient at its opposite extremes together, lowest input with highest output and the reverse, at ss 100 C, ss -40 C and sf -40 C.
-     - Held. Not built yet: the rule is written into the range study's description in ``doc/guide.rst``, and the case stands as ``spec:level-shifter-ranges``.
+     - Held at tt. The tt library writes each range only as far as the four pairs of its ends switch together, the lowest input rail with the highest VPWR and the reverse among them, and validation runs them in ngspice. The study at the cold and skewed corners stands as ``spec:level-shifter-ranges``.
    * - 2
      - Exchanging VPWR and KAPWR in lpflow_isobufsrckapwr_16 passes every check at equal rails. The probe's ``.op`` at A = 0 and SLEEP = 0 with VPWR at 1.6 V and KAPWR at 1.8 V put 26.2 pW on the well source with the rails as drawn and 12.6 pW with the two sources exchanged, while at equal rails the two decks are the same circuit. Its transients did not finish in ngspice within the probe's CPU limit, so delay and per-rail energy at unequal rails were not measured.
      - serious
@@ -241,4 +241,32 @@ These weaknesses were found while the repairs were built and are not fixed.
      - ``miss:solver-floating-node-dc``. Every arc of the two isolation cells starts with its stack nodes driven.
    * - At the two ss corners at 1.60 V the kit stops ``max_capacitance`` short of the grid's last load, near the load where the rise transition reaches 1.5 ns, where otpole would write the last load.
      - To be settled when an ss corner is characterised. It stands under ``otpole:liberty:ss_100C_1v60/present``.
+
+Found while building the level shifters (issue 8)
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Action
+     - Covered by
+   * - A source current in the solver rings from step to step under the trapezoidal rule, and the cubic that joined its samples integrated to the wrong charge. On lpflow_lsbuf_lh_isowell_tap_1, A rising at 0.0531 ns with 128 fF on X, the VPB energy came out -1.265 fJ where ngspice gives +1.238 fJ, and the LOWLVPWR energy near zero where ngspice gives -0.311 fJ. The delay was right, and no validation point lay on that slew.
+     - serious
+     - Fixed. A source current is joined by straight lines, with a backward Euler step's end current held over that step, so its integral is the charge that the steps moved. The same point now gives +1.236 fJ and -0.306 fJ.
+     - ``Transient.RingingCurrentIntegratesToTheStoredCharge``, a 1 ohm, 100 fF circuit stepped at 5 ps whose current turns 186 times, within 1e-4 of the stored charge. A plain trapezoid of the samples missed it by 0.27%.
+   * - The latch's set and reset nets drive one polarity each, so the short-circuit window of the paper does not exist for them, and the stage energy code stopped the cell.
+     - minor
+     - Such a stage gets no short-circuit figure, and the report says why. Pair delays are left out where the rising and falling input take different stages.
+     - The characterisation report of both shifters in every CI run.
+   * - lpflow_lsbuf_lh_isowell_tap_1 has a kit median of 10.53%, over the 10% bound, with the kit faster. signoff's arcs pass it against ngspice on the committed netlist. With the 50 signal resistors of that netlist shorted and nothing else changed, signoff's reference check gives 7.57%.
+     - serious
+     - The cell is left out of the library and listed as ``otpole:liberty:sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1/tt_025C_1v80/present`` with its median and that cause. It is still swept and validated in every CI run. The kit's unwired netlist could not be characterised for a second figure, since it has no junction areas and the solver's operating point left the tables.
+     - ``otpole report`` in every CI run, which fails while a cell over 10% is in the library.
+   * - The solver's operating point does not converge on lpflow_lsbuf_lh_isowell_tap_1 with A high at LOWLVPWR 0.8 V and VPWR 2.1 V, where ngspice holds X at 2.1 V.
+     - minor
+     - Not fixed. Every run that otpole makes starts with A at the level that the input drives.
+     - ``miss:solver-latch-dc``.
 

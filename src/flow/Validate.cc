@@ -95,7 +95,7 @@ void validateRanges(const CellSetup &setup, const DeviceLibrary &devices, const 
     const RangeRun &run = runs[k];
     std::set<std::string> failed;
     SpiceResults spice = parseSpiceOutput(spiceRuns[k].logText, {"delay", "slew_time"}, failed);
-    figures.spiceCpuSeconds += spiceRuns[k].cpuSeconds;
+    figures.rangeSpiceCpuSeconds += spiceRuns[k].cpuSeconds;
     RangeVerdict verdict;
     verdict.label = run.label;
     verdict.spiceSwitches = !failed.count("delay") && spice.value("delay") <= switchingLimit;
@@ -442,6 +442,9 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
   log << "  cost: solver " << figures.solverCpuSeconds << " s CPU for " << figures.solverPoints
       << " points, ngspice " << figures.spiceCpuSeconds << " s CPU for " << figures.spicePoints
       << " points (library loads included), " << figures.addedEntries << " of them at added points\n";
+  if (figures.rangesJudged)
+    log << "  cost of the range pairs, left out of the figures above: ngspice " << figures.rangeSpiceCpuSeconds
+        << " s CPU for " << figures.rangeVerdicts.size() << " runs, each with its own library load\n";
   return figures;
 }
 

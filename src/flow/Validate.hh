@@ -72,6 +72,7 @@ struct ValidationFigures
   bool rangesJudged = false;              // a level shifter's range pairs were run in ngspice
   std::vector<RangeVerdict> rangeVerdicts;
   std::vector<Comparison> rangeDelays;    // at edges that switch in both
+  double rangeSpiceCpuSeconds = 0.0;      // kept apart from the per-point cost
   double solverCpuSeconds = 0.0;
   double spiceCpuSeconds = 0.0;
   double spiceLoadCpuSeconds = 0.0;  // one load of the model library, measured alone

@@ -122,42 +122,56 @@ std::string inputPwl(const IsolationArcPoint &point, double vpwr)
   return afterOppositePwl(point.inputShape, point.oppositeEdgeStart, point.start, 0.0, vpwr, point.inputEdge);
 }
 
-std::map<std::string, std::string> isolationArcValues(const DeckSetting &setting, const IsolationArcPoint &point)
+void putEdgeValues(std::map<std::string, std::string> &values, const std::string &deck, const std::string &cell,
+                   const IsolationArcPoint &point, double inputHigh)
 {
-  std::map<std::string, std::string> values = settingValues(setting);
-  checkPins(setting, point.inputPin, point.sidePin);
   point.thresholds.check();
 
   // check the window
   if (!(point.step > 0.0) || !(point.stop > point.start) || !std::isfinite(point.stop))
-    throw Failure("isolation deck: step, start or stop of " + setting.cell + " is not usable");
+    throw Failure(deck + " deck: step, start or stop of " + cell + " is not usable");
   if (!(point.load >= 0.0) || !std::isfinite(point.load))
-    throw Failure("isolation deck: load of " + setting.cell + " is not usable");
+    throw Failure(deck + " deck: load of " + cell + " is not usable");
   if (point.inputShape.empty() || !(point.start + point.inputShape.back().first < point.stop))
-    throw Failure("isolation deck: the input edge of " + setting.cell + " does not end before the run stops");
+    throw Failure(deck + " deck: the input edge of " + cell + " does not end before the run stops");
 
-  // place the pins, the edge and the load
-  double vpwr = setting.vpwr;
+  // place the pin, the edge and the load
   values["in_pin"] = point.inputPin;
-  values["side_pin"] = point.sidePin;
-  values["side_level"] = deckNumber(point.sideHigh ? vpwr : 0.0);
-  values["in_pwl"] = inputPwl(point, vpwr);
+  values["in_pwl"] = inputPwl(point, inputHigh);
   values["load"] = deckNumber(point.load);
   values["t_start"] = deckNumber(point.start);
   values["t_step"] = deckNumber(point.step);
   values["t_stop"] = deckNumber(point.stop);
+  values["in_edge"] = edgeName(point.inputEdge);
+  values["out_edge"] = edgeName(point.outputEdge);
+}
 
-  // take every threshold as a share of the source on VPWR
+void putThresholds(std::map<std::string, std::string> &values, const IsolationArcPoint &point, double inputRail,
+                   double outputRail)
+{
   const MeasureThresholds &thresholds = point.thresholds;
   Edge out = point.outputEdge;
-  double lower = thresholds.slewLower(out) * vpwr;
-  double upper = thresholds.slewUpper(out) * vpwr;
-  values["in_edge"] = edgeName(point.inputEdge);
-  values["out_edge"] = edgeName(out);
-  values["in_mid"] = deckNumber(thresholds.input(point.inputEdge) * vpwr);
-  values["out_mid"] = deckNumber(thresholds.output(out) * vpwr);
+  double lower = thresholds.slewLower(out) * outputRail;
+  double upper = thresholds.slewUpper(out) * outputRail;
+  values["in_mid"] = deckNumber(thresholds.input(point.inputEdge) * inputRail);
+  values["out_mid"] = deckNumber(thresholds.output(out) * outputRail);
   values["out_slew_trig"] = deckNumber(out == Edge::Rise ? lower : upper);
   values["out_slew_targ"] = deckNumber(out == Edge::Rise ? upper : lower);
+}
+
+std::map<std::string, std::string> isolationArcValues(const DeckSetting &setting, const IsolationArcPoint &point)
+{
+  std::map<std::string, std::string> values = settingValues(setting);
+  checkPins(setting, point.inputPin, point.sidePin);
+
+  // place the edge, the side pin and the load
+  double vpwr = setting.vpwr;
+  putEdgeValues(values, "isolation", setting.cell, point, vpwr);
+  values["side_pin"] = point.sidePin;
+  values["side_level"] = deckNumber(point.sideHigh ? vpwr : 0.0);
+
+  // take every threshold as a share of the source on VPWR
+  putThresholds(values, point, vpwr, vpwr);
   return values;
 }
 

@@ -69,6 +69,17 @@ struct IsolationArcPoint
 // sets oppositeEdgeStart.
 std::string inputPwl(const IsolationArcPoint &point, double vpwr);
 
+// Put a point's edge, load and window into deck values: in_pin, in_pwl from 0 V to inputHigh,
+// load, t_start, t_step, t_stop, in_edge and out_edge. Throws Failure naming the deck kind and the
+// cell on unusable thresholds, window or load, or an edge that does not end before the run stops.
+void putEdgeValues(std::map<std::string, std::string> &values, const std::string &deck, const std::string &cell,
+                   const IsolationArcPoint &point, double inputHigh);
+
+// Put the point's thresholds into deck values as shares of the two rails: in_mid on the input
+// rail, and out_mid, out_slew_trig and out_slew_targ on the output rail.
+void putThresholds(std::map<std::string, std::string> &values, const IsolationArcPoint &point, double inputRail,
+                   double outputRail);
+
 // Values for decks/isolation_arc.sp.
 std::map<std::string, std::string> isolationArcValues(const DeckSetting &setting, const IsolationArcPoint &point);
 

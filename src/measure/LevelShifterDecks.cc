@@ -105,46 +105,17 @@ std::map<std::string, std::string> levelShifterArcValues(const std::string &temp
     throw Failure("level-shifter deck: " + setting.cell + " has no side pin, but " + point.sidePin + " is held");
   if (point.inputPin.empty() || point.inputPin == "X")
     throw Failure("level-shifter deck: the input pin of " + setting.cell + " is not usable");
-  point.thresholds.check();
 
-  // check the window
-  if (!(point.step > 0.0) || !(point.stop > point.start) || !std::isfinite(point.stop))
-    throw Failure("level-shifter deck: step, start or stop of " + setting.cell + " is not usable");
-  if (!(point.load >= 0.0) || !std::isfinite(point.load))
-    throw Failure("level-shifter deck: load of " + setting.cell + " is not usable");
-  if (point.inputShape.empty() || !(point.start + point.inputShape.back().first < point.stop))
-    throw Failure("level-shifter deck: the input edge of " + setting.cell + " does not end before the run stops");
-
-  // place the pin, the edge on the input rail and the load
-  values["in_pin"] = point.inputPin;
-  if (point.oppositeEdgeStart == 0.0)
-    values["in_pwl"] = edgePwl(point.inputShape, point.start, 0.0, setting.inputRailLevel, point.inputEdge);
-  else
-    values["in_pwl"] = afterOppositePwl(point.inputShape, point.oppositeEdgeStart, point.start, 0.0,
-                                        setting.inputRailLevel, point.inputEdge);
-  values["load"] = deckNumber(point.load);
-  values["t_start"] = deckNumber(point.start);
-  values["t_step"] = deckNumber(point.step);
-  values["t_stop"] = deckNumber(point.stop);
-  values["in_edge"] = edgeName(point.inputEdge);
-  values["out_edge"] = edgeName(point.outputEdge);
+  // place the edge on the input rail and the load
+  putEdgeValues(values, "level-shifter", setting.cell, point, setting.inputRailLevel);
 
   // read the sources that the filled template ties to each rail
   for (const char *key : {"in_mid", "out_mid", "out_slew_trig", "out_slew_targ"})
     values[key] = "0";
   std::map<std::string, double> levels = railLevels(fillTemplate(templateText, values), {setting.inputRail, "VPWR"});
-  double input = levels.at(setting.inputRail);
-  double output = levels.at("VPWR");
 
   // take each threshold as a share of its pin's rail source
-  const MeasureThresholds &thresholds = point.thresholds;
-  Edge out = point.outputEdge;
-  double lower = thresholds.slewLower(out) * output;
-  double upper = thresholds.slewUpper(out) * output;
-  values["in_mid"] = deckNumber(thresholds.input(point.inputEdge) * input);
-  values["out_mid"] = deckNumber(thresholds.output(out) * output);
-  values["out_slew_trig"] = deckNumber(out == Edge::Rise ? lower : upper);
-  values["out_slew_targ"] = deckNumber(out == Edge::Rise ? upper : lower);
+  putThresholds(values, point, levels.at(setting.inputRail), levels.at("VPWR"));
   return values;
 }
 
