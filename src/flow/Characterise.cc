@@ -665,6 +665,10 @@ void writeCellReport(const CellResult &result, std::ostream &out)
     out << "\n";
   }
 
+  // give a level shifter's range proof
+  if (result.ranges)
+    writeRangeProof(*result.ranges, out);
+
   // give leakage by rail and its total
   for (const auto &[when, rails] : result.leakage.power) {
     double total = 0.0;

@@ -384,8 +384,15 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
   }
 
   // run a level shifter's range pairs in ngspice
-  if (result.ranges)
+  if (result.ranges) {
+    log << "  ranges proven by the solver in characterisation:\n";
+    std::ostringstream proof;
+    writeRangeProof(*result.ranges, proof);
+    std::istringstream lines(proof.str());
+    for (std::string line; std::getline(lines, line);)
+      log << "    " << line << "\n";
     validateRanges(setup, devices, *result.ranges, runFolder, workers, figures, log);
+  }
 
   // compare the output stage with the square law
   figures.handCalculation = handCalculation(setup, devices, result);
