@@ -1,12 +1,12 @@
 Results
 =======
 
-These figures come from one run of ``.ci/run`` on a fresh clone of commit 8f9afea, with an empty HOME, held to two cores of this project's 8-core machine by ``taskset -c 0,1``. The commits after it change documents only. The run extracted the six cells, swept the tt tables for both input isolation cells and the ss_100C_1v60 tables for lpflow_inputiso1p_1, characterised sky130_fd_sc_hd__lpflow_inputiso1p_1 and sky130_fd_sc_hd__lpflow_inputiso0n_1 at tt_025C_1v80, validated both against ngspice, ran the power checks, the stage energy test and the inverter chains, and ran ``signoff run signoff/otpole.toml`` and ``otpole report``. Its own reports are under ``build/tables/``, ``build/report/`` and ``build/signoff/otpole/``, which are not committed. ``doc/kit_report.rst`` is the kit report's summary of the same run.
+These figures come from one run of ``.ci/run`` on a fresh clone of commit 2d621ff, with an empty HOME, held to two cores of this project's 8-core machine by ``taskset -c 2,3``. The commits after it change documents only. The run extracted the six cells, swept the tt tables for both input isolation cells and both level shifters and the ss_100C_1v60 tables for lpflow_inputiso1p_1, characterised sky130_fd_sc_hd__lpflow_inputiso1p_1, sky130_fd_sc_hd__lpflow_inputiso0n_1 and sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 at tt_025C_1v80, validated those three and sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 against ngspice, ran the power checks, the stage energy test and the inverter chains, and ran ``signoff run signoff/otpole.toml`` and ``otpole report``. Its own reports are under ``build/tables/``, ``build/report/`` and ``build/signoff/otpole/``, which are not committed. ``doc/kit_report.rst`` is the kit report's summary of the same run.
 
 Device accuracy study
 ---------------------
 
-The study compares the tables with ngspice ``.op`` at 200 seeded off-grid points per geometry, drawn from -0.4 V to 2.5 V. A ratio is the worst error over its allowance, 1% of the value or 0.1% of the on-current (of the largest charge for charges), so 1.0 is the bound. The four geometries are those of both input isolation cells.
+The study compares the tables with ngspice ``.op`` at 200 seeded off-grid points per geometry, drawn from -0.4 V to 2.5 V. A ratio is the worst error over its allowance, 1% of the value or 0.1% of the on-current (of the largest charge for charges), so 1.0 is the bound. The tt tables hold the five geometries of both input isolation cells and both level shifters, and the ss_100C_1v60 tables the four of lpflow_inputiso1p_1.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,8 @@ Validation against ngspice
      - +0.60% (A to X rise transition, 0.01 ns, 0.5 fF)
      - +0.54% (SLEEP_B to X rise transition, 0.1225 ns, 0.5 fF)
    * - solver energy per rail
-     - -0.04% (SLEEP to X fall, 0.01 ns, 164.8 fF)
-     - -0.07% (A to X fall, 0.01 ns, 8.90 fF)
+     - +0.03% (SLEEP to X fall, 0.01 ns, 9.08 fF)
+     - -0.04% (A to X fall, 0.01 ns, 8.90 fF)
    * - closed form at unseen midpoints
      - -1.51% (A to X fall delay, 0.0878 ns, 43.28 fF)
      - +1.31% (A to X rise transition, 0.4665 ns, 6.15 fF)
@@ -56,12 +56,64 @@ Validation against ngspice
 
 Refinement added slews only, and both edges of each arc then took the union of the two edges' indices. lpflow_inputiso1p_1's A to X arc carries 0.4665 ns and 1.0754 ns beyond the kit's seven slews and its SLEEP to X arc 0.4665 ns. lpflow_inputiso0n_1's A to X arc carries 0.2024 ns, 0.4665 ns and 1.0754 ns, and its SLEEP_B to X arc 0.4665 ns and 1.0754 ns. After refinement every midpoint lay within 0.997 of the bound. That comes to 42 added entries on lpflow_inputiso1p_1 and 70 on lpflow_inputiso0n_1, each compared with ngspice. Four of those 224 figures, all rise transitions at 1.0754 ns, are past the design's 2.5% target for a filled entry, though inside the 5% gate. The worst is a closed form that overshoots inside its interval, 124.2 ps written against 120.1 ps in ngspice, between measured ends of 117.0 ps and 124.6 ps, where the monotone hold does not act.
 
+The level shifters have one arc each, A to X. Refinement added no point to either, so no entry of theirs comes from the closed form, and validation compared 18 grid points and 8 unseen cell centres of each cell. The energy rows compare each of the three powered rails, VPWRIN or LOWLVPWR, VPB and VPWR, on its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - lpflow_lsbuf_lh_hl_isowell_tap_2
+     - lpflow_lsbuf_lh_isowell_tap_1 (left out of the library)
+   * - solver delay and transition
+     - -0.69% (fall transition, 1.5 ns, 0.5 fF)
+     - +0.58% (rise transition, 0.1225 ns, 0.5 fF)
+   * - solver energy per rail
+     - -0.15% (VPWR at the fall, 0.01 ns, 12.27 fF)
+     - -0.13% (VPWR at the fall, 0.01 ns, 0.5 fF)
+   * - closed form at unseen midpoints
+     - -1.11% (fall transition, 0.4665 ns, 8.25 fF)
+     - -0.82% (fall delay, 0.0381 ns, 2.22 fF)
+   * - written tables at the same midpoints (printed, signoff judges these)
+     - -1.54% (fall delay, 0.4665 ns, 8.25 fF)
+     - -1.53% (fall delay, 0.4665 ns, 5.59 fF)
+   * - square-law hand calculation of 1/P, rise and fall (factor 1.5)
+     - 1.10 and 0.84
+     - 1.10 and 0.84
+
+A rail whose energy is small passes on the 2 fJ floor. On tap_1 the LOWLVPWR energy at a 10 ps rise is -0.028 fJ in the solver against -0.020 fJ in ngspice.
+
+Level-shifter ranges
+--------------------
+
+Characterisation proved each shifter's ranges at tt within the kit's statement of 1.2 V to 2.1 V for both. Every pair ran both output edges from the opposite state at 0.1225 ns with 10 fF on X, and passed when X crossed half of VPWR within 2 ns of A. ``otpole validate`` ran the same pairs in ngspice on the same filled decks, and the two simulators agreed on all 12 verdicts of each cell. The delays of the edges that switched in both agreed within 0.15%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - input_voltage_range
+     - output_voltage_range
+     - First failing pair below the input range
+     - First failing pair below the output range
+   * - lpflow_lsbuf_lh_hl_isowell_tap_2
+     - 1.20 V to 2.10 V
+     - 1.20 V to 2.10 V
+     - VPWRIN 0.95 V with VPWR 2.10 V, where X stays at 2.1 V 2 ns after A falls
+     - VPWRIN 2.10 V with VPWR 1.00 V, where X is at 0.32 V 2 ns after A rises
+   * - lpflow_lsbuf_lh_isowell_tap_1
+     - 1.20 V to 2.10 V
+     - 1.20 V to 2.10 V
+     - LOWLVPWR 0.95 V with VPWR 2.10 V, where X stays at 2.1 V 2 ns after A falls
+     - LOWLVPWR 2.10 V with VPWR 1.00 V, where X is at 0.18 V 2 ns after A rises
+
+Both upper ends sit on the study's edge of 2.1 V, so nothing above them was run. The slowest edge inside the claimed ranges was tap_1's rise with LOWLVPWR at 1.2 V and VPWR at 1.2 V, 962.7 ps. Outside, tap_1 still switched down to LOWLVPWR 1.00 V at VPWR 2.1 V, where its fall took 1784.9 ps, and the pair of 0.8 V with 2.1 V, the case of the review, fails in both simulators (``Shifter.DcStateIsNoProofOfSwitching``).
+
 The monotone hold acts on a filled entry whose simulated neighbours run one way. Without it, lpflow_inputiso1p_1's A to X fall_transition at 0.5 fF had 39.91 ps at 0.2024 ns between 40.61 ps and 40.67 ps. With it that midpoint no longer misses, so 0.2024 ns is not added to that arc, and the row reads 40.61, 40.61, 40.61, 40.61, 40.67, 44.70, 49.84, 61.05 and 70.53 ps.
 
 Power and leakage
 -----------------
 
-``make power`` ran ``report_power`` in OpenSTA on one instance of each written cell in each of its four input states and compared the leakage with the sum of ngspice's rail sources. All eight states agreed to the printed digits, within 0.01%. Before the repair the same test read -42% to -99% on every state, since OpenSTA kept one of the two groups of each state.
+``make power`` ran ``report_power`` in OpenSTA on one instance of each written cell in each of its input states and compared the leakage with the sum of ngspice's rail sources. All ten states agreed to the printed digits, within 0.01%. Before the repair of issue 7 the same test read -42% to -99% on every state, since OpenSTA kept one of the two groups of each state. The table gives two states of each cell. The level shifter's input rail leaks through its input inverter when A is high.
 
 .. list-table::
    :header-rows: 1
@@ -69,23 +121,38 @@ Power and leakage
    * - Cell, state
      - VPB (pW)
      - VPWR (pW)
+     - Input rail (pW)
      - OpenSTA's leakage (pW)
    * - lpflow_inputiso1p_1, !A&!SLEEP
      - 2.703
      - 0.124
+     - 
      - 2.827
    * - lpflow_inputiso1p_1, A&SLEEP
      - 4.052
      - 0.209
+     - 
      - 4.261
    * - lpflow_inputiso0n_1, !A&!SLEEP_B
      - 2.703
      - 0.016
+     - 
      - 2.719
    * - lpflow_inputiso0n_1, A&SLEEP_B
      - 8.102
      - 0.217
+     - 
      - 8.320
+   * - lpflow_lsbuf_lh_hl_isowell_tap_2, !A
+     - 8.029
+     - 1.064
+     - 0.058 (VPWRIN)
+     - 9.151
+   * - lpflow_lsbuf_lh_hl_isowell_tap_2, A
+     - 5.251
+     - 1.264
+     - 2.711 (VPWRIN)
+     - 9.226
 
 The second deck, ``tests/cases/flow/input_power_inputiso1p_1.sp``, moved each input of lpflow_inputiso1p_1 through a rise, a fall and a second rise in 100 ps while the other input held X at 1. The library's input-pin power is read at the deck's 60 ps slew between its index points. The bound is 5% or 1 aJ.
 
@@ -99,48 +166,91 @@ The second deck, ``tests/cases/flow/input_power_inputiso1p_1.sp``, moved each in
      - Error
    * - A rise
      - VPWR
-     - -0.03136
+     - -0.03135
      - -0.03144
-     - +0.23%
+     - +0.26%
    * - A rise
      - VPB
-     - -0.6882
+     - -0.6883
      - -0.6751
-     - -1.93%
+     - -1.94%
    * - A fall
      - VPWR
-     - +0.03139
+     - +0.03145
      - +0.03141
-     - -0.06%
+     - +0.13%
    * - A fall
      - VPB
-     - +0.6752
+     - +0.6751
      - +0.6752
      - 0.00%
    * - SLEEP rise
      - VPWR
-     - -1.0113
+     - -1.0108
      - -1.0142
-     - +0.28%
+     - +0.33%
    * - SLEEP rise
      - VPB
-     - -0.4967
+     - -0.4973
      - -0.4946
-     - -0.43%
+     - -0.55%
    * - SLEEP fall
      - VPWR
-     - +1.0112
+     - +1.0114
      - +1.0149
-     - -0.37%
+     - -0.34%
    * - SLEEP fall
      - VPB
-     - +0.4980
+     - +0.4974
      - +0.4947
-     - +0.67%
+     - +0.54%
 
 The first release wrote 1.628 fJ for the SLEEP fall, measured from a DC start, and no VPB figure.
 
-signoff's ``arcs`` check has its own rough energy items, which it compares within a factor of 1.35. They take the rise and fall energy of an input at 10 ps and 0.5 fF, and the library's figures there are -0.0125 fJ for A and +0.0266 fJ for SLEEP of lpflow_inputiso1p_1, summed over both rails. signoff's own ngspice runs gave 0.3685 fJ and 0.1097 fJ a cycle. The second deck, run by hand at a 10 ps slew, gives -0.0020 fJ and +0.0495 fJ a cycle over both rails, so signoff's figures rest on another definition of the cycle, whose decks the project did not study. The items pass only because the factor is wide and both sides are small, and the project's bound is the second deck's 5%.
+A third deck, ``tests/cases/flow/arc_power_lsbuf_tap_2.sp``, written apart from the templates, moved A of lpflow_lsbuf_lh_hl_isowell_tap_2 up and then down in 100 ps with 5 fF on X, which lies between two load points of the tables, and integrated each rail over each edge. The library's ``internal_power`` of each rail is read at 60 ps and 5 fF, with the load's C V^2 added back to VPWR on the rise. The bound is 5% or 0.1 fJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge of X
+     - Rail
+     - Library (fJ)
+     - Third deck (fJ)
+     - Error
+   * - rise
+     - VPWRIN
+     - -0.3408
+     - -0.3472
+     - +1.85%
+   * - rise
+     - VPB
+     - +0.5516
+     - +0.5521
+     - -0.10%
+   * - rise
+     - VPWR
+     - +69.30
+     - +69.35
+     - -0.06%
+   * - fall
+     - VPWRIN
+     - +21.59
+     - +21.58
+     - +0.05%
+   * - fall
+     - VPB
+     - -0.5515
+     - -0.5512
+     - +0.07%
+   * - fall
+     - VPWR
+     - +50.43
+     - +50.44
+     - -0.01%
+
+The same test exchanged the library's VPWRIN and VPWR tables, which missed by -57% to +15394% on both edges, and multiplied or divided each figure above 1 fJ by 2, which missed by 38% or more. Both would fail. Before the fix of the source currents, which ``doc/design_review.rst`` describes, tap_1's VPB rise energy at 0.0531 ns had the wrong sign at two loads, and the neighbouring entries of the same table showed it.
+
+signoff's ``arcs`` check has its own rough energy items, which it compares within a factor of 1.35. They take the rise and fall energy of an input at 10 ps and 0.5 fF, and the library's figures there are -0.0131 fJ for A and +0.0331 fJ for SLEEP of lpflow_inputiso1p_1, summed over both rails. signoff's own ngspice runs gave 0.3685 fJ and 0.1097 fJ a cycle. The second deck, run by hand at a 10 ps slew, gives -0.0020 fJ and +0.0495 fJ a cycle over both rails, so signoff's figures rest on another definition of the cycle, whose decks the project did not study. The items pass only because the factor is wide and both sides are small, and the project's bound is the second deck's 5%. On the output's arcs the same items agree closely. For tap_2's X, rise_power plus fall_power from A over all three rails is 124.6 fJ at 10 ps and 0.5 fF in the library and in signoff's ngspice run alike.
 
 Short-circuit energy
 --------------------
@@ -289,17 +399,56 @@ Kit median and sign-off
      - 8.03%
      - 10.86%
      - kept
+   * - lpflow_lsbuf_lh_hl_isowell_tap_2
+     - 196
+     - 5.90%
+     - 7.07%
+     - 5.38%
+     - kept
 
-The median over all 1008 entries was 5.9767%, equal to signoff's own figure to four decimals. The count grew from 966 with the rows that the arcs' second edges now share. signoff's ``arcs`` passed 48 of 48 items, ``logic``, ``rebuilt`` and ``reference`` passed, and the four faults were each caught. The fault ``output_pmos_length`` now fails on the item it names, A to X rise delay of lpflow_inputiso1p_1 at a slew of 282.3 ps and 1.314 fF, where the faulted library gives 179.5 ps against 134.1 ps in ngspice (+33.9%, with 6.7 ps allowed). The verdict was SIGNOFF OPEN, because four cells and two corners stand on ``signoff/pending``.
+lpflow_lsbuf_lh_isowell_tap_1 is not in the recorded run's library. Before it was left out, a library of all four cells was characterised in this tree from the same code, and ``signoff run signoff/otpole.toml`` and ``otpole report`` on it gave tap_1 a median of 10.53% over 196 entries (10.53% of delay, 10.58% of transition), with the kit faster. Its worst entry is the fall delay at a 1.5 ns slew and 0.5 fF, 566.7 ps against the kit's 429.5 ps. signoff's ``arcs`` passed every tap_1 item against ngspice on the committed netlist, so the tables follow that netlist. To measure how much of the gap is the wiring, the cell was characterised once more on a copy of that netlist whose 50 signal resistors were set to 1 mOhm, and signoff's ``reference`` check alone on the result gave 7.57%. About 3 points of the 10.53% therefore come from the wiring resistance. The kit's own netlist of the cell carries no junction areas, and the solver's operating point on it failed, so no figure for the unwired cell was measured.
+
+The median over all 1204 entries was 5.9471% against signoff's own 5.9472%, which agree within the report's 0.01 points. signoff's ``arcs`` passed 61 of 61 items, ``logic``, ``rebuilt`` and ``reference`` passed, and the four faults were each caught. The fault ``output_pmos_length`` fails on the item it names, A to X rise delay of lpflow_inputiso1p_1 at a slew of 282.3 ps and 1.314 fF, where the faulted library gives 179.5 ps against 134.1 ps in ngspice (+33.9%, with 6.7 ps allowed). ``energy_wrong_rail`` needed its patch regenerated for the new code around the rail energies, and still makes ``otpole validate`` fail on the energy per rail. The verdict was SIGNOFF OPEN, because three cells and two corners stand on ``signoff/pending``.
 
 Cost
 ----
 
-Validation ran 36 solver points of each cell in 5.5 s (lpflow_inputiso1p_1) and 4.8 s (lpflow_inputiso0n_1) of CPU, and 94 and 122 ngspice points, the added points among them, in 57.9 s and 49.9 s in four batches each. Lone library loads took 9.1 s and 7.9 s, which leaves 0.23 s and 0.15 s of ngspice a point. The solver's cost is therefore 0.68 and 0.89 of ngspice's per point, where the design asks for 0.2 or less, and the miss stands as ``miss:solver-cost``. The figure is a benchmark, and no test gates on it. The second cell's ratio grew from 0.65 because its 70 added points are cheap ones, which lower ngspice's mean. Characterisation took 224 solver runs a cell, in 34.8 s and 36.6 s of CPU with the function check and the input-pin power runs, which now make the opposite edge first.
+Validation ran 36 solver points of each isolation cell and 18 of each level shifter against ngspice on the same decks. A cell's ngspice points ran in one batch a process for each arc and edge, and one lone library load was timed beside them and taken off each batch. The range pairs ran as 12 separate ngspice processes a shifter, 124.1 s and 126.3 s of CPU, which are kept out of these figures.
 
-The inverter chains took the solver 0.47 s (4 stages, 1027 steps) and 0.54 s (29 stages, 1068 steps) of CPU, against 11.5 s and 11.0 s of ngspice, of which one library load alone took 8.9 s. These are printed for information, as the paper's run-time ratios are not a test.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Solver a point (s)
+     - ngspice points
+     - ngspice a point without its load (s)
+     - Ratio
+   * - lpflow_inputiso1p_1
+     - 0.192
+     - 94
+     - 0.175
+     - 1.10
+   * - lpflow_inputiso0n_1
+     - 0.207
+     - 122
+     - 0.187
+     - 1.11
+   * - lpflow_lsbuf_lh_hl_isowell_tap_2
+     - 0.818
+     - 26
+     - 1.198
+     - 0.68
+   * - lpflow_lsbuf_lh_isowell_tap_1
+     - 0.522
+     - 26
+     - 0.791
+     - 0.66
+
+The design asks for 0.2 or less, and the miss stands as ``miss:solver-cost``. The figure is a benchmark, and no test gates on it. The isolation cells' ratios were 0.68 and 0.89 in the run of issue 7, and each side of the ratio moved by about a fifth between the two runs, so a single run's figure carries that much noise. Characterisation took 224 solver runs and 37.8 s and 36.1 s of CPU for the isolation cells, and 98 runs and 58.6 s for tap_2, besides the function check and the range proof.
+
+The inverter chains took the solver 0.39 s (4 stages, 1027 steps) and 0.52 s (29 stages, 1068 steps) of CPU, against 8.51 s and 9.27 s of ngspice, of which one library load alone took 8.59 s. These are printed for information, as the paper's run-time ratios are not a test.
 
 CI time
 -------
 
-The whole ``.ci/run`` took 1653 s of wall time on the two cores, with 43.4 minutes of user and 2.1 minutes of system CPU time, inside the 60 minutes that CI may take on a 2-core machine. The sign-off took about 770 s of it, 747 s of that in the four faults, each of which builds the tool again in a copy. A run of commit 1a5baae on all 8 cores took 816 s.
+The whole ``.ci/run`` took 2256 s of wall time on the two cores, inside the 60 minutes that CI may take on a 2-core machine. The sign-off took about 690 s of it, 665 s of that in the four faults, each of which builds the tool again in a copy. The level shifters added about 10 minutes to the 1653 s of issue 7's run, in the sweep of their two further geometries, their characterisation and validation, and the range pairs in ngspice. A run of commit 9b0672c, which differs only in a code motion, in where the range pairs' ngspice time is counted and in the reports, took 2182 s on two other cores and 1426 s on six.
