@@ -1,7 +1,7 @@
 Results
 =======
 
-These figures come from one run of ``.ci/run`` on a fresh clone of commit 2d621ff, with an empty HOME, held to two cores of this project's 8-core machine by ``taskset -c 2,3``. The commits after it change documents only. The run extracted the six cells, swept the tt tables for both input isolation cells and both level shifters and the ss_100C_1v60 tables for lpflow_inputiso1p_1, characterised sky130_fd_sc_hd__lpflow_inputiso1p_1, sky130_fd_sc_hd__lpflow_inputiso0n_1 and sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 at tt_025C_1v80, validated those three and sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 against ngspice, ran the power checks, the stage energy test and the inverter chains, and ran ``signoff run signoff/otpole.toml`` and ``otpole report``. Its own reports are under ``build/tables/``, ``build/report/`` and ``build/signoff/otpole/``, which are not committed. ``doc/kit_report.rst`` is the kit report's summary of the same run.
+These figures come from one run of ``.ci/run`` on a fresh clone of commit 2d621ff, with an empty HOME, held to two cores of this project's 8-core machine by ``taskset -c 2,3``. The commits after it change documents, share one threshold helper among the measure tests, share the deck values common to both kinds of deck, and take ngspice's rail volts in validation from the filled deck rather than the corner, which are the same numbers at every corner this run made. A rerun of ``otpole validate`` on lpflow_lsbuf_lh_hl_isowell_tap_2 after them gave the same worst energy figure. The run extracted the six cells, swept the tt tables for both input isolation cells and both level shifters and the ss_100C_1v60 tables for lpflow_inputiso1p_1, characterised sky130_fd_sc_hd__lpflow_inputiso1p_1, sky130_fd_sc_hd__lpflow_inputiso0n_1 and sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 at tt_025C_1v80, validated those three and sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 against ngspice, ran the power checks, the stage energy test and the inverter chains, and ran ``signoff run signoff/otpole.toml`` and ``otpole report``. Its own reports are under ``build/tables/``, ``build/report/`` and ``build/signoff/otpole/``, which are not committed. ``doc/kit_report.rst`` is the kit report's summary of the same run.
 
 Device accuracy study
 ---------------------

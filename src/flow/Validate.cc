@@ -46,13 +46,14 @@ struct Batch
 };
 
 // The energy that ngspice measured on a rail. The level-shifter deck measures each rail's charge,
-// which takes the volts of the rail's own source, and the isolation deck measures energy.
-double spiceRailEnergy(const CellSetup &setup, const SpiceResults &spice, const std::string &rail,
-                       const std::string &source)
+// which takes the volts of the source that the deck ties to that rail, and the isolation deck
+// measures energy.
+double spiceRailEnergy(const CellSetup &setup, const SpiceResults &spice, const std::map<std::string, double> &rails,
+                       const std::string &rail, const std::string &source)
 {
   if (setup.cell.kind != CellKind::LevelShifter)
     return spice.value("energy_" + source.substr(1));
-  return spice.value("charge_" + source.substr(1)) * setup.railVoltage(rail);
+  return spice.value("charge_" + source.substr(1)) * rails.at(rail);
 }
 
 // Run every range pair's edges in ngspice and with the solver, on the same filled decks.
@@ -353,11 +354,12 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
         figures.solverCpuSeconds += solver.cpuSeconds;
         figures.solverTiming.push_back(compare(label + " delay", solver.delay, spiceDelay, timingBound));
         figures.solverTiming.push_back(compare(label + " transition", solver.transition, spiceTransition, timingBound));
+        std::map<std::string, double> rails = deckRails(setup, pointDeck(setup, request, batch.windows[k]));
         for (const auto &[rail, source] : railSources(setup)) {
-          if (setup.railVoltage(rail) == 0.0)
+          if (rails.at(rail) == 0.0)
             continue;
           figures.solverEnergy.push_back(compare(label + " energy " + rail, solver.suppliedEnergy.at(rail),
-                                                 spiceRailEnergy(setup, spice, rail, source), energyBound));
+                                                 spiceRailEnergy(setup, spice, rails, rail, source), energyBound));
         }
         continue;
       }

@@ -23,32 +23,11 @@ bool isPinName(const std::string &name)
   return std::all_of(name.begin(), name.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
 }
 
-void checkSetting(const DeckSetting &setting)
-{
-  if (setting.cell.empty() || setting.ports.empty() || setting.netlist.empty() || setting.models.empty()
-      || setting.process.empty())
-    throw Failure("isolation deck: cell, ports, netlist, models or process is missing");
-  if (!(setting.vpwr > 0.0) || !std::isfinite(setting.vpwr) || !std::isfinite(setting.temperature))
-    throw Failure("isolation deck: VPWR or temperature is missing for " + setting.cell);
-}
-
 void checkPins(const DeckSetting &setting, const std::string &first, const std::string &second)
 {
   if (!isPinName(first) || !isPinName(second) || first == second)
     throw Failure("isolation deck: pins '" + first + "' and '" + second + "' of " + setting.cell
                   + " are not two distinct pin names");
-}
-
-std::map<std::string, std::string> settingValues(const DeckSetting &setting)
-{
-  checkSetting(setting);
-  return {{"cell", setting.cell},
-          {"ports", setting.ports},
-          {"netlist", setting.netlist},
-          {"models", setting.models},
-          {"process", setting.process},
-          {"temp", deckNumber(setting.temperature)},
-          {"vpwr", deckNumber(setting.vpwr)}};
 }
 
 bool sameThresholds(const MeasureThresholds &a, const MeasureThresholds &b)
@@ -67,6 +46,26 @@ bool sameRun(const IsolationArcPoint &a, const IsolationArcPoint &b)
 }
 
 }  // namespace
+
+std::map<std::string, std::string> sharedDeckValues(const DeckSetting &setting, const std::string &deck)
+{
+  if (setting.cell.empty() || setting.ports.empty() || setting.netlist.empty() || setting.models.empty()
+      || setting.process.empty())
+    throw Failure(deck + " deck: cell, ports, netlist, models or process is missing");
+  if (!(setting.vpwr > 0.0) || !std::isfinite(setting.vpwr))
+    throw Failure(deck + " deck: " + setting.cell + " has VPWR at "
+                  + (std::isfinite(setting.vpwr) ? deckNumber(setting.vpwr) : std::string("no number"))
+                  + " V, where a power rail must be above 0 V");
+  if (!std::isfinite(setting.temperature))
+    throw Failure(deck + " deck: the temperature of " + setting.cell + " is not finite");
+  return {{"cell", setting.cell},
+          {"ports", setting.ports},
+          {"netlist", setting.netlist},
+          {"models", setting.models},
+          {"process", setting.process},
+          {"temp", deckNumber(setting.temperature)},
+          {"vpwr", deckNumber(setting.vpwr)}};
+}
 
 std::string edgePwl(const EdgeShape &shape, double start, double low, double high, Edge edge)
 {
@@ -161,7 +160,7 @@ void putThresholds(std::map<std::string, std::string> &values, const IsolationAr
 
 std::map<std::string, std::string> isolationArcValues(const DeckSetting &setting, const IsolationArcPoint &point)
 {
-  std::map<std::string, std::string> values = settingValues(setting);
+  std::map<std::string, std::string> values = sharedDeckValues(setting, "isolation");
   checkPins(setting, point.inputPin, point.sidePin);
 
   // place the edge, the side pin and the load
@@ -178,7 +177,7 @@ std::map<std::string, std::string> isolationArcValues(const DeckSetting &setting
 std::map<std::string, std::string> isolationLeakageValues(const DeckSetting &setting, const std::string &dataPin,
                                                           const std::string &enablePin)
 {
-  std::map<std::string, std::string> values = settingValues(setting);
+  std::map<std::string, std::string> values = sharedDeckValues(setting, "isolation");
   checkPins(setting, dataPin, enablePin);
   values["data_pin"] = dataPin;
   values["enable_pin"] = enablePin;
@@ -189,7 +188,7 @@ std::map<std::string, std::string> isolationFunctionValues(const DeckSetting &se
                                                            const std::string &enablePin, bool dataHigh,
                                                            bool enableHigh)
 {
-  std::map<std::string, std::string> values = settingValues(setting);
+  std::map<std::string, std::string> values = sharedDeckValues(setting, "isolation");
   checkPins(setting, dataPin, enablePin);
   values["data_pin"] = dataPin;
   values["enable_pin"] = enablePin;

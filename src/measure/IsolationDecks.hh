@@ -46,6 +46,11 @@ struct DeckSetting
   double vpb = 0.0;
 };
 
+// The values that every deck of a cell shares: cell, ports, netlist, models, process, temp and
+// vpwr. Throws Failure naming the deck kind on a missing value, naming the cell and the value when
+// VPWR is not above 0 V, and on a temperature that is not finite.
+std::map<std::string, std::string> sharedDeckValues(const DeckSetting &setting, const std::string &deck);
+
 // One point of one arc in decks/isolation_arc.sp or decks/level_shifter_arc.sp. Every input of an
 // isolation cell is on VPWR, so each threshold is filled as its share of vpwr and a high side state
 // as vpwr itself. A level shifter has no side pin.

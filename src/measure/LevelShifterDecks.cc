@@ -33,30 +33,22 @@ bool plainNumber(const std::string &text, double &value)
 
 std::map<std::string, std::string> railValues(const DeckSetting &setting)
 {
-  if (setting.cell.empty() || setting.ports.empty() || setting.netlist.empty() || setting.models.empty()
-      || setting.process.empty())
-    throw Failure("level-shifter deck: cell, ports, netlist, models or process is missing");
+  std::map<std::string, std::string> values = sharedDeckValues(setting, "level-shifter");
   if (setting.inputRail.empty())
     throw Failure("level-shifter deck: no input rail is set for " + setting.cell);
-  for (auto [name, level] : {std::pair<const char *, double>{"VPWR", setting.vpwr},
-                             {"VPB", setting.vpb},
+
+  // check the rails beyond VPWR
+  for (auto [name, level] : {std::pair<const char *, double>{"VPB", setting.vpb},
                              {setting.inputRail.c_str(), setting.inputRailLevel}})
     if (!(level > 0.0) || !std::isfinite(level))
       throw Failure("level-shifter deck: " + setting.cell + " has " + name + " at "
-                    + (std::isfinite(level) ? deckNumber(level) : std::string("no number")) + " V, where a power rail must be above 0 V");
-  if (!std::isfinite(setting.temperature))
-    throw Failure("level-shifter deck: the temperature of " + setting.cell + " is not finite");
-  return {{"cell", setting.cell},
-          {"ports", setting.ports},
-          {"netlist", setting.netlist},
-          {"models", setting.models},
-          {"process", setting.process},
-          {"temp", deckNumber(setting.temperature)},
-          {"vpwr", deckNumber(setting.vpwr)},
-          {"vpb", deckNumber(setting.vpb)},
-          {"in_rail", setting.inputRail},
-          {"in_rail_lower", lowerCase(setting.inputRail)},
-          {"in_rail_level", deckNumber(setting.inputRailLevel)}};
+                    + (std::isfinite(level) ? deckNumber(level) : std::string("no number"))
+                    + " V, where a power rail must be above 0 V");
+  values["vpb"] = deckNumber(setting.vpb);
+  values["in_rail"] = setting.inputRail;
+  values["in_rail_lower"] = lowerCase(setting.inputRail);
+  values["in_rail_level"] = deckNumber(setting.inputRailLevel);
+  return values;
 }
 
 }  // namespace

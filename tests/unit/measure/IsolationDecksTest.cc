@@ -4,6 +4,8 @@
 #include "measure/DeckTemplate.hh"
 #include "measure/IsolationDecks.hh"
 
+#include "SkyThresholds.hh"
+
 #include <gtest/gtest.h>
 
 #include <iostream>
@@ -11,17 +13,6 @@
 using namespace otpole;
 
 namespace {
-
-MeasureThresholds skyThresholds()
-{
-  MeasureThresholds thresholds;
-  thresholds.inputRise = thresholds.inputFall = 0.5;
-  thresholds.outputRise = thresholds.outputFall = 0.5;
-  thresholds.slewLowerRise = thresholds.slewLowerFall = 0.2;
-  thresholds.slewUpperRise = thresholds.slewUpperFall = 0.8;
-  thresholds.slewDerate = 1.0;
-  return thresholds;
-}
 
 DeckSetting setting()
 {

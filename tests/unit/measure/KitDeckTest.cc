@@ -7,6 +7,8 @@
 #include "measure/SpiceOutput.hh"
 #include "measure/SpiceRunner.hh"
 
+#include "SkyThresholds.hh"
+
 #include <gtest/gtest.h>
 
 #include <unistd.h>
@@ -80,17 +82,6 @@ DeckSetting kitSetting()
 {
   return {cellName, "A SLEEP VGND VNB VPB VPWR X", kitNetlist(),
           pdkRoot() + "/sky130A/libs.tech/combined/sky130.lib.spice", "tt", 25.0, 1.8};
-}
-
-MeasureThresholds skyThresholds()
-{
-  MeasureThresholds thresholds;
-  thresholds.inputRise = thresholds.inputFall = 0.5;
-  thresholds.outputRise = thresholds.outputFall = 0.5;
-  thresholds.slewLowerRise = thresholds.slewLowerFall = 0.2;
-  thresholds.slewUpperRise = thresholds.slewUpperFall = 0.8;
-  thresholds.slewDerate = 1.0;
-  return thresholds;
 }
 
 // A straight ramp as the tt file's driver waveform gives it: full swing in slew / 0.6.

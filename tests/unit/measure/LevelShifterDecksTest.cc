@@ -5,6 +5,8 @@
 #include "measure/IsolationDecks.hh"
 #include "measure/LevelShifterDecks.hh"
 
+#include "SkyThresholds.hh"
+
 #include <gtest/gtest.h>
 
 #include <cstdio>
@@ -14,17 +16,6 @@
 using namespace otpole;
 
 namespace {
-
-MeasureThresholds skyThresholds()
-{
-  MeasureThresholds thresholds;
-  thresholds.inputRise = thresholds.inputFall = 0.5;
-  thresholds.outputRise = thresholds.outputFall = 0.5;
-  thresholds.slewLowerRise = thresholds.slewLowerFall = 0.2;
-  thresholds.slewUpperRise = thresholds.slewUpperFall = 0.8;
-  thresholds.slewDerate = 1.0;
-  return thresholds;
-}
 
 // The input rail at 1.2 V under VPWR and VPB at 1.8 V
 DeckSetting setting()

@@ -3,22 +3,13 @@
 #include "common/Failure.hh"
 #include "measure/Measurements.hh"
 
+#include "SkyThresholds.hh"
+
 #include <gtest/gtest.h>
 
 using namespace otpole;
 
 namespace {
-
-MeasureThresholds skyThresholds(double derate = 1.0)
-{
-  MeasureThresholds thresholds;
-  thresholds.inputRise = thresholds.inputFall = 0.5;
-  thresholds.outputRise = thresholds.outputFall = 0.5;
-  thresholds.slewLowerRise = thresholds.slewLowerFall = 0.2;
-  thresholds.slewUpperRise = thresholds.slewUpperFall = 0.8;
-  thresholds.slewDerate = derate;
-  return thresholds;
-}
 
 ArcRun arc(const std::string &input, Edge inputEdge, Edge outputEdge)
 {
