@@ -8,7 +8,7 @@ LEFT_OUT ?= sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1
 WORKERS ?= $(shell nproc)
 OTPOLE := build/cmake/otpole
 
-.PHONY: setup binary unit extract tables characterise validate power run stage-tables stage-energy chains signoff report test
+.PHONY: setup binary unit supported extract tables characterise validate power run reuse stage-tables stage-energy chains bias signoff report test
 
 # Install packages and check tools
 setup:
@@ -22,20 +22,26 @@ binary: setup
 # Run the unit tests
 unit: binary
 	bash tests/scripts/misses_test.sh
+	bash tests/scripts/extract_stamp_test.sh build/cmake
 	bash scripts/misses.sh build/cmake
 	cd build/cmake && ctest --output-on-failure -j $(WORKERS) -E "$$(bash ../../scripts/misses.sh --pattern)"
 
-# Extract the six cells of the first release
-extract: binary
-	OTPOLE_NETLIST=$(CURDIR)/build/cmake/src/extract/otpole-netlist bash extract/extract_cells.sh build/extracted
+# Refuse cells and corners that stand on signoff/pending, unless TRY is set
+supported: binary
+	$(OTPOLE) supported --corner $(CORNER) $(addprefix --cell ,$(CELLS)) $(if $(TRY),--try)
+
+# Extract the six cells of the first release, again only where an input changed
+extract: supported
+	OTPOLE=$(CURDIR)/$(OTPOLE) OTPOLE_NETLIST=$(CURDIR)/build/cmake/src/extract/otpole-netlist \
+	  bash extract/extract_cells.sh build/extracted
 
 # Sweep the device tables of the corner
 tables: extract
 	$(OTPOLE) sweep --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS) $(LEFT_OUT))
 
-# Characterise the cells and write Liberty
+# Characterise the cells whose inputs changed and write Liberty
 characterise: tables
-	$(OTPOLE) characterise --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS))
+	$(OTPOLE) characterise --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS)) $(if $(TRY),--try)
 
 # Compare the solver and the closed form with ngspice
 validate: characterise
@@ -45,13 +51,17 @@ validate: characterise
 power: characterise
 	build/cmake/tests/unit/flow/otpole_test_power
 
+# Check in copies that entries are reused, run again or dropped as their inputs say
+reuse: characterise
+	build/cmake/tests/unit/flow/otpole_test_reuse
+
 # Run the main job on the default cells and corner
 run: characterise
 
 # Sweep the tables that the stage energy test reads, at tt and at ss_100C_1v60
 stage-tables: extract
-	$(OTPOLE) sweep --corner tt_025C_1v80 --workers $(WORKERS) --reuse --cell sky130_fd_sc_hd__lpflow_inputiso1p_1
-	$(OTPOLE) sweep --corner ss_100C_1v60 --workers $(WORKERS) --reuse --cell sky130_fd_sc_hd__lpflow_inputiso1p_1
+	$(OTPOLE) sweep --corner tt_025C_1v80 --workers $(WORKERS) --cell sky130_fd_sc_hd__lpflow_inputiso1p_1
+	$(OTPOLE) sweep --corner ss_100C_1v60 --workers $(WORKERS) --cell sky130_fd_sc_hd__lpflow_inputiso1p_1
 
 # Compare the short-circuit and supply energy of each stage with ngspice
 stage-energy: stage-tables
@@ -61,8 +71,12 @@ stage-energy: stage-tables
 chains: stage-tables
 	$(OTPOLE) chain --corner tt_025C_1v80 --workers $(WORKERS)
 
+# Hold each signoff configuration's rails to the corner files
+bias: binary
+	$(OTPOLE) bias signoff/otpole.toml signoff/otpole_shift.limits.toml
+
 # Sign the library off and print the open items
-signoff: binary
+signoff: bias
 	$(OTPOLE) pending signoff/pending
 	signoff run signoff/otpole.toml
 
@@ -71,4 +85,4 @@ report: signoff
 	$(OTPOLE) report --config signoff/otpole.toml $(if $(RUN),--summary doc/kit_report.rst --run "$(RUN)")
 
 # Run everything CI needs
-test: unit validate power stage-energy chains report
+test: unit validate power reuse stage-energy chains report

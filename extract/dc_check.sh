@@ -3,9 +3,10 @@
 
 # usage: extract/dc_check.sh NETLIST...
 #
-# Loads every netlist into one ngspice run with the kit's tt models, ties the rails to 1.8 V and
-# 0 V, holds SLEEP low and SLEEP_B high, and sweeps A from 0 V to 1.8 V. A netlist passes when
-# ngspice loads it and its output X moves by more than 1.6 V between the two ends of the sweep.
+# Loads every netlist into one ngspice run with the tt models of the kit under $PDK_ROOT, ties the
+# rails to 1.8 V and 0 V, holds SLEEP low and SLEEP_B high, and sweeps A from 0 V to 1.8 V. A netlist
+# passes when ngspice loads it and its output X moves by more than 1.6 V between the two ends of the
+# sweep.
 # Exits non-zero if any netlist fails or ngspice gives no result for it.
 set -euo pipefail
 
@@ -13,6 +14,19 @@ if [ $# -lt 1 ]; then
   echo "usage: $0 NETLIST..." >&2
   exit 2
 fi
+
+# find the kit's models
+if [ -z "${PDK_ROOT:-}" ]; then
+  echo "dc_check.sh: PDK_ROOT is not set, so the kit's models cannot be found" >&2
+  exit 1
+fi
+models=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+if [ ! -f "$models" ]; then
+  echo "dc_check.sh: the kit's model library $models does not exist, check PDK_ROOT" >&2
+  exit 1
+fi
+
+# start the run folder
 run=${OTPOLE_DC_RUN:-/tmp/extract-runs/dc_check}
 mkdir -p "$run"
 deck=$run/dc_check.sp
@@ -20,7 +34,7 @@ deck=$run/dc_check.sp
 # write the rails and the swept input
 {
   echo "* DC check of extracted netlists"
-  echo ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
+  echo ".lib $models tt"
   echo "vhigh high 0 1.8"
   echo "vlow low 0 0"
   echo "va a 0 0"

@@ -5,7 +5,10 @@
 #
 # Writes OUTDIR/CELL.spice and OUTDIR/CELL.lvs.txt, with Magic's own files under OUTDIR/work/CELL.
 # Exits non-zero unless netgen reports a match and the netlist passes the supply-path rule.
-# otpole-netlist is taken from $OTPOLE_NETLIST, then from PATH, then from build/bin and build/src/extract.
+# otpole-netlist is taken from $OTPOLE_NETLIST, then from PATH, then from build/cmake/src/extract,
+# build/bin and build/src/extract.
+# otpole, which checks and writes the stamp OUTDIR/CELL.stamp, is taken from $OTPOLE, then from PATH,
+# then from build/cmake. A cell whose stamp holds is not extracted again.
 set -euo pipefail
 
 if [ $# -ne 2 ]; then
@@ -38,7 +41,8 @@ esac
 
 # find the netlist tool
 tool=${OTPOLE_NETLIST:-$(command -v otpole-netlist || true)}
-for built in "$root/build/bin/otpole-netlist" "$root/build/src/extract/otpole-netlist"; do
+for built in "$root/build/cmake/src/extract/otpole-netlist" "$root/build/bin/otpole-netlist" \
+  "$root/build/src/extract/otpole-netlist"; do
   if [ -z "$tool" ] && [ -x "$built" ]; then
     tool=$built
   fi
@@ -54,12 +58,46 @@ for file in "$layout" "$cdl" "$magicrc"; do
   fi
 done
 
-# start from an empty work folder and no old results
+# find otpole for the stamp
+otpole=${OTPOLE:-$(command -v otpole || true)}
+if [ -z "$otpole" ] && [ -x "$root/build/cmake/otpole" ]; then
+  otpole=$root/build/cmake/otpole
+fi
+if [ -z "$otpole" ] || [ ! -x "$otpole" ]; then
+  echo "extract.sh: otpole not found; set OTPOLE" >&2
+  exit 1
+fi
+
+# reuse the netlist while every input holds the same content
+# The kit's files are dated 1970 here, so the stamp compares content, not times. Magic's result also
+# moves with the kit's path, so PDK_ROOT is an input too.
 mkdir -p "$outdir"
 outdir=$(cd "$outdir" && pwd)
+stamp=$outdir/$cell.stamp
+magicVersion=$(magic --version 2>&1 || true)
+netgenVersion=$(echo quit | netgen -batch 2>&1 | head -n 1 || true)
+inputs=(--file "$layout" --file "$cdl" --file "$magicrc" --file "$pdk/sky130A/libs.tech/magic/sky130A.tech"
+  --file "$pdk/sky130A/libs.tech/netgen/sky130A_setup.tcl" --file "$here/extract.sh" --file "$here/extract.tcl"
+  --file "$here/lvs.tcl" --file "$here/lvs_setup.tcl" --file "$tool" --text "cell=$cell" --text "PDK_ROOT=$pdk"
+  --text "magic=$magicVersion" --text "netgen=$netgenVersion")
+status=0
+"$otpole" stamp check "$stamp" --title "the extraction of $cell" "${inputs[@]}" || status=$?
+case $status in
+  0)
+    echo "extract.sh: reusing $outdir/$cell.spice"
+    exit 0
+    ;;
+  1) ;;
+  *)
+    echo "extract.sh: cannot check the stamp of $cell" >&2
+    exit 1
+    ;;
+esac
+
+# start from an empty work folder and no old results
 work=$outdir/work/$cell
 rm -rf "$work"
-rm -f "$outdir/$cell.spice" "$outdir/$cell.lvs.txt"
+rm -f "$stamp" "$outdir/$cell.spice" "$outdir/$cell.lvs.txt"
 mkdir -p "$work"
 
 # copy the tech file without the device part of source and drain resistance
@@ -138,3 +176,7 @@ if ! cmp -s "$work/first/$cell.spice" "$work/again/$cell.spice"; then
   exit 1
 fi
 cp "$work/first/$cell.spice" "$outdir/$cell.spice"
+
+# stamp the inputs and outputs
+"$otpole" stamp write "$stamp" --title "the extraction of $cell" "${inputs[@]}" --output "$outdir/$cell.spice" \
+  --output "$outdir/$cell.lvs.txt"

@@ -5,6 +5,10 @@
 #include "common/Failure.hh"
 
 #include <cctype>
+#include <cerrno>
+#include <climits>
+#include <cmath>
+#include <cstdlib>
 
 namespace otpole {
 
@@ -29,6 +33,51 @@ std::string optionValue(int argc, char **argv, int &index, const std::string &us
   if (index + 1 >= argc)
     throw Failure(std::string(argv[index]) + " needs a value; usage: " + usage);
   return argv[++index];
+}
+
+bool asksForHelp(int argc, char **argv)
+{
+  for (int k = 1; k < argc; ++k)
+    if (std::string(argv[k]) == "--help" || std::string(argv[k]) == "-h")
+      return true;
+  return false;
+}
+
+int wholeNumberOption(const std::string &text, const std::string &option, int least)
+{
+  // read every character, so that 2x or 1.5 is refused rather than cut
+  const char *start = text.c_str();
+  char *end = nullptr;
+  errno = 0;
+  long value = std::strtol(start, &end, 10);
+  bool whole = !text.empty() && !std::isspace(static_cast<unsigned char>(text[0])) && *end == '\0' && errno == 0
+      && value >= INT_MIN && value <= INT_MAX;
+  if (!whole)
+    throw Failure(option + " needs a whole number, not '" + text + "'");
+  if (value < least)
+    throw Failure(option + " must be at least " + std::to_string(least) + ", not " + text);
+  return int(value);
+}
+
+double realNumberOption(const std::string &text, const std::string &option)
+{
+  // refuse anything but digits, signs, a point and an exponent, so that inf, nan and hex are refused too
+  bool plain = !text.empty() && text.find_first_not_of("0123456789+-.eE") == std::string::npos;
+  const char *start = text.c_str();
+  char *end = nullptr;
+  errno = 0;
+  double value = plain ? std::strtod(start, &end) : 0.0;
+  if (!plain || end == start || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+    throw Failure(option + " needs a number, not '" + text + "'");
+  return value;
+}
+
+double positiveNumberOption(const std::string &text, const std::string &option)
+{
+  double value = realNumberOption(text, option);
+  if (!(value > 0.0))
+    throw Failure(option + " must be above 0, not " + text);
+  return value;
 }
 
 }  // namespace otpole

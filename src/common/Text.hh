@@ -16,4 +16,18 @@ std::string trimmed(const std::string &text);
 // the option and the usage when the command line ends first.
 std::string optionValue(int argc, char **argv, int &index, const std::string &usage);
 
+// True when the command line asks for help with --help or -h.
+bool asksForHelp(int argc, char **argv);
+
+// The whole number that an option's text gives, at least the least allowed. Throws Failure naming
+// the option when the text is not a whole number or is below the least.
+int wholeNumberOption(const std::string &text, const std::string &option, int least);
+
+// The finite number that an option's text gives, such as 25 or -40 or 1.5e-3. Throws Failure naming
+// the option and the text when the text is anything else.
+double realNumberOption(const std::string &text, const std::string &option);
+
+// The same for a number that must be above zero.
+double positiveNumberOption(const std::string &text, const std::string &option);
+
 }  // namespace otpole

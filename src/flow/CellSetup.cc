@@ -4,9 +4,11 @@
 
 #include "common/Failure.hh"
 #include "measure/DeckTemplate.hh"
+#include "solver/Deck.hh"
 
 #include <cstdlib>
 #include <filesystem>
+#include <set>
 
 namespace otpole {
 
@@ -68,6 +70,25 @@ std::string modelLibraryPath()
   if (!std::filesystem::exists(path))
     throw Failure("the model library is missing: " + path);
   return path;
+}
+
+std::vector<Geometry> cellGeometries(const FlowPaths &paths, const CellDescription &cell)
+{
+  // instantiate the cell once, since the reader flattens only what a deck uses
+  std::string path = absolute(paths.netlists + "/" + cell.fullName() + ".spice");
+  if (!std::filesystem::exists(path))
+    throw Failure("the extracted netlist is missing: " + path);
+  std::string text = "* geometries of " + cell.fullName() + "\n.include " + path + "\nxcell";
+  for (const auto &port : cell.ports)
+    text += " " + port;
+  text += " " + cell.fullName() + "\n.end\n";
+
+  // collect each geometry once
+  Deck netlist = parseDeckText(text, "geometries", ".");
+  std::set<Geometry> geometries;
+  for (const auto &geometry : netlist.geometries())
+    geometries.insert(geometry);
+  return {geometries.begin(), geometries.end()};
 }
 
 const KitTable &CellSetup::grid(const std::string &relatedPin, Edge outputEdge) const

@@ -5,6 +5,7 @@
 #include "arcs/ArcGenerator.hh"
 #include "arcs/CellDescription.hh"
 #include "arcs/Corner.hh"
+#include "common/DeviceModel.hh"
 #include "liberty/KitHeader.hh"
 #include "measure/IsolationDecks.hh"
 #include "measure/Measurements.hh"
@@ -64,5 +65,9 @@ CellSetup loadCellSetup(const FlowPaths &paths, const std::string &corner, const
 
 // The kit's combined model library under $PDK_ROOT.
 std::string modelLibraryPath();
+
+// Every transistor geometry of the cell's extracted netlist, sorted. Throws Failure when the
+// netlist is missing or does not read.
+std::vector<Geometry> cellGeometries(const FlowPaths &paths, const CellDescription &cell);
 
 }  // namespace otpole

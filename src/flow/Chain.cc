@@ -23,6 +23,7 @@
 #include <filesystem>
 #include <fstream>
 #include <future>
+#include <iostream>
 #include <sstream>
 #include <thread>
 
@@ -453,20 +454,18 @@ ChainOptions parseChainOptions(int argc, char **argv, const char *usage)
     if (word == "--corner")
       options.corner = optionValue(argc, argv, k, usage);
     else if (word == "--workers")
-      options.workers = std::stoi(optionValue(argc, argv, k, usage));
+      options.workers = wholeNumberOption(optionValue(argc, argv, k, usage), "--workers", 1);
     else if (word == "--runs")
       options.paths.runs = optionValue(argc, argv, k, usage);
     else if (word == "--tables")
       options.paths.tables = optionValue(argc, argv, k, usage);
     else if (word == "--slew")
-      options.slew = std::stod(optionValue(argc, argv, k, usage)) * 1e-9;
+      options.slew = positiveNumberOption(optionValue(argc, argv, k, usage), "--slew") * 1e-9;
     else
       throw Failure("unknown option " + word + "; usage: " + usage);
   }
   if (options.corner.empty())
     throw Failure(std::string("a corner is needed; usage: ") + usage);
-  if (options.workers < 1)
-    throw Failure("--workers must be at least 1");
   return options;
 }
 
@@ -570,6 +569,10 @@ std::string paperNote()
 int chainMain(int argc, char **argv)
 {
   const char *usage = "otpole chain --corner NAME [--workers N] [--runs DIR] [--tables DIR] [--slew NS]";
+  if (asksForHelp(argc, argv)) {
+    std::cout << "usage: " << usage << "\n";
+    return 0;
+  }
   try {
     ChainOptions options = parseChainOptions(argc, argv, usage);
     const FlowPaths &paths = options.paths;

@@ -6,6 +6,7 @@ namespace otpole {
 
 int sweepMain(int argc, char **argv);
 int characteriseMain(int argc, char **argv);
+int supportedMain(int argc, char **argv);
 int validateMain(int argc, char **argv);
 int simulateMain(int argc, char **argv);
 

@@ -3,6 +3,7 @@
 #include "flow/Pending.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 
 #include <fstream>
 #include <iostream>
@@ -86,10 +87,52 @@ std::vector<PendingRow> accuracyRows(const std::vector<PendingRow> &rows)
   return found;
 }
 
+bool keyMatches(const std::string &pattern, const std::string &text)
+{
+  // match greedily, going back to the last star on a miss
+  std::size_t p = 0, t = 0, star = std::string::npos, resume = 0;
+  while (t < text.size()) {
+    if (p < pattern.size() && pattern[p] == '*') {
+      star = p++;
+      resume = t;
+    } else if (p < pattern.size() && pattern[p] == text[t]) {
+      ++p;
+      ++t;
+    } else if (star != std::string::npos) {
+      p = star + 1;
+      t = ++resume;
+    } else {
+      return false;
+    }
+  }
+  while (p < pattern.size() && pattern[p] == '*')
+    ++p;
+  return p == pattern.size();
+}
+
+std::vector<PendingRow> absentRows(const std::vector<PendingRow> &rows, const std::string &configuration,
+                                   const std::string &corner, const std::string &cell)
+{
+  std::vector<PendingRow> found;
+  for (const auto &row : rows) {
+    auto parts = splitKey(row.key);
+    if (parts.size() != 3 || parts[1] != "liberty" || !keyMatches(parts[0], configuration))
+      continue;
+    if (keyMatches(parts[2], cell + "/" + corner + "/present") || keyMatches(parts[2], corner + "/present"))
+      found.push_back(row);
+  }
+  return found;
+}
+
 int pendingMain(int argc, char **argv)
 {
+  const char *usage = "otpole pending FILE";
+  if (asksForHelp(argc, argv)) {
+    std::cout << "usage: " << usage << "\n";
+    return 0;
+  }
   if (argc != 2) {
-    std::cerr << "usage: otpole pending FILE\n";
+    std::cerr << "usage: " << usage << "\n";
     return 2;
   }
   try {

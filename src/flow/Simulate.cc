@@ -4,6 +4,7 @@
 
 #include "arcs/Corner.hh"
 #include "common/Failure.hh"
+#include "common/Text.hh"
 #include "flow/CellSetup.hh"
 #include "solver/Deck.hh"
 #include "solver/Transient.hh"
@@ -19,6 +20,10 @@ namespace otpole {
 int simulateMain(int argc, char **argv)
 {
   const char *usage = "otpole simulate DECK --corner NAME [--node NODE]...";
+  if (asksForHelp(argc, argv)) {
+    std::cout << "usage: " << usage << "\n";
+    return 0;
+  }
   try {
     std::string deckPath, cornerName;
     std::vector<std::string> nodes;
@@ -60,6 +65,9 @@ int simulateMain(int argc, char **argv)
     return 0;
   } catch (const Failure &failure) {
     std::cerr << "simulate: " << failure.what() << "\n";
+    return 1;
+  } catch (const std::exception &error) {
+    std::cerr << "simulate: " << error.what() << "\n";
     return 1;
   }
 }

@@ -3,6 +3,7 @@
 #include "liberty/LibertyWriter.hh"
 
 #include "common/Failure.hh"
+#include "liberty/LibertyParser.hh"
 
 #include <cmath>
 #include <cstdio>
@@ -270,14 +271,35 @@ public:
 
   void write()
   {
+    TableShapes shapes;
+    for (const CellModel &cell : library_.cells)
+      shapes.add(cell);
+    writeOpening(shapes);
+    for (const CellModel &cell : library_.cells)
+      writeCell(cell);
+    writeClosing();
+  }
+
+  // Write the header and the templates of the shapes, leaving the library group open at depth 1.
+  void writeOpening(const TableShapes &shapes)
+  {
     line("library (\"" + library_.name + "\") {");
     ++depth_;
     writeHeader();
-    writeTemplates();
-    for (const CellModel &cell : library_.cells)
-      writeCell(cell);
+    writeTemplates(shapes);
+  }
+
+  void writeClosing()
+  {
     --depth_;
     line("}");
+  }
+
+  // Write one cell's group at the depth of a library's cells.
+  void writeCellGroup(const CellModel &cell)
+  {
+    depth_ = 1;
+    writeCell(cell);
   }
 
 private:
@@ -370,34 +392,16 @@ private:
     quoted("default_operating_conditions", conditions.name);
   }
 
-  void writeTemplates()
+  void writeTemplates(const TableShapes &shapes)
   {
-    // gather every table shape in use
-    std::set<std::pair<std::size_t, std::size_t>> delayShapes;
-    std::set<std::pair<std::size_t, std::size_t>> powerShapes;
-    std::set<std::size_t> inputShapes;
-    for (const CellModel &cell : library_.cells) {
-      for (const PinModel &pin : cell.pins) {
-        for (const TimingArcModel &arc : pin.timing)
-          for (const LookupTable *table : {&arc.cellRise, &arc.cellFall, &arc.riseTransition, &arc.fallTransition})
-            delayShapes.insert({table->index1.size(), table->index2.size()});
-        for (const OutputPowerModel &power : pin.outputPower)
-          for (const LookupTable *table : {&power.risePower, &power.fallPower})
-            powerShapes.insert({table->index1.size(), table->index2.size()});
-        for (const InputPowerModel &power : pin.inputPower)
-          for (const SlewTable *table : {&power.risePower, &power.fallPower})
-            inputShapes.insert(table->slews.size());
-      }
-    }
-
     // write one template a shape, with placeholder indices that every table overrides
-    for (const auto &shape : delayShapes)
+    for (const auto &shape : shapes.delay)
       writeTemplate("lu_table_template", shapeName("delay_template", shape.first, shape.second),
                     {"input_net_transition", "total_output_net_capacitance"}, {shape.first, shape.second});
-    for (const auto &shape : powerShapes)
+    for (const auto &shape : shapes.power)
       writeTemplate("power_lut_template", shapeName("power_template", shape.first, shape.second),
                     {"input_transition_time", "total_output_net_capacitance"}, {shape.first, shape.second});
-    for (std::size_t size : inputShapes)
+    for (std::size_t size : shapes.input)
       writeTemplate("power_lut_template", shapeName("power_template", size), {"input_transition_time"}, {size});
 
     // write the driver waveform on its own template
@@ -595,6 +599,28 @@ private:
 
 }  // namespace
 
+void TableShapes::add(const CellModel &cell)
+{
+  for (const PinModel &pin : cell.pins) {
+    for (const TimingArcModel &arc : pin.timing)
+      for (const LookupTable *table : {&arc.cellRise, &arc.cellFall, &arc.riseTransition, &arc.fallTransition})
+        delay.insert({table->index1.size(), table->index2.size()});
+    for (const OutputPowerModel &power : pin.outputPower)
+      for (const LookupTable *table : {&power.risePower, &power.fallPower})
+        this->power.insert({table->index1.size(), table->index2.size()});
+    for (const InputPowerModel &power : pin.inputPower)
+      for (const SlewTable *table : {&power.risePower, &power.fallPower})
+        input.insert(table->slews.size());
+  }
+}
+
+void TableShapes::add(const TableShapes &other)
+{
+  delay.insert(other.delay.begin(), other.delay.end());
+  power.insert(other.power.begin(), other.power.end());
+  input.insert(other.input.begin(), other.input.end());
+}
+
 std::string libertyNumber(double value)
 {
   if (!std::isfinite(value))
@@ -687,6 +713,120 @@ void writeLibertyFile(const LibraryModel &library, const std::string &path)
   file.close();
   if (!file)
     throw Failure("liberty writer: cannot write " + path);
+}
+
+LibertyEntry libertyEntry(const LibraryModel &library, const CellModel &cell)
+{
+  // check the cell in the library's context
+  LibraryModel alone = library;
+  alone.cells = {cell};
+  checkLibrary(alone);
+
+  // write its group and note its shapes
+  LibertyEntry entry;
+  entry.cell = cell.name;
+  std::ostringstream text;
+  Writer(alone, text).writeCellGroup(cell);
+  entry.text = text.str();
+  entry.shapes.add(cell);
+  return entry;
+}
+
+void writeLibertyEntries(const LibraryModel &library, const std::vector<LibertyEntry> &entries, std::ostream &out)
+{
+  // check the header and that no cell comes twice
+  LibraryModel header = library;
+  header.cells.clear();
+  checkLibrary(header);
+  TableShapes shapes;
+  std::set<std::string> names;
+  for (const LibertyEntry &entry : entries) {
+    if (!names.insert(entry.cell).second)
+      throw Failure("liberty writer: cell " + entry.cell + " is stated twice");
+    shapes.add(entry.shapes);
+  }
+
+  // write the whole text and read it back before it goes out
+  std::ostringstream text;
+  Writer writer(header, text);
+  writer.writeOpening(shapes);
+  for (const LibertyEntry &entry : entries)
+    text << entry.text;
+  writer.writeClosing();
+  parseLibertyText(text.str());
+  out << text.str();
+  if (!out)
+    throw Failure("liberty writer: the output stream failed");
+}
+
+void writeLibertyEntryFile(const LibertyEntry &entry, const std::string &path)
+{
+  std::ofstream file(path, std::ios::binary);
+  file << "otpole library entry " << entry.cell << "\n";
+  for (const auto &shape : entry.shapes.delay)
+    file << "delay " << shape.first << " " << shape.second << "\n";
+  for (const auto &shape : entry.shapes.power)
+    file << "power " << shape.first << " " << shape.second << "\n";
+  for (std::size_t size : entry.shapes.input)
+    file << "input " << size << "\n";
+  file << "group\n" << entry.text;
+  file.close();
+  if (!file)
+    throw Failure("liberty writer: cannot write " + path);
+}
+
+LibertyEntry readLibertyEntryFile(const std::string &path)
+{
+  std::ifstream file(path, std::ios::binary);
+  if (!file)
+    throw Failure(path + ": cannot open the library entry");
+
+  // read the cell's name
+  LibertyEntry entry;
+  std::string line;
+  const std::string title = "otpole library entry ";
+  if (!std::getline(file, line) || line.compare(0, title.size(), title) != 0 || line.size() == title.size())
+    throw Failure(path + ": not an otpole library entry");
+  entry.cell = line.substr(title.size());
+
+  // read the shapes up to the group
+  int number = 1;
+  bool group = false;
+  while (!group && std::getline(file, line)) {
+    ++number;
+    std::istringstream words(line);
+    std::string kind;
+    std::size_t rows = 0, columns = 0;
+    words >> kind;
+    bool read = false;
+    if (kind == "group")
+      group = read = true;
+    else if (kind == "delay" || kind == "power")
+      read = bool(words >> rows >> columns) && rows > 0 && columns > 0;
+    else if (kind == "input")
+      read = bool(words >> rows) && rows > 0;
+    std::string rest;
+    if (!read || (words >> rest))
+      throw Failure(path + ":" + std::to_string(number) + ": cannot read '" + line + "'");
+    if (kind == "delay")
+      entry.shapes.delay.insert({rows, columns});
+    else if (kind == "power")
+      entry.shapes.power.insert({rows, columns});
+    else if (kind == "input")
+      entry.shapes.input.insert(rows);
+  }
+  if (!group)
+    throw Failure(path + ": the entry has no cell group");
+
+  // take the group and check that it is one cell of that name
+  std::ostringstream text;
+  text << file.rdbuf();
+  entry.text = text.str();
+  LibertyGroup library = parseLibertyText("library (entry) {\n" + entry.text + "}\n");
+  auto cells = library.children("cell");
+  if (cells.size() != 1 || library.groups.size() != 1 || cells.front()->name() != entry.cell)
+    throw Failure(path + ": the entry does not hold exactly the cell " + entry.cell);
+  return entry;
 }
 
 }  // namespace otpole

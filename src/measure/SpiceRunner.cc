@@ -14,6 +14,7 @@
 #include <cstring>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <mutex>
 #include <sstream>
 #include <thread>
@@ -67,6 +68,39 @@ std::vector<std::string> spiceErrorLines(const std::string &text)
       lines.push_back(line.substr(first == std::string::npos ? 0 : first));
   }
   return lines;
+}
+
+std::string spiceVersion(const std::string &program)
+{
+  static std::mutex mutex;
+  static std::map<std::string, std::string> versions;
+  std::lock_guard<std::mutex> lock(mutex);
+  auto found = versions.find(program);
+  if (found != versions.end())
+    return found->second;
+
+  // run ngspice -v into a file of this process
+  namespace fs = std::filesystem;
+  std::string output = (fs::temp_directory_path() / ("otpole_ngspice_version." + std::to_string(::getpid()))).string();
+  ProgramCall call;
+  call.executable = findProgram(program);
+  call.arguments = {program, "-v"};
+  call.output = output;
+  ProgramRun run = runProgram(call, "ngspice version");
+  std::ifstream in(output);
+  std::string text, line;
+  while (std::getline(in, line))
+    if (line.find("ngspice-") != std::string::npos || lowerCase(line).find("compiled") != std::string::npos
+        || lowerCase(line).find("creation date") != std::string::npos)
+      text += trimmed(line) + "\n";
+  std::error_code ignored;
+  fs::remove(output, ignored);
+
+  // keep only an answer that names the version
+  if (!run.succeeded() || text.find("ngspice-") == std::string::npos)
+    throw Failure(program + " -v gave no version (" + run.how() + ")");
+  versions[program] = text;
+  return text;
 }
 
 SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, const std::string &program,

@@ -38,6 +38,11 @@ SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, con
 std::vector<SpiceRun> runSpiceJobs(const std::vector<SpiceJob> &jobs, int parallel,
                                    const std::string &program = "ngspice");
 
+// The line in which `ngspice -v` gives its version and build, such as "** ngspice-45 : Circuit level
+// simulation program" followed by its build lines, run once a process. Throws Failure when ngspice
+// cannot be run or prints no version.
+std::string spiceVersion(const std::string &program = "ngspice");
+
 // The lines of an ngspice log or output that report an error: a line that begins with "error",
 // and lines that say a simulation was interrupted or aborted or that its timestep became too small.
 std::vector<std::string> spiceErrorLines(const std::string &text);

@@ -63,6 +63,10 @@ ReportOptions parseOptions(int argc, char **argv)
 
 int reportMain(int argc, char **argv)
 {
+  if (asksForHelp(argc, argv)) {
+    std::cout << "usage: " << usage << "\n";
+    return 0;
+  }
   try {
     ReportOptions options = parseOptions(argc, argv);
 

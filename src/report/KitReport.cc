@@ -5,7 +5,7 @@
 #include "common/Failure.hh"
 #include "common/Text.hh"
 #include "liberty/LibertyParser.hh"
-#include "report/Sha256.hh"
+#include "common/Sha256.hh"
 
 #include <algorithm>
 #include <cmath>

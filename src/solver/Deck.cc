@@ -280,6 +280,11 @@ void Reader::readDotCard(const Line &line, const std::vector<Token> &tokens, con
     std::stringstream text;
     text << file.rdbuf();
     readText(text.str(), path.string(), path.parent_path(), depth + 1, false);
+
+    // refuse a subcircuit that the included file leaves open
+    // Name the included file here, since the including deck's next card would be blamed otherwise.
+    if (current_ != &top_)
+      fail(current_->where, ".subckt " + current_->name + " has no .ends before the end of the file");
     ended_ = false;
     return;
   }

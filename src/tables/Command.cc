@@ -3,11 +3,13 @@
 #include "tables/Command.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 #include "tables/AccuracyStudy.hh"
 #include "tables/TableBuilder.hh"
 
 #include <cstdio>
 #include <cstdlib>
+#include <iostream>
 #include <map>
 #include <string>
 #include <vector>
@@ -51,27 +53,24 @@ Arguments parseArguments(int argc, char **argv, const std::vector<std::string> &
   return arguments;
 }
 
-double numberOption(const Arguments &arguments, const std::string &name)
+// Report a bad number as bad usage, which exits with 2.
+double numberOption(const Arguments &arguments, const std::string &name, bool positive = false)
 {
   const std::string &text = arguments.options.at(name);
-  std::size_t used = 0;
-  double value = 0.0;
   try {
-    value = std::stod(text, &used);
-  } catch (const std::exception &) {
-    used = 0;
+    return positive ? positiveNumberOption(text, "--" + name) : realNumberOption(text, "--" + name);
+  } catch (const Failure &failure) {
+    throw std::invalid_argument(failure.what());
   }
-  if (used == 0 || used != text.size())
-    throw std::invalid_argument("--" + name + " needs a number, not '" + text + "'");
-  return value;
 }
 
 int countOption(const Arguments &arguments, const std::string &name)
 {
-  double value = numberOption(arguments, name);
-  if (value < 1 || value != double(long(value)))
-    throw std::invalid_argument("--" + name + " needs a positive whole number");
-  return int(value);
+  try {
+    return wholeNumberOption(arguments.options.at(name), "--" + name, 1);
+  } catch (const Failure &failure) {
+    throw std::invalid_argument(failure.what());
+  }
 }
 
 // Library from --library, or the combined library under PDK_ROOT.
@@ -93,13 +92,15 @@ std::vector<Geometry> geometryList(const Arguments &arguments)
   return geometries;
 }
 
-void usage(const char *command, const std::string &problem)
+const char *const tablesUsage = "otpole tables --corner NAME --process tt|ss|ff --temp C --workers N --out DIR "
+                                "[--library PATH] [--step V] [--keep-raw] MODEL:W:L[:NF]...";
+const char *const studyUsage = "otpole tables-study --corner NAME --process tt|ss|ff --temp C --workers N --out DIR "
+                               "[--library PATH] [--samples N] [--seed N] MODEL:W:L[:NF]...";
+
+void usage(const char *command, const char *line, const std::string &problem)
 {
   std::fprintf(stderr, "%s: %s\n", command, problem.c_str());
-  std::fprintf(stderr,
-               "usage: %s --corner NAME --process tt|ss|ff --temp C --workers N --out DIR [--library PATH] "
-               "[options] MODEL:W:L[:NF]...\n",
-               command);
+  std::fprintf(stderr, "usage: %s\n", line);
 }
 
 }  // namespace
@@ -107,6 +108,10 @@ void usage(const char *command, const std::string &problem)
 int tablesMain(int argc, char **argv)
 {
   const char *command = argc > 0 ? argv[0] : "tables";
+  if (asksForHelp(argc, argv)) {
+    std::cout << "usage: " << tablesUsage << "\n";
+    return 0;
+  }
   try {
     Arguments arguments = parseArguments(argc, argv, {"corner", "process", "temp", "workers", "out", "library", "step"});
     TableBuildRequest request;
@@ -115,17 +120,17 @@ int tablesMain(int argc, char **argv)
     request.workers = countOption(arguments, "workers");
     request.folder = arguments.options["out"];
     if (arguments.options.count("step"))
-      request.step = numberOption(arguments, "step");
+      request.step = numberOption(arguments, "step", true);
     request.keepRawFiles = arguments.keepRaw;
     request.geometries = geometryList(arguments);
     request.library = libraryPath(arguments);
     buildTables(request);
     return 0;
   } catch (const std::invalid_argument &problem) {
-    usage(command, problem.what());
+    usage(command, tablesUsage, problem.what());
     return 2;
-  } catch (const Failure &failure) {
-    std::fprintf(stderr, "%s failed: %s\n", command, failure.what());
+  } catch (const std::exception &error) {
+    std::fprintf(stderr, "%s failed: %s\n", command, error.what());
     return 1;
   }
 }
@@ -133,6 +138,10 @@ int tablesMain(int argc, char **argv)
 int tablesStudyMain(int argc, char **argv)
 {
   const char *command = argc > 0 ? argv[0] : "tables-study";
+  if (asksForHelp(argc, argv)) {
+    std::cout << "usage: " << studyUsage << "\n";
+    return 0;
+  }
   try {
     Arguments arguments =
         parseArguments(argc, argv, {"corner", "process", "temp", "workers", "out", "library", "samples", "seed"});
@@ -150,10 +159,10 @@ int tablesStudyMain(int argc, char **argv)
     runAccuracyStudy(request);
     return 0;
   } catch (const std::invalid_argument &problem) {
-    usage(command, problem.what());
+    usage(command, studyUsage, problem.what());
     return 2;
-  } catch (const Failure &failure) {
-    std::fprintf(stderr, "%s failed: %s\n", command, failure.what());
+  } catch (const std::exception &error) {
+    std::fprintf(stderr, "%s failed: %s\n", command, error.what());
     return 1;
   }
 }

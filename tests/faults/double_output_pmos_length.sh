@@ -21,6 +21,9 @@ awk '
 mv "$netlist.fault" "$netlist"
 
 # rerun the stages after extraction
+# The library is started afresh, so that it holds the faulted cell alone and sign-off simulates only
+# that cell, as it did before libraries kept the cells of earlier runs.
 echo "fault: sweeping the new geometry and characterising again"
-"$otpole" sweep --corner tt_025C_1v80 --workers 2 --cell "$cell" --reuse
+rm -rf build/lib/tt_025C_1v80
+"$otpole" sweep --corner tt_025C_1v80 --workers 2 --cell "$cell"
 "$otpole" characterise --corner tt_025C_1v80 --workers 2 --cell "$cell"

@@ -1,5 +1,6 @@
 * buffer_cell A rise, slew 0.1 ns, load 5 fF
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* DeckTest fills the .lib line below with the kit's model library under PDK_ROOT
+.lib {models} tt
 .include buffer_cell.spice
 .temp 25
 .options reltol=1e-4 abstol=1e-12 chgtol=1e-16 trtol=7

@@ -46,3 +46,44 @@ TEST(Pending, GarbledRowsFail)
   EXPECT_THROW(readPending(noCheck, "case"), Failure);
   EXPECT_THROW(readPendingFile("/nonexistent/pending"), Failure);
 }
+
+TEST(Pending, KeysMatchWithStars)
+{
+  std::printf("matching keys with and without stars\n");
+  EXPECT_TRUE(keyMatches("otpole", "otpole"));
+  EXPECT_FALSE(keyMatches("otpole", "otpole_shift"));
+  EXPECT_FALSE(keyMatches("otpole_shift", "otpole"));
+  EXPECT_TRUE(keyMatches("otpole*", "otpole_shift"));
+  EXPECT_TRUE(keyMatches("*/present", "ss_100C_1v60/present"));
+  EXPECT_TRUE(keyMatches("sky130_fd_sc_hd__*/tt_025C_1v80/present", "sky130_fd_sc_hd__lpflow_isobufsrc_8/tt_025C_1v80/present"));
+  EXPECT_FALSE(keyMatches("sky130_fd_sc_hd__*/tt_025C_1v80/present", "sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_100C_1v60/present"));
+  EXPECT_TRUE(keyMatches("*", ""));
+  EXPECT_FALSE(keyMatches("a*b", "acb_"));
+  EXPECT_TRUE(keyMatches("a*b*c", "aXbYbZc"));
+}
+
+TEST(Pending, AbsentRowsNameTheCellOrTheCorner)
+{
+  std::printf("finding the rows that keep a cell or a corner out of the library\n");
+  std::istringstream in(
+      "otpole:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_8/tt_025C_1v80/present  not built\n"
+      "otpole:liberty:ss_100C_1v60/present  corner not characterised\n"
+      "otpole_shift:liberty:tt_025C_1v80_in1v20/present  corner not characterised\n"
+      "otpole:faults:enable_polarity  a fault row names no cell\n"
+      "spec:hdll-twins  not built\n");
+  auto rows = readPending(in, "case");
+  const std::string cell = "sky130_fd_sc_hd__lpflow_isobufsrc_8";
+  const std::string other = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
+
+  // find the cell's row at its corner only
+  auto found = absentRows(rows, "otpole", "tt_025C_1v80", cell);
+  ASSERT_EQ(found.size(), 1u);
+  EXPECT_EQ(found[0].line, 1);
+  EXPECT_TRUE(absentRows(rows, "otpole", "tt_025C_1v80", other).empty());
+  EXPECT_TRUE(absentRows(rows, "otpole", "ff_n40C_1v95", cell).empty());
+
+  // find a corner's row for every cell, under its own configuration only
+  EXPECT_EQ(absentRows(rows, "otpole", "ss_100C_1v60", other).size(), 1u);
+  EXPECT_EQ(absentRows(rows, "otpole_shift", "tt_025C_1v80_in1v20", other).size(), 1u);
+  EXPECT_TRUE(absentRows(rows, "otpole", "tt_025C_1v80_in1v20", other).empty());
+}

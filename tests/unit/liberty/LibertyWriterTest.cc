@@ -11,7 +11,13 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iterator>
 #include <sstream>
+#include <string>
+#include <utility>
+#include <vector>
 
 using namespace otpole;
 using namespace otpole::testing;
@@ -340,4 +346,103 @@ TEST(LibertyWriter, NumberFormat)
   EXPECT_EQ(libertyNumber(1.8), "1.8");
   EXPECT_THROW(libertyNumber(NAN), Failure);
   EXPECT_THROW(libertyNumber(INFINITY), Failure);
+}
+
+namespace {
+
+// A folder of this test's own for entry files.
+std::string entryFolder(const std::string &name)
+{
+  std::string folder = ::testing::TempDir() + "otpole_entries_" + name;
+  std::filesystem::remove_all(folder);
+  std::filesystem::create_directories(folder);
+  return folder;
+}
+
+std::string fromEntries(const LibraryModel &library, const std::vector<LibertyEntry> &entries)
+{
+  std::ostringstream text;
+  writeLibertyEntries(library, entries, text);
+  return text.str();
+}
+
+}  // namespace
+
+TEST(LibertyEntries, LibraryFromEntriesEqualsTheWholeWrite)
+{
+  std::printf("writing each cell as an entry, keeping it in a file and writing the library from the files\n");
+  LibraryModel library = sampleLibrary();
+  LookupTable &refined = library.cells[0].pins[2].timing[0].cellRise;
+  refined.index1.insert(refined.index1.begin() + 1, 0.1e-9);
+  refined.values.insert(refined.values.begin() + 1, {1e-10, 2e-10, 3e-10});
+  std::string folder = entryFolder("whole");
+  std::vector<LibertyEntry> entries;
+  for (const CellModel &cell : library.cells) {
+    std::string path = folder + "/" + cell.name + ".entry";
+    writeLibertyEntryFile(libertyEntry(library, cell), path);
+    entries.push_back(readLibertyEntryFile(path));
+  }
+  EXPECT_EQ(fromEntries(library, entries), written(library));
+
+  // keep one cell's templates only where that cell alone is written
+  LibraryModel alone = library;
+  alone.cells = {library.cells[1]};
+  EXPECT_EQ(fromEntries(library, {entries[1]}), written(alone));
+  EXPECT_EQ(fromEntries(library, {entries[1]}).find("delay_template_4x3"), std::string::npos);
+}
+
+TEST(LibertyEntries, EntryIsCheckedAsTheLibraryIs)
+{
+  std::printf("making entries of broken cells\n");
+  LibraryModel library = sampleLibrary();
+  CellModel broken = library.cells[0];
+  broken.pins[2].timing[0].cellRise.values[1][2] = NAN;
+  EXPECT_THROW(libertyEntry(library, broken), Failure);
+  CellModel unknownRail = library.cells[0];
+  unknownRail.pgPins[0].voltageName = "VDDIO";
+  EXPECT_THROW(libertyEntry(library, unknownRail), Failure);
+}
+
+TEST(LibertyEntries, RepeatedCellIsRefused)
+{
+  LibraryModel library = sampleLibrary();
+  LibertyEntry entry = libertyEntry(library, library.cells[0]);
+  std::ostringstream text;
+  EXPECT_THROW(writeLibertyEntries(library, {entry, entry}, text), Failure);
+  EXPECT_TRUE(text.str().empty());
+}
+
+TEST(LibertyEntries, GarbledEntryFilesFail)
+{
+  std::printf("reading garbled entry files\n");
+  LibraryModel library = sampleLibrary();
+  std::string folder = entryFolder("garbled");
+  std::string good = folder + "/good.entry";
+  writeLibertyEntryFile(libertyEntry(library, library.cells[0]), good);
+  std::string text;
+  {
+    std::ifstream in(good);
+    text.assign(std::istreambuf_iterator<char>(in), {});
+  }
+  std::string group = text.substr(text.find("group\n"));
+
+  // break the title, a shape line, the group and the cell's name
+  std::string otherCell = libertyEntry(library, library.cells[1]).text;
+  std::vector<std::pair<std::string, std::string>> cases = {
+      {"no title", text.substr(text.find('\n') + 1)},
+      {"a shape of no size", "otpole library entry otpole_sample_iso_1\ndelay 0 3\n" + group},
+      {"a shape with a word too many", "otpole library entry otpole_sample_iso_1\ninput 3 3\n" + group},
+      {"an unknown line", "otpole library entry otpole_sample_iso_1\ntemplate 3\n" + group},
+      {"no group", "otpole library entry otpole_sample_iso_1\ndelay 3 3\n"},
+      {"a group cut short", text.substr(0, text.size() - 8)},
+      {"another cell's group", "otpole library entry otpole_sample_iso_1\ngroup\n" + otherCell},
+      {"two cells", text + otherCell}};
+  for (const auto &[what, broken] : cases) {
+    std::printf("  %s\n", what.c_str());
+    std::string path = folder + "/broken.entry";
+    writeText(path, broken);
+    EXPECT_THROW(readLibertyEntryFile(path), Failure) << what;
+  }
+  EXPECT_THROW(readLibertyEntryFile(folder + "/absent.entry"), Failure);
+  EXPECT_NO_THROW(readLibertyEntryFile(good));
 }

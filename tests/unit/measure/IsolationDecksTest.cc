@@ -4,6 +4,7 @@
 #include "measure/DeckTemplate.hh"
 #include "measure/IsolationDecks.hh"
 
+#include "KitPaths.hh"
 #include "SkyThresholds.hh"
 
 #include <gtest/gtest.h>
@@ -16,8 +17,8 @@ namespace {
 
 DeckSetting setting()
 {
-  return {"sky130_fd_sc_hd__lpflow_inputiso1p_1", "A SLEEP VGND VNB VPB VPWR X", "/tmp/cell.spice",
-          "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice", "tt", 25.0, 1.8};
+  return {"sky130_fd_sc_hd__lpflow_inputiso1p_1", "A SLEEP VGND VNB VPB VPWR X", "/tmp/cell.spice", kitModelLibrary(),
+          "tt", 25.0, 1.8};
 }
 
 IsolationArcPoint sleepFall()

@@ -7,6 +7,7 @@
 #include "measure/SpiceOutput.hh"
 #include "measure/SpiceRunner.hh"
 
+#include "KitPaths.hh"
 #include "SkyThresholds.hh"
 
 #include <gtest/gtest.h>
@@ -27,14 +28,6 @@ using namespace otpole;
 namespace {
 
 const std::string cellName = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
-
-std::string pdkRoot()
-{
-  const char *root = std::getenv("PDK_ROOT");
-  if (!root || !*root)
-    throw Failure("PDK_ROOT is not set, so the kit decks cannot run");
-  return root;
-}
 
 std::string readText(const std::string &path)
 {
@@ -80,8 +73,7 @@ std::string kitNetlist()
 
 DeckSetting kitSetting()
 {
-  return {cellName, "A SLEEP VGND VNB VPB VPWR X", kitNetlist(),
-          pdkRoot() + "/sky130A/libs.tech/combined/sky130.lib.spice", "tt", 25.0, 1.8};
+  return {cellName, "A SLEEP VGND VNB VPB VPWR X", kitNetlist(), kitModelLibrary(), "tt", 25.0, 1.8};
 }
 
 // A straight ramp as the tt file's driver waveform gives it: full swing in slew / 0.6.

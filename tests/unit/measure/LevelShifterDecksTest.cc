@@ -5,6 +5,7 @@
 #include "measure/IsolationDecks.hh"
 #include "measure/LevelShifterDecks.hh"
 
+#include "KitPaths.hh"
 #include "SkyThresholds.hh"
 
 #include <gtest/gtest.h>
@@ -24,7 +25,7 @@ DeckSetting setting()
   setting.cell = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1";
   setting.ports = "A LOWLVPWR VGND VPB VPWR X";
   setting.netlist = "/tmp/cell.spice";
-  setting.models = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice";
+  setting.models = kitModelLibrary();
   setting.process = "tt";
   setting.temperature = 25.0;
   setting.vpwr = 1.8;

@@ -3,7 +3,7 @@
 #include "CaseFiles.hh"
 #include "report/Command.hh"
 #include "report/KitReport.hh"
-#include "report/Sha256.hh"
+#include "common/Sha256.hh"
 
 using namespace otpole;
 using namespace otpole::testing;

@@ -2,7 +2,7 @@
 
 #include "CaseFiles.hh"
 #include "report/Json.hh"
-#include "report/Sha256.hh"
+#include "common/Sha256.hh"
 
 #include <cmath>
 

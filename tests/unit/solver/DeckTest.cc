@@ -7,6 +7,9 @@
 
 #include <gtest/gtest.h>
 
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
 #include <string>
 
 using namespace otpole;
@@ -30,6 +33,25 @@ void expectFailure(const std::function<void()> &action, const std::vector<std::s
   }
 }
 
+// The kit's model library under PDK_ROOT. The reader records it and never opens it.
+std::string kitModelLibrary()
+{
+  const char *root = std::getenv("PDK_ROOT");
+  if (!root || !*root)
+    throw Failure("PDK_ROOT is not set, so the kit's model library has no path");
+  return std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+}
+
+std::string caseText(const std::string &path)
+{
+  std::ifstream file(path);
+  if (!file)
+    throw Failure("test: cannot read " + path);
+  std::ostringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
 const MosfetCard &mosfetNamed(const Deck &deck, const std::string &name)
 {
   for (const MosfetCard &card : deck.mosfets)
@@ -42,13 +64,20 @@ const MosfetCard &mosfetNamed(const Deck &deck, const std::string &name)
 
 TEST(Deck, ReadsTheCellDeck)
 {
-  std::cout << "reading " << cases << "/buffer_rise.spice" << std::endl;
-  Deck deck = parseDeck(cases + "/buffer_rise.spice");
+  // fill the kit's model library into the case
+  std::string path = cases + "/buffer_rise.spice";
+  std::cout << "reading " << path << std::endl;
+  std::string text = caseText(path);
+  std::string models = kitModelLibrary();
+  std::size_t placeholder = text.find("{models}");
+  ASSERT_NE(placeholder, std::string::npos) << path << " has no {models}";
+  text.replace(placeholder, std::string("{models}").size(), models);
+  Deck deck = parseDeckText(text, path, cases);
 
   // check the recorded cards
   EXPECT_EQ(deck.title, "* buffer_cell A rise, slew 0.1 ns, load 5 fF");
   ASSERT_EQ(deck.libraries.size(), 1u);
-  EXPECT_EQ(deck.libraries[0].path, "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice");
+  EXPECT_EQ(deck.libraries[0].path, models);
   EXPECT_EQ(deck.libraries[0].section, "tt");
   ASSERT_TRUE(deck.temperature.has_value());
   EXPECT_EQ(*deck.temperature, 25.0);
@@ -192,6 +221,34 @@ TEST(Deck, MissingIncludeFails)
   expectFailure([] { parseDeck(cases + "/missing_include.spice"); },
                 {"missing_include.spice:2", "no_such_netlist.spice"});
   expectFailure([] { parseDeck(cases + "/no_such_deck.spice"); }, {"no_such_deck.spice"});
+}
+
+TEST(Deck, IncludedNetlistCutBeforeEndsNamesTheNetlist)
+{
+  // include the cut netlist from a generated deck, as the flow does
+  std::string netlist = cases + "/buffer_cell_cut.spice";
+  std::string deck = "generated_rise.spice";
+  std::string text = "* buffer_cell A rise\n.include " + netlist
+      + "\nvvpwr VPWR 0 1.8\nxcell A VGND VNB VPB VPWR X buffer_cell\n.tran 1p 3n\n.end\n";
+  std::cout << "reading " << deck << ", which includes " << netlist << std::endl;
+
+  // expect the netlist and its .subckt line, never the deck
+  try {
+    parseDeckText(text, deck, cases);
+    ADD_FAILURE() << "no Failure thrown";
+  } catch (const Failure &failure) {
+    std::string message = failure.what();
+    std::cout << "failed as expected: " << message << std::endl;
+    EXPECT_EQ(message.rfind(netlist + ":3: ", 0), 0u) << message;
+    EXPECT_NE(message.find(".subckt buffer_cell has no .ends"), std::string::npos) << message;
+    EXPECT_NE(message.find("end of the file"), std::string::npos) << message;
+    EXPECT_EQ(message.find(deck), std::string::npos) << message;
+  }
+
+  // read the whole netlist in the same deck
+  std::string whole = text;
+  whole.replace(whole.find("buffer_cell_cut.spice"), std::string("buffer_cell_cut.spice").size(), "buffer_cell.spice");
+  EXPECT_EQ(parseDeckText(whole, deck, cases).mosfets.size(), 4u);
 }
 
 TEST(Deck, UndefinedSubcircuitFails)

@@ -1,13 +1,15 @@
 // SHA-256 digest
 
-#include "report/Sha256.hh"
+#include "common/Sha256.hh"
 
 #include "common/Failure.hh"
 
+#include <algorithm>
 #include <array>
 #include <cstdint>
+#include <cstring>
 #include <fstream>
-#include <sstream>
+#include <vector>
 
 namespace otpole {
 
@@ -72,31 +74,65 @@ void compress(std::array<std::uint32_t, 8> &state, const unsigned char *block)
 
 }  // namespace
 
-std::string sha256Hex(const std::string &bytes)
+Sha256::Sha256()
+    : state_{0x6a09e667, 0xbb67ae85, 0x3c6ef372, 0xa54ff53a, 0x510e527f, 0x9b05688c, 0x1f83d9ab, 0x5be0cd19}
 {
-  std::array<std::uint32_t, 8> state = {0x6a09e667, 0xbb67ae85, 0x3c6ef372, 0xa54ff53a,
-                                        0x510e527f, 0x9b05688c, 0x1f83d9ab, 0x5be0cd19};
+}
 
+void Sha256::add(const char *bytes, std::size_t count)
+{
+  length_ += count;
+
+  // fill a partial block first
+  if (held_ > 0) {
+    std::size_t taken = std::min(count, block_.size() - held_);
+    std::memcpy(block_.data() + held_, bytes, taken);
+    held_ += taken;
+    bytes += taken;
+    count -= taken;
+    if (held_ < block_.size())
+      return;
+    compress(state_, block_.data());
+    held_ = 0;
+  }
+
+  // compress whole blocks in place
+  for (; count >= block_.size(); bytes += block_.size(), count -= block_.size())
+    compress(state_, reinterpret_cast<const unsigned char *>(bytes));
+
+  // keep the rest
+  std::memcpy(block_.data(), bytes, count);
+  held_ = count;
+}
+
+std::string Sha256::hex()
+{
   // pad with a one bit, zeros and the length in bits
-  std::string message = bytes;
-  std::uint64_t bits = std::uint64_t(bytes.size()) * 8;
-  message += char(0x80);
-  while (message.size() % 64 != 56)
-    message += char(0);
-  for (int shift = 56; shift >= 0; shift -= 8)
-    message += char((bits >> shift) & 0xff);
-
-  // compress each block
-  for (std::size_t at = 0; at < message.size(); at += 64)
-    compress(state, reinterpret_cast<const unsigned char *>(message.data() + at));
+  std::uint64_t bits = length_ * 8;
+  char pad = char(0x80);
+  add(&pad, 1);
+  char zero = 0;
+  while (held_ != 56)
+    add(&zero, 1);
+  for (int shift = 56; shift >= 0; shift -= 8) {
+    char byte = char((bits >> shift) & 0xff);
+    add(&byte, 1);
+  }
 
   // print the state
   static const char digits[] = "0123456789abcdef";
-  std::string hex;
-  for (std::uint32_t word : state)
+  std::string text;
+  for (std::uint32_t word : state_)
     for (int shift = 28; shift >= 0; shift -= 4)
-      hex += digits[(word >> shift) & 0xf];
-  return hex;
+      text += digits[(word >> shift) & 0xf];
+  return text;
+}
+
+std::string sha256Hex(const std::string &bytes)
+{
+  Sha256 digest;
+  digest.add(bytes.data(), bytes.size());
+  return digest.hex();
 }
 
 std::string fileSha256(const std::string &path)
@@ -104,11 +140,17 @@ std::string fileSha256(const std::string &path)
   std::ifstream file(path, std::ios::binary);
   if (!file)
     throw Failure(path + ": cannot open");
-  std::ostringstream bytes;
-  bytes << file.rdbuf();
+
+  // read in large pieces, so that a table of many megabytes is never held whole
+  Sha256 digest;
+  std::vector<char> buffer(1 << 20);
+  while (file) {
+    file.read(buffer.data(), std::streamsize(buffer.size()));
+    digest.add(buffer.data(), std::size_t(file.gcount()));
+  }
   if (file.bad())
     throw Failure(path + ": read error");
-  return sha256Hex(bytes.str());
+  return digest.hex();
 }
 
 }  // namespace otpole

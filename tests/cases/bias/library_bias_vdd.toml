@@ -1,0 +1,3 @@
+# A library bias that puts every LOWLVPWR at vdd
+[library]
+bias = {LOWLVPWR = "vdd"}

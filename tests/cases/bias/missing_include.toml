@@ -1,0 +1,2 @@
+# An included file that does not exist
+include = ["signoff/otpole.limits.toml", "tests/cases/bias/absent.limits.toml"]

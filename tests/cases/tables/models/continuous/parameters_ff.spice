@@ -1,0 +1,2 @@
+* parameters of the fast corner
+.param vth0_shift = -0.02

@@ -1,0 +1,2 @@
+* parameters of the typical corner
+.param vth0_shift = 0

@@ -1,0 +1,2 @@
+* shared parameters
+.param tox = 4.1e-9

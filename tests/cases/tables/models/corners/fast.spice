@@ -1,0 +1,2 @@
+* fast corner models
+.param corner = 2

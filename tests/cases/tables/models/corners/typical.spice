@@ -1,0 +1,2 @@
+* typical corner models
+.param corner = 1

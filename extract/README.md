@@ -4,13 +4,13 @@ The extract stage turns a kit layout into the netlist that every later stage sim
 
 ## Running it
 
-You extract one cell with the driver. It needs `otpole-netlist`, which it takes from `OTPOLE_NETLIST`, then from `PATH`, then from `build/bin` and `build/src/extract`.
+You extract one cell with the driver. It needs `otpole-netlist`, which it takes from `OTPOLE_NETLIST`, then from `PATH`, then from `build/cmake/src/extract`, where `make` builds it, and last from `build/bin` and `build/src/extract`.
 
 ```sh
 extract/extract.sh sky130_fd_sc_hd__lpflow_inputiso1p_1 build/extracted
 ```
 
-You extract the six cells of the first release with `extract/extract_cells.sh build/extracted`, which goes on after a failed cell and exits non-zero at the end if any cell failed. You check written netlists in ngspice with `extract/dc_check.sh build/extracted/*.spice`. It loads them all into one ngspice run with the tt models, sweeps A from 0 V to 1.8 V with the rails at 1.8 V and 0 V, and fails a cell whose X does not move by more than 1.6 V.
+You extract the six cells of the first release with `extract/extract_cells.sh build/extracted`, which goes on after a failed cell and exits non-zero at the end if any cell failed. You check written netlists in ngspice with `extract/dc_check.sh build/extracted/*.spice`. It loads them all into one ngspice run with the tt models of the kit under `PDK_ROOT`, sweeps A from 0 V to 1.8 V with the rails at 1.8 V and 0 V, and fails a cell whose X does not move by more than 1.6 V. It stops before ngspice runs when `PDK_ROOT` is not set or holds no model library.
 
 | File | Contents |
 |---|---|

@@ -87,7 +87,7 @@ The print step bounds the step as it does in ngspice, and that bound, not the tr
 | `X` of a defined subcircuit | instantiated |
 | `X ... sky130_fd_pr__*` not defined in the deck | a transistor with nodes d g s b and w, l, ad, as, pd, ps, nf, m, mult |
 
-Node `0` and `gnd` are ground. Names are compared without case, and a node keeps the spelling it was first met with. Numbers take the suffixes f, p, n, u, m, k, meg, g, t and mil, and letters after the suffix are a unit. Anything else, such as another element, card, option or parameter, an undefined subcircuit, a missing include or a nesting deeper than 16 levels, fails with the file and line.
+Node `0` and `gnd` are ground. Names are compared without case, and a node keeps the spelling it was first met with. Numbers take the suffixes f, p, n, u, m, k, meg, g, t and mil, and letters after the suffix are a unit. Anything else, such as another element, card, option or parameter, an undefined subcircuit, a missing include or a nesting deeper than 16 levels, fails with the file and line. A file that ends before the `.ends` of its `.subckt` fails with its own name and the line of that `.subckt`, even when a generated deck includes it.
 
 ## Failures
 
