@@ -26,9 +26,9 @@ unit: binary
 	bash scripts/misses.sh build/cmake
 	cd build/cmake && ctest --output-on-failure -j $(WORKERS) -E "$$(bash ../../scripts/misses.sh --pattern)"
 
-# Refuse cells and corners that stand on signoff/pending, unless TRY is set
+# Refuse cells and corners that stand on signoff/pending, unless TRY=1
 supported: binary
-	$(OTPOLE) supported --corner $(CORNER) $(addprefix --cell ,$(CELLS)) $(if $(TRY),--try)
+	$(OTPOLE) supported --corner $(CORNER) $(addprefix --cell ,$(CELLS)) $(if $(filter 1,$(TRY)),--try)
 
 # Extract the six cells of the first release, again only where an input changed
 extract: supported
@@ -41,7 +41,7 @@ tables: extract
 
 # Characterise the cells whose inputs changed and write Liberty
 characterise: tables
-	$(OTPOLE) characterise --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS)) $(if $(TRY),--try)
+	$(OTPOLE) characterise --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS)) $(if $(filter 1,$(TRY)),--try)
 
 # Compare the solver and the closed form with ngspice
 validate: characterise

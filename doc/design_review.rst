@@ -270,3 +270,95 @@ Found while building the level shifters (issue 8)
      - Not fixed. Every run that otpole makes starts with A at the level that the input drives.
      - ``miss:solver-latch-dc``.
 
+
+Make and the command line (issue 9)
+-----------------------------------
+
+The first release was tried as a new user would, from a fresh clone with the README's two commands. The plan's review of the changes after the first release had named two of its faults, the first two rows below. The other rows are the issue's own items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Action
+     - Covered by
+   * - A moved domain voltage changed no prerequisite of a cell's library entry, because the corner file was none and the tables do not depend on the supply. lpflow_lsbuf_lh_isowell_tap_1 falls in 521 ps at LOWLVPWR 1.2 V and in 1697 ps at 1.0 V, so a library kept after the rail moved would be three times fast, and signoff, which simulates at its own copy of the rail, would pass it.
+     - serious
+     - Fixed. Each cell's entry has a stamp whose inputs include the corner file with every rail, the kit's Liberty, the deck templates and the otpole program, and an entry whose stamp no longer holds is run again or dropped. ``otpole bias`` holds every signoff configuration's ``vdd``, ``temp``, ``process`` and ``bias`` to the corner files, and ``make signoff`` runs it before ``signoff run``.
+     - ``Reuse.MovedInputRailRunsTheShifterAgain`` in ``make reuse``, where VPWRIN moved from 1.80 V to 1.20 V runs lpflow_lsbuf_lh_hl_isowell_tap_2 again and drops the two cells not run. ``BiasCheck.MovedInputRailFails``, ``BiasCheck.RailMovedUnderAnUnchangedNameFails`` and ``BiasCheck.ToleranceHoldsOneMicrovolt``.
+   * - make's time stamps cannot see a change in the kit, since its model library, Liberty and layouts are dated 1970 here, so a kit updated in place would leave old tables and netlists in use.
+     - serious
+     - Fixed. Every stage's stamp holds the SHA-256 of each input's content and never its date. Extraction stamps the layout, CDL, tech file and netgen setup, the tables stamp every model file that the process section reads, and a library entry stamps the kit's Liberty and LEF.
+     - ``Stamp.ContentChangedUnderADate1970IsSeen``, which rewrites an input with text of the same length, dates it back to 1970 and requires the stamp to see it. ``ModelFiles.*`` and ``tests/scripts/extract_stamp_test.sh``.
+   * - A second ``make run`` redid Magic, netgen, the ngspice sweep and the accuracy study, so a moved rail could not be characterised again in seconds through ``make``.
+     - serious for the product
+     - Fixed. Extraction, the tables and each library entry keep a stamp, and a stage whose stamp holds is reused. ``doc/results.rst`` gives the time of a second run and of a run after a moved rail.
+     - ``Reuse.SecondRunRunsNothing`` and ``tests/scripts/extract_stamp_test.sh``.
+   * - ``make run CELLS=X`` replaced the corner's library with X alone.
+     - serious
+     - Fixed. The library is written from one entry a cell, and a run replaces the entries of the cells it runs and keeps the others whose stamps hold. An entry whose inputs changed and whose run failed, or that is stale or edited, is dropped with a message.
+     - ``Reuse.CellOfChangedInputRunsAloneAndTheOthersStay``, ``Reuse.FailedRunDropsItsEntry``, ``Reuse.DamagedEntryIsDropped`` and ``LibertyEntries.*``.
+   * - A cell or corner on ``signoff/pending`` ran as if it were supported. lpflow_isobufsrc_8 ran 12 minutes before refinement stopped it.
+     - minor
+     - Fixed. ``make run`` asks ``otpole supported`` before extraction, and ``otpole characterise`` asks again before any run. Both name the pending row and stop unless you give ``TRY=1`` or ``--try``. The shifted corner, which is not built yet, stands as ``otpole_shift:liberty:tt_025C_1v80_in1v20/present``.
+     - ``Supported.*`` and ``Pending.AbsentRowsNameTheCellOrTheCorner``.
+   * - ``otpole --help`` and ``otpole help`` printed "unknown command", ``characterise --workers abc`` ended with exit 134 and ``sweep --workers abc`` printed only "stoi". A netlist cut before ``.ends`` was reported against the generated deck's line.
+     - minor
+     - Fixed. Every command answers ``--help``, ``help COMMAND`` gives the same, and every number on the command line is read whole or refused with the option's name. The deck reader names the included netlist and the line of its open ``.subckt``.
+     - ``CommandLine.*``, ``Text.*`` and ``Deck.IncludedNetlistCutBeforeEndsNamesTheNetlist`` on ``tests/cases/solver/buffer_cell_cut.spice``.
+   * - The guide's ``extract/extract_cells.sh build/extracted`` failed by hand, it named ``otpole`` as if it were on PATH, and it said that every failed run keeps its deck. ``extract/dc_check.sh``, two unit tests and a solver case named the kit at ``/opt/pdk``.
+     - minor
+     - Fixed. The driver finds the tools where CMake builds them, the guide gives ``build/cmake/otpole`` and says which failures keep a deck, and the script, tests and case take the kit from ``PDK_ROOT``.
+     - ``DcCheck.*``, which runs the check with the kit linked at another path, and ``tests/scripts/extract_stamp_test.sh``.
+
+A review of the change, given the guide's promises and the code, found these faults in it, each with a case run in a copy of the project. All are fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Action
+     - Covered by
+   * - A cell whose entry inputs could not be read, such as with a device table removed, stopped ``otpole characterise`` before the library was written again, so the old library stayed with cells whose rail had moved.
+     - serious
+     - Fixed. Every failure of a cell, whatever its kind, leaves that cell out and drops its entry, the library is always written again from what is current, and a library that cannot be written is removed.
+     - ``Reuse.MissingTableLeavesNoStaleLibrary``.
+   * - An entry made with ``--try`` stayed in the library after a later run without it, so lpflow_lsbuf_lh_isowell_tap_1 could come back into the release library after one tried run.
+     - serious
+     - Fixed. A kept cell that the corner file does not list or that stands on ``signoff/pending`` is dropped at the next run that does not try it.
+     - ``Reuse.KeptCellThatTurnsPendingIsDropped``.
+   * - Tables outside the current stamp stayed in the corner's folder after the sweep's inputs changed, and characterisation read them, since an entry did not depend on the table decks or the stamp.
+     - serious
+     - Fixed. A sweep whose stamp no longer holds removes the old tables first, an entry takes the inputs of the table stamp as its own, and characterisation leaves out a cell whose tables no current stamp covers.
+     - ``Reuse.MissingTableLeavesNoStaleLibrary``.
+   * - A geometry added to a stamped corner wrote its model's junction table again, whose last digits move with the other devices in the deck, so every cell on that model was dropped.
+     - serious for the product
+     - Fixed. A sweep that adds geometries keeps the junction tables of the models that its stamp already covers.
+     - ``Reuse.AddedGeometryKeepsTheOtherTables``.
+   * - ``otpole stamp`` ended with exit 134 when the stamp could not be renamed into place.
+     - minor
+     - Fixed. The command reports any error with exit 2 and removes its temporary file, whose name now holds the process number.
+     - ``Stamp.CommandChecksAndWrites``.
+   * - A pending row ``otpole:liberty`` with no item, which signoff reads as every item, did not stop a run.
+     - minor
+     - Fixed. Keys are split at their first two colons, as signoff does, and a missing item matches everything.
+     - ``Pending.AbsentRowsReadKeysAsSignoffDoes``.
+
+These weaknesses were found while the items were built and are not fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Finding
+     - Where it stands
+   * - The stamp of the tables follows the plan and holds the model files, ngspice, the table decks, the grid and the geometries, but not the otpole program. A change to otpole's own table code therefore reuses tables built by the old code.
+     - Named in the guide, which tells you to remove the corner's tables after such a change.
+   * - ngspice reads its installed start-up file ``spinit`` before every run, and no stamp holds it, so a change there would not run the sweeps or the leakage again. The ngspice version that the stamps hold moves with an upgrade, but not with an edit of that file.
+     - Named here and in the closing note of issue 9.
+   * - ``otpole bias`` takes a rail that a configuration gives no ``bias`` at ``vdd`` for power and n-well rails and at 0 V for ground and p-well rails. signoff's help states that default only for VDD, VCC, VSS and VEE, so a check that passes could still differ from what signoff simulates for VPWR, VPB, KAPWR, LOWLVPWR or VPWRIN.
+     - Named here and in the closing note of issue 9. Writing every rail's ``bias`` in the configurations would take the assumption away.

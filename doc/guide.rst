@@ -10,6 +10,34 @@ Running the flow
 
 ``make run`` builds the tool, extracts the six cells, sweeps the device tables of the corner and writes the library. ``make test`` does the same, runs the unit tests, compares the solver and the closed form with ngspice and runs the sign-off. You choose the corner and cells with ``CORNER`` and ``CELLS``, and the number of workers with ``WORKERS``. ``LEFT_OUT`` names the cells that are swept and validated but not written, which is lpflow_lsbuf_lh_isowell_tap_1 by default.
 
+Each stage keeps a stamp beside what it writes, and a second ``make run`` redoes only what changed. A stamp holds the SHA-256 of every input of its stage and of every file the stage wrote. A stage runs again when an input's content differs, when an input is added or removed, or when a file it wrote was changed or deleted, and it says which. The stamps compare content and never dates, since the kit's files are dated 1970 here and a kit updated in place would otherwise go unseen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Stamp
+     - Runs again when these change
+   * - extract
+     - ``build/extracted/CELL.stamp``
+     - the cell's layout, the kit's CDL, Magic's rc file and tech file, the kit's netgen setup, the four scripts in ``extract/``, ``otpole-netlist``, the Magic and netgen versions and ``PDK_ROOT``
+   * - tables
+     - ``build/tables/C/tables.stamp``
+     - the model files that the corner's process section reads, ngspice's version, the decks in ``decks/tables/``, the grid step and range, the study's sample, and the geometries asked for (a new geometry is swept on its own, and the other tables and the junction table of its model are kept)
+   * - library entry
+     - ``build/lib/C/cells/CELL.stamp``
+     - the cell description, the extracted netlist, the device tables of its geometries and the inputs of their stamp, the corner file with every rail voltage, the kit's Liberty and LEF, every deck template in ``decks/`` and the otpole program
+
+A sweep whose stamp no longer holds removes the corner's old tables before it sweeps, and ``otpole characterise`` leaves out a cell whose tables no current stamp covers, so a table built from other inputs, or one whose accuracy study failed, is never used. The device tables do not depend on the supply, so the corner file is what runs a cell again when you move a domain voltage. Move LOWLVPWR or VPWRIN in ``corners/C.toml`` and run ``make run`` again, and every cell of that corner is characterised again from the same tables, while extraction and the sweep are reused. A change to otpole's own table code is not an input of the tables. After such a change you remove ``build/tables/C`` to sweep again.
+
+The corner's library is written from one entry a cell, kept in ``build/lib/C/cells/``. A run replaces the entries of the cells it runs and keeps the others, so ``make run CELLS=...`` adds a cell to the library or replaces it without losing the rest. An entry is never kept stale. A cell that fails is left out and its earlier entry is dropped. A kept cell whose inputs changed since it was characterised, such as after a moved rail, is dropped with a message that says why, and you characterise it again to put it back. A kept cell that now stands on ``signoff/pending`` is dropped too, so a cell written with ``TRY=1`` leaves the library at the next run that does not try it. You take a cell out of the library by removing its two files from ``build/lib/C/cells/`` and running ``make run`` again.
+
+A cell or corner that is not supported yet stops the run before extraction. ``make run`` first asks ``otpole supported``, which refuses a cell that the corner file does not list and any cell or corner that stands on ``signoff/pending`` as ``CONFIGURATION:liberty:CELL/C/present`` or ``CONFIGURATION:liberty:C/present``, and it prints the row with its reason. ``make run TRY=1`` runs it anyway, and ``otpole characterise`` takes ``--try`` for the same.
+
+``make signoff`` first runs ``otpole bias`` on the signoff configurations. signoff simulates at its own copy of each corner's ``vdd``, ``temp`` and ``process`` and of each cell's ``bias`` voltages, so the check holds them to the corner files within 1 uV. A rail without a ``bias`` is taken at ``vdd`` for power and n-well rails and at 0 V for ground and p-well rails. A moved rail in a corner file then fails this check until the configuration moves with it, so signoff never passes a library made at other rails than it simulates.
+
+You can run each stage by hand from the project root after ``make binary``. ``build/cmake/otpole help`` lists the commands, and ``build/cmake/otpole help COMMAND`` or ``COMMAND --help`` gives a command's options.
+
 .. list-table::
    :header-rows: 1
 
@@ -18,33 +46,42 @@ Running the flow
      - Writes
    * - extract
      - ``extract/extract_cells.sh build/extracted``
-     - ``build/extracted/CELL.spice`` and its LVS report
+     - ``build/extracted/CELL.spice``, its LVS report and its stamp
    * - tables
-     - ``otpole sweep --corner C --cell CELL``
-     - ``build/tables/C/*.tbl`` and ``accuracy.txt``
+     - ``build/cmake/otpole sweep --corner C --cell CELL``
+     - ``build/tables/C/*.tbl``, ``accuracy.txt`` and ``tables.stamp``
+   * - supported
+     - ``build/cmake/otpole supported --corner C --cell CELL``
+     - nothing, it only answers
    * - characterise
-     - ``otpole characterise --corner C --cell CELL``
-     - ``build/lib/C/otpole_C.lib`` and ``build/report/C/CELL/characterise.txt``
+     - ``build/cmake/otpole characterise --corner C --cell CELL``
+     - ``build/lib/C/otpole_C.lib``, the cell's entry and stamp in ``build/lib/C/cells/`` and ``build/report/C/CELL/characterise.txt``
    * - validate
-     - ``otpole validate --corner C --cell CELL``
+     - ``build/cmake/otpole validate --corner C --cell CELL``
      - ``build/report/C/CELL/validate.txt``
    * - power
      - ``build/cmake/tests/unit/flow/otpole_test_power``
      - the leakage that OpenSTA reads, the input-pin power of lpflow_inputiso1p_1 and the power by rail of lpflow_lsbuf_lh_hl_isowell_tap_2 against ngspice
+   * - reuse
+     - ``build/cmake/tests/unit/flow/otpole_test_reuse``
+     - a second run that runs nothing, and copies of the project in which a changed description, a moved VPWRIN, a broken deck, an edited entry, a missing table, a new pending row and a geometry added to the tables each run or drop the right cells
    * - stage energy
      - ``build/cmake/tests/unit/flow/otpole_test_stage_energy``
      - the short-circuit and supply energy of every stage against ngspice, at ss_100C_1v60 and on a 1.2 V rail
    * - inverter chains
-     - ``otpole chain --corner tt_025C_1v80``
+     - ``build/cmake/otpole chain --corner tt_025C_1v80``
      - ``build/report/chains/chain4.txt`` and ``chain29.txt``
+   * - bias
+     - ``build/cmake/otpole bias signoff/otpole.toml signoff/otpole_shift.limits.toml``
+     - nothing, it only answers
    * - sign-off
      - ``signoff run signoff/otpole.toml``
      - ``build/signoff/otpole/report.json``
    * - kit report
-     - ``otpole report --config signoff/otpole.toml``
+     - ``build/cmake/otpole report --config signoff/otpole.toml``
      - ``build/report/C/kit_report.txt`` and the error histograms beside it
 
-``make test`` runs these stages in this order, and ``make report RUN="TEXT"`` also writes ``doc/kit_report.rst``, the committed summary of the kit report, naming the run in TEXT. ``otpole simulate DECK --corner C --node NODE`` runs the solver alone on any filled deck, which helps when a run fails. A run that fails keeps its deck under ``build/runs/failed`` and names it in the message, so that you can run the same deck in ngspice.
+``make test`` runs these stages in this order, and ``make report RUN="TEXT"`` also writes ``doc/kit_report.rst``, the committed summary of the kit report, naming the run in TEXT. ``build/cmake/otpole simulate DECK --corner C --node NODE`` runs the solver alone on any filled deck, which helps when a run fails. A point run whose transient fails in the solver keeps its filled deck under ``build/runs/failed``, relative to the folder you ran from, and names it in the message, so that you can run the same deck in ngspice. Other failures keep no deck of their own. A failed function check or range proof names the vector or edge, and a refinement that misses its bound after three passes names the worst midpoint, which comes from figures already simulated.
 
 What characterisation does
 --------------------------

@@ -448,6 +448,32 @@ The design asks for 0.2 or less, and the miss stands as ``miss:solver-cost``. Th
 
 The inverter chains took the solver 0.39 s (4 stages, 1027 steps) and 0.52 s (29 stages, 1068 steps) of CPU, against 8.51 s and 9.27 s of ngspice, of which one library load alone took 8.59 s. These are printed for information, as the paper's run-time ratios are not a test.
 
+Reuse and a moved rail
+----------------------
+
+These times come from four runs of ``make run`` in one fresh clone of commit 3b96b48, held to two cores of this project's 8-core machine by ``taskset -c 0,1``, one after the other. The commits after it change tests, documents, the layout of the command list and the help handling, and leave the stages and their stamps as they were. The packages were already installed, so no run spent time in ``apt-get``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What ran
+     - Wall time (s)
+   * - first, in the fresh clone
+     - the C++ build, Magic and netgen on six cells, the tt sweep and accuracy study of five geometries, and the three default cells
+     - 600.4
+   * - second, with nothing changed
+     - the build check and every stamp check, and the library written again from its three entries
+     - 6.1
+   * - third, after VPWRIN in ``corners/tt_025C_1v80.toml`` moved from 1.80 V to 1.20 V
+     - the three default cells characterised again, with extraction and the tables reused
+     - 149.8
+   * - fourth, after VPWRIN moved back to 1.80 V
+     - the three cells again, since the corner file changed once more
+     - 140.5
+
+In the third run the solver took 26.5 s, 30.3 s and 49.3 s of CPU for lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_lsbuf_lh_hl_isowell_tap_2, and the leakage runs in ngspice took 9.7 s, 9.2 s and 6.9 s. Each cell's entry depends on the whole corner file, as the plan says, so the two isolation cells also ran again although no rail of theirs moved. No ngspice sweep ran after the first run.
+
 CI time
 -------
 

@@ -17,6 +17,7 @@
 #include <tuple>
 
 #include <sys/stat.h>
+#include <unistd.h>
 
 namespace otpole {
 
@@ -118,8 +119,8 @@ void writeStamp(const std::string &path, const std::string &title, const StampRe
   std::filesystem::path target(path);
   if (target.has_parent_path())
     std::filesystem::create_directories(target.parent_path());
-  std::string temporary = path + ".part";
-  {
+  std::string temporary = path + ".part" + std::to_string(::getpid());
+  try {
     std::ofstream out(temporary, std::ios::binary);
     out << "# otpole stamp of " << title << "\n";
     out << "# The SHA-256 of every input and output of the stage. A run whose inputs give the same lines\n";
@@ -131,8 +132,12 @@ void writeStamp(const std::string &path, const std::string &title, const StampRe
     out.close();
     if (!out)
       throw Failure(path + ": cannot write the stamp");
+    std::filesystem::rename(temporary, path);
+  } catch (const std::exception &error) {
+    std::error_code ignored;
+    std::filesystem::remove(temporary, ignored);
+    throw Failure(path + ": cannot write the stamp (" + error.what() + ")");
   }
-  std::filesystem::rename(temporary, path);
 }
 
 StampRecord readStamp(const std::string &path)
@@ -224,8 +229,9 @@ StampVerdict judgeRecord(const StampRecord &stored, const std::vector<StampItem>
 StampVerdict judgeStamp(const std::string &path, const std::vector<StampItem> &inputs)
 {
   StampVerdict verdict;
-  if (!std::filesystem::exists(path)) {
-    verdict.reason = "it has no stamp yet";
+  std::error_code error;
+  if (!std::filesystem::exists(path, error)) {
+    verdict.reason = error ? "its stamp cannot be reached (" + error.message() + ")" : "it has no stamp yet";
     return verdict;
   }
 
@@ -292,10 +298,8 @@ StampOptions parseStampOptions(int argc, char **argv)
 
 int stampMain(int argc, char **argv)
 {
-  if (asksForHelp(argc, argv)) {
-    std::cout << "usage: " << stampUsage << "\n";
+  if (answersHelp(argc, argv, stampUsage))
     return 0;
-  }
   try {
     StampOptions options = parseStampOptions(argc, argv);
 
@@ -317,8 +321,8 @@ int stampMain(int argc, char **argv)
     std::cout << "stamp: wrote " << options.stamp << " with " << options.record.inputs.size() << " inputs and "
               << options.record.outputs.size() << " outputs\n";
     return 0;
-  } catch (const Failure &failure) {
-    std::cerr << "stamp: " << failure.what() << "\n";
+  } catch (const std::exception &error) {
+    std::cerr << "stamp: " << error.what() << "\n";
     return 2;
   }
 }

@@ -9,6 +9,7 @@
 #include <climits>
 #include <cmath>
 #include <cstdlib>
+#include <iostream>
 
 namespace otpole {
 
@@ -41,6 +42,14 @@ bool asksForHelp(int argc, char **argv)
     if (std::string(argv[k]) == "--help" || std::string(argv[k]) == "-h")
       return true;
   return false;
+}
+
+bool answersHelp(int argc, char **argv, const std::string &usage)
+{
+  if (!asksForHelp(argc, argv))
+    return false;
+  std::cout << "usage: " << usage << "\n";
+  return true;
 }
 
 int wholeNumberOption(const std::string &text, const std::string &option, int least)

@@ -19,6 +19,9 @@ std::string optionValue(int argc, char **argv, int &index, const std::string &us
 // True when the command line asks for help with --help or -h.
 bool asksForHelp(int argc, char **argv);
 
+// Print "usage: USAGE" to standard output and give true when the command line asks for help.
+bool answersHelp(int argc, char **argv, const std::string &usage);
+
 // The whole number that an option's text gives, at least the least allowed. Throws Failure naming
 // the option when the text is not a whole number or is below the least.
 int wholeNumberOption(const std::string &text, const std::string &option, int least);

@@ -569,10 +569,8 @@ std::string paperNote()
 int chainMain(int argc, char **argv)
 {
   const char *usage = "otpole chain --corner NAME [--workers N] [--runs DIR] [--tables DIR] [--slew NS]";
-  if (asksForHelp(argc, argv)) {
-    std::cout << "usage: " << usage << "\n";
+  if (answersHelp(argc, argv, usage))
     return 0;
-  }
   try {
     ChainOptions options = parseChainOptions(argc, argv, usage);
     const FlowPaths &paths = options.paths;

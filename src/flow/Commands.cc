@@ -8,6 +8,7 @@
 #include "flow/Characterise.hh"
 #include "flow/LibraryEntries.hh"
 #include "flow/Pending.hh"
+#include "flow/TableStamp.hh"
 #include "flow/Validate.hh"
 #include "liberty/LibertyWriter.hh"
 #include "measure/SpiceRunner.hh"
@@ -72,96 +73,9 @@ CornerIdentity identityOf(const Corner &corner)
   return {corner.name, corner.process, corner.temperature};
 }
 
-std::string tableStampPath(const std::string &folder)
+std::string geometryCount(std::size_t count)
 {
-  return folder + "/tables.stamp";
-}
-
-const std::string geometryPrefix = "geometry ";
-
-// A geometry in the form that parseGeometry reads, model:w:l:nf.
-std::string geometryText(const Geometry &geometry)
-{
-  std::ostringstream text;
-  text.precision(12);
-  text << geometry.model << ":" << geometry.width << ":" << geometry.length << ":" << geometry.fingers;
-  return text.str();
-}
-
-// The inputs of a corner's tables other than their geometries: the models, ngspice, its decks and
-// the grid. The supply is none of them, so every corner of one process and temperature could share
-// them, though each corner keeps its own folder.
-std::vector<StampItem> tableInputs(const Corner &corner)
-{
-  StampRecord record;
-  record.addText("process", corner.process);
-  std::ostringstream temperature;
-  temperature << corner.temperature;
-  record.addText("temperature", temperature.str());
-  for (const auto &file : modelFiles(modelLibraryPath(), corner.process))
-    record.addFile("model file " + file, file);
-  record.addText("ngspice version", spiceVersion());
-
-  // take the deck templates in name order
-  std::vector<std::string> decks;
-  for (const auto &file : fs::directory_iterator(defaultTableDeckFolder()))
-    if (file.is_regular_file())
-      decks.push_back(file.path().string());
-  std::sort(decks.begin(), decks.end());
-  for (const auto &deck : decks)
-    record.addFile("table deck " + deck, deck);
-
-  // take the grid and the study's sample
-  std::ostringstream settings;
-  StudyRequest study;
-  settings << "grid step " << TableBuildRequest{}.step << " V from " << sweepLow << " V to " << sweepHigh
-           << " V; study of " << study.samples << " points a geometry, seed " << study.seed << ", from " << studyLow
-           << " V to " << studyHigh << " V";
-  record.addText("table settings", settings.str());
-  return record.inputs;
-}
-
-// The geometries that a current table stamp covers, by key, or none with the reason it is not current.
-std::map<std::string, Geometry> coveredGeometries(const std::string &stamp, const std::vector<StampItem> &inputs,
-                                                  std::string &reason)
-{
-  if (!fs::exists(stamp)) {
-    reason = "it has no stamp yet";
-    return {};
-  }
-
-  // split the stored geometries from the other inputs
-  StampRecord stored;
-  try {
-    stored = readStamp(stamp);
-  } catch (const Failure &failure) {
-    reason = std::string("its stamp is unreadable (") + failure.what() + ")";
-    return {};
-  }
-  std::map<std::string, Geometry> covered;
-  std::vector<StampItem> others;
-  try {
-    for (const auto &item : stored.inputs) {
-      if (item.name.compare(0, geometryPrefix.size(), geometryPrefix) != 0) {
-        others.push_back(item);
-        continue;
-      }
-      Geometry geometry = parseGeometry(item.name.substr(geometryPrefix.size()));
-      covered[geometry.key()] = geometry;
-    }
-  } catch (const Failure &failure) {
-    reason = std::string("its stamp names a geometry that does not read (") + failure.what() + ")";
-    return {};
-  }
-
-  // judge the other inputs and the tables on disk
-  stored.inputs = others;
-  StampVerdict verdict = judgeRecord(stored, inputs);
-  if (!verdict.current) {
-    reason = verdict.reason;
-    return {};
-  }
-  return covered;
+  return std::to_string(count) + (count == 1 ? " geometry" : " geometries");
 }
 
 // Each requested cell that stands on the pending list at the corner, or that the corner file does
@@ -206,10 +120,8 @@ bool supportAllows(const std::vector<std::string> &problems, bool tryAnyway, con
 int sweepMain(int argc, char **argv)
 {
   const char *usage = "otpole sweep --corner NAME --cell CELL... [--workers N] [--netlists DIR]";
-  if (asksForHelp(argc, argv)) {
-    std::cout << "usage: " << usage << "\n";
+  if (answersHelp(argc, argv, usage))
     return 0;
-  }
   try {
     FlowOptions options = parseOptions(argc, argv, usage);
     Corner corner = loadCorner(options.paths.cornerFile(options.corner));
@@ -239,20 +151,41 @@ int sweepMain(int argc, char **argv)
       return 0;
     }
     if (covered.empty())
-      std::cout << "sweep: sweeping " << list.size() << " geometries, since " << reason << "\n";
+      std::cout << "sweep: sweeping " << geometryCount(list.size()) << ", since " << reason << "\n";
     else
-      std::cout << "sweep: sweeping " << list.size() << " geometries that have no table yet, and keeping "
+      std::cout << "sweep: sweeping " << geometryCount(list.size()) << " without a table, and keeping "
                 << covered.size() << "\n";
 
-    // sweep what is missing, with no stamp standing while the tables change
+    // take away the stamp while the tables change, and every table of other inputs
     std::error_code ignored;
     fs::remove(stamp, ignored);
     fs::create_directories(folder);
+    if (covered.empty()) {
+      std::vector<fs::path> stale;
+      for (const auto &file : fs::directory_iterator(folder))
+        if (file.path().extension() == ".tbl")
+          stale.push_back(file.path());
+      for (const auto &path : stale)
+        fs::remove(path);
+      if (!stale.empty())
+        std::cout << "sweep: removed " << stale.size() << " tables that no current stamp covered\n";
+    }
+
+    // sweep the new geometries, keeping the junction tables of the models already covered
+    // A junction table's last digits move with the devices beside its probes in the deck, so writing
+    // it again would make every entry on that model run again.
+    TableBuildRequest request;
+    request.identity = identityOf(corner);
+    request.geometries = list;
+    request.library = modelLibraryPath();
+    request.folder = folder;
+    request.workers = options.workers;
+    for (const auto &[key, geometry] : covered)
+      request.keptJunctions.insert(geometry.model);
     std::string earlierStudy;
     if (!covered.empty() && fs::exists(folder + "/accuracy.txt"))
       earlierStudy = readTextFile(folder + "/accuracy.txt");
-    TableBuildReport built = buildTables(corner.name, corner.process, corner.temperature, list, modelLibraryPath(),
-                                         folder, options.workers);
+    TableBuildReport built = buildTables(request);
     std::cout << "sweep: " << built.pointsPerAxis << " points an axis, " << built.bytesPerGeometry / 1e6
               << " MB a geometry, ngspice CPU " << built.ngspiceCpuSeconds << " s\n";
 
@@ -270,21 +203,10 @@ int sweepMain(int argc, char **argv)
               << "/accuracy.txt\n";
 
     // stamp every geometry that now has a table that passed the study
-    StampRecord record;
-    record.inputs = inputs;
-    std::set<std::string> models;
     for (const auto &geometry : list)
       covered[geometry.key()] = geometry;
-    for (const auto &[key, geometry] : covered) {
-      record.addText(geometryPrefix + geometryText(geometry), key);
-      record.addOutput(intrinsicTablePath(folder, geometry));
-      models.insert(geometry.model);
-    }
-    for (const auto &model : models)
-      record.addOutput(junctionTablePath(folder, model));
-    record.addOutput(folder + "/accuracy.txt");
-    writeStamp(stamp, "the device tables of " + corner.name, record);
-    std::cout << "sweep: stamped " << covered.size() << " geometries in " << stamp << "\n";
+    writeTableStamp(folder, corner.name, inputs, covered);
+    std::cout << "sweep: stamped " << geometryCount(covered.size()) << " in " << stamp << "\n";
     return 0;
   } catch (const Failure &failure) {
     std::cerr << "sweep: " << failure.what() << "\n";
@@ -298,10 +220,8 @@ int sweepMain(int argc, char **argv)
 int supportedMain(int argc, char **argv)
 {
   const char *usage = "otpole supported --corner NAME --cell CELL... [--try]";
-  if (asksForHelp(argc, argv)) {
-    std::cout << "usage: " << usage << "\n";
+  if (answersHelp(argc, argv, usage))
     return 0;
-  }
   try {
     FlowOptions options = parseOptions(argc, argv, usage);
     Corner corner = loadCorner(options.paths.cornerFile(options.corner));
@@ -320,10 +240,8 @@ int supportedMain(int argc, char **argv)
 int characteriseMain(int argc, char **argv)
 {
   const char *usage = "otpole characterise --corner NAME --cell CELL... [--workers N] [--netlists DIR] [--try]";
-  if (asksForHelp(argc, argv)) {
-    std::cout << "usage: " << usage << "\n";
+  if (answersHelp(argc, argv, usage))
     return 0;
-  }
   try {
     FlowOptions options = parseOptions(argc, argv, usage);
 
@@ -361,16 +279,17 @@ int characteriseMain(int argc, char **argv)
     std::vector<std::string> current, failed;
     for (const auto &setup : setups) {
       const std::string &cell = setup.cell.fullName();
-      std::vector<StampItem> inputs = entryInputs(options.paths, corner, setup.cell);
-      StampVerdict verdict = judgeStamp(entryStampPath(options.paths, corner.name, cell), inputs);
-      if (verdict.current) {
-        std::cout << "characterise: reusing " << cell << " at " << corner.name << ", since its " << inputs.size()
-                  << " inputs are unchanged\n";
-        current.push_back(cell);
-        continue;
-      }
-      std::cout << "characterise: running " << cell << " at " << corner.name << ", since " << verdict.reason << "\n";
       try {
+        std::vector<StampItem> inputs = entryInputs(options.paths, corner, setup.cell);
+        StampVerdict verdict = judgeStamp(entryStampPath(options.paths, corner.name, cell), inputs);
+        if (verdict.current) {
+          std::cout << "characterise: reusing " << cell << " at " << corner.name << ", since its " << inputs.size()
+                    << " inputs are unchanged\n";
+          current.push_back(cell);
+          continue;
+        }
+        std::cout << "characterise: running " << cell << " at " << corner.name << ", since " << verdict.reason
+                  << "\n";
         std::string runFolder = options.paths.runs + "/characterise/" + corner.name + "/" + setup.cell.name;
         CellResult result = characteriseCell(setup, tables, runFolder, std::cout);
         std::string reportFolder = options.paths.reportFolder(corner.name, cell);
@@ -380,16 +299,38 @@ int characteriseMain(int argc, char **argv)
         writeCellReport(result, std::cout);
         keepEntry(options.paths, corner.name, libertyEntry(header, result.model), inputs);
         current.push_back(cell);
-      } catch (const Failure &failure) {
-        std::cout << "characterise: " << cell << " left out of the library: " << failure.what() << "\n";
+      } catch (const std::exception &error) {
+        std::cout << "characterise: " << cell << " left out of the library: " << error.what() << "\n";
         if (dropEntry(options.paths, corner.name, cell))
           std::cout << "characterise: dropped the earlier entry of " << cell << ", since its run failed\n";
         failed.push_back(cell);
       }
     }
 
-    // write the library of every current entry
-    writeCornerLibrary(options.paths, corner, header, current, std::cout);
+    // leave out kept cells that are not supported now, since only a run with --try may write them
+    std::map<std::string, std::string> refused;
+    for (const auto &cell : entryCells(options.paths, corner.name)) {
+      if (std::find(current.begin(), current.end(), cell) != current.end())
+        continue;
+      try {
+        std::vector<std::string> problems = supportProblems(options.paths, corner, {cell});
+        if (!problems.empty())
+          refused[cell] = problems.front();
+      } catch (const std::exception &error) {
+        refused[cell] = error.what();
+      }
+    }
+
+    // write the library of every current entry, or remove it when that cannot be done
+    try {
+      writeCornerLibrary(options.paths, corner, header, current, refused, std::cout);
+    } catch (const std::exception &error) {
+      std::error_code ignored;
+      fs::remove(options.paths.libraryFile(corner.name), ignored);
+      std::cout << "characterise: FAIL, removed " << options.paths.libraryFile(corner.name)
+                << ", since the library could not be written: " << error.what() << "\n";
+      return 1;
+    }
     if (!failed.empty()) {
       std::cout << "characterise: FAIL, " << failed.size() << " cells failed\n";
       return 1;
@@ -407,10 +348,8 @@ int characteriseMain(int argc, char **argv)
 int validateMain(int argc, char **argv)
 {
   const char *usage = "otpole validate --corner NAME --cell CELL... [--workers N]";
-  if (asksForHelp(argc, argv)) {
-    std::cout << "usage: " << usage << "\n";
+  if (answersHelp(argc, argv, usage))
     return 0;
-  }
   try {
     FlowOptions options = parseOptions(argc, argv, usage);
     Corner corner = loadCorner(options.paths.cornerFile(options.corner));
@@ -438,6 +377,10 @@ int validateMain(int argc, char **argv)
     return passes ? 0 : 1;
   } catch (const Failure &failure) {
     std::cerr << "validate: " << failure.what() << "\n";
+    std::cout << "validate: FAIL\n";
+    return 1;
+  } catch (const std::exception &error) {
+    std::cerr << "validate: " << error.what() << "\n";
     std::cout << "validate: FAIL\n";
     return 1;
   }

@@ -3,15 +3,16 @@
 #include "flow/LibraryEntries.hh"
 
 #include "common/Failure.hh"
-#include "measure/SpiceRunner.hh"
+#include "flow/TableStamp.hh"
 #include "tables/DeviceTables.hh"
-#include "tables/ModelFiles.hh"
 
 #include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <set>
 #include <sstream>
+
+#include <unistd.h>
 
 namespace otpole {
 
@@ -68,12 +69,20 @@ std::vector<StampItem> entryInputs(const FlowPaths &paths, const Corner &corner,
   record.addFile("cell description " + paths.cellFile(cell.name), paths.cellFile(cell.name));
   record.addFile("corner file " + paths.cornerFile(corner.name), paths.cornerFile(corner.name));
 
-  // take the netlist and the tables of its geometries
+  // take the netlist and the tables of its geometries, which a current table stamp must cover
   std::string netlist = paths.netlists + "/" + cell.fullName() + ".spice";
   record.addFile("netlist " + netlist, netlist);
   std::string tableFolder = paths.tableFolder(corner.name);
+  std::vector<StampItem> tables = tableInputs(corner);
+  for (const auto &item : tables)
+    record.inputs.push_back({"table input " + item.name, item.digest});
+  std::string reason;
+  std::map<std::string, Geometry> covered = coveredGeometries(tableStampPath(tableFolder), tables, reason);
   std::set<std::string> models;
   for (const Geometry &geometry : cellGeometries(paths, cell)) {
+    if (!covered.count(geometry.key()))
+      throw Failure("no current stamp covers the table of " + geometry.key() + " at " + corner.name
+                    + (covered.empty() ? " (" + reason + ")" : "") + "; sweep the corner for the cell first");
     std::string table = intrinsicTablePath(tableFolder, geometry);
     record.addFile("device table " + table, table);
     models.insert(geometry.model);
@@ -98,10 +107,7 @@ std::vector<StampItem> entryInputs(const FlowPaths &paths, const Corner &corner,
   for (const auto &deck : decks)
     record.addFile("deck template " + paths.deckFile(deck), paths.deckFile(deck));
 
-  // take the models that leakage runs in ngspice, ngspice itself and this program
-  for (const auto &file : modelFiles(modelLibraryPath(), corner.process))
-    record.addFile("model file " + file, file);
-  record.addText("ngspice version", spiceVersion());
+  // take this program
   record.addFile("otpole program", "/proc/self/exe");
   return record.inputs;
 }
@@ -147,7 +153,8 @@ std::vector<std::string> entryCells(const FlowPaths &paths, const std::string &c
 }
 
 LibraryContents writeCornerLibrary(const FlowPaths &paths, const Corner &corner, const LibraryModel &header,
-                                   const std::vector<std::string> &current, std::ostream &log)
+                                   const std::vector<std::string> &current,
+                                   const std::map<std::string, std::string> &refused, std::ostream &log)
 {
   LibraryContents contents;
   std::vector<LibertyEntry> entries;
@@ -156,7 +163,9 @@ LibraryContents writeCornerLibrary(const FlowPaths &paths, const Corner &corner,
 
     // judge again an entry that this run did not make or check
     std::string reason;
-    if (!runNow) {
+    if (!runNow && refused.count(cell)) {
+      reason = refused.at(cell);
+    } else if (!runNow) {
       auto [kept, why] = judgeKeptEntry(paths, corner, cell);
       if (!kept)
         reason = why;
@@ -192,7 +201,7 @@ LibraryContents writeCornerLibrary(const FlowPaths &paths, const Corner &corner,
   std::ostringstream text;
   writeLibertyEntries(header, entries, text);
   fs::create_directories(fs::path(path).parent_path());
-  std::string partial = path + ".part";
+  std::string partial = path + ".part" + std::to_string(::getpid());
   {
     std::ofstream out(partial, std::ios::binary);
     out << text.str();

@@ -8,6 +8,7 @@
 #include "flow/CellSetup.hh"
 #include "liberty/LibertyWriter.hh"
 
+#include <map>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -21,11 +22,12 @@ std::string entryFolder(const FlowPaths &paths, const std::string &corner);
 std::string entryPath(const FlowPaths &paths, const std::string &corner, const std::string &cell);
 std::string entryStampPath(const FlowPaths &paths, const std::string &corner, const std::string &cell);
 
-// The inputs of a cell's entry: its description, its extracted netlist and the device tables of
-// its geometries, the corner file with every rail, the kit's Liberty and LEF, the deck templates,
-// the model files of the corner's process, ngspice's version and this program. The tables do not
-// depend on the supply, so the corner file is what makes a moved rail run the cell again.
-// Throws Failure when an input cannot be read.
+// The inputs of a cell's entry: its description, its extracted netlist, the device tables of its
+// geometries with the inputs of their stamp (the model files of the corner's process, which the
+// leakage runs read too, ngspice's version and the table decks), the corner file with every rail,
+// the kit's Liberty and LEF, the deck templates and this program. The tables do not depend on the
+// supply, so the corner file is what makes a moved rail run the cell again. Throws Failure when an
+// input cannot be read or a table of the cell is not covered by a current table stamp.
 std::vector<StampItem> entryInputs(const FlowPaths &paths, const Corner &corner, const CellDescription &cell);
 
 // Keep a cell's entry and its stamp over the inputs it was made from.
@@ -47,10 +49,12 @@ struct LibraryContents
 };
 
 // Write the corner's library from every entry whose stamp is current. An entry of a cell not in
-// `current` is judged again here, and one whose inputs changed, or that cannot be read, is dropped
-// with a message, never kept stale. With no entry left the old library file is removed. header
-// gives the library's header and rails; its cells are ignored.
+// `current` is judged again here, and one whose inputs changed, that cannot be read, or that
+// `refused` names with a reason, is dropped with a message, never kept stale. With no entry left
+// the old library file is removed. header gives the library's header and rails, and its cells are
+// ignored.
 LibraryContents writeCornerLibrary(const FlowPaths &paths, const Corner &corner, const LibraryModel &header,
-                                   const std::vector<std::string> &current, std::ostream &log);
+                                   const std::vector<std::string> &current,
+                                   const std::map<std::string, std::string> &refused, std::ostream &log);
 
 }  // namespace otpole

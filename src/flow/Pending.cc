@@ -115,10 +115,17 @@ std::vector<PendingRow> absentRows(const std::vector<PendingRow> &rows, const st
 {
   std::vector<PendingRow> found;
   for (const auto &row : rows) {
-    auto parts = splitKey(row.key);
-    if (parts.size() != 3 || parts[1] != "liberty" || !keyMatches(parts[0], configuration))
+    // split at the first two colons only, as signoff does, and read a missing item as any
+    std::size_t first = row.key.find(':');
+    std::size_t second = first == std::string::npos ? first : row.key.find(':', first + 1);
+    std::string name = row.key.substr(0, first);
+    std::string check = first == std::string::npos ? "" : row.key.substr(first + 1, second - first - 1);
+    std::string item = second == std::string::npos ? "" : row.key.substr(second + 1);
+    if (item.empty())
+      item = "*";
+    if (check != "liberty" || !keyMatches(name, configuration))
       continue;
-    if (keyMatches(parts[2], cell + "/" + corner + "/present") || keyMatches(parts[2], corner + "/present"))
+    if (keyMatches(item, cell + "/" + corner + "/present") || keyMatches(item, corner + "/present"))
       found.push_back(row);
   }
   return found;
@@ -127,10 +134,8 @@ std::vector<PendingRow> absentRows(const std::vector<PendingRow> &rows, const st
 int pendingMain(int argc, char **argv)
 {
   const char *usage = "otpole pending FILE";
-  if (asksForHelp(argc, argv)) {
-    std::cout << "usage: " << usage << "\n";
+  if (answersHelp(argc, argv, usage))
     return 0;
-  }
   if (argc != 2) {
     std::cerr << "usage: " << usage << "\n";
     return 2;

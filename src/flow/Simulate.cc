@@ -20,10 +20,8 @@ namespace otpole {
 int simulateMain(int argc, char **argv)
 {
   const char *usage = "otpole simulate DECK --corner NAME [--node NODE]...";
-  if (asksForHelp(argc, argv)) {
-    std::cout << "usage: " << usage << "\n";
+  if (answersHelp(argc, argv, usage))
     return 0;
-  }
   try {
     std::string deckPath, cornerName;
     std::vector<std::string> nodes;

@@ -8,7 +8,9 @@
 #include "report/Command.hh"
 #include "tables/Command.hh"
 
+#include <algorithm>
 #include <cstring>
+#include <iomanip>
 #include <iostream>
 #include <string>
 
@@ -28,6 +30,7 @@ const Command commands[] = {
     {"validate", otpole::validateMain, "compare the solver and the closed form with ngspice"},
     {"simulate", otpole::simulateMain, "run the solver on a filled deck and print its statistics"},
     {"tables", otpole::tablesMain, "sweep device tables for geometries given by hand"},
+    {"tables-study", otpole::tablesStudyMain, "run the device accuracy study on tables swept by hand"},
     {"pending", otpole::pendingMain, "print signoff/pending and refuse accuracy gates on it"},
     {"report", otpole::reportMain, "judge each cell's kit median from signoff's reference tables and plot the errors"},
     {"chain", otpole::chainMain, "compare the solver's pair delays on two kit inverter chains with ngspice"},
@@ -38,8 +41,11 @@ const Command commands[] = {
 void usage(std::ostream &out)
 {
   out << "usage: otpole COMMAND [options]\n";
+  std::size_t width = 0;
   for (const auto &command : commands)
-    out << "  " << command.name << "  " << command.summary << "\n";
+    width = std::max(width, std::strlen(command.name));
+  for (const auto &command : commands)
+    out << "  " << std::left << std::setw(int(width)) << command.name << "  " << command.summary << "\n";
   out << "otpole help COMMAND or otpole COMMAND --help prints the options of a command\n";
 }
 

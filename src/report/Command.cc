@@ -63,10 +63,8 @@ ReportOptions parseOptions(int argc, char **argv)
 
 int reportMain(int argc, char **argv)
 {
-  if (asksForHelp(argc, argv)) {
-    std::cout << "usage: " << usage << "\n";
+  if (answersHelp(argc, argv, usage))
     return 0;
-  }
   try {
     ReportOptions options = parseOptions(argc, argv);
 

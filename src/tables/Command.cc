@@ -108,10 +108,8 @@ void usage(const char *command, const char *line, const std::string &problem)
 int tablesMain(int argc, char **argv)
 {
   const char *command = argc > 0 ? argv[0] : "tables";
-  if (asksForHelp(argc, argv)) {
-    std::cout << "usage: " << tablesUsage << "\n";
+  if (answersHelp(argc, argv, tablesUsage))
     return 0;
-  }
   try {
     Arguments arguments = parseArguments(argc, argv, {"corner", "process", "temp", "workers", "out", "library", "step"});
     TableBuildRequest request;
@@ -138,10 +136,8 @@ int tablesMain(int argc, char **argv)
 int tablesStudyMain(int argc, char **argv)
 {
   const char *command = argc > 0 ? argv[0] : "tables-study";
-  if (asksForHelp(argc, argv)) {
-    std::cout << "usage: " << studyUsage << "\n";
+  if (answersHelp(argc, argv, studyUsage))
     return 0;
-  }
   try {
     Arguments arguments =
         parseArguments(argc, argv, {"corner", "process", "temp", "workers", "out", "library", "samples", "seed"});

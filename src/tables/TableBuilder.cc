@@ -641,6 +641,8 @@ TableBuildReport buildTables(const TableBuildRequest &request)
     std::printf("wrote %s\n", path.c_str());
   }
   for (std::size_t m = 0; m < plan.models.size(); ++m) {
+    if (request.keptJunctions.count(plan.models[m]))
+      continue;
     JunctionTable table(plan.models[m], junctions[m], VoltageRange{sweepLow, sweepHigh});
     std::string path = junctionTablePath(request.folder, plan.models[m]);
     writeTableFile(path, table.toFile(identity));

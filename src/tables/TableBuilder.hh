@@ -6,6 +6,7 @@
 #include "tables/DeviceTables.hh"
 #include "tables/Hermite.hh"
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -28,6 +29,7 @@ struct TableBuildRequest
   double step = 0.05;   // grid step in volts
   std::string deckFolder;  // empty means the project's decks/tables
   bool keepRawFiles = false;
+  std::set<std::string> keptJunctions;  // models whose junction table in the folder is kept as it is
 };
 
 struct TableBuildReport

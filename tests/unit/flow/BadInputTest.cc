@@ -1,5 +1,7 @@
 // Bad input to otpole characterise
 
+#include "CommandRun.hh"
+
 #include "flow/Commands.hh"
 
 #include <gtest/gtest.h>
@@ -35,24 +37,15 @@ Outcome characteriseWith(const std::string &name, const std::string &caseFile, c
   fs::copy_file(source + "/tests/cases/arcs/" + caseFile, root / replaced, fs::copy_options::overwrite_existing);
 
   // run from the copy
-  fs::path before = fs::current_path();
-  fs::current_path(root);
-  std::vector<std::string> words{"otpole", "--corner", corner, "--netlists", source + "/netlists/extracted"};
+  std::vector<std::string> words{"--corner", corner, "--netlists", source + "/netlists/extracted"};
   for (const auto &cell : cells) {
     words.push_back("--cell");
     words.push_back(cell);
   }
-  std::vector<char *> argv;
-  for (auto &word : words)
-    argv.push_back(word.data());
-  std::ostringstream printed;
-  std::streambuf *saved = std::cout.rdbuf(printed.rdbuf());
+  otpole::testing::CommandOutcome run = otpole::testing::runCommand(otpole::characteriseMain, "otpole", root, words);
   Outcome outcome;
-  outcome.status = otpole::characteriseMain(int(argv.size()), argv.data());
-  std::cout.rdbuf(saved);
-  fs::current_path(before);
-
-  outcome.printed = printed.str();
+  outcome.status = run.status;
+  outcome.printed = run.printed;
   outcome.libraryWritten = fs::exists(root / "build" / "lib");
   std::cout << "  " << name << ": exit " << outcome.status << ", " << outcome.printed;
   return outcome;

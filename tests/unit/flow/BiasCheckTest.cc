@@ -1,5 +1,7 @@
 // Signoff bias check tests
 
+#include "CommandRun.hh"
+
 #include "common/Failure.hh"
 #include "flow/BiasCheck.hh"
 
@@ -17,15 +19,11 @@ namespace {
 
 namespace fs = std::filesystem;
 
-struct Outcome
-{
-  int status = 0;
-  std::string printed;
-};
+using Outcome = otpole::testing::CommandOutcome;
 
 // Run otpole bias in a copy of the project's corners, cells, signoff files and bias cases. A replacement
 // from tests/cases/bias takes the place of one file of the copy.
-Outcome biasWith(const std::string &name, std::vector<std::string> words, const std::string &replacement = "",
+Outcome biasWith(const std::string &name, const std::vector<std::string> &words, const std::string &replacement = "",
                  const std::string &replaced = "")
 {
   std::string source = OTPOLE_SOURCE_DIR;
@@ -38,20 +36,7 @@ Outcome biasWith(const std::string &name, std::vector<std::string> words, const 
     fs::copy_file(source + "/tests/cases/bias/" + replacement, root / replaced, fs::copy_options::overwrite_existing);
 
   // run from the copy
-  fs::path before = fs::current_path();
-  fs::current_path(root);
-  words.insert(words.begin(), "bias");
-  std::vector<char *> argv;
-  for (auto &word : words)
-    argv.push_back(word.data());
-  std::ostringstream printed;
-  std::streambuf *saved = std::cout.rdbuf(printed.rdbuf());
-  Outcome outcome;
-  outcome.status = biasMain(int(argv.size()), argv.data());
-  std::cout.rdbuf(saved);
-  fs::current_path(before);
-
-  outcome.printed = printed.str();
+  Outcome outcome = otpole::testing::runCommand(biasMain, "bias", root, words);
   std::cout << "  " << name << ": exit " << outcome.status << "\n" << outcome.printed;
   return outcome;
 }

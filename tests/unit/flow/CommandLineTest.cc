@@ -64,14 +64,16 @@ Outcome callMain(const CommandMain &run, std::vector<std::string> words)
   return outcome;
 }
 
-// Run the built otpole program with the given arguments and capture both streams.
-Outcome runProgram(const std::string &arguments)
+// Run the built otpole program with the given arguments, from the given folder or this one, and
+// capture both streams.
+Outcome runProgram(const std::string &arguments, const std::string &from = "")
 {
   // give each test its own files, since ctest runs the tests at once
   fs::path folder = fs::path(OTPOLE_TEST_RUNS) / testing::UnitTest::GetInstance()->current_test_info()->name();
   fs::create_directories(folder);
   std::string out = (folder / "stdout").string(), err = (folder / "stderr").string();
-  std::string command = std::string(OTPOLE_PROGRAM) + " " + arguments + " >" + out + " 2>" + err;
+  std::string command = (from.empty() ? "" : "cd " + from + " && ") + std::string(OTPOLE_PROGRAM) + " " + arguments
+      + " >" + out + " 2>" + err;
   int raw = std::system(command.c_str());
 
   Outcome outcome;
@@ -267,4 +269,29 @@ TEST(CommandLine, HelpCommandAnswersAsTheCommandDoes)
   EXPECT_TRUE(holds(unknown.err, "unknown command nokit"));
   Outcome two = runProgram("help chain report");
   EXPECT_EQ(two.status, 2);
+}
+
+TEST(CommandLine, CaseLinesGiveTheirExitAndText)
+{
+  std::ifstream cases(std::string(OTPOLE_SOURCE_DIR) + "/tests/cases/flow/command_lines.txt");
+  ASSERT_TRUE(cases) << "the case file is missing";
+  int count = 0;
+  for (std::string line; std::getline(cases, line);) {
+    if (line.empty() || line[0] == '#')
+      continue;
+
+    // split the exit, the arguments and the text
+    std::size_t first = line.find(" | "), second = line.find(" | ", first + 3);
+    ASSERT_NE(second, std::string::npos) << "a case line needs three parts: " << line;
+    int status = std::stoi(line.substr(0, first));
+    std::string arguments = line.substr(first + 3, second - first - 3);
+    std::string text = line.substr(second + 3);
+
+    // run from the project root
+    Outcome outcome = runProgram(arguments, OTPOLE_SOURCE_DIR);
+    EXPECT_EQ(outcome.status, status) << arguments;
+    EXPECT_TRUE(holds(outcome.out + outcome.err, text)) << arguments << " does not print " << text;
+    ++count;
+  }
+  EXPECT_GE(count, 10);
 }

@@ -87,3 +87,16 @@ TEST(Pending, AbsentRowsNameTheCellOrTheCorner)
   EXPECT_EQ(absentRows(rows, "otpole_shift", "tt_025C_1v80_in1v20", other).size(), 1u);
   EXPECT_TRUE(absentRows(rows, "otpole", "tt_025C_1v80_in1v20", other).empty());
 }
+
+TEST(Pending, AbsentRowsReadKeysAsSignoffDoes)
+{
+  std::printf("reading rows with no item and one whose item holds a colon\n");
+  auto count = [](const std::string &row) {
+    std::istringstream in(row + "   a reason\n");
+    return absentRows(readPending(in, "case"), "otpole", "tt_025C_1v80", "sky130_fd_sc_hd__lpflow_inputiso1p_1").size();
+  };
+  EXPECT_EQ(count("otpole:liberty"), 1u);
+  EXPECT_EQ(count("otpole:liberty:"), 1u);
+  EXPECT_EQ(count("otpole:liberty:*:x/tt_025C_1v80/present"), 0u);
+  EXPECT_EQ(count("otpole:faults"), 0u);
+}

@@ -9,6 +9,7 @@
 #include <iostream>
 #include <iterator>
 #include <regex>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -68,19 +69,24 @@ Outcome characterise(const fs::path &folder, const std::string &cell)
   return runOtpole(folder, {"characterise", "--corner", corner, "--cell", cell});
 }
 
-// A project copy whose cells, corners and decks can be edited, with the built netlists and tables
-// linked and the corner's library entries copied.
-fs::path projectCopy(const std::string &name)
+// A project copy whose cells, corners and decks can be edited, with the built netlists linked, the
+// tables linked or copied, and the corner's library entries copied.
+fs::path projectCopy(const std::string &name, bool copyTables = false)
 {
   fs::path root = fs::path(OTPOLE_TEST_RUNS) / name;
   fs::remove_all(root);
   fs::create_directories(root / "build" / "lib");
   fs::create_directories(root / "signoff");
+  if (copyTables)
+    fs::create_directories(root / "build" / "tables");
   for (const char *folder : {"cells", "corners", "decks"})
     fs::copy(source + "/" + folder, root / folder, fs::copy_options::recursive);
   fs::copy_file(source + "/signoff/pending", root / "signoff" / "pending");
   fs::create_directory_symlink(source + "/build/extracted", root / "build" / "extracted");
-  fs::create_directory_symlink(source + "/build/tables", root / "build" / "tables");
+  if (copyTables)
+    fs::copy(source + "/build/tables/" + corner, root / "build" / "tables" / corner, fs::copy_options::recursive);
+  else
+    fs::create_directory_symlink(source + "/build/tables", root / "build" / "tables");
   fs::copy(source + "/build/lib/" + corner, root / "build" / "lib" / corner, fs::copy_options::recursive);
   return root;
 }
@@ -212,4 +218,71 @@ TEST(Reuse, DamagedEntryIsDropped)
   EXPECT_TRUE(outcome.says("reusing " + shifter));
   EXPECT_TRUE(outcome.says("dropped " + activeLow));
   EXPECT_EQ(cellCount(readText(root / libraryPath)), 2);
+}
+
+TEST(Reuse, MissingTableLeavesNoStaleLibrary)
+{
+  std::cout << "removing a device table of the shifter in a copy\n";
+  fs::path root = projectCopy("missing_table", true);
+  fs::path table = root / "build" / "tables" / corner / "sky130_fd_pr__pfet_01v8_hvt_w0.790_l0.150_nf1.tbl";
+  ASSERT_TRUE(fs::remove(table));
+  Outcome outcome = characterise(root, shifter);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_TRUE(outcome.says(shifter + " left out of the library"));
+  EXPECT_TRUE(outcome.says("sweep the corner for the cell first"));
+
+  // drop every entry, since no current stamp covers the tables any more
+  EXPECT_TRUE(outcome.says("dropped the earlier entry of " + shifter));
+  EXPECT_TRUE(outcome.says("dropped " + isolation));
+  EXPECT_FALSE(fs::exists(root / libraryPath));
+}
+
+TEST(Reuse, KeptCellThatTurnsPendingIsDropped)
+{
+  std::cout << "listing lpflow_inputiso0n_1 as pending in a copy\n";
+  fs::path root = projectCopy("turns_pending");
+  {
+    std::ofstream pending(root / "signoff" / "pending", std::ios::app);
+    pending << "otpole:liberty:" << activeLow << "/" << corner << "/present  a row written by the test\n";
+  }
+  Outcome outcome = characterise(root, isolation);
+  EXPECT_EQ(outcome.status, 0);
+  EXPECT_TRUE(outcome.says("reusing " + isolation));
+  EXPECT_TRUE(outcome.says("dropped " + activeLow));
+  EXPECT_TRUE(outcome.says("a row written by the test"));
+  std::string after = readText(root / libraryPath);
+  EXPECT_EQ(cellCount(after), 2);
+  EXPECT_TRUE(cellGroup(after, activeLow).empty());
+}
+
+TEST(Reuse, AddedGeometryKeepsTheOtherTables)
+{
+  std::cout << "taking one geometry out of a copy's table stamp and sweeping the shifter again\n";
+  fs::path root = projectCopy("added_geometry", true);
+  fs::path folder = root / "build" / "tables" / corner;
+  fs::path junction = folder / "sky130_fd_pr__pfet_01v8_hvt.junction.tbl";
+  std::string junctionBefore = readText(junction);
+
+  // forget the geometry in the stamp and on disk
+  const std::string key = "sky130_fd_pr__pfet_01v8_hvt_w0.790_l0.150_nf1";
+  std::string stamp = readText(folder / "tables.stamp"), kept;
+  std::istringstream lines(stamp);
+  for (std::string line; std::getline(lines, line);)
+    if (line.find(":0.79:") == std::string::npos && line.find(key) == std::string::npos)
+      kept += line + "\n";
+  ASSERT_LT(kept.size(), stamp.size());
+  std::ofstream(folder / "tables.stamp", std::ios::binary) << kept;
+  fs::remove(folder / (key + ".tbl"));
+
+  // sweep it alone and keep the model's junction table as it was
+  Outcome sweep = runOtpole(root, {"sweep", "--corner", corner, "--cell", shifter});
+  EXPECT_EQ(sweep.status, 0);
+  EXPECT_TRUE(sweep.says("sweeping 1 geometry without a table, and keeping 4"));
+  EXPECT_TRUE(fs::exists(folder / (key + ".tbl")));
+  EXPECT_EQ(readText(junction), junctionBefore);
+
+  // reuse a cell that does not use the new geometry
+  Outcome again = characterise(root, isolation);
+  EXPECT_EQ(again.status, 0);
+  EXPECT_TRUE(again.says("reusing " + isolation));
 }

@@ -1,5 +1,7 @@
 // Cells and corners that stand on the pending list
 
+#include "CommandRun.hh"
+
 #include "flow/Commands.hh"
 
 #include <gtest/gtest.h>
@@ -15,14 +17,10 @@ namespace {
 
 namespace fs = std::filesystem;
 
-struct Outcome
-{
-  int status = 0;
-  std::string printed;
-};
+using otpole::testing::CommandOutcome;
 
 // Run a command from the project root, or from a copy whose pending list is replaced.
-Outcome run(int (*command)(int, char **), std::vector<std::string> words, const std::string &pending = "")
+CommandOutcome run(int (*command)(int, char **), const std::vector<std::string> &words, const std::string &pending = "")
 {
   fs::path root = OTPOLE_SOURCE_DIR;
   if (!pending.empty()) {
@@ -33,26 +31,9 @@ Outcome run(int (*command)(int, char **), std::vector<std::string> words, const 
       fs::copy(fs::path(OTPOLE_SOURCE_DIR) / folder, root / folder, fs::copy_options::recursive);
     std::ofstream(root / "signoff" / "pending") << pending;
   }
-  fs::path before = fs::current_path();
-  fs::current_path(root);
-  words.insert(words.begin(), "otpole");
-  std::vector<char *> argv;
-  for (auto &word : words)
-    argv.push_back(word.data());
-  std::ostringstream printed;
-  std::streambuf *saved = std::cout.rdbuf(printed.rdbuf());
-  Outcome outcome;
-  outcome.status = command(int(argv.size()), argv.data());
-  std::cout.rdbuf(saved);
-  fs::current_path(before);
-  outcome.printed = printed.str();
+  CommandOutcome outcome = otpole::testing::runCommand(command, "otpole", root, words);
   std::cout << "  exit " << outcome.status << ": " << outcome.printed;
   return outcome;
-}
-
-bool says(const Outcome &outcome, const std::string &text)
-{
-  return outcome.printed.find(text) != std::string::npos;
 }
 
 const std::string isolation = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
@@ -63,51 +44,51 @@ const std::string buffer = "sky130_fd_sc_hd__lpflow_isobufsrc_8";
 
 TEST(Supported, ReleasedCellsPass)
 {
-  Outcome outcome = run(otpole::supportedMain, {"--corner", "tt_025C_1v80", "--cell", isolation, "--cell", shifter});
+  CommandOutcome outcome = run(otpole::supportedMain, {"--corner", "tt_025C_1v80", "--cell", isolation, "--cell", shifter});
   EXPECT_EQ(outcome.status, 0);
-  EXPECT_TRUE(says(outcome, "2 cells at tt_025C_1v80 are supported"));
+  EXPECT_TRUE(outcome.says("2 cells at tt_025C_1v80 are supported"));
 }
 
 TEST(Supported, PendingCellIsRefusedByItsRow)
 {
-  Outcome outcome = run(otpole::supportedMain, {"--corner", "tt_025C_1v80", "--cell", isolation, "--cell", buffer});
+  CommandOutcome outcome = run(otpole::supportedMain, {"--corner", "tt_025C_1v80", "--cell", isolation, "--cell", buffer});
   EXPECT_EQ(outcome.status, 1);
-  EXPECT_TRUE(says(outcome, buffer + " at tt_025C_1v80 is not supported yet"));
-  EXPECT_TRUE(says(outcome, "otpole:liberty:" + buffer + "/tt_025C_1v80/present"));
-  EXPECT_FALSE(says(outcome, isolation + " at"));
-  EXPECT_TRUE(says(outcome, "add --try"));
+  EXPECT_TRUE(outcome.says(buffer + " at tt_025C_1v80 is not supported yet"));
+  EXPECT_TRUE(outcome.says("otpole:liberty:" + buffer + "/tt_025C_1v80/present"));
+  EXPECT_FALSE(outcome.says(isolation + " at"));
+  EXPECT_TRUE(outcome.says("add --try"));
 }
 
 TEST(Supported, PendingCornerIsRefusedForEveryCell)
 {
-  Outcome slow = run(otpole::supportedMain, {"--corner", "ss_100C_1v60", "--cell", isolation});
+  CommandOutcome slow = run(otpole::supportedMain, {"--corner", "ss_100C_1v60", "--cell", isolation});
   EXPECT_EQ(slow.status, 1);
-  EXPECT_TRUE(says(slow, "otpole:liberty:ss_100C_1v60/present"));
-  Outcome shifted = run(otpole::supportedMain, {"--corner", "tt_025C_1v80_in1v20", "--cell", shifter});
+  EXPECT_TRUE(slow.says("otpole:liberty:ss_100C_1v60/present"));
+  CommandOutcome shifted = run(otpole::supportedMain, {"--corner", "tt_025C_1v80_in1v20", "--cell", shifter});
   EXPECT_EQ(shifted.status, 1);
-  EXPECT_TRUE(says(shifted, "otpole_shift:liberty:tt_025C_1v80_in1v20/present"));
+  EXPECT_TRUE(shifted.says("otpole_shift:liberty:tt_025C_1v80_in1v20/present"));
 }
 
 TEST(Supported, CellThatTheCornerDoesNotListIsRefused)
 {
-  Outcome outcome = run(otpole::supportedMain, {"--corner", "tt_025C_1v80_in1v20", "--cell", isolation}, "# empty\n");
+  CommandOutcome outcome = run(otpole::supportedMain, {"--corner", "tt_025C_1v80_in1v20", "--cell", isolation}, "# empty\n");
   EXPECT_EQ(outcome.status, 1);
-  EXPECT_TRUE(says(outcome, "does not list it"));
+  EXPECT_TRUE(outcome.says("does not list it"));
 }
 
 TEST(Supported, TryRunsAnyway)
 {
-  Outcome outcome = run(otpole::supportedMain, {"--corner", "tt_025C_1v80", "--cell", buffer, "--try"});
+  CommandOutcome outcome = run(otpole::supportedMain, {"--corner", "tt_025C_1v80", "--cell", buffer, "--try"});
   EXPECT_EQ(outcome.status, 0);
-  EXPECT_TRUE(says(outcome, "not supported yet"));
-  EXPECT_TRUE(says(outcome, "trying anyway"));
+  EXPECT_TRUE(outcome.says("not supported yet"));
+  EXPECT_TRUE(outcome.says("trying anyway"));
 }
 
 TEST(Supported, RowOfAnotherCellOrCheckDoesNotRefuse)
 {
   std::string pending = "otpole:liberty:" + buffer + "/tt_025C_1v80/present  not built\n"
                         "otpole:faults:enable_polarity  not caught\n";
-  Outcome outcome = run(otpole::supportedMain, {"--corner", "tt_025C_1v80", "--cell", isolation}, pending);
+  CommandOutcome outcome = run(otpole::supportedMain, {"--corner", "tt_025C_1v80", "--cell", isolation}, pending);
   EXPECT_EQ(outcome.status, 0);
 }
 
@@ -118,17 +99,12 @@ TEST(Supported, MissingOrGarbledListFails)
   fs::create_directories(root);
   for (const char *folder : {"cells", "corners"})
     fs::copy(fs::path(OTPOLE_SOURCE_DIR) / folder, root / folder, fs::copy_options::recursive);
-  fs::path before = fs::current_path();
-  fs::current_path(root);
-  std::vector<std::string> words = {"otpole", "--corner", "tt_025C_1v80", "--cell", isolation};
-  std::vector<char *> argv;
-  for (auto &word : words)
-    argv.push_back(word.data());
-  int status = otpole::supportedMain(int(argv.size()), argv.data());
-  fs::current_path(before);
+  int status = otpole::testing::runCommand(otpole::supportedMain, "otpole", root,
+                                          {"--corner", "tt_025C_1v80", "--cell", isolation})
+                   .status;
   EXPECT_EQ(status, 1);
 
-  Outcome garbled = run(otpole::supportedMain, {"--corner", "tt_025C_1v80", "--cell", isolation}, "keywithoutreason\n");
+  CommandOutcome garbled = run(otpole::supportedMain, {"--corner", "tt_025C_1v80", "--cell", isolation}, "keywithoutreason\n");
   EXPECT_EQ(garbled.status, 1);
 }
 
@@ -140,21 +116,13 @@ TEST(Supported, CharacteriseRefusesAPendingCellBeforeAnyRun)
   for (const char *folder : {"cells", "corners", "decks"})
     fs::copy(fs::path(OTPOLE_SOURCE_DIR) / folder, root / folder, fs::copy_options::recursive);
   fs::copy_file(fs::path(OTPOLE_SOURCE_DIR) / "signoff" / "pending", root / "signoff" / "pending");
-  fs::path before = fs::current_path();
-  fs::current_path(root);
-  std::vector<std::string> words = {"otpole", "--corner", "tt_025C_1v80", "--netlists",
-                                    std::string(OTPOLE_SOURCE_DIR) + "/netlists/extracted", "--cell", buffer};
-  std::vector<char *> argv;
-  for (auto &word : words)
-    argv.push_back(word.data());
-  std::ostringstream printed;
-  std::streambuf *saved = std::cout.rdbuf(printed.rdbuf());
-  int status = otpole::characteriseMain(int(argv.size()), argv.data());
-  std::cout.rdbuf(saved);
-  fs::current_path(before);
-  std::cout << "  exit " << status << ": " << printed.str();
+  CommandOutcome outcome = otpole::testing::runCommand(
+      otpole::characteriseMain, "otpole", root,
+      {"--corner", "tt_025C_1v80", "--netlists", std::string(OTPOLE_SOURCE_DIR) + "/netlists/extracted", "--cell", buffer});
+  std::cout << "  exit " << outcome.status << ": " << outcome.printed;
+  int status = outcome.status;
   EXPECT_EQ(status, 1);
-  EXPECT_NE(printed.str().find("stopped before any run"), std::string::npos);
+  EXPECT_TRUE(outcome.says("stopped before any run"));
   EXPECT_FALSE(fs::exists(root / "build" / "lib"));
   EXPECT_FALSE(fs::exists(root / "build" / "runs"));
 }

@@ -10,6 +10,8 @@ You extract one cell with the driver. It needs `otpole-netlist`, which it takes 
 extract/extract.sh sky130_fd_sc_hd__lpflow_inputiso1p_1 build/extracted
 ```
 
+The driver also needs `otpole`, which it takes from `OTPOLE`, then from `PATH`, then from `build/cmake`, for the stamp `OUTDIR/CELL.stamp`. The stamp holds the SHA-256 of the layout, the kit's CDL, Magic's rc and tech files, the kit's netgen setup, the four scripts of this folder and `otpole-netlist`, together with the Magic and netgen versions, the cell's name and `PDK_ROOT`, and of the netlist and LVS report written. A cell whose inputs hold the same content and whose outputs are unchanged is not extracted again, and the driver prints `reusing`. The kit's files are dated 1970 here, so the stamp compares content and never dates. `tests/scripts/extract_stamp_test.sh` runs a cell twice, then after an edited netlist and with the kit at another path.
+
 You extract the six cells of the first release with `extract/extract_cells.sh build/extracted`, which goes on after a failed cell and exits non-zero at the end if any cell failed. You check written netlists in ngspice with `extract/dc_check.sh build/extracted/*.spice`. It loads them all into one ngspice run with the tt models of the kit under `PDK_ROOT`, sweeps A from 0 V to 1.8 V with the rails at 1.8 V and 0 V, and fails a cell whose X does not move by more than 1.6 V. It stops before ngspice runs when `PDK_ROOT` is not set or holds no model library.
 
 | File | Contents |

@@ -28,13 +28,13 @@ A PMOS table is stored as its mirror image in the n-type frame, over bulk minus 
 You build the tables of a corner and then judge them.
 
 ```
-otpole tables --corner tt_025C_1v80 --process tt --temp 25 --workers 4 \
+build/cmake/otpole tables --corner tt_025C_1v80 --process tt --temp 25 --workers 4 \
     --out build/tables/tt_025C_1v80 sky130_fd_pr__nfet_01v8:0.42:0.15 ...
-otpole tables-study --corner tt_025C_1v80 --process tt --temp 25 --workers 4 \
+build/cmake/otpole tables-study --corner tt_025C_1v80 --process tt --temp 25 --workers 4 \
     --out build/tables/tt_025C_1v80 sky130_fd_pr__nfet_01v8:0.42:0.15 ...
 ```
 
-Until the main executable takes these commands, `otpole-tables tables ...` and `otpole-tables tables-study ...` run them.
+These two commands build and judge tables of geometries that you name by hand, and keep no stamp. `otpole sweep` does both for the geometries of cells, and writes the stamp `tables.stamp`, by which a second run reuses the tables.
 
 | Option | Meaning |
 |---|---|
