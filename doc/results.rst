@@ -478,3 +478,5 @@ CI time
 -------
 
 The whole ``.ci/run`` took 2256 s of wall time on the two cores, inside the 60 minutes that CI may take on a 2-core machine. The sign-off took about 690 s of it, 665 s of that in the four faults, each of which builds the tool again in a copy. The level shifters added about 10 minutes to the 1653 s of issue 7's run, in the sweep of their two further geometries, their characterisation and validation, and the range pairs in ngspice. A run of commit 9b0672c, which differs only in a code motion, in where the range pairs' ngspice time is counted and in the reports, took 2182 s on two other cores and 1426 s on six.
+
+A run of ``.ci/run`` on a fresh clone of commit 0527c2e, with the stamps, the libraries kept per cell and their tests, took 2146 s with an empty HOME on cores 0 and 1 (``taskset -c 0,1``). The faults took 569 s of it and ``make reuse`` 244 s, of which 105 s went to sweeping one geometry again in a copy and 87 s to characterising lpflow_lsbuf_lh_hl_isowell_tap_2 at a moved VPWRIN. ``validate`` passed on all four cells, signoff's faults caught 4 of 4 and its arcs passed 61 of 61, the verdict was SIGNOFF OPEN, and ``otpole report`` passed.
