@@ -208,9 +208,6 @@ int sweepMain(int argc, char **argv)
     writeTableStamp(folder, corner.name, inputs, covered);
     std::cout << "sweep: stamped " << geometryCount(covered.size()) << " in " << stamp << "\n";
     return 0;
-  } catch (const Failure &failure) {
-    std::cerr << "sweep: " << failure.what() << "\n";
-    return 1;
   } catch (const std::exception &error) {
     std::cerr << "sweep: " << error.what() << "\n";
     return 1;
@@ -231,8 +228,8 @@ int supportedMain(int argc, char **argv)
     if (problems.empty())
       std::cout << "supported: " << options.cells.size() << " cells at " << corner.name << " are supported\n";
     return 0;
-  } catch (const Failure &failure) {
-    std::cerr << "supported: " << failure.what() << "\n";
+  } catch (const std::exception &error) {
+    std::cerr << "supported: " << error.what() << "\n";
     return 1;
   }
 }
@@ -336,9 +333,6 @@ int characteriseMain(int argc, char **argv)
       return 1;
     }
     return 0;
-  } catch (const Failure &failure) {
-    std::cerr << "characterise: " << failure.what() << "\n";
-    return 1;
   } catch (const std::exception &error) {
     std::cerr << "characterise: " << error.what() << "\n";
     return 1;
@@ -375,10 +369,6 @@ int validateMain(int argc, char **argv)
     }
     std::cout << (passes ? "validate: PASS\n" : "validate: FAIL\n");
     return passes ? 0 : 1;
-  } catch (const Failure &failure) {
-    std::cerr << "validate: " << failure.what() << "\n";
-    std::cout << "validate: FAIL\n";
-    return 1;
   } catch (const std::exception &error) {
     std::cerr << "validate: " << error.what() << "\n";
     std::cout << "validate: FAIL\n";
