@@ -119,6 +119,15 @@ std::optional<bool> TomlTable::optionalBoolean(const std::string &key) const
   return boolean(key);
 }
 
+std::vector<std::string> TomlTable::stringOrStrings(const std::string &key) const
+{
+  if (node(key).is_string())
+    return {string(key)};
+  if (!node(key).is_array())
+    fail(key, "expected a string or a list of strings");
+  return strings(key);
+}
+
 std::vector<std::string> TomlTable::strings(const std::string &key) const
 {
   const toml::node &value = node(key);

@@ -226,22 +226,30 @@ StampVerdict judgeRecord(const StampRecord &stored, const std::vector<StampItem>
   return verdict;
 }
 
+std::optional<StampRecord> storedStamp(const std::string &path, std::string &reason)
+{
+  std::error_code error;
+  if (!std::filesystem::exists(path, error)) {
+    reason = error ? "its stamp cannot be reached (" + error.message() + ")" : "it has no stamp yet";
+    return std::nullopt;
+  }
+
+  // take a garbled stamp as absent
+  try {
+    return readStamp(path);
+  } catch (const Failure &failure) {
+    reason = std::string("its stamp is unreadable (") + failure.what() + ")";
+    return std::nullopt;
+  }
+}
+
 StampVerdict judgeStamp(const std::string &path, const std::vector<StampItem> &inputs)
 {
   StampVerdict verdict;
-  std::error_code error;
-  if (!std::filesystem::exists(path, error)) {
-    verdict.reason = error ? "its stamp cannot be reached (" + error.message() + ")" : "it has no stamp yet";
+  std::optional<StampRecord> stored = storedStamp(path, verdict.reason);
+  if (!stored)
     return verdict;
-  }
-
-  // read the stamp, taking a garbled one as absent
-  try {
-    return judgeRecord(readStamp(path), inputs);
-  } catch (const Failure &failure) {
-    verdict.reason = std::string("its stamp is unreadable (") + failure.what() + ")";
-    return verdict;
-  }
+  return judgeRecord(*stored, inputs);
 }
 
 namespace {

@@ -2,6 +2,7 @@
 
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -48,6 +49,9 @@ void writeStamp(const std::string &path, const std::string &title, const StampRe
 
 // Read a stamp. Throws Failure on a file that cannot be read or a line that does not parse.
 StampRecord readStamp(const std::string &path);
+
+// The stored stamp, or nothing when it is missing, unreadable or garbled, with the reason.
+std::optional<StampRecord> storedStamp(const std::string &path, std::string &reason);
 
 // Compare a stamp already read with the inputs of this run and check its outputs.
 StampVerdict judgeRecord(const StampRecord &stored, const std::vector<StampItem> &inputs);

@@ -52,12 +52,12 @@ bool same(double left, double right)
 
 std::string cornerFile(const std::string &corner)
 {
-  return "corners/" + corner + ".toml";
+  return FlowPaths{}.cornerFile(corner);
 }
 
 std::string cellFile(const std::string &cell)
 {
-  return "cells/" + shortCellName(cell) + ".toml";
+  return FlowPaths{}.cellFile(cell);
 }
 
 std::string counted(std::size_t count, const std::string &one, const std::string &many)
@@ -75,17 +75,7 @@ std::vector<std::string> includedPaths(const TomlTable &top)
 {
   if (!top.has("include"))
     return {};
-
-  // try the single path first, since TomlTable cannot tell a value's type
-  try {
-    return {top.string("include")};
-  } catch (const Failure &) {
-  }
-  try {
-    return top.strings("include");
-  } catch (const Failure &) {
-    top.fail("include", "expected a path or a list of paths");
-  }
+  return top.stringOrStrings("include");
 }
 
 // Read a bias table, whose values are texts or plain numbers

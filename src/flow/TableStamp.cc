@@ -73,23 +73,15 @@ std::vector<StampItem> tableInputs(const Corner &corner)
 std::map<std::string, Geometry> coveredGeometries(const std::string &stamp, const std::vector<StampItem> &inputs,
                                                   std::string &reason)
 {
-  if (!fs::exists(stamp)) {
-    reason = "it has no stamp yet";
+  std::optional<StampRecord> stored = storedStamp(stamp, reason);
+  if (!stored)
     return {};
-  }
 
   // split the stored geometries from the other inputs
-  StampRecord stored;
-  try {
-    stored = readStamp(stamp);
-  } catch (const Failure &failure) {
-    reason = std::string("its stamp is unreadable (") + failure.what() + ")";
-    return {};
-  }
   std::map<std::string, Geometry> covered;
   std::vector<StampItem> others;
   try {
-    for (const auto &item : stored.inputs) {
+    for (const auto &item : stored->inputs) {
       if (item.name.compare(0, geometryPrefix.size(), geometryPrefix) != 0) {
         others.push_back(item);
         continue;
@@ -103,8 +95,8 @@ std::map<std::string, Geometry> coveredGeometries(const std::string &stamp, cons
   }
 
   // judge the other inputs and the tables on disk
-  stored.inputs = others;
-  StampVerdict verdict = judgeRecord(stored, inputs);
+  stored->inputs = others;
+  StampVerdict verdict = judgeRecord(*stored, inputs);
   if (!verdict.current) {
     reason = verdict.reason;
     return {};

@@ -18,15 +18,6 @@ namespace {
 // Follow no more includes than this, so that a loop fails.
 constexpr int deepestInclude = 8;
 
-std::vector<std::string> stringOrStrings(const TomlTable &table, const std::string &key)
-{
-  try {
-    return {table.string(key)};
-  } catch (const Failure &) {
-    return table.strings(key);
-  }
-}
-
 void readCorners(const std::string &path, const std::string &root, int depth, SignoffConfiguration &configuration)
 {
   if (depth > deepestInclude)
@@ -35,7 +26,7 @@ void readCorners(const std::string &path, const std::string &root, int depth, Si
 
   // read the included files first
   if (top.has("include"))
-    for (const auto &include : stringOrStrings(top, "include"))
+    for (const auto &include : top.stringOrStrings("include"))
       readCorners(root + "/" + include, root, depth + 1, configuration);
 
   // add the corners, joining entries of one name
@@ -50,7 +41,7 @@ void readCorners(const std::string &path, const std::string &root, int depth, Si
       found = configuration.corners.end() - 1;
     }
     if (table.has("lib"))
-      for (const auto &library : stringOrStrings(table, "lib"))
+      for (const auto &library : table.stringOrStrings("lib"))
         found->libraries.push_back(library);
   }
 }
