@@ -24,7 +24,9 @@ CommandOutcome run(int (*command)(int, char **), const std::vector<std::string> 
 {
   fs::path root = OTPOLE_SOURCE_DIR;
   if (!pending.empty()) {
-    root = fs::temp_directory_path() / "otpole_supported";
+    // Name the copy after the test, since ctest runs tests side by side.
+    const ::testing::TestInfo *test = ::testing::UnitTest::GetInstance()->current_test_info();
+    root = fs::temp_directory_path() / (std::string("otpole_supported_") + test->name());
     fs::remove_all(root);
     fs::create_directories(root / "signoff");
     for (const char *folder : {"cells", "corners", "decks"})
