@@ -73,7 +73,7 @@ chains: stage-tables
 
 # Hold each signoff configuration's rails to the corner files
 bias: binary
-	$(OTPOLE) bias signoff/otpole.toml signoff/otpole_shift.limits.toml
+	$(OTPOLE) bias signoff/otpole.toml signoff/otpole_shift.toml
 
 # Sign the library off and print the open items
 signoff: bias

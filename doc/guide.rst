@@ -72,7 +72,7 @@ You can run each stage by hand from the project root after ``make binary``. ``bu
      - ``build/cmake/otpole chain --corner tt_025C_1v80``
      - ``build/report/chains/chain4.txt`` and ``chain29.txt``
    * - bias
-     - ``build/cmake/otpole bias signoff/otpole.toml signoff/otpole_shift.limits.toml``
+     - ``build/cmake/otpole bias signoff/otpole.toml signoff/otpole_shift.toml``
      - nothing, it only answers
    * - sign-off
      - ``signoff run signoff/otpole.toml``

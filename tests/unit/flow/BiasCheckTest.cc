@@ -71,16 +71,16 @@ const char *const shifter = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1";
 
 TEST(BiasCheck, ProjectConfigurationsPass)
 {
-  Outcome outcome = biasWith("project", {"signoff/otpole.toml", "signoff/otpole_shift.limits.toml"});
+  Outcome outcome = biasWith("project", {"signoff/otpole.toml", "signoff/otpole_shift.toml"});
   expectPass(outcome);
   expectNamed(outcome, {"bias: PASS, 2 configurations, 4 corners, 6 cells", "within 1e-06 V"});
 }
 
 TEST(BiasCheck, MovedInputRailFails)
 {
-  Outcome outcome = biasWith("moved_rail", {"signoff/otpole_shift.limits.toml"}, "corner_lowlvpwr_1v00.toml",
+  Outcome outcome = biasWith("moved_rail", {"signoff/otpole_shift.toml"}, "corner_lowlvpwr_1v00.toml",
                              "corners/tt_025C_1v80_in1v20.toml");
-  expectFail(outcome, {"MISMATCH signoff/otpole_shift.limits.toml, corner tt_025C_1v80_in1v20, cell " +
+  expectFail(outcome, {"MISMATCH signoff/otpole_shift.toml, corner tt_025C_1v80_in1v20, cell " +
                            std::string(shifter) + ", port LOWLVPWR: signoff applies 1.2 V",
                        "sets LOWLVPWR to 1 V"});
 }
