@@ -1,7 +1,7 @@
 otpole user guide
 =================
 
-otpole writes Liberty for the power-intent cells of sky130_fd_sc_hd from the kit's layouts. It extracts each cell with Magic and checks it against the kit's CDL with netgen, sweeps every transistor geometry once per corner in ngspice, and then runs its own transient solver on the extracted RC netlist at every point of the kit's grid. Each stage output is fitted as a delayed single exponential, as in the paper on transient pair delay of CMOS inverter chains, and a closed form over each 3 by 3 block of the grid decides where the table needs more points. Because the device tables do not depend on the supply, you can characterise a cell again at another domain voltage without running ngspice again.
+otpole writes Liberty for the power-intent cells of sky130_fd_sc_hd from the kit's layouts. It extracts each cell with Magic and checks it against the kit's CDL with netgen, sweeps every transistor geometry once per process and temperature in ngspice, and then runs its own transient solver on the extracted RC netlist at every point of the kit's grid. Each stage output is fitted as a delayed single exponential, as in the paper on transient pair delay of CMOS inverter chains, and a closed form over each 3 by 3 block of the grid decides where the table needs more points. Because the device tables do not depend on the supply, you can characterise a cell again at another domain voltage without running ngspice again.
 
 The library at tt_025C_1v80 holds the two input isolation cells, sky130_fd_sc_hd__lpflow_inputiso1p_1 and sky130_fd_sc_hd__lpflow_inputiso0n_1, and the level shifter sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2. The other level shifter, sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1, is characterised and validated in every run but left out of the library, since its tables lie more than 10% from the kit's. It and the other cells and corners stand on ``signoff/pending`` with their reasons.
 
@@ -22,13 +22,13 @@ Each stage keeps a stamp beside what it writes, and a second ``make run`` redoes
      - ``build/extracted/CELL.stamp``
      - the cell's layout, the kit's CDL, Magic's rc file and tech file, the kit's netgen setup, the four scripts in ``extract/``, ``otpole-netlist``, the Magic and netgen versions and ``PDK_ROOT``
    * - tables
-     - ``build/tables/C/tables.stamp``
-     - the model files that the corner's process section reads, ngspice's version, the decks in ``decks/tables/``, the grid step and range, the study's sample, and the geometries asked for (a new geometry is swept on its own, and the other tables and the junction table of its model are kept)
+     - ``build/tables/T/tables.stamp``
+     - the process and temperature, the model files that the process section reads, ngspice's version, the decks in ``decks/tables/``, the grid step and range, the study's sample, and the geometries asked for (a new geometry is swept on its own, and the other tables and the junction table of its model are kept)
    * - library entry
      - ``build/lib/C/cells/CELL.stamp``
      - the cell description, the extracted netlist, the device tables of its geometries and the inputs of their stamp, the corner file with every rail voltage, the kit's Liberty and LEF, every deck template in ``decks/`` and the otpole program
 
-A sweep whose stamp no longer holds removes the corner's old tables before it sweeps, and ``otpole characterise`` leaves out a cell whose tables no current stamp covers, so a table built from other inputs, or one whose accuracy study failed, is never used. The device tables do not depend on the supply, so the corner file is what runs a cell again when you move a domain voltage. Move LOWLVPWR or VPWRIN in ``corners/C.toml`` and run ``make run`` again, and every cell of that corner is characterised again from the same tables, while extraction and the sweep are reused. A change to otpole's own table code is not an input of the tables. After such a change you remove ``build/tables/C`` to sweep again.
+The device tables do not depend on the supply, so every corner of one process and temperature shares them. They lie in ``build/tables/T``, where T names the process and temperature as the kit's corners do, such as ``tt_025C`` for tt_025C_1v80 and tt_025C_1v80_in1v20 alike. A table file states its process and temperature, and a corner of another process or temperature refuses it. A sweep whose stamp no longer holds removes the old tables before it sweeps, and ``otpole characterise`` leaves out a cell whose tables no current stamp covers, so a table built from other inputs, or one whose accuracy study failed, is never used. The corner file is what runs a cell again when you move a domain voltage. Move LOWLVPWR or VPWRIN in ``corners/C.toml`` and run ``make run`` again, and every cell of that corner is characterised again from the same tables, while extraction and the sweep are reused. A change to otpole's own table code is not an input of the tables. After such a change you remove ``build/tables/T`` to sweep again.
 
 The corner's library is written from one entry a cell, kept in ``build/lib/C/cells/``. A run replaces the entries of the cells it runs and keeps the others, so ``make run CELLS=...`` adds a cell to the library or replaces it without losing the rest. An entry is never kept stale. A cell that fails is left out and its earlier entry is dropped. A kept cell whose inputs changed since it was characterised, such as after a moved rail, is dropped with a message that says why, and you characterise it again to put it back. A kept cell that now stands on ``signoff/pending`` is dropped too, so a cell written with ``TRY=1`` leaves the library at the next run that does not try it. You take a cell out of the library by removing its two files from ``build/lib/C/cells/`` and running ``make run`` again.
 
@@ -49,7 +49,7 @@ You can run each stage by hand from the project root after ``make binary``. ``bu
      - ``build/extracted/CELL.spice``, its LVS report and its stamp
    * - tables
      - ``build/cmake/otpole sweep --corner C --cell CELL``
-     - ``build/tables/C/*.tbl``, ``accuracy.txt`` and ``tables.stamp``
+     - ``build/tables/T/*.tbl``, ``accuracy.txt`` and ``tables.stamp``
    * - supported
      - ``build/cmake/otpole supported --corner C --cell CELL``
      - nothing, it only answers

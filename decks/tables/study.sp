@@ -1,4 +1,4 @@
-* otpole device accuracy study: corner {corner}, worker {worker}
+* otpole device accuracy study: tables {tables}, worker {worker}
 .lib {library} {process}
 .option temp={temperature} reltol=1e-6 abstol=1e-15 vntol=1e-10
 

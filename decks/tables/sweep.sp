@@ -1,4 +1,4 @@
-* otpole device table sweep: corner {corner}, worker {worker}
+* otpole device table sweep: tables {tables}, worker {worker}
 .lib {library} {process}
 .option temp={temperature} reltol=1e-6 abstol=1e-15 vntol=1e-10
 

@@ -38,9 +38,14 @@ std::string FlowPaths::deckFile(const std::string &name) const
   return root + "/decks/" + name;
 }
 
-std::string FlowPaths::tableFolder(const std::string &corner) const
+std::string FlowPaths::tableFolder(const TableIdentity &identity) const
 {
-  return tables + "/" + corner;
+  return tables + "/" + identity.name();
+}
+
+TableIdentity tableIdentity(const Corner &corner)
+{
+  return {corner.process, corner.temperature};
 }
 
 std::string FlowPaths::libraryFile(const std::string &corner) const

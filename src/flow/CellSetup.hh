@@ -10,6 +10,7 @@
 #include "measure/IsolationDecks.hh"
 #include "measure/Measurements.hh"
 #include "pole/StageFit.hh"
+#include "tables/DeviceTables.hh"
 
 #include <string>
 #include <vector>
@@ -28,7 +29,7 @@ struct FlowPaths
   std::string cornerFile(const std::string &corner) const;
   std::string cellFile(const std::string &cell) const;
   std::string deckFile(const std::string &name) const;
-  std::string tableFolder(const std::string &corner) const;
+  std::string tableFolder(const TableIdentity &identity) const;
   std::string libraryFile(const std::string &corner) const;
   std::string reportFolder(const std::string &corner, const std::string &cell) const;
 };
@@ -62,6 +63,9 @@ std::string shortCellName(const std::string &name);
 
 // Load and check one cell at one corner. Throws Failure on anything missing.
 CellSetup loadCellSetup(const FlowPaths &paths, const std::string &corner, const std::string &cell);
+
+// The device tables that serve a corner, shared by every corner of its process and temperature.
+TableIdentity tableIdentity(const Corner &corner);
 
 // The kit's combined model library under $PDK_ROOT.
 std::string modelLibraryPath();

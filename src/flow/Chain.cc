@@ -621,10 +621,10 @@ int chainMain(int argc, char **argv)
     std::string kitNetlist = std::string(root) + "/" + corner.kit + "/libs.ref/" + corner.library + "/spice/"
         + corner.library + ".spice";
     std::string kitText = readTextFile(kitNetlist);
-    std::string tableFolder = paths.tableFolder(corner.name);
+    std::string tableFolder = paths.tableFolder(tableIdentity(corner));
     if (!std::filesystem::is_directory(tableFolder))
       throw Failure("no device tables at " + tableFolder);
-    TableSet tables(tableFolder, {corner.name, corner.process, corner.temperature});
+    TableSet tables(tableFolder, tableIdentity(corner));
 
     // write each chain's run folder and deck
     std::vector<ChainRun> runs;

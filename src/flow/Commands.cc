@@ -68,11 +68,6 @@ FlowOptions parseOptions(int argc, char **argv, const char *usage)
   return options;
 }
 
-CornerIdentity identityOf(const Corner &corner)
-{
-  return {corner.name, corner.process, corner.temperature};
-}
-
 std::string geometryCount(std::size_t count)
 {
   return std::to_string(count) + (count == 1 ? " geometry" : " geometries");
@@ -125,14 +120,15 @@ int sweepMain(int argc, char **argv)
   try {
     FlowOptions options = parseOptions(argc, argv, usage);
     Corner corner = loadCorner(options.paths.cornerFile(options.corner));
-    std::string folder = options.paths.tableFolder(corner.name);
+    std::string folder = options.paths.tableFolder(tableIdentity(corner));
 
     // collect every geometry of the cells
     std::set<Geometry> geometries;
     for (const auto &cell : options.cells)
       for (const auto &geometry : cellGeometries(options.paths, loadCell(options.paths.cellFile(cell))))
         geometries.insert(geometry);
-    std::cout << "sweep: " << geometries.size() << " geometries at " << corner.name << "\n";
+    std::cout << "sweep: " << geometries.size() << " geometries at " << corner.name << ", into the tables of "
+              << tableIdentity(corner).name() << " that every corner of its process and temperature shares\n";
     for (const auto &geometry : geometries)
       std::cout << "  " << geometry.key() << "\n";
 
@@ -175,7 +171,7 @@ int sweepMain(int argc, char **argv)
     // A junction table's last digits move with the devices beside its probes in the deck, so writing
     // it again would make every entry on that model run again.
     TableBuildRequest request;
-    request.identity = identityOf(corner);
+    request.identity = tableIdentity(corner);
     request.geometries = list;
     request.library = modelLibraryPath();
     request.folder = folder;
@@ -191,7 +187,7 @@ int sweepMain(int argc, char **argv)
 
     // run the device accuracy study
     StudyRequest study;
-    study.identity = identityOf(corner);
+    study.identity = tableIdentity(corner);
     study.geometries = list;
     study.library = modelLibraryPath();
     study.folder = folder;
@@ -269,7 +265,7 @@ int characteriseMain(int argc, char **argv)
     // refuse what the project does not support yet, unless asked to try
     if (!supportAllows(supportProblems(options.paths, corner, options.cells), options.tryAnyway, "characterise"))
       return 1;
-    TableSet tables(options.paths.tableFolder(corner.name), identityOf(corner));
+    TableSet tables(options.paths.tableFolder(tableIdentity(corner)), tableIdentity(corner));
     LibraryModel header = libraryModel(setups.front(), {});
 
     // characterise each cell whose entry is not current, dropping the entry of any that fails
@@ -347,7 +343,7 @@ int validateMain(int argc, char **argv)
   try {
     FlowOptions options = parseOptions(argc, argv, usage);
     Corner corner = loadCorner(options.paths.cornerFile(options.corner));
-    TableSet tables(options.paths.tableFolder(corner.name), identityOf(corner));
+    TableSet tables(options.paths.tableFolder(tableIdentity(corner)), tableIdentity(corner));
     bool passes = true;
 
     // characterise again and compare with ngspice

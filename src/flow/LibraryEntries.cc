@@ -72,7 +72,7 @@ std::vector<StampItem> entryInputs(const FlowPaths &paths, const Corner &corner,
   // take the netlist and the tables of its geometries, which a current table stamp must cover
   std::string netlist = paths.netlists + "/" + cell.fullName() + ".spice";
   record.addFile("netlist " + netlist, netlist);
-  std::string tableFolder = paths.tableFolder(corner.name);
+  std::string tableFolder = paths.tableFolder(tableIdentity(corner));
   std::vector<StampItem> tables = tableInputs(corner);
   for (const auto &item : tables)
     record.inputs.push_back({"table input " + item.name, item.digest});

@@ -40,7 +40,7 @@ int simulateMain(int argc, char **argv)
     // load the tables of the corner
     FlowPaths paths;
     Corner corner = loadCorner(paths.cornerFile(cornerName));
-    TableSet tables(paths.tableFolder(corner.name), {corner.name, corner.process, corner.temperature});
+    TableSet tables(paths.tableFolder(tableIdentity(corner)), tableIdentity(corner));
 
     // run the deck
     Deck deck = parseDeck(deckPath);

@@ -241,7 +241,7 @@ void checkStudy(const std::vector<StudyFigure> &figures)
 StudyReport runAccuracyStudy(const StudyRequest &request)
 {
   double cpuStart = processCpuSeconds();
-  const CornerIdentity &identity = request.identity;
+  const TableIdentity &identity = request.identity;
   checkProcess(identity.process);
   if (request.workers < 1)
     throw Failure("the accuracy study needs at least one worker");
@@ -274,7 +274,7 @@ StudyReport runAccuracyStudy(const StudyRequest &request)
   std::vector<std::array<double, 3>> sample = studySample(VoltageRange{studyLow, studyHigh}, axis.step,
                                                           request.samples, request.seed);
   int workers = std::min(request.workers, request.samples);
-  std::printf("study %s: %zu geometries, %d off-grid points each, seed %llu, %d workers\n", identity.corner.c_str(),
+  std::printf("study %s: %zu geometries, %d off-grid points each, seed %llu, %d workers\n", identity.name().c_str(),
               geometries.size(), request.samples, static_cast<unsigned long long>(request.seed), workers);
   std::fflush(stdout);
 
@@ -322,7 +322,7 @@ StudyReport runAccuracyStudy(const StudyRequest &request)
       commands += "alter vg dc = 0\nalter vd dc = 0\nalter vs dc = 0\n";
       commands += "delete all\n" + saveLines(tranVectors) + "tran 1p 7n 0 1p\nwrite " + raw + "\ndestroy all\n";
     }
-    std::string deck = fillTemplate(deckTemplate, {{"corner", identity.corner},
+    std::string deck = fillTemplate(deckTemplate, {{"tables", identity.name()},
                                                    {"worker", std::to_string(w)},
                                                    {"library", request.library},
                                                    {"process", identity.process},
@@ -482,12 +482,12 @@ StudyReport runAccuracyStudy(const StudyRequest &request)
   report.ownCpuSeconds = processCpuSeconds() - cpuStart;
   char title[600];
   std::snprintf(title, sizeof title,
-                "Device accuracy study of corner %s (process %s, %s C), grid step %s V, %d off-grid points per "
+                "Device accuracy study of tables %s (process %s, %s C), grid step %s V, %d off-grid points per "
                 "geometry drawn from %s V to %s V, seed %llu\nBound: 1%% of the ngspice value or 0.1%% of the on-current at |vgs| = |vds| = "
                 "%s V (currents) or of the largest magnitude of the charge over the table (charges).\n"
                 "Charge steps (%s, %s, %s, %s) are drawn by a device with AD = AS = %.2f W and PD = PS = 2 (W + %.2f) "
                 "in a transient.\nngspice %.1f s of CPU, study %.1f s of CPU",
-                identity.corner.c_str(), identity.process.c_str(), number(identity.temperature).c_str(),
+                identity.name().c_str(), identity.process.c_str(), number(identity.temperature).c_str(),
                 number(axis.step).c_str(), request.samples, number(studyLow).c_str(), number(studyHigh).c_str(),
                 static_cast<unsigned long long>(request.seed),
                 number(request.onVoltage).c_str(), stepNames[0], stepNames[1], stepNames[2], stepNames[3],

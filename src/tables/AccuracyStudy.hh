@@ -73,7 +73,7 @@ void checkStudy(const std::vector<StudyFigure> &figures);
 
 struct StudyRequest
 {
-  CornerIdentity identity;
+  TableIdentity identity;
   std::vector<Geometry> geometries;
   std::string library;
   std::string folder;  // corner folder that holds the tables and receives accuracy.txt

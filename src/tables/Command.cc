@@ -45,7 +45,7 @@ Arguments parseArguments(int argc, char **argv, const std::vector<std::string> &
       arguments.geometries.push_back(word);
     }
   }
-  for (const char *required : {"corner", "process", "temp", "workers", "out"})
+  for (const char *required : {"process", "temp", "workers", "out"})
     if (!arguments.options.count(required))
       throw std::invalid_argument(std::string("missing --") + required);
   if (arguments.geometries.empty())
@@ -92,9 +92,9 @@ std::vector<Geometry> geometryList(const Arguments &arguments)
   return geometries;
 }
 
-const char *const tablesUsage = "otpole tables --corner NAME --process tt|ss|ff --temp C --workers N --out DIR "
+const char *const tablesUsage = "otpole tables --process tt|ss|ff --temp C --workers N --out DIR "
                                 "[--library PATH] [--step V] [--keep-raw] MODEL:W:L[:NF]...";
-const char *const studyUsage = "otpole tables-study --corner NAME --process tt|ss|ff --temp C --workers N --out DIR "
+const char *const studyUsage = "otpole tables-study --process tt|ss|ff --temp C --workers N --out DIR "
                                "[--library PATH] [--samples N] [--seed N] MODEL:W:L[:NF]...";
 
 void usage(const char *command, const char *line, const std::string &problem)
@@ -111,10 +111,9 @@ int tablesMain(int argc, char **argv)
   if (answersHelp(argc, argv, tablesUsage))
     return 0;
   try {
-    Arguments arguments = parseArguments(argc, argv, {"corner", "process", "temp", "workers", "out", "library", "step"});
+    Arguments arguments = parseArguments(argc, argv, {"process", "temp", "workers", "out", "library", "step"});
     TableBuildRequest request;
-    request.identity = CornerIdentity{arguments.options["corner"], arguments.options["process"],
-                                      numberOption(arguments, "temp")};
+    request.identity = TableIdentity{arguments.options["process"], numberOption(arguments, "temp")};
     request.workers = countOption(arguments, "workers");
     request.folder = arguments.options["out"];
     if (arguments.options.count("step"))
@@ -140,10 +139,9 @@ int tablesStudyMain(int argc, char **argv)
     return 0;
   try {
     Arguments arguments =
-        parseArguments(argc, argv, {"corner", "process", "temp", "workers", "out", "library", "samples", "seed"});
+        parseArguments(argc, argv, {"process", "temp", "workers", "out", "library", "samples", "seed"});
     StudyRequest request;
-    request.identity = CornerIdentity{arguments.options["corner"], arguments.options["process"],
-                                      numberOption(arguments, "temp")};
+    request.identity = TableIdentity{arguments.options["process"], numberOption(arguments, "temp")};
     request.workers = countOption(arguments, "workers");
     request.folder = arguments.options["out"];
     if (arguments.options.count("samples"))

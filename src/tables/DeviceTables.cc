@@ -1,4 +1,4 @@
-// Device tables of one corner
+// Device tables of one process and temperature
 
 #include "tables/DeviceTables.hh"
 
@@ -9,6 +9,17 @@
 #include <cstdio>
 
 namespace otpole {
+
+std::string TableIdentity::name() const
+{
+  // write the temperature as the kit's corner names do
+  std::string code = formatNumber(std::fabs(temperature));
+  std::replace(code.begin(), code.end(), '.', 'p');
+  std::size_t digits = temperature < 0 ? 2 : 3;
+  if (code.find('p') == std::string::npos && code.size() < digits)
+    code.insert(0, digits - code.size(), '0');
+  return process + "_" + (temperature < 0 ? "n" : "") + code + "C";
+}
 
 namespace {
 
@@ -22,10 +33,9 @@ const char *const junctionNames[JunctionQuantityCount] = {
 const char *const nmosAxes[3] = {"vgb", "vds", "vsb"};
 const char *const pmosAxes[3] = {"vbg", "vsd", "vbs"};
 
-void setIdentity(TableFile &file, const char *kind, const CornerIdentity &identity, const std::string &model, bool pmos)
+void setIdentity(TableFile &file, const char *kind, const TableIdentity &identity, const std::string &model, bool pmos)
 {
   file.setField("kind", kind);
-  file.setField("corner", identity.corner);
   file.setField("process", identity.process);
   file.setField("temperature", formatNumber(identity.temperature));
   file.setField("model", model);
@@ -33,10 +43,9 @@ void setIdentity(TableFile &file, const char *kind, const CornerIdentity &identi
   file.setField("frame", pmos ? "bulk minus terminal, values negated" : "terminal minus bulk");
 }
 
-void expectIdentity(const TableFile &file, const char *kind, const CornerIdentity &identity, const std::string &model)
+void expectIdentity(const TableFile &file, const char *kind, const TableIdentity &identity, const std::string &model)
 {
   file.expectField("kind", kind);
-  file.expectField("corner", identity.corner);
   file.expectField("process", identity.process);
   file.expectField("temperature", formatNumber(identity.temperature));
   file.expectField("model", model);
@@ -211,7 +220,7 @@ double IntrinsicTable::largestMagnitude(int quantity) const
   return largest;
 }
 
-TableFile IntrinsicTable::toFile(const CornerIdentity &identity) const
+TableFile IntrinsicTable::toFile(const TableIdentity &identity) const
 {
   TableFile file;
   setIdentity(file, "intrinsic", identity, geometry_.model, pmos_);
@@ -237,7 +246,7 @@ TableFile IntrinsicTable::toFile(const CornerIdentity &identity) const
   return file;
 }
 
-std::unique_ptr<IntrinsicTable> IntrinsicTable::fromFile(const TableFile &file, const CornerIdentity &identity,
+std::unique_ptr<IntrinsicTable> IntrinsicTable::fromFile(const TableFile &file, const TableIdentity &identity,
                                                          const Geometry &geometry)
 {
   // check that the file is the one asked for
@@ -323,7 +332,7 @@ void JunctionTable::evaluate(double v, double area, double perimeter, double wid
   out.capacitance = capacitance;
 }
 
-TableFile JunctionTable::toFile(const CornerIdentity &identity) const
+TableFile JunctionTable::toFile(const TableIdentity &identity) const
 {
   TableFile file;
   setIdentity(file, "junction", identity, model_, pmos_);
@@ -334,7 +343,7 @@ TableFile JunctionTable::toFile(const CornerIdentity &identity) const
   return file;
 }
 
-std::unique_ptr<JunctionTable> JunctionTable::fromFile(const TableFile &file, const CornerIdentity &identity,
+std::unique_ptr<JunctionTable> JunctionTable::fromFile(const TableFile &file, const TableIdentity &identity,
                                                        const std::string &model)
 {
   expectIdentity(file, "junction", identity, model);
@@ -354,7 +363,7 @@ std::string junctionTablePath(const std::string &folder, const std::string &mode
   return folder + "/" + model + ".junction.tbl";
 }
 
-TableSet::TableSet(std::string folder, CornerIdentity identity) : folder_(std::move(folder)), identity_(std::move(identity))
+TableSet::TableSet(std::string folder, TableIdentity identity) : folder_(std::move(folder)), identity_(std::move(identity))
 {
 }
 
@@ -369,7 +378,7 @@ const IntrinsicTable &TableSet::intrinsic(const Geometry &geometry) const
     auto table = IntrinsicTable::fromFile(readTableFile(path), identity_, geometry);
     return *intrinsics_.emplace(geometry, std::move(table)).first->second;
   } catch (const Failure &failure) {
-    throw Failure(std::string("corner ") + identity_.corner + " has no usable table for " + geometry.key() + ": "
+    throw Failure(std::string("tables ") + identity_.name() + " have no usable table for " + geometry.key() + ": "
                   + failure.what());
   }
 }
@@ -385,7 +394,7 @@ const JunctionModel &TableSet::junction(const std::string &model) const
     auto table = JunctionTable::fromFile(readTableFile(path), identity_, model);
     return *junctions_.emplace(model, std::move(table)).first->second;
   } catch (const Failure &failure) {
-    throw Failure(std::string("corner ") + identity_.corner + " has no usable junction table for " + model + ": "
+    throw Failure(std::string("tables ") + identity_.name() + " have no usable junction table for " + model + ": "
                   + failure.what());
   }
 }

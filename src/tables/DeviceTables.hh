@@ -1,4 +1,4 @@
-// Device tables of one corner
+// Device tables of one process and temperature
 
 #pragma once
 
@@ -14,12 +14,16 @@
 
 namespace otpole {
 
-// The corner that a table belongs to, as its header states it.
-struct CornerIdentity
+// What a table depends on besides its geometry and the model files, as its header states it.
+// Every corner of one process and temperature shares the tables, since they do not depend on
+// the supply.
+struct TableIdentity
 {
-  std::string corner;   // e.g. tt_025C_1v80
   std::string process;  // tt, ss or ff
   double temperature = 25.0;
+
+  // The folder name, such as tt_025C or ff_n40C.
+  std::string name() const;
 };
 
 // Terminal voltages, referred to the bulk, that a table answers for.
@@ -78,9 +82,9 @@ public:
   // Largest magnitude of one quantity over the grid nodes inside the voltage range.
   double largestMagnitude(int quantity) const;
 
-  TableFile toFile(const CornerIdentity &identity) const;
+  TableFile toFile(const TableIdentity &identity) const;
   // Throws Failure when the file is not the intrinsic table of this geometry and corner.
-  static std::unique_ptr<IntrinsicTable> fromFile(const TableFile &file, const CornerIdentity &identity,
+  static std::unique_ptr<IntrinsicTable> fromFile(const TableFile &file, const TableIdentity &identity,
                                                   const Geometry &geometry);
 
 private:
@@ -103,8 +107,8 @@ public:
   void evaluate(double v, double area, double perimeter, double width, JunctionEval &out) const override;
   const HermiteCurve &curve() const { return curve_; }
 
-  TableFile toFile(const CornerIdentity &identity) const;
-  static std::unique_ptr<JunctionTable> fromFile(const TableFile &file, const CornerIdentity &identity,
+  TableFile toFile(const TableIdentity &identity) const;
+  static std::unique_ptr<JunctionTable> fromFile(const TableFile &file, const TableIdentity &identity,
                                                  const std::string &model);
 
 private:
@@ -123,18 +127,18 @@ std::string junctionTablePath(const std::string &folder, const std::string &mode
 class TableSet : public DeviceLibrary
 {
 public:
-  TableSet(std::string folder, CornerIdentity identity);
+  TableSet(std::string folder, TableIdentity identity);
 
   const MosfetModel &mosfet(const Geometry &geometry) const override { return intrinsic(geometry); }
   const JunctionModel &junction(const std::string &model) const override;
   const IntrinsicTable &intrinsic(const Geometry &geometry) const;
 
   const std::string &folder() const { return folder_; }
-  const CornerIdentity &identity() const { return identity_; }
+  const TableIdentity &identity() const { return identity_; }
 
 private:
   std::string folder_;
-  CornerIdentity identity_;
+  TableIdentity identity_;
   mutable std::mutex mutex_;
   mutable std::map<Geometry, std::unique_ptr<IntrinsicTable>> intrinsics_;
   mutable std::map<std::string, std::unique_ptr<JunctionTable>> junctions_;

@@ -473,10 +473,10 @@ std::pair<double, double> checkStorage(int pointsPerAxis, int geometryCount, int
 TableBuildReport buildTables(const TableBuildRequest &request)
 {
   double cpuStart = processCpuSeconds();
-  const CornerIdentity &identity = request.identity;
+  const TableIdentity &identity = request.identity;
   checkProcess(identity.process);
-  if (identity.corner.empty() || identity.corner.find('/') != std::string::npos)
-    throw Failure("corner name '" + identity.corner + "' cannot name a folder");
+  if (!std::isfinite(identity.temperature))
+    throw Failure("the table sweep needs a finite temperature");
   if (request.workers < 1)
     throw Failure("the table sweep needs at least one worker");
   if (request.geometries.empty())
@@ -509,7 +509,7 @@ TableBuildReport buildTables(const TableBuildRequest &request)
   for (int k = 0; k < n; ++k)
     plan.slices[k % workers].push_back(k);
   std::printf("tables %s: %zu geometries, %zu models, %d points per axis, %.1f MB per geometry, %d workers\n",
-              identity.corner.c_str(), plan.geometries.size(), plan.models.size(), n, storage.first / 1e6, workers);
+              identity.name().c_str(), plan.geometries.size(), plan.models.size(), n, storage.first / 1e6, workers);
   std::fflush(stdout);
 
   // write one deck per worker
@@ -522,7 +522,7 @@ TableBuildReport buildTables(const TableBuildRequest &request)
   std::vector<std::string> rawFiles;
   for (int w = 0; w < workers; ++w) {
     std::string stem = "sweep_" + std::to_string(w);
-    std::string deck = fillTemplate(deckTemplate, {{"corner", identity.corner},
+    std::string deck = fillTemplate(deckTemplate, {{"tables", identity.name()},
                                                    {"worker", std::to_string(w)},
                                                    {"library", request.library},
                                                    {"process", identity.process},
@@ -656,23 +656,10 @@ TableBuildReport buildTables(const TableBuildRequest &request)
       std::remove(raw.c_str());
   report.assemblyCpuSeconds = processCpuSeconds() - assemblyStart;
   std::printf("tables %s: ngspice %.1f s of CPU, assembly %.1f s of CPU, setup %.1f s of CPU\n",
-              identity.corner.c_str(), report.ngspiceCpuSeconds, report.assemblyCpuSeconds,
+              identity.name().c_str(), report.ngspiceCpuSeconds, report.assemblyCpuSeconds,
               assemblyStart - cpuStart);
   std::fflush(stdout);
   return report;
-}
-
-TableBuildReport buildTables(const std::string &corner, const std::string &process, double temperature,
-                             const std::vector<Geometry> &geometries, const std::string &library,
-                             const std::string &folder, int workers)
-{
-  TableBuildRequest request;
-  request.identity = CornerIdentity{corner, process, temperature};
-  request.geometries = geometries;
-  request.library = library;
-  request.folder = folder;
-  request.workers = workers;
-  return buildTables(request);
 }
 
 }  // namespace otpole

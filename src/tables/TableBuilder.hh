@@ -21,10 +21,10 @@ constexpr double tableBytesPerWorker = 1e9;
 
 struct TableBuildRequest
 {
-  CornerIdentity identity;
+  TableIdentity identity;
   std::vector<Geometry> geometries;
   std::string library;  // path of sky130.lib.spice
-  std::string folder;   // corner folder that receives the tables
+  std::string folder;   // folder that receives the tables
   int workers = 1;
   double step = 0.05;   // grid step in volts
   std::string deckFolder;  // empty means the project's decks/tables
@@ -45,10 +45,6 @@ struct TableBuildReport
 // Sweeps the geometries in ngspice and writes one intrinsic table per geometry and one
 // junction table per model into the folder. Throws Failure on any run or check that fails.
 TableBuildReport buildTables(const TableBuildRequest &request);
-
-TableBuildReport buildTables(const std::string &corner, const std::string &process, double temperature,
-                             const std::vector<Geometry> &geometries, const std::string &library,
-                             const std::string &folder, int workers);
 
 // Axis of the sweep range at the given step; throws Failure unless the step divides the range.
 UniformAxis sweepAxis(const std::string &name, double step);

@@ -129,7 +129,7 @@ const std::string geometry = "sky130_fd_pr__nfet_01v8:0.65:0.15";
 // The words of a tables command with every value good except those replaced.
 std::vector<std::string> tablesWords(const std::string &command, const std::vector<std::string> &replaced)
 {
-  std::vector<std::string> words{command, "--corner", "tt_025C_1v80", "--process", "tt", "--temp", "25",
+  std::vector<std::string> words{command, "--process", "tt", "--temp", "25",
                                  "--workers", "1", "--out", (fs::temp_directory_path() / "otpole_no_tables").string()};
   for (std::size_t k = 0; k + 1 < replaced.size(); k += 2) {
     auto found = std::find(words.begin(), words.end(), replaced[k]);

@@ -19,6 +19,7 @@ namespace fs = std::filesystem;
 
 const std::string source = OTPOLE_SOURCE_DIR;
 const std::string corner = "tt_025C_1v80";
+const std::string tables = "tt_025C";
 const std::string isolation = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
 const std::string activeLow = "sky130_fd_sc_hd__lpflow_inputiso0n_1";
 const std::string shifter = "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2";
@@ -84,7 +85,7 @@ fs::path projectCopy(const std::string &name, bool copyTables = false)
   fs::copy_file(source + "/signoff/pending", root / "signoff" / "pending");
   fs::create_directory_symlink(source + "/build/extracted", root / "build" / "extracted");
   if (copyTables)
-    fs::copy(source + "/build/tables/" + corner, root / "build" / "tables" / corner, fs::copy_options::recursive);
+    fs::copy(source + "/build/tables/" + tables, root / "build" / "tables" / tables, fs::copy_options::recursive);
   else
     fs::create_directory_symlink(source + "/build/tables", root / "build" / "tables");
   fs::copy(source + "/build/lib/" + corner, root / "build" / "lib" / corner, fs::copy_options::recursive);
@@ -224,7 +225,7 @@ TEST(Reuse, MissingTableLeavesNoStaleLibrary)
 {
   std::cout << "removing a device table of the shifter in a copy\n";
   fs::path root = projectCopy("missing_table", true);
-  fs::path table = root / "build" / "tables" / corner / "sky130_fd_pr__pfet_01v8_hvt_w0.790_l0.150_nf1.tbl";
+  fs::path table = root / "build" / "tables" / tables / "sky130_fd_pr__pfet_01v8_hvt_w0.790_l0.150_nf1.tbl";
   ASSERT_TRUE(fs::remove(table));
   Outcome outcome = characterise(root, shifter);
   EXPECT_EQ(outcome.status, 1);
@@ -259,7 +260,7 @@ TEST(Reuse, AddedGeometryKeepsTheOtherTables)
 {
   std::cout << "taking one geometry out of a copy's table stamp and sweeping the shifter again\n";
   fs::path root = projectCopy("added_geometry", true);
-  fs::path folder = root / "build" / "tables" / corner;
+  fs::path folder = root / "build" / "tables" / tables;
   fs::path junction = folder / "sky130_fd_pr__pfet_01v8_hvt.junction.tbl";
   std::string junctionBefore = readText(junction);
 

@@ -30,7 +30,7 @@ TEST(Shifter, DcStateIsNoProofOfSwitching)
 {
   FlowPaths paths;
   CellSetup setup = loadCellSetup(paths, corner, "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1");
-  TableSet tables(paths.tableFolder(corner), {corner, setup.corner.process, setup.corner.temperature});
+  TableSet tables(paths.tableFolder(tableIdentity(setup.corner)), tableIdentity(setup.corner));
   CellSetup moved = withShifterRails(setup, 0.8, 2.1);
 
   // solve the DC state with A high in ngspice

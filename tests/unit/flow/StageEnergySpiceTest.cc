@@ -67,8 +67,7 @@ TEST_P(StageEnergySpice, ShortCircuitAndSupplyEnergyAgreeWithNgspice)
       setup.corner.rails[rail] = energyCase.rail;
     setup.deck.vpwr = energyCase.rail;
   }
-  TableSet tables(paths.tableFolder(setup.corner.name),
-                  CornerIdentity{setup.corner.name, setup.corner.process, setup.corner.temperature});
+  TableSet tables(paths.tableFolder(tableIdentity(setup.corner)), tableIdentity(setup.corner));
   std::string templateText = readTemplate(paths.deckFile("stage_energy_measure.sp"));
   std::string folder = std::filesystem::absolute("build/runs/stage_energy/" + energyCase.name);
   std::filesystem::create_directories(folder);

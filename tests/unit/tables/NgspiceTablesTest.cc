@@ -20,7 +20,7 @@ TEST(TablesNgspice, CoarseGridIsCaughtByTheStudy)
   // sweep one NMOS at a 0.1 V step
   std::printf("sweeping sky130_fd_pr__nfet_01v8 W 0.42 L 0.15 at a 0.1 V step in ngspice\n");
   TableBuildRequest request;
-  request.identity = CornerIdentity{"tt_025C_1v80", "tt", 25.0};
+  request.identity = TableIdentity{"tt", 25.0};
   request.geometries = {Geometry{"sky130_fd_pr__nfet_01v8", 0.42, 0.15, 1}};
   request.library = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
   request.folder = testing::TempDir() + "otpole_tables_ngspice";
@@ -63,7 +63,7 @@ TEST(TablesNgspice, JunctionSplitHoldsAtSlowHotCorner)
   // junction current's split at 0.65 V forward.
   std::printf("sweeping sky130_fd_pr__pfet_01v8_hvt W 1.0 L 0.15 at ss and 100 C at a 0.1 V step in ngspice\n");
   TableBuildRequest request;
-  request.identity = CornerIdentity{"ss_100C_1v60", "ss", 100.0};
+  request.identity = TableIdentity{"ss", 100.0};
   request.geometries = {Geometry{"sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, 1}};
   request.library = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
   request.folder = testing::TempDir() + "otpole_tables_ngspice_ss";

@@ -18,7 +18,7 @@ using namespace otpole;
 
 namespace {
 
-const CornerIdentity corner{"tt_025C_1v80", "tt", 25.0};
+const TableIdentity corner{"tt", 25.0};
 const Geometry nmosGeometry{"sky130_fd_pr__nfet_01v8", 0.42, 0.15, 1};
 
 std::string folder(const std::string &name)
@@ -128,16 +128,16 @@ TEST(TableFile, GarbledFileFails)
   EXPECT_THROW(readTableFile(where + "/absent.tbl"), Failure);
 }
 
-TEST(TableFile, WrongCornerOrGeometryFails)
+TEST(TableFile, WrongProcessTemperatureOrGeometryFails)
 {
   std::string where = folder("identity");
   std::string path = writeNmosTable(where);
 
-  // ask for another corner, process and temperature
-  std::printf("asking for the table under another corner, process and temperature\n");
-  EXPECT_THROW(TableSet(where, CornerIdentity{"ss_100C_1v60", "tt", 25.0}).mosfet(nmosGeometry), Failure);
-  EXPECT_THROW(TableSet(where, CornerIdentity{"tt_025C_1v80", "ss", 25.0}).mosfet(nmosGeometry), Failure);
-  EXPECT_THROW(TableSet(where, CornerIdentity{"tt_025C_1v80", "tt", 100.0}).mosfet(nmosGeometry), Failure);
+  // ask for another process and temperature
+  std::printf("asking for the table under another process and temperature\n");
+  EXPECT_THROW(TableSet(where, TableIdentity{"ss", 25.0}).mosfet(nmosGeometry), Failure);
+  EXPECT_THROW(TableSet(where, TableIdentity{"tt", 100.0}).mosfet(nmosGeometry), Failure);
+  EXPECT_THROW(TableSet(where, TableIdentity{"tt", 25.001}).mosfet(nmosGeometry), Failure);
   EXPECT_NO_THROW(TableSet(where, corner).mosfet(nmosGeometry));
 
   // pass the file off as another geometry of the same model
@@ -169,4 +169,15 @@ TEST(TableFile, JunctionRoundTripAndWrongModel)
   EXPECT_EQ(loaded.curve().values(), values);
   std::rename(path.c_str(), junctionTablePath(where, "sky130_fd_pr__pfet_01v8_hvt").c_str());
   EXPECT_THROW(TableSet(where, corner).junction("sky130_fd_pr__pfet_01v8_hvt"), Failure);
+}
+
+TEST(TableFile, FolderNamesFollowTheKitsCorners)
+{
+  // name the tables of each process and temperature
+  EXPECT_EQ(TableIdentity({"tt", 25.0}).name(), "tt_025C");
+  EXPECT_EQ(TableIdentity({"ss", 100.0}).name(), "ss_100C");
+  EXPECT_EQ(TableIdentity({"ff", -40.0}).name(), "ff_n40C");
+  EXPECT_EQ(TableIdentity({"tt", 0.0}).name(), "tt_000C");
+  EXPECT_EQ(TableIdentity({"tt", 27.5}).name(), "tt_27p5C");
+  EXPECT_NE(TableIdentity({"tt", 25.0}).name(), TableIdentity({"tt", -25.0}).name());
 }

@@ -1,10 +1,10 @@
 # Device tables
 
-The device tables let the solver evaluate every transistor of an extracted cell without running ngspice. For each corner, ngspice sweeps every distinct device geometry once, and otpole reads the stored sweep by tensor-product cubic Hermite interpolation. A geometry is the model name, W, L and `nf`. Supply voltages do not enter the tables, so a moved domain voltage needs no new sweep.
+The device tables let the solver evaluate every transistor of an extracted cell without running ngspice. For each process and temperature, ngspice sweeps every distinct device geometry once, and otpole reads the stored sweep by tensor-product cubic Hermite interpolation. A geometry is the model name, W, L and `nf`. Supply voltages do not enter the tables, so every corner of one process and temperature shares them, and a moved domain voltage needs no new sweep. `otpole sweep` keeps them in `build/tables/T`, where T is named as the kit names its corners, such as `tt_025C` or `ff_n40C`.
 
 ## How a table is built
 
-Each worker is one single-threaded ngspice process that loads `sky130.lib.spice` once and then sweeps every geometry of the request. The workers share out the gate voltages, so the work stays even whatever the number of geometries. Every voltage is referred to the bulk and runs from -0.4 V to 2.5 V at every corner.
+Each worker is one single-threaded ngspice process that loads `sky130.lib.spice` once and then sweeps every geometry of the request. The workers share out the gate voltages, so the work stays even whatever the number of geometries. Every voltage is referred to the bulk and runs from -0.4 V to 2.5 V for every process and temperature.
 
 An intrinsic table holds six quantities at each grid node.
 
@@ -25,24 +25,23 @@ A PMOS table is stored as its mirror image in the n-type frame, over bulk minus 
 
 ## Running the sweeps and the study
 
-You build the tables of a corner and then judge them.
+You build the tables of a process and temperature and then judge them. Every corner of that process and temperature reads them, since they do not depend on the supply.
 
 ```
-build/cmake/otpole tables --corner tt_025C_1v80 --process tt --temp 25 --workers 4 \
-    --out build/tables/tt_025C_1v80 sky130_fd_pr__nfet_01v8:0.42:0.15 ...
-build/cmake/otpole tables-study --corner tt_025C_1v80 --process tt --temp 25 --workers 4 \
-    --out build/tables/tt_025C_1v80 sky130_fd_pr__nfet_01v8:0.42:0.15 ...
+build/cmake/otpole tables --process tt --temp 25 --workers 4 \
+    --out /tmp/tables_tt_025C sky130_fd_pr__nfet_01v8:0.42:0.15 ...
+build/cmake/otpole tables-study --process tt --temp 25 --workers 4 \
+    --out /tmp/tables_tt_025C sky130_fd_pr__nfet_01v8:0.42:0.15 ...
 ```
 
 These two commands build and judge tables of geometries that you name by hand, and keep no stamp. `otpole sweep` does both for the geometries of cells, and writes the stamp `tables.stamp`, by which a second run reuses the tables.
 
 | Option | Meaning |
 |---|---|
-| `--corner NAME` | corner name, written into every header and checked on reading |
 | `--process tt` | process corner of the combined library, `tt`, `ss` or `ff` |
 | `--temp C` | temperature in degrees Celsius |
 | `--workers N` | number of ngspice processes |
-| `--out DIR` | corner folder that receives the tables, the run decks and `accuracy.txt` |
+| `--out DIR` | folder that receives the tables, the run decks and `accuracy.txt` |
 | `--library PATH` | model library, by default `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` |
 | `--step V` | grid step, 0.05 V by default (tables only) |
 | `--keep-raw` | keep ngspice's raw output in `DIR/runs` (tables only) |
@@ -60,13 +59,13 @@ Both commands exit with 0 on success, 1 on a failed run or a missed bound, and 2
 | `DIR/accuracy.txt` | the study's figures |
 | `DIR/runs/` | decks, logs and the `.spiceinit` that holds ngspice to one thread |
 
-A table file starts with a text header that states the kind, corner, process, temperature, model, geometry, voltage range, axes and quantity names, followed by little-endian doubles and a checksum. The reader refuses a file whose header differs from what you ask for, a truncated or padded file, and a file whose checksum fails.
+A table file starts with a text header that states the kind, process, temperature, model, geometry, voltage range, axes and quantity names, followed by little-endian doubles and a checksum. The reader refuses a file whose header differs from what you ask for, a truncated or padded file, and a file whose checksum fails.
 
 ## Reading tables in code
 
 | Header | Use |
 |---|---|
-| `tables/DeviceTables.hh` | `TableSet` is the `DeviceLibrary` of one corner folder; `IntrinsicTable` and `JunctionTable` are its models |
+| `tables/DeviceTables.hh` | `TableSet` is the `DeviceLibrary` of one folder of tables; `IntrinsicTable` and `JunctionTable` are its models |
 | `tables/TableBuilder.hh` | `buildTables` plans the sweeps, runs ngspice and writes the files |
 | `tables/AccuracyStudy.hh` | `runAccuracyStudy` judges the tables against ngspice |
 | `tables/Hermite.hh` | uniform axes and the Hermite interpolation |
