@@ -5,10 +5,13 @@ CELLS ?= sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n
 	sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
 # Left out of the library for a kit median over 10% (signoff/pending), but swept and validated all the same
 LEFT_OUT ?= sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1
+# The level shifters at the shifted corner, whose input rail sits below VPWR
+SHIFT_CORNER ?= tt_025C_1v80_in1v20
+SHIFT_CELLS ?= sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2
 WORKERS ?= $(shell nproc)
 OTPOLE := build/cmake/otpole
 
-.PHONY: setup binary unit supported extract tables characterise validate power run reuse stage-tables stage-energy chains bias signoff report test
+.PHONY: setup binary unit supported extract tables characterise validate shift shift-validate power run reuse stage-tables stage-energy chains bias signoff report test
 
 # Install packages and check tools
 setup:
@@ -43,6 +46,17 @@ tables: extract
 characterise: tables
 	$(OTPOLE) characterise --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS)) $(if $(filter 1,$(TRY)),--try)
 
+# Characterise the level shifters at the shifted corner from the tables of its process and temperature,
+# which the sweep finds already made
+shift: tables
+	$(OTPOLE) supported --corner $(SHIFT_CORNER) $(addprefix --cell ,$(SHIFT_CELLS)) $(if $(filter 1,$(TRY)),--try)
+	$(OTPOLE) sweep --corner $(SHIFT_CORNER) --workers $(WORKERS) $(addprefix --cell ,$(SHIFT_CELLS))
+	$(OTPOLE) characterise --corner $(SHIFT_CORNER) --workers $(WORKERS) $(addprefix --cell ,$(SHIFT_CELLS)) $(if $(filter 1,$(TRY)),--try)
+
+# Compare the solver and the closed form with ngspice at the shifted corner
+shift-validate: shift
+	$(OTPOLE) validate --corner $(SHIFT_CORNER) --workers $(WORKERS) $(addprefix --cell ,$(SHIFT_CELLS))
+
 # Compare the solver and the closed form with ngspice
 validate: characterise
 	$(OTPOLE) validate --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS) $(LEFT_OUT))
@@ -55,8 +69,8 @@ power: characterise
 reuse: characterise
 	build/cmake/tests/unit/flow/otpole_test_reuse
 
-# Run the main job on the default cells and corner
-run: characterise
+# Run the main job on the default cells and corner, and the level shifters at the shifted corner
+run: characterise shift
 
 # Sweep the tables that the stage energy test reads, at tt and at ss_100C_1v60
 stage-tables: extract
@@ -75,14 +89,14 @@ chains: stage-tables
 bias: binary
 	$(OTPOLE) bias signoff/otpole.toml signoff/otpole_shift.toml
 
-# Sign the library off and print the open items
-signoff: bias
+# Sign both libraries off and print the open items, running the second sign-off when the first fails
+signoff: bias shift
 	$(OTPOLE) pending signoff/pending
-	signoff run signoff/otpole.toml
+	status=0; signoff run signoff/otpole.toml || status=1; signoff run signoff/otpole_shift.toml || status=1; exit $$status
 
 # Hold every cell to the kit median and plot the errors; RUN names the run in doc/kit_report.rst
 report: signoff
 	$(OTPOLE) report --config signoff/otpole.toml $(if $(RUN),--summary doc/kit_report.rst --run "$(RUN)")
 
 # Run everything CI needs
-test: unit validate power reuse stage-energy chains report
+test: unit validate shift-validate power reuse stage-energy chains report
