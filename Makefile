@@ -94,9 +94,11 @@ signoff: bias shift
 	$(OTPOLE) pending signoff/pending
 	status=0; signoff run signoff/otpole.toml || status=1; signoff run signoff/otpole_shift.toml || status=1; exit $$status
 
-# Hold every cell to the kit median and plot the errors; RUN names the run in doc/kit_report.rst
+# Hold every cell to the kit median and plot the errors, and say that the shifted corner has no kit tables;
+# RUN names the run in doc/kit_report.rst
 report: signoff
 	$(OTPOLE) report --config signoff/otpole.toml $(if $(RUN),--summary doc/kit_report.rst --run "$(RUN)")
+	$(OTPOLE) report --config signoff/otpole_shift.toml
 
 # Run everything CI needs
 test: unit validate shift-validate power reuse stage-energy chains report

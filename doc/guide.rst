@@ -64,7 +64,7 @@ You can run each stage by hand from the project root after ``make binary``. ``bu
      - the leakage that OpenSTA reads, the input-pin power of lpflow_inputiso1p_1 and the power by rail of lpflow_lsbuf_lh_hl_isowell_tap_2 against ngspice
    * - reuse
      - ``build/cmake/tests/unit/flow/otpole_test_reuse``
-     - a second run that runs nothing, and copies of the project in which a changed description, a moved VPWRIN, a broken deck, an edited entry, a missing table, a new pending row and a geometry added to the tables each run or drop the right cells
+     - a second run that runs nothing, and copies of the project in which a changed description, a moved VPWRIN, a broken deck, an edited entry, a missing table, a new pending row and a geometry added to the tables each run or drop the right cells, and a corner at VPWR 1.6 V reads the tt tables with no sweep
    * - stage energy
      - ``build/cmake/tests/unit/flow/otpole_test_stage_energy``
      - the short-circuit and supply energy of every stage against ngspice, at ss_100C_1v60 and on a 1.2 V rail

@@ -287,3 +287,34 @@ TEST(Reuse, AddedGeometryKeepsTheOtherTables)
   EXPECT_EQ(again.status, 0);
   EXPECT_TRUE(again.says("reusing " + isolation));
 }
+
+TEST(Reuse, CornerAtAnotherSupplyReadsTheSameTables)
+{
+  std::cout << "adding a corner at VPWR 1.60 V to a copy and characterising an isolation cell there\n";
+  fs::path root = projectCopy("another_supply", true);
+  fs::path folder = root / "build" / "tables" / tables;
+  std::string stampBefore = readText(folder / "tables.stamp");
+
+  // write the corner under its own name, with no kit library of its own
+  const std::string moved = "tt_025C_1v60";
+  fs::copy_file(root / "corners" / (corner + ".toml"), root / "corners" / (moved + ".toml"));
+  replaceLine(root / "corners" / (moved + ".toml"), "name = \"" + corner + "\"", "name = \"" + moved + "\"");
+  replaceLine(root / "corners" / (moved + ".toml"), "VPWR = 1.80", "VPWR = 1.60");
+  replaceLine(root / "corners" / (moved + ".toml"), "VPB = 1.80", "VPB = 1.60");
+  replaceLine(root / "corners" / (moved + ".toml"), "kit_reference = true", "kit_reference = false");
+
+  // find the tables of tt at 25 C, with no sweep
+  Outcome sweep = runOtpole(root, {"sweep", "--corner", moved, "--cell", isolation});
+  EXPECT_EQ(sweep.status, 0);
+  EXPECT_TRUE(sweep.says("into the tables of tt_025C"));
+  EXPECT_TRUE(sweep.says("reusing the tables and study in build/tables/tt_025C"));
+  EXPECT_EQ(readText(folder / "tables.stamp"), stampBefore);
+  EXPECT_FALSE(fs::exists(root / "build" / "tables" / moved));
+
+  // characterise the cell at the moved rail from them
+  Outcome run = runOtpole(root, {"characterise", "--corner", moved, "--cell", isolation});
+  EXPECT_EQ(run.status, 0);
+  std::string library = readText(root / "build" / "lib" / moved / ("otpole_" + moved + ".lib"));
+  EXPECT_NE(library.find("voltage_map (\"VPWR\", 1.6);"), std::string::npos);
+  EXPECT_EQ(cellCount(library), 1);
+}
