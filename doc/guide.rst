@@ -28,13 +28,13 @@ Each stage keeps a stamp beside what it writes, and a second ``make run`` redoes
      - ``build/lib/C/cells/CELL.stamp``
      - the cell description, the extracted netlist, the device tables of its geometries and the inputs of their stamp, the corner file with every rail voltage, the kit's Liberty and LEF, every deck template in ``decks/`` and the otpole program
 
-The device tables do not depend on the supply, so every corner of one process and temperature shares them. They lie in ``build/tables/T``, where T names the process and temperature as the kit's corners do, such as ``tt_025C`` for tt_025C_1v80 and tt_025C_1v80_in1v20 alike. A table file states its process and temperature, and a corner of another process or temperature refuses it. A sweep whose stamp no longer holds removes the old tables before it sweeps, and ``otpole characterise`` leaves out a cell whose tables no current stamp covers, so a table built from other inputs, or one whose accuracy study failed, is never used. The corner file is what runs a cell again when you move a domain voltage. Move LOWLVPWR or VPWRIN in ``corners/C.toml`` and run ``make run`` again, and every cell of that corner is characterised again from the same tables, while extraction and the sweep are reused. A change to otpole's own table code is not an input of the tables. After such a change you remove ``build/tables/T`` to sweep again.
+The device tables do not depend on the supply, so every corner of one process and temperature shares them. They lie in ``build/tables/T``, where T names the process and temperature as the kit's corners do, such as ``tt_025C`` for tt_025C_1v80 and tt_025C_1v80_in1v20 alike. A table file states its process and temperature, and a corner of another process or temperature refuses it. A sweep whose stamp no longer holds removes the old tables before it sweeps, and ``otpole characterise`` leaves out a cell whose tables no current stamp covers, so a table built from other inputs, or one whose accuracy study failed, is never used. The corner file is what runs a cell again when you move a domain voltage. Move LOWLVPWR or VPWRIN in ``corners/C.toml``, move the ``bias`` of the corner's signoff configuration with it, and run ``make run`` again. Every cell of that corner is then characterised again from the same tables, while extraction and the sweep are reused. ``otpole characterise`` refuses a moved rail whose configuration still gives the old voltage, as the section on level shifters says. A change to otpole's own table code is not an input of the tables. After such a change you remove ``build/tables/T`` to sweep again.
 
 The corner's library is written from one entry a cell, kept in ``build/lib/C/cells/``. A run replaces the entries of the cells it runs and keeps the others, so ``make run CELLS=...`` adds a cell to the library or replaces it without losing the rest. An entry is never kept stale. A cell that fails is left out and its earlier entry is dropped. A kept cell whose inputs changed since it was characterised, such as after a moved rail, is dropped with a message that says why, and you characterise it again to put it back. A kept cell that now stands on ``signoff/pending`` is dropped too, so a cell written with ``TRY=1`` leaves the library at the next run that does not try it. You take a cell out of the library by removing its two files from ``build/lib/C/cells/`` and running ``make run`` again.
 
 A cell or corner that is not supported yet stops the run before extraction. ``make run`` first asks ``otpole supported``, which refuses a cell that the corner file does not list and any cell or corner that stands on ``signoff/pending`` as ``CONFIGURATION:liberty:CELL/C/present`` or ``CONFIGURATION:liberty:C/present``, and it prints the row with its reason. ``make run TRY=1`` runs it anyway, and ``otpole characterise`` takes ``--try`` for the same.
 
-``make signoff`` first runs ``otpole bias`` on the signoff configurations. signoff simulates at its own copy of each corner's ``vdd``, ``temp`` and ``process`` and of each cell's ``bias`` voltages, so the check holds them to the corner files within 1 uV. A rail without a ``bias`` is taken at ``vdd`` for power and n-well rails and at 0 V for ground and p-well rails. A moved rail in a corner file then fails this check until the configuration moves with it, so signoff never passes a library made at other rails than it simulates.
+``make signoff`` first runs ``otpole bias`` on the signoff configurations. signoff simulates at its own copy of each corner's ``vdd``, ``temp`` and ``process`` and of each cell's ``bias`` voltages, so the check holds them to the corner files within 1 uV. A rail without a ``bias`` is taken at ``vdd`` for power and n-well rails and at 0 V for ground and p-well rails. A moved rail in a corner file then fails this check until the configuration moves with it, so signoff never passes a library made at other rails than it simulates. ``otpole characterise`` makes the same comparison for the cells it runs before it runs any, so such a library is not written in the first place.
 
 You can run each stage by hand from the project root after ``make binary``. ``build/cmake/otpole help`` lists the commands, and ``build/cmake/otpole help COMMAND`` or ``COMMAND --help`` gives a command's options.
 
@@ -82,6 +82,39 @@ You can run each stage by hand from the project root after ``make binary``. ``bu
      - ``build/report/C/kit_report.txt`` and the error histograms beside it
 
 ``make test`` runs these stages in this order, and ``make report RUN="TEXT"`` also writes ``doc/kit_report.rst``, the committed summary of the kit report, naming the run in TEXT. ``build/cmake/otpole simulate DECK --corner C --node NODE`` runs the solver alone on any filled deck, which helps when a run fails. A point run whose transient fails in the solver keeps its filled deck under ``build/runs/failed``, relative to the folder you ran from, and names it in the message, so that you can run the same deck in ngspice. Other failures keep no deck of their own. A failed function check or range proof names the vector or edge, and a refinement that misses its bound after three passes names the worst midpoint, which comes from figures already simulated.
+
+Corner files
+------------
+
+Each corner has a file ``corners/C.toml``, and its name must agree with its process, temperature and rails. These are its keys.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``name``
+     - the corner, such as tt_025C_1v80, or tt_025C_1v80_in1v20 where the level shifters' input rails differ from VPWR
+   * - ``kit`` and ``library``
+     - sky130A and sky130_fd_sc_hd
+   * - ``process``
+     - the section of the kit's model library, tt, ss, ff, sf or fs
+   * - ``temperature``
+     - the temperature in degrees C
+   * - ``kit_liberty``
+     - the kit's Liberty file whose header and grids the library takes, relative to the kit folder
+   * - ``kit_reference``
+     - true when the kit ships tables at this very corner
+   * - ``configuration``
+     - the signoff configuration ``signoff/NAME.toml`` whose ``bias`` the rails must agree with
+   * - ``cells``
+     - the cells characterised at this corner
+   * - ``[rails]``
+     - the voltage of every rail of the library, from 0 V up to 2.1 V, with VGND and VNB at 0 V and VPB at VPWR
+   * - ``[range_study]`` ``input``
+     - optional, ``[LOW, HIGH]`` in volts, the span of the level shifters' range study on their input rail, LOWLVPWR or VPWRIN, which is 0.8 V to 2.1 V when you leave it out
+   * - ``[range_study]`` ``output``
+     - optional, ``[LOW, HIGH]`` in volts, the same span on VPWR
 
 What characterisation does
 --------------------------
@@ -144,9 +177,13 @@ A level shifter's latch holds whatever state it is given, so a DC solution shows
 
 The written cell carries ``is_level_shifter``, ``level_shifter_type`` from the cell description, ``level_shifter_data_pin`` and ``input_signal_level`` on A, ``related_power_pin`` on the input rail for A and on VPWR for X, ``power_down_function`` naming both power rails and VGND, and one ``pg_pin`` for each supply port. These cells have no VNB. X carries one ``internal_power`` group for each powered rail, the input rail, VPB and VPWR, each holding its own charge times its own voltage. A has no input-pin power, since X follows A in every state and the arcs carry its energy.
 
-``input_voltage_range`` and ``output_voltage_range`` are proven by transient at the library's own process and temperature, within the kit's statement for the cell. Liberty lets a user combine any input voltage with any output voltage, so a pair of rails is judged as such. A pair passes when both output edges cross half of VPWR within 2 ns of the input's crossing, from the opposite state, at the kit's middle slew with 10 fF on X. The four pairs of range ends must all pass, the lowest input rail with the highest VPWR and the reverse among them. Where one fails, the range narrows in 50 mV steps. A failing pair at the input's low end raises that end, one at the output's low end raises that end, and any other lowers the output's high end. Each end is then scanned outward in 50 mV steps, between 0.8 V and 2.1 V, to the first pair that fails, and the report prints every pair it ran. ``otpole validate`` runs the four pairs of ends and each first failing pair in ngspice on the same filled decks. The solver and ngspice must agree on every verdict, and their delays must agree within 5% or 2 ps where both switch.
+``input_voltage_range`` and ``output_voltage_range`` are proven by transient at the library's own process and temperature, within the kit's statement for the cell. Liberty lets a user combine any input voltage with any output voltage, so a pair of rails is judged as such. A pair passes when both output edges cross half of VPWR within 2 ns of the input's crossing, from the opposite state, at the kit's middle slew with 10 fF on X. The study starts from the kit's statement for the cell, cut to the span that the corner file's ``[range_study]`` asks for on each rail, which is 0.8 V to 2.1 V unless you name another. The four pairs of range ends must all pass, the lowest input rail with the highest VPWR and the reverse among them. Where one fails, the range narrows in 50 mV steps. A failing pair at the input's low end raises that end, one at the output's low end raises that end, and any other lowers the output's high end. Each end is then scanned outward in 50 mV steps, within the span of its rail, to the first pair that fails, and the report prints every pair it ran. ``otpole validate`` runs the four pairs of ends and each first failing pair in ngspice on the same filled decks. The solver and ngspice must agree on every verdict, and their delays must agree within 5% or 2 ps where both switch.
 
 The flow stops before it writes anything when the input is wrong. A cell description whose data pin sits on the output's own rail, a ``level_shifter_type`` that the corner's rails contradict (LH with the input rail above VPWR, HL with it below), a corner without a rail that a cell uses, and a power rail at 0 V or below each stop ``otpole characterise`` with a message that names the cell, the rail and the value, and no library is written. The cases are in ``tests/cases/arcs/``.
+
+``otpole characterise`` also holds the corner's rails to what signoff simulates. It reads the configuration that the corner file names, ``signoff/otpole_shift.toml`` for ``configuration = "otpole_shift"``, with the files it includes. For every cell of the run that the configuration lists, it compares the voltage that signoff applies to each rail with the corner's rail of the same name, within 1 uV. A rail without a ``bias`` is taken at ``vdd`` or 0 V, as ``otpole bias`` takes it. A rail that differs stops the command before any cell runs, with a message that names the corner, the rail, both voltages, the configuration and the cell, and no library or entry is written. A configuration that is missing or does not read, or that has no ``[[corner]]`` of the corner, stops the command in the same way. The cases are in ``tests/cases/bias/``, where ``shift_lowlvpwr_1v00.toml`` gives LOWLVPWR 1.0 V against the corner's 1.2 V.
+
+The range study's span is checked when the corner file is read. Each end of ``[range_study]`` must lie on the study's 50 mV step, the low end above 0 V and below the high end. The high end may reach 2.1 V, the highest rail that the device tables, judged from -0.4 V to 2.5 V, answer with 0.4 V of room for overshoot, and every rail of ``[rails]`` is held to the same bound. A span or rail past these limits stops ``otpole characterise`` before any cell runs, with a message that names the rail and both voltages, and no library is written. So does a span that misses the kit's statement for a cell's rail altogether. The case is ``tests/cases/arcs/corner_range_study_2v15.toml``, which asks for VPWR up to 2.15 V.
 
 Extraction
 ----------

@@ -4,6 +4,7 @@
 
 #include "arcs/TomlReader.hh"
 #include "common/Failure.hh"
+#include "tables/TableSpan.hh"
 
 #include <algorithm>
 #include <cmath>
@@ -23,6 +24,8 @@ struct KnownLibrary
   const char *library;
   std::vector<std::string> rails;
   std::vector<std::string> groundRails;
+  std::vector<std::string> inputRails;  // the level shifters' input rails, which a name's _in part gives
+  std::string outputRail;               // the level shifters' output rail, which a name's supply gives
   std::vector<std::pair<std::string, std::string>> followers;  // rail, the rail whose voltage it takes
 };
 
@@ -33,6 +36,8 @@ const std::vector<KnownLibrary> &knownLibraries()
        "sky130_fd_sc_hd",
        {"VPWR", "KAPWR", "LOWLVPWR", "VPWRIN", "VPB", "VGND", "VNB"},
        {"VGND", "VNB"},
+       {"LOWLVPWR", "VPWRIN"},
+       "VPWR",
        {{"VPB", "VPWR"}}},
   };
   return libraries;
@@ -41,10 +46,8 @@ const std::vector<KnownLibrary> &knownLibraries()
 // Process sections of the kit's combined model library
 const std::vector<std::string> processes = {"tt", "ss", "ff", "sf", "fs"};
 
-// Keep rails inside the device tables, which every corner sweeps up to 2.5 V, so that a
-// domain at the highest rail still has 0.4 V of room for overshoot.
+// Keep rails and the range study at or above ground
 constexpr double lowestRail = 0.0;
-constexpr double highestRail = 2.1;
 
 // Compare voltages written with two decimals
 bool sameVoltage(double left, double right)
@@ -59,6 +62,22 @@ std::string volts(double value)
   return text.str();
 }
 
+// Say why a voltage above the highest rail is refused
+std::string tableRoom()
+{
+  return "above " + volts(highestRail) + ", the highest rail that the device tables (" + volts(studyLow) + " to " +
+         volts(studyHigh) + ") answer with " + volts(overshootRoom) + " of room for overshoot";
+}
+
+// Join names as "A", "A and B" or "A, B and C"
+std::string joined(const std::vector<std::string> &names)
+{
+  std::string text;
+  for (std::size_t k = 0; k < names.size(); ++k)
+    text += (k == 0 ? "" : k + 1 == names.size() ? " and " : ", ") + names[k];
+  return text;
+}
+
 bool isPlainName(const std::string &text)
 {
   std::regex plain("[A-Za-z_][A-Za-z0-9_]*");
@@ -66,7 +85,7 @@ bool isPlainName(const std::string &text)
 }
 
 // Check the name against process, temperature and rails
-void checkName(const TomlTable &top, const Corner &corner)
+void checkName(const TomlTable &top, const KnownLibrary &library, const Corner &corner)
 {
   std::regex pattern("(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]{2})(_in([0-9])v([0-9]{2}))?");
   std::smatch parts;
@@ -78,14 +97,17 @@ void checkName(const TomlTable &top, const Corner &corner)
   if (temperature != corner.temperature)
     top.fail("temperature", "the name " + corner.name + " gives " + std::to_string(static_cast<int>(temperature)) + " C");
   double supply = std::stod(parts[4]) + std::stod(parts[5]) / 100.0;
-  if (!sameVoltage(corner.railVoltage("VPWR"), supply))
-    top.fail("rails.VPWR", "the name " + corner.name + " gives " + volts(supply));
+  double output = corner.railVoltage(library.outputRail);
+  if (!sameVoltage(output, supply))
+    top.fail("rails." + library.outputRail, "the name " + corner.name + " gives " + volts(supply) + ", not " +
+                                                volts(output));
   if (parts[6].length() == 0)
     return;
   double input = std::stod(parts[7]) + std::stod(parts[8]) / 100.0;
-  for (const char *rail : {"LOWLVPWR", "VPWRIN"})
+  for (const std::string &rail : library.inputRails)
     if (corner.rails.count(rail) && !sameVoltage(corner.rails.at(rail), input))
-      top.fail(std::string("rails.") + rail, "the name " + corner.name + " gives " + volts(input));
+      top.fail("rails." + rail, "the name " + corner.name + " gives " + volts(input) + ", not " +
+                                    volts(corner.rails.at(rail)));
 }
 
 // Read and check the rails
@@ -97,8 +119,11 @@ void readRails(const TomlTable &top, const KnownLibrary &library, Corner &corner
       table.fail(key, "unknown rail of " + std::string(library.library));
   for (const std::string &rail : library.rails) {
     double voltage = table.number(rail);
-    if (voltage < lowestRail || voltage > highestRail)
-      table.fail(rail, volts(voltage) + " is outside " + volts(lowestRail) + " to " + volts(highestRail));
+    std::string sets = "corner " + corner.name + " sets " + rail + " to " + volts(voltage);
+    if (voltage < lowestRail)
+      table.fail(rail, sets + ", below " + volts(lowestRail));
+    if (voltage > highestRail)
+      table.fail(rail, sets + ", " + tableRoom());
     corner.rails[rail] = voltage;
   }
 
@@ -110,6 +135,52 @@ void readRails(const TomlTable &top, const KnownLibrary &library, Corner &corner
     if (corner.rails[rail] != corner.rails[leader])
       table.fail(rail, "follows " + leader + " at " + volts(corner.rails[leader]) + ", not " +
                            volts(corner.rails[rail]));
+}
+
+// Read one rail's span of the range study, [LOW, HIGH] in volts
+MillivoltRange readSpan(const TomlTable &study, const std::string &key, const std::string &rails,
+                        const Corner &corner)
+{
+  std::vector<double> ends = study.numbers(key);
+  if (ends.size() != 2)
+    study.fail(key, "expected two numbers, [LOW, HIGH] in volts, but found " + std::to_string(ends.size()));
+  double low = ends[0], high = ends[1];
+  std::string asks = "corner " + corner.name + " asks the range study for " + rails;
+
+  // keep the span above ground and within the device tables' room
+  if (!(low > lowestRail))
+    study.fail(key, asks + " from " + volts(low) + ", not above " + volts(lowestRail));
+  if (high > highestRail)
+    study.fail(key, asks + " up to " + volts(high) + ", " + tableRoom());
+  if (!(low < high))
+    study.fail(key, asks + " from " + volts(low) + " up to " + volts(high) + ", whose low end is not below its high end");
+
+  // keep both ends on the study's step
+  MillivoltRange span;
+  for (bool lowEnd : {true, false}) {
+    double millivolts = (lowEnd ? low : high) * 1e3;
+    long whole = std::lround(millivolts);
+    if (std::fabs(millivolts - double(whole)) > 1e-6 || whole % rangeStudyStepMillivolts != 0)
+      study.fail(key, asks + (lowEnd ? " from " : " up to ") + volts(lowEnd ? low : high) + ", off the study's " +
+                          std::to_string(rangeStudyStepMillivolts) + " mV step");
+    (lowEnd ? span.lowMillivolts : span.highMillivolts) = int(whole);
+  }
+  return span;
+}
+
+// Read the span of the level shifters' range study, or keep the default
+void readRangeStudy(const TomlTable &top, const KnownLibrary &library, Corner &corner)
+{
+  if (!top.has("range_study"))
+    return;
+  TomlTable study = top.table("range_study");
+  study.allowOnly({"input", "output"});
+  if (!study.has("input") && !study.has("output"))
+    top.fail("range_study", "names neither input nor output");
+  if (study.has("input"))
+    corner.rangeStudy.input = readSpan(study, "input", joined(library.inputRails), corner);
+  if (study.has("output"))
+    corner.rangeStudy.output = readSpan(study, "output", library.outputRail, corner);
 }
 
 // Check the kit Liberty against the kit reference flag
@@ -141,7 +212,7 @@ Corner loadCorner(const std::string &path)
 {
   TomlTable top = TomlTable::parseFile(path);
   top.allowOnly({"name", "kit", "library", "process", "temperature", "kit_liberty", "kit_reference",
-                 "configuration", "cells", "rails"});
+                 "configuration", "cells", "rails", "range_study"});
 
   // find the library's rail set
   Corner corner;
@@ -169,7 +240,8 @@ Corner loadCorner(const std::string &path)
 
   // read the rails
   readRails(top, *library, corner);
-  checkName(top, corner);
+  checkName(top, *library, corner);
+  readRangeStudy(top, *library, corner);
 
   // read the kit file and signoff configuration
   corner.kitLiberty = top.string("kit_liberty");

@@ -10,6 +10,25 @@
 
 namespace otpole {
 
+// A span of rail voltages in whole millivolts.
+struct MillivoltRange
+{
+  int lowMillivolts = 0;
+  int highMillivolts = 0;
+};
+
+// The level shifters' range study walks each rail in this step, and over this span unless the corner
+// file's [range_study] names another.
+constexpr int rangeStudyStepMillivolts = 50;
+constexpr MillivoltRange defaultRangeStudySpan{800, 2100};
+
+// The span of the range study on the input rail (LOWLVPWR or VPWRIN) and on the output rail, VPWR.
+struct RangeStudySpan
+{
+  MillivoltRange input = defaultRangeStudySpan;
+  MillivoltRange output = defaultRangeStudySpan;
+};
+
 struct Corner
 {
   std::string path;
@@ -23,13 +42,15 @@ struct Corner
   bool kitReference = false;            // the kit ships tables at this very corner
   std::string configuration;            // signoff configuration, e.g. otpole_shift
   std::vector<std::string> cells;       // cells characterised at this corner
+  RangeStudySpan rangeStudy;            // from [range_study], or the default span
 
   // Throws Failure on a rail that the corner does not set.
   double railVoltage(const std::string &voltageName) const;
 };
 
 // Throws Failure naming the file and key on a missing, unknown or garbled key, a missing rail,
-// a rail outside the device tables' room, or a name that disagrees with the contents.
+// a rail outside the device tables' room, a range study span that is off its step, out of order, not
+// above 0 V or beyond the device tables' room, or a name that disagrees with the contents.
 Corner loadCorner(const std::string &path);
 
 // The kit Liberty under $PDK_ROOT. Throws Failure when PDK_ROOT is unset or the file is missing.

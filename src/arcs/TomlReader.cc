@@ -150,6 +150,27 @@ std::vector<std::string> TomlTable::strings(const std::string &key) const
   return result;
 }
 
+std::vector<double> TomlTable::numbers(const std::string &key) const
+{
+  const toml::array *array = node(key).as_array();
+  if (!array)
+    fail(key, "expected a list of numbers");
+  std::vector<double> result;
+  for (std::size_t index = 0; index < array->size(); ++index) {
+    const toml::node &element = *array->get(index);
+    std::string where = key + "[" + std::to_string(index) + "]";
+    if (!element.is_number())
+      fail(where, "expected a number");
+    double number = *element.value<double>();
+    if (!std::isfinite(number))
+      fail(where, "expected a finite number");
+    result.push_back(number);
+  }
+  if (result.empty())
+    fail(key, "empty list");
+  return result;
+}
+
 TomlTable TomlTable::table(const std::string &key) const
 {
   const toml::table *inner = node(key).as_table();

@@ -34,6 +34,7 @@ public:
   bool boolean(const std::string &key) const;
   std::optional<bool> optionalBoolean(const std::string &key) const;
   std::vector<std::string> strings(const std::string &key) const;
+  std::vector<double> numbers(const std::string &key) const;
   // One string or a list of strings, as signoff takes include and lib.
   std::vector<std::string> stringOrStrings(const std::string &key) const;
   TomlTable table(const std::string &key) const;

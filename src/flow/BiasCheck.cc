@@ -535,6 +535,51 @@ AppliedBias appliedBias(const SignoffConfiguration &configuration, const std::st
   return applied;
 }
 
+int checkCornerBias(const Corner &corner, const std::vector<CellDescription> &cells, const std::string &path)
+{
+  std::string names = "corner " + corner.name + " names the signoff configuration " + path;
+
+  // read the configuration and its includes
+  SignoffConfiguration configuration;
+  try {
+    configuration = readSignoffConfiguration(path);
+  } catch (const Failure &failure) {
+    throw Failure(names + ", which cannot be read: " + failure.what());
+  }
+
+  // find the vdd of the corner's entry
+  auto entry = std::find_if(configuration.corners.begin(), configuration.corners.end(),
+                            [&](const SignoffCorner &candidate) { return candidate.name == corner.name; });
+  if (entry == configuration.corners.end())
+    throw Failure(names + ", which has no [[corner]] " + corner.name + " in it or the files it includes");
+
+  // compare every rail of each cell under each name that the configuration lists it by
+  int compared = 0;
+  for (const CellDescription &cell : cells)
+    for (const std::string &listed : configuration.cells) {
+      if (listed != cell.fullName() && listed != cell.name)
+        continue;
+      for (const Rail &rail : cell.rails) {
+        AppliedBias applied;
+        try {
+          applied = appliedBias(configuration, listed, rail);
+        } catch (const Failure &failure) {
+          throw Failure("corner " + corner.name + ": " + failure.what());
+        }
+        double signoff = applied.formula.at(entry->vdd);
+        double written = corner.railVoltage(rail.voltageName);
+        ++compared;
+        if (same(signoff, written))
+          continue;
+        std::string port = rail.name == rail.voltageName ? "" : "port " + rail.name + " of ";
+        throw Failure("corner " + corner.name + " sets " + rail.voltageName + " to " + volts(written) + " where " +
+                      path + " applies " + volts(signoff) + " to " + port + listed + " (" + applied.source +
+                      "); signoff would simulate the library at other rails");
+      }
+    }
+  return compared;
+}
+
 BiasSummary checkBias(const std::vector<std::string> &configurations, std::ostream &out)
 {
   out << "bias: voltages count as equal within " << biasTolerance << " V, temperatures within " << biasTolerance

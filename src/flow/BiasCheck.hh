@@ -3,6 +3,7 @@
 #pragma once
 
 #include "arcs/CellDescription.hh"
+#include "arcs/Corner.hh"
 
 #include <map>
 #include <optional>
@@ -72,6 +73,13 @@ struct AppliedBias
 // either takes vdd when it is a power, backup power or n-well rail, and 0 V when it is a ground or p-well
 // rail. Throws Failure naming the cell, port and text when the text cannot be read.
 AppliedBias appliedBias(const SignoffConfiguration &configuration, const std::string &cell, const Rail &rail);
+
+// Hold a corner's rails to the bias that a signoff configuration applies at that corner to each of the
+// cells that it lists, within biasTolerance, and return the number of rails compared. Cells that the
+// configuration does not list are not compared. Throws Failure on the first rail that differs, naming the
+// corner, the rail, both voltages, the configuration and the cell, and on a configuration that is missing,
+// does not read, has no entry of the corner or gives a bias that cannot be read.
+int checkCornerBias(const Corner &corner, const std::vector<CellDescription> &cells, const std::string &configuration);
 
 // The outcome of checking one or more configurations.
 struct BiasSummary

@@ -28,6 +28,12 @@ std::string FlowPaths::cornerFile(const std::string &corner) const
   return root + "/corners/" + corner + ".toml";
 }
 
+std::string FlowPaths::configurationFile(const std::string &configuration) const
+{
+  std::filesystem::path path = std::filesystem::path(root) / "signoff" / (configuration + ".toml");
+  return path.lexically_normal().string();
+}
+
 std::string FlowPaths::cellFile(const std::string &cell) const
 {
   return root + "/cells/" + shortCellName(cell) + ".toml";

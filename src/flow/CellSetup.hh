@@ -27,6 +27,7 @@ struct FlowPaths
   std::string output = "build";
 
   std::string cornerFile(const std::string &corner) const;
+  std::string configurationFile(const std::string &configuration) const;  // signoff/NAME.toml
   std::string cellFile(const std::string &cell) const;
   std::string deckFile(const std::string &name) const;
   std::string tableFolder(const TableIdentity &identity) const;

@@ -5,9 +5,11 @@
 #include "common/Failure.hh"
 #include "common/Text.hh"
 #include "common/Stamp.hh"
+#include "flow/BiasCheck.hh"
 #include "flow/Characterise.hh"
 #include "flow/LibraryEntries.hh"
 #include "flow/Pending.hh"
+#include "flow/Switching.hh"
 #include "flow/TableStamp.hh"
 #include "flow/Validate.hh"
 #include "liberty/LibertyWriter.hh"
@@ -256,10 +258,26 @@ int characteriseMain(int argc, char **argv)
     for (const auto &cell : options.cells) {
       try {
         setups.push_back(loadCellSetup(options.paths, corner.name, cell));
+        if (setups.back().cell.kind == CellKind::LevelShifter)
+          shifterRangeSettings(setups.back());
       } catch (const Failure &failure) {
         std::cout << "characterise: stopped, no library written: " << failure.what() << "\n";
         return 1;
       }
+    }
+
+    // hold the corner's rails to the bias that signoff applies to the same cells
+    std::string configuration = options.paths.configurationFile(corner.configuration);
+    try {
+      std::vector<CellDescription> cells;
+      for (const auto &setup : setups)
+        cells.push_back(setup.cell);
+      int compared = checkCornerBias(corner, cells, configuration);
+      std::cout << "characterise: corner " << corner.name << " agrees with " << configuration << " on " << compared
+                << (compared == 1 ? " rail" : " rails") << " of the cells that it lists\n";
+    } catch (const Failure &failure) {
+      std::cout << "characterise: stopped, no library written: " << failure.what() << "\n";
+      return 1;
     }
 
     // refuse what the project does not support yet, unless asked to try

@@ -133,17 +133,55 @@ PairOutcome shifterPair(const CellSetup &setup, const DeviceLibrary &devices, co
   return outcome;
 }
 
-RangeProof proveShifterRanges(const CellSetup &setup, const DeviceLibrary &devices)
+namespace {
+
+std::string volts(int millivolts)
+{
+  std::ostringstream text;
+  text << millivolts * 1e-3 << " V";
+  return text.str();
+}
+
+// The kit's statement for one rail within the study's span on it
+MillivoltRange statedWithin(const CellSetup &setup, const std::pair<double, double> &statement,
+                            const MillivoltRange &span, const std::string &attribute, const std::string &rail)
+{
+  MillivoltRange stated{int(std::lround(statement.first * 1e3)), int(std::lround(statement.second * 1e3))};
+  MillivoltRange within{std::max(stated.lowMillivolts, span.lowMillivolts),
+                        std::min(stated.highMillivolts, span.highMillivolts)};
+  if (within.lowMillivolts > within.highMillivolts)
+    throw Failure("cell " + setup.cell.name + " at corner " + setup.corner.name + ": the kit states " + attribute +
+                  " " + volts(stated.lowMillivolts) + " to " + volts(stated.highMillivolts) +
+                  ", which the range study's span of " + rail + ", " + volts(span.lowMillivolts) + " to " +
+                  volts(span.highMillivolts) + ", does not reach");
+  return within;
+}
+
+}  // namespace
+
+RangeSettings shifterRangeSettings(const CellSetup &setup)
 {
   const KitCell &kit = setup.header.cell(setup.cell.fullName());
   if (!kit.inputVoltageRange || !kit.outputVoltageRange)
     throw Failure(setup.cell.fullName() + ": the kit states no input or output voltage range to prove");
 
-  // start from the kit's statement
-  auto millivolts = [](double volts) { return int(std::lround(volts * 1e3)); };
+  // take the corner's span on each rail
   RangeSettings settings;
-  settings.statedInput = {millivolts(kit.inputVoltageRange->first), millivolts(kit.inputVoltageRange->second)};
-  settings.statedOutput = {millivolts(kit.outputVoltageRange->first), millivolts(kit.outputVoltageRange->second)};
+  settings.inputDomain = setup.corner.rangeStudy.input;
+  settings.outputDomain = setup.corner.rangeStudy.output;
+
+  // start from the kit's statement within that span
+  settings.statedInput = statedWithin(setup, *kit.inputVoltageRange, settings.inputDomain, "input_voltage_range",
+                                      setup.dataPin().relatedPower);
+  settings.statedOutput = statedWithin(setup, *kit.outputVoltageRange, settings.outputDomain, "output_voltage_range",
+                                       setup.cell.outputPin().relatedPower);
+  checkRangeSettings(settings);
+  return settings;
+}
+
+RangeProof proveShifterRanges(const CellSetup &setup, const DeviceLibrary &devices)
+{
+  RangeSettings settings = shifterRangeSettings(setup);
   return proveRanges(settings, [&](const RailPair &pair) { return shifterPair(setup, devices, pair); });
 }
 

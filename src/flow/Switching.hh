@@ -56,8 +56,14 @@ constexpr double rangeLoad = 10e-15;
 // middle slew and rangeLoad. The pair switches when both edges do.
 PairOutcome shifterPair(const CellSetup &setup, const DeviceLibrary &devices, const RailPair &pair);
 
+// The range study of a level shifter over the corner's span on each rail, starting from the kit's
+// statement for the cell within that span. Throws Failure when the kit states no range or when its
+// statement for a rail lies wholly outside the span.
+RangeSettings shifterRangeSettings(const CellSetup &setup);
+
 // The input and output ranges that transients at the corner's process and temperature prove,
-// within the kit's statement for the cell. Throws Failure when the kit states no range.
+// within the kit's statement for the cell and the corner's span. Throws Failure as
+// shifterRangeSettings does.
 RangeProof proveShifterRanges(const CellSetup &setup, const DeviceLibrary &devices);
 
 }  // namespace otpole

@@ -39,11 +39,11 @@ void checkInside(const MillivoltRange &range, const MillivoltRange &domain, cons
                   + std::to_string(domain.highMillivolts) + " mV");
 }
 
-void checkOnGrid(int millivolts, const RangeSettings &settings, const std::string &name)
+void checkOnGrid(int millivolts, const MillivoltRange &domain, int step, const std::string &name)
 {
-  if ((millivolts - settings.domain.lowMillivolts) % settings.stepMillivolts != 0)
-    throw Failure(name + " " + std::to_string(millivolts) + " mV is off the " + std::to_string(settings.stepMillivolts)
-                  + " mV grid from " + std::to_string(settings.domain.lowMillivolts) + " mV");
+  if ((millivolts - domain.lowMillivolts) % step != 0)
+    throw Failure(name + " " + std::to_string(millivolts) + " mV is off the " + std::to_string(step)
+                  + " mV grid from " + std::to_string(domain.lowMillivolts) + " mV");
 }
 
 // Probes each pair once and keeps the outcomes in the order first probed.
@@ -96,7 +96,8 @@ RangeEnd scanEnd(Prober &prober, const RangeSettings &settings, const std::strin
   result.name = name;
   result.millivolts = end;
   result.companionMillivolts = companion;
-  int edge = direction < 0 ? settings.domain.lowMillivolts : settings.domain.highMillivolts;
+  const MillivoltRange &domain = input ? settings.inputDomain : settings.outputDomain;
+  int edge = direction < 0 ? domain.lowMillivolts : domain.highMillivolts;
   result.atDomainEdge = end == edge;
 
   for (int value = end + direction * settings.stepMillivolts;
@@ -128,7 +129,8 @@ bool operator==(const RailPair &left, const RailPair &right)
 void checkRangeSettings(const RangeSettings &settings)
 {
   // check the order of each range
-  checkRange(settings.domain, "domain");
+  checkRange(settings.inputDomain, "input domain");
+  checkRange(settings.outputDomain, "output domain");
   checkRange(settings.statedInput, "stated input range");
   checkRange(settings.statedOutput, "stated output range");
 
@@ -139,15 +141,17 @@ void checkRangeSettings(const RangeSettings &settings)
     throw Failure("maximum runs " + std::to_string(settings.maximumRuns) + " is below 1");
 
   // check the stated ranges against the domain
-  checkInside(settings.statedInput, settings.domain, "stated input range");
-  checkInside(settings.statedOutput, settings.domain, "stated output range");
+  checkInside(settings.statedInput, settings.inputDomain, "stated input range");
+  checkInside(settings.statedOutput, settings.outputDomain, "stated output range");
 
-  // check every end against the grid
-  checkOnGrid(settings.domain.highMillivolts, settings, "domain high");
-  checkOnGrid(settings.statedInput.lowMillivolts, settings, "stated input low");
-  checkOnGrid(settings.statedInput.highMillivolts, settings, "stated input high");
-  checkOnGrid(settings.statedOutput.lowMillivolts, settings, "stated output low");
-  checkOnGrid(settings.statedOutput.highMillivolts, settings, "stated output high");
+  // check every end against its rail's grid
+  int step = settings.stepMillivolts;
+  checkOnGrid(settings.inputDomain.highMillivolts, settings.inputDomain, step, "input domain high");
+  checkOnGrid(settings.outputDomain.highMillivolts, settings.outputDomain, step, "output domain high");
+  checkOnGrid(settings.statedInput.lowMillivolts, settings.inputDomain, step, "stated input low");
+  checkOnGrid(settings.statedInput.highMillivolts, settings.inputDomain, step, "stated input high");
+  checkOnGrid(settings.statedOutput.lowMillivolts, settings.outputDomain, step, "stated output low");
+  checkOnGrid(settings.statedOutput.highMillivolts, settings.outputDomain, step, "stated output high");
 }
 
 RangeProof proveRanges(const RangeSettings &settings, const PairProbe &probe)

@@ -2,6 +2,8 @@
 
 #pragma once
 
+#include "arcs/Corner.hh"
+
 #include <functional>
 #include <optional>
 #include <ostream>
@@ -31,20 +33,14 @@ struct PairOutcome
 // Runs the transient at a pair and returns its outcome. A run that cannot finish throws.
 using PairProbe = std::function<PairOutcome(const RailPair &)>;
 
-struct MillivoltRange
-{
-  int lowMillivolts = 0;
-  int highMillivolts = 0;
-};
-
 // One end of a claimed range, scanned outward with the other rail at its hardest companion.
 struct RangeEnd
 {
   std::string name;                          // input low, input high, output low or output high
   int millivolts = 0;                        // the claimed end
   int companionMillivolts = 0;               // the other rail, held during the scan
-  bool atDomainEdge = false;                 // nothing lies outside the end to scan
-  std::optional<PairOutcome> firstFailing;   // first failing pair outward, if any within the domain
+  bool atDomainEdge = false;                 // nothing lies outside the end to scan in its rail's domain
+  std::optional<PairOutcome> firstFailing;   // first failing pair outward, if any within that domain
   std::vector<PairOutcome> passedOutside;    // pairs outside the range that still passed, nearest first
 };
 
@@ -52,8 +48,9 @@ struct RangeSettings
 {
   MillivoltRange statedInput;        // the candidate input range, such as the kit's statement
   MillivoltRange statedOutput;       // the candidate output range
-  int stepMillivolts = 50;
-  MillivoltRange domain{800, 2100};  // the study's span on each rail
+  int stepMillivolts = rangeStudyStepMillivolts;
+  MillivoltRange inputDomain = defaultRangeStudySpan;   // the study's span on the input rail
+  MillivoltRange outputDomain = defaultRangeStudySpan;  // the study's span on the output rail
   int maximumRuns = 200;           // probe calls allowed; needing one more throws Failure
 };
 
@@ -67,7 +64,8 @@ struct RangeProof
   std::string reason;               // why it is not proven, naming the last failing pair
 };
 
-// Throws Failure on settings that are out of order, off the step grid or outside the domain.
+// Throws Failure on settings that are out of order, off the step grid from their domain's low end, or
+// outside their rail's domain.
 void checkRangeSettings(const RangeSettings &settings);
 
 // Narrows the stated ranges until every combination of their ends switches, then scans each end

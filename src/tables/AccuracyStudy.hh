@@ -5,6 +5,7 @@
 #include "common/DeviceModel.hh"
 #include "tables/DeviceTables.hh"
 #include "tables/Hermite.hh"
+#include "tables/TableSpan.hh"
 
 #include <array>
 #include <cstdint>
@@ -12,12 +13,6 @@
 #include <vector>
 
 namespace otpole {
-
-// The study draws its sample from the specification's range, -0.4 V to 2.5 V. The tables reach
-// 0.2 V further each way as room for a floating node's overshoot, where forward-biased junction
-// currents grow too fast for the grid step to hold the bound.
-constexpr double studyLow = -0.4;
-constexpr double studyHigh = 2.5;
 
 // Fixed seed of the study's bias sample.
 constexpr std::uint64_t studySeed = 1;

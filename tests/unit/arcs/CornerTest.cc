@@ -3,6 +3,7 @@
 #include "arcs/CellDescription.hh"
 #include "arcs/Corner.hh"
 #include "common/Failure.hh"
+#include "tables/TableSpan.hh"
 
 #include "TestFiles.hh"
 
@@ -154,6 +155,132 @@ TEST(Corner, RailJustPastEachLimitFails)
   expectRejected("tt_025C_1v80", "VGND = 0.0", "VGND = 0.01", "rails.VGND");
   expectRejected("tt_025C_1v80", "VPB = 1.80", "VPB = 1.79", "rails.VPB");
   expectRejected("tt_025C_1v80", "VPB = 1.80", "VPB = 1.81", "rails.VPB");
+}
+
+TEST(Corner, RailAboveTheTablesRoomNamesBothValues)
+{
+  // take the bound from the tables' own span
+  EXPECT_DOUBLE_EQ(highestRail, 2.1);
+  EXPECT_DOUBLE_EQ(overshootRoom, 0.4);
+
+  // pass 2.1 V and refuse one study step above it
+  std::cout << "  KAPWR and LOWLVPWR at 2.1 V and 2.15 V\n";
+  loadCorner(mutatedCorner("tt_025C_1v80", "LOWLVPWR = 1.80", "LOWLVPWR = 2.1"));
+  std::string path = mutatedCorner("tt_025C_1v80", "KAPWR = 1.80", "KAPWR = 2.15");
+  std::string message = failureOf([&] { loadCorner(path); });
+  for (const char *text : {"key rails.KAPWR", "corner tt_025C_1v80 sets KAPWR to 2.15 V, above 2.1 V",
+                           "the device tables (-0.4 V to 2.5 V) answer with 0.4 V of room for overshoot"})
+    EXPECT_NE(message.find(text), std::string::npos) << "no \"" << text << "\" in " << message;
+  expectRejected("tt_025C_1v80", "LOWLVPWR = 1.80", "LOWLVPWR = 2.15", "rails.LOWLVPWR");
+}
+
+namespace {
+
+// A release corner with a [range_study] table after its rails
+std::string studyCorner(const std::string &corner, const std::string &study)
+{
+  return mutatedCorner(corner, "VNB = 0.0\n", "VNB = 0.0\n\n[range_study]\n" + study + "\n");
+}
+
+// The range study must fail naming the file, the key and each given piece of text
+void expectStudyRejected(const std::string &study, const std::string &key, const std::vector<std::string> &texts)
+{
+  std::cout << "  [range_study] " << study << "\n";
+  std::string path = studyCorner("tt_025C_1v80_in1v20", study);
+  std::string message = failureOf([&] { loadCorner(path); });
+  EXPECT_NE(message.find(path), std::string::npos) << message;
+  EXPECT_NE(message.find("key " + key), std::string::npos) << message;
+  for (const std::string &text : texts)
+    EXPECT_NE(message.find(text), std::string::npos) << "no \"" << text << "\" in " << message;
+}
+
+void expectSpan(const MillivoltRange &span, int low, int high)
+{
+  EXPECT_EQ(span.lowMillivolts, low);
+  EXPECT_EQ(span.highMillivolts, high);
+}
+
+}  // namespace
+
+TEST(Corner, RangeStudyDefaultsToTodaysSpan)
+{
+  for (const std::string &name : releaseCorners()) {
+    std::cout << "  range study of " << name << "\n";
+    Corner corner = loadCorner(cornerPath(name));
+    expectSpan(corner.rangeStudy.input, 800, 2100);
+    expectSpan(corner.rangeStudy.output, 800, 2100);
+  }
+
+  // keep the default of the rail that the table leaves out
+  std::cout << "  [range_study] with the output alone\n";
+  Corner corner = loadCorner(studyCorner("tt_025C_1v80_in1v20", "output = [1.2, 2.0]"));
+  expectSpan(corner.rangeStudy.input, 800, 2100);
+  expectSpan(corner.rangeStudy.output, 1200, 2000);
+}
+
+TEST(Corner, RangeStudyJustPastTheTablesRoomFails)
+{
+  // pass the highest rail on each side
+  std::cout << "  [range_study] up to 2.1 V on both rails\n";
+  Corner highest = loadCorner(studyCorner("tt_025C_1v80_in1v20", "input = [0.8, 2.1]\noutput = [0.8, 2.1]"));
+  expectSpan(highest.rangeStudy.input, 800, 2100);
+  expectSpan(highest.rangeStudy.output, 800, 2100);
+
+  // refuse one step above it on each side
+  const std::string room = "above 2.1 V, the highest rail that the device tables (-0.4 V to 2.5 V) answer with 0.4 V "
+                           "of room for overshoot";
+  expectStudyRejected("input = [0.8, 2.15]", "range_study.input",
+                      {"corner tt_025C_1v80_in1v20 asks the range study for LOWLVPWR and VPWRIN up to 2.15 V, " + room});
+  expectStudyRejected("output = [0.8, 2.15]", "range_study.output",
+                      {"corner tt_025C_1v80_in1v20 asks the range study for VPWR up to 2.15 V, " + room});
+
+  // refuse the command's case file in the same words
+  std::cout << "  loading corner_range_study_2v15.toml\n";
+  std::string message = failureOf([] { loadCorner(casePath("corner_range_study_2v15.toml")); });
+  EXPECT_NE(message.find("key range_study.output: corner tt_025C_1v80_in1v20 asks the range study for VPWR up to "
+                         "2.15 V, " + room),
+            std::string::npos)
+      << message;
+}
+
+TEST(Corner, RangeStudyLowEndJustAboveZero)
+{
+  std::cout << "  [range_study] from 50 mV on both rails\n";
+  Corner lowest = loadCorner(studyCorner("tt_025C_1v80_in1v20", "input = [0.05, 2.1]\noutput = [0.05, 2.1]"));
+  expectSpan(lowest.rangeStudy.input, 50, 2100);
+  expectSpan(lowest.rangeStudy.output, 50, 2100);
+  expectStudyRejected("input = [0.0, 2.1]", "range_study.input", {"for LOWLVPWR and VPWRIN from 0 V, not above 0 V"});
+  expectStudyRejected("output = [0.0, 2.1]", "range_study.output", {"for VPWR from 0 V, not above 0 V"});
+  expectStudyRejected("output = [-0.05, 2.1]", "range_study.output", {"for VPWR from -0.05 V, not above 0 V"});
+}
+
+TEST(Corner, RangeStudyOffStepOrOutOfOrderFails)
+{
+  expectStudyRejected("input = [0.825, 2.1]", "range_study.input", {"from 0.825 V, off the study's 50 mV step"});
+  expectStudyRejected("output = [0.8, 2.075]", "range_study.output", {"up to 2.075 V, off the study's 50 mV step"});
+  expectStudyRejected("output = [0.8, 1.2001]", "range_study.output", {"up to 1.2001 V, off the study's 50 mV step"});
+
+  // refuse equal ends and ends in either wrong order
+  expectStudyRejected("input = [1.5, 1.5]", "range_study.input", {"from 1.5 V up to 1.5 V, whose low end is not below"});
+  expectStudyRejected("input = [2.0, 1.2]", "range_study.input", {"from 2 V up to 1.2 V"});
+  expectStudyRejected("output = [1.25, 1.2]", "range_study.output", {"from 1.25 V up to 1.2 V"});
+}
+
+TEST(Corner, GarbledRangeStudyFails)
+{
+  expectStudyRejected("input = [0.8]", "range_study.input", {"expected two numbers, [LOW, HIGH] in volts, but found 1"});
+  expectStudyRejected("input = [0.8, 1.5, 2.1]", "range_study.input", {"but found 3"});
+  expectStudyRejected("input = []", "range_study.input", {"empty list"});
+  expectStudyRejected("output = [\"0.8\", 2.1]", "range_study.output[0]", {"expected a number"});
+  expectStudyRejected("output = 2.1", "range_study.output", {"expected a list of numbers"});
+  expectStudyRejected("inputs = [0.8, 2.1]", "range_study.inputs", {"unknown key"});
+  expectStudyRejected("", "range_study", {"names neither input nor output"});
+
+  // refuse a range study that is not a table
+  std::cout << "  range_study = 2.1 before the rails\n";
+  std::string path = mutatedCorner("tt_025C_1v80_in1v20", "[rails]", "range_study = 2.1\n\n[rails]");
+  std::string message = failureOf([&] { loadCorner(path); });
+  EXPECT_NE(message.find("key range_study: expected a table"), std::string::npos) << message;
 }
 
 TEST(Corner, NameMustAgreeWithContents)

@@ -179,3 +179,71 @@ TEST(BiasCheck, UsageAndHelp)
   EXPECT_EQ(help.status, 0);
   EXPECT_EQ(help.printed.rfind("usage: otpole bias CONFIG...", 0), 0u);
 }
+
+namespace {
+
+// The shifted corner and its two level shifters, read from the project's files
+Corner shiftedCorner()
+{
+  return loadCorner(std::string(OTPOLE_SOURCE_DIR) + "/corners/tt_025C_1v80_in1v20.toml");
+}
+
+CellDescription projectCell(const std::string &name)
+{
+  return loadCell(std::string(OTPOLE_SOURCE_DIR) + "/cells/" + name + ".toml");
+}
+
+std::string casePath(const std::string &file)
+{
+  return std::string(OTPOLE_SOURCE_DIR) + "/tests/cases/bias/" + file;
+}
+
+// The corner's rails must fail against the configuration, naming each given piece of text
+void expectCornerRejected(const std::vector<CellDescription> &cells, const std::string &configuration,
+                          const std::vector<std::string> &texts)
+{
+  try {
+    checkCornerBias(shiftedCorner(), cells, configuration);
+    ADD_FAILURE() << "the rails passed against " << configuration;
+  } catch (const Failure &failure) {
+    std::cout << "  rejected: " << failure.what() << "\n";
+    for (const std::string &text : texts)
+      EXPECT_NE(std::string(failure.what()).find(text), std::string::npos) << "no \"" << text << "\" in "
+                                                                           << failure.what();
+  }
+}
+
+}  // namespace
+
+TEST(BiasCheck, CornerBiasHoldsTheCharacterisedCells)
+{
+  CellDescription tap1 = projectCell("lpflow_lsbuf_lh_isowell_tap_1");
+  CellDescription tap2 = projectCell("lpflow_lsbuf_lh_hl_isowell_tap_2");
+
+  // compare every rail of both shifters against a configuration that agrees
+  std::cout << "  both shifters against shift_lowlvpwr_1v00.toml, then each alone\n";
+  expectCornerRejected({tap2, tap1}, casePath("shift_lowlvpwr_1v00.toml"),
+                       {"corner tt_025C_1v80_in1v20 sets LOWLVPWR to 1.2 V where ",
+                        "shift_lowlvpwr_1v00.toml applies 1 V to " + std::string(shifter)});
+  EXPECT_EQ(checkCornerBias(shiftedCorner(), {tap2}, casePath("shift_lowlvpwr_1v00.toml")), 4);
+
+  // hold the tolerance just inside and just past
+  std::cout << "  LOWLVPWR 0.5 uV and 2 uV above the corner's\n";
+  EXPECT_EQ(checkCornerBias(shiftedCorner(), {tap1}, casePath("inside_tolerance.toml")), 4);
+  expectCornerRejected({tap1}, casePath("past_tolerance.toml"), {"sets LOWLVPWR to 1.2 V", "applies 1.200002 V"});
+
+  // leave out a cell that the configuration does not list
+  std::cout << "  lpflow_lsbuf_lh_hl_isowell_tap_2 against a configuration of the other shifter alone\n";
+  EXPECT_EQ(checkCornerBias(shiftedCorner(), {tap2}, casePath("past_tolerance.toml")), 0);
+}
+
+TEST(BiasCheck, CornerBiasThatCannotBeCheckedFails)
+{
+  CellDescription tap1 = projectCell("lpflow_lsbuf_lh_isowell_tap_1");
+  expectCornerRejected({tap1}, casePath("absent.toml"), {"names the signoff configuration", "cannot open the file"});
+  expectCornerRejected({tap1}, casePath("garbled.toml"), {"which cannot be read", "garbled.toml: line 3"});
+  expectCornerRejected({tap1}, casePath("missing_corner.toml"), {"has no [[corner]] tt_025C_1v80_in1v20"});
+  expectCornerRejected({tap1}, casePath("bias_open.toml"), {"port LOWLVPWR: bias \"open\" cannot be read"});
+  expectCornerRejected({tap1}, casePath("no_bias.toml"),
+                       {"applies 1.8 V to " + std::string(shifter) + " (no bias, so vdd for a primary_power rail)"});
+}

@@ -4,6 +4,7 @@
 
 #include "arcs/CellDescription.hh"
 #include "common/Failure.hh"
+#include "flow/Switching.hh"
 #include "liberty/KitHeader.hh"
 
 #include <gtest/gtest.h>
@@ -24,6 +25,35 @@ CellSetup caseSetup(const std::string &caseName)
   setup.header = readKitHeader(std::string(OTPOLE_SOURCE_DIR) + "/tests/cases/flow/" + caseName,
                                {setup.cell.fullName()});
   return setup;
+}
+
+// A level shifter at the shifted corner, read from the project's files.
+CellSetup shifterSetup(const std::string &cell)
+{
+  FlowPaths paths;
+  paths.root = OTPOLE_SOURCE_DIR;
+  paths.netlists = std::string(OTPOLE_SOURCE_DIR) + "/netlists/extracted";
+  return loadCellSetup(paths, "tt_025C_1v80_in1v20", cell);
+}
+
+void expectSpan(const MillivoltRange &span, int low, int high)
+{
+  EXPECT_EQ(span.lowMillivolts, low);
+  EXPECT_EQ(span.highMillivolts, high);
+}
+
+// The settings must fail naming each given piece of text
+void expectSettingsRejected(const CellSetup &setup, const std::vector<std::string> &texts)
+{
+  try {
+    shifterRangeSettings(setup);
+    ADD_FAILURE() << "the range study's settings were accepted";
+  } catch (const Failure &failure) {
+    std::printf("  rejected: %s\n", failure.what());
+    for (const std::string &text : texts)
+      EXPECT_NE(std::string(failure.what()).find(text), std::string::npos) << "no \"" << text << "\" in "
+                                                                           << failure.what();
+  }
 }
 
 void expectAxis(const std::vector<double> &axis, const std::vector<double> &expected, double scale)
@@ -63,4 +93,50 @@ TEST(CellSetup, MissingGridFails)
   CellSetup setup = caseSetup("rise_fall_grids.lib");
   EXPECT_THROW(setup.grid("SLEEP", Edge::Rise), Failure);
   EXPECT_THROW(setup.grid("SLEEP", Edge::Fall), Failure);
+}
+
+TEST(CellSetup, RangeStudyStartsFromTheKitStatementWithinTheSpan)
+{
+  // take the kit's statement whole within the default span
+  std::printf("reading lpflow_lsbuf_lh_isowell_tap_1 at the shifted corner\n");
+  CellSetup setup = shifterSetup("lpflow_lsbuf_lh_isowell_tap_1");
+  RangeSettings settings = shifterRangeSettings(setup);
+  expectSpan(settings.inputDomain, 800, 2100);
+  expectSpan(settings.outputDomain, 800, 2100);
+  expectSpan(settings.statedInput, 1200, 2100);
+  expectSpan(settings.statedOutput, 1200, 2100);
+
+  // cut the statement to a narrower span on each rail
+  std::printf("narrowing the input span to 1.00..1.50 V and the output span to 1.50..2.00 V\n");
+  setup.corner.rangeStudy.input = {1000, 1500};
+  setup.corner.rangeStudy.output = {1500, 2000};
+  settings = shifterRangeSettings(setup);
+  expectSpan(settings.inputDomain, 1000, 1500);
+  expectSpan(settings.outputDomain, 1500, 2000);
+  expectSpan(settings.statedInput, 1200, 1500);
+  expectSpan(settings.statedOutput, 1500, 2000);
+}
+
+TEST(CellSetup, RangeStudyJustMissingTheKitStatementFails)
+{
+  for (const char *cell : {"lpflow_lsbuf_lh_isowell_tap_1", "lpflow_lsbuf_lh_hl_isowell_tap_2"}) {
+    CellSetup setup = shifterSetup(cell);
+    std::string input = setup.dataPin().relatedPower;
+
+    // reach the statement's low end of 1.2 V on the input rail, then stop one step short of it
+    std::printf("%s: input span up to 1.20 V and then 1.15 V\n", cell);
+    setup.corner.rangeStudy.input = {800, 1200};
+    expectSpan(shifterRangeSettings(setup).statedInput, 1200, 1200);
+    setup.corner.rangeStudy.input = {800, 1150};
+    expectSettingsRejected(setup, {"cell " + std::string(cell), "input_voltage_range 1.2 V to 2.1 V",
+                                   "span of " + input + ", 0.8 V to 1.15 V, does not reach"});
+
+    // do the same on VPWR
+    std::printf("%s: output span up to 1.20 V and then 1.15 V\n", cell);
+    setup.corner.rangeStudy.input = defaultRangeStudySpan;
+    setup.corner.rangeStudy.output = {800, 1200};
+    expectSpan(shifterRangeSettings(setup).statedOutput, 1200, 1200);
+    setup.corner.rangeStudy.output = {800, 1150};
+    expectSettingsRejected(setup, {"output_voltage_range 1.2 V to 2.1 V", "span of VPWR, 0.8 V to 1.15 V"});
+  }
 }

@@ -70,19 +70,17 @@ Outcome characterise(const fs::path &folder, const std::string &cell)
   return runOtpole(folder, {"characterise", "--corner", corner, "--cell", cell});
 }
 
-// A project copy whose cells, corners and decks can be edited, with the built netlists linked, the
-// tables linked or copied, and the corner's library entries copied.
+// A project copy whose cells, corners, decks and signoff files can be edited, with the built netlists
+// linked, the tables linked or copied, and the corner's library entries copied.
 fs::path projectCopy(const std::string &name, bool copyTables = false)
 {
   fs::path root = fs::path(OTPOLE_TEST_RUNS) / name;
   fs::remove_all(root);
   fs::create_directories(root / "build" / "lib");
-  fs::create_directories(root / "signoff");
   if (copyTables)
     fs::create_directories(root / "build" / "tables");
-  for (const char *folder : {"cells", "corners", "decks"})
+  for (const char *folder : {"cells", "corners", "decks", "signoff"})
     fs::copy(source + "/" + folder, root / folder, fs::copy_options::recursive);
-  fs::copy_file(source + "/signoff/pending", root / "signoff" / "pending");
   fs::create_directory_symlink(source + "/build/extracted", root / "build" / "extracted");
   if (copyTables)
     fs::copy(source + "/build/tables/" + tables, root / "build" / "tables" / tables, fs::copy_options::recursive);
@@ -165,6 +163,20 @@ TEST(Reuse, MovedInputRailRunsTheShifterAgain)
   fs::path root = projectCopy("moved_rail");
   std::string before = readText(root / libraryPath);
   replaceLine(root / "corners" / (corner + ".toml"), "VPWRIN = 1.80", "VPWRIN = 1.20");
+
+  // stop while signoff would still simulate VPWRIN at vdd
+  Outcome stopped = characterise(root, shifter);
+  EXPECT_EQ(stopped.status, 1);
+  EXPECT_TRUE(stopped.says("stopped, no library written: corner " + corner + " sets VPWRIN to 1.2 V where "
+                           "signoff/otpole.toml applies 1.8 V to " + shifter));
+  EXPECT_EQ(readText(root / libraryPath), before);
+
+  // move the configuration's bias with the rail
+  std::cout << "moving the copy's signoff bias of VPWRIN with it\n";
+  {
+    std::ofstream configuration(root / "signoff" / "otpole.toml", std::ios::app);
+    configuration << "\n[[cell]]\nname = \"" << shifter << "\"\nbias = {VPWRIN = \"1.2\"}\n";
+  }
   Outcome outcome = characterise(root, shifter);
   EXPECT_EQ(outcome.status, 0);
   EXPECT_TRUE(outcome.says("running " + shifter + " at " + corner + ", since corner file"));
@@ -295,13 +307,17 @@ TEST(Reuse, CornerAtAnotherSupplyReadsTheSameTables)
   fs::path folder = root / "build" / "tables" / tables;
   std::string stampBefore = readText(folder / "tables.stamp");
 
-  // write the corner under its own name, with no kit library of its own
+  // write the corner under its own name, with no kit library of its own and a configuration at 1.6 V
   const std::string moved = "tt_025C_1v60";
   fs::copy_file(root / "corners" / (corner + ".toml"), root / "corners" / (moved + ".toml"));
   replaceLine(root / "corners" / (moved + ".toml"), "name = \"" + corner + "\"", "name = \"" + moved + "\"");
   replaceLine(root / "corners" / (moved + ".toml"), "VPWR = 1.80", "VPWR = 1.60");
   replaceLine(root / "corners" / (moved + ".toml"), "VPB = 1.80", "VPB = 1.60");
   replaceLine(root / "corners" / (moved + ".toml"), "kit_reference = true", "kit_reference = false");
+  replaceLine(root / "corners" / (moved + ".toml"), "configuration = \"otpole\"", "configuration = \"otpole_1v60\"");
+  std::ofstream(root / "signoff" / "otpole_1v60.toml")
+      << "kind = \"models\"\nkit = \"sky130hd\"\n\n[[corner]]\nname = \"" << moved
+      << "\"\nprocess = \"tt\"\nvdd = 1.6\ntemp = 25\n\n[library]\ncells = [\"" << isolation << "\"]\n";
 
   // find the tables of tt at 25 C, with no sweep
   Outcome sweep = runOtpole(root, {"sweep", "--corner", moved, "--cell", isolation});

@@ -66,9 +66,9 @@ TEST(Supported, PendingCornerIsRefusedForEveryCell)
   CommandOutcome slow = run(otpole::supportedMain, {"--corner", "ss_100C_1v60", "--cell", isolation});
   EXPECT_EQ(slow.status, 1);
   EXPECT_TRUE(slow.says("otpole:liberty:ss_100C_1v60/present"));
-  CommandOutcome shifted = run(otpole::supportedMain, {"--corner", "tt_025C_1v80_in1v20", "--cell", shifter});
-  EXPECT_EQ(shifted.status, 1);
-  EXPECT_TRUE(shifted.says("otpole_shift:liberty:tt_025C_1v80_in1v20/present"));
+  CommandOutcome fast = run(otpole::supportedMain, {"--corner", "ff_n40C_1v95", "--cell", isolation});
+  EXPECT_EQ(fast.status, 1);
+  EXPECT_TRUE(fast.says("otpole:liberty:ff_n40C_1v95/present"));
 }
 
 TEST(Supported, CellThatTheCornerDoesNotListIsRefused)
@@ -114,10 +114,9 @@ TEST(Supported, CharacteriseRefusesAPendingCellBeforeAnyRun)
 {
   fs::path root = fs::temp_directory_path() / "otpole_supported_characterise";
   fs::remove_all(root);
-  fs::create_directories(root / "signoff");
-  for (const char *folder : {"cells", "corners", "decks"})
+  fs::create_directories(root);
+  for (const char *folder : {"cells", "corners", "decks", "signoff"})
     fs::copy(fs::path(OTPOLE_SOURCE_DIR) / folder, root / folder, fs::copy_options::recursive);
-  fs::copy_file(fs::path(OTPOLE_SOURCE_DIR) / "signoff" / "pending", root / "signoff" / "pending");
   CommandOutcome outcome = otpole::testing::runCommand(
       otpole::characteriseMain, "otpole", root,
       {"--corner", "tt_025C_1v80", "--netlists", std::string(OTPOLE_SOURCE_DIR) + "/netlists/extracted", "--cell", buffer});

@@ -200,10 +200,56 @@ TEST(VoltageRanges, BadSettingsFail)
   RangeSettings noRuns = stated(1200, 2100, 1200, 2100);
   noRuns.maximumRuns = 0;
   expectFailureNaming(noRuns, "maximum runs 0");
-  RangeSettings offGridDomain = stated(1200, 2100, 1200, 2100);
-  offGridDomain.domain.highMillivolts = 2125;
-  expectFailureNaming(offGridDomain, "2125");
+  RangeSettings offGridInput = stated(1200, 2100, 1200, 2100);
+  offGridInput.inputDomain.highMillivolts = 2125;
+  expectFailureNaming(offGridInput, "input domain high 2125");
+  RangeSettings offGridOutput = stated(1200, 2100, 1200, 2100);
+  offGridOutput.outputDomain.highMillivolts = 2125;
+  expectFailureNaming(offGridOutput, "output domain high 2125");
+  RangeSettings outsideOutput = stated(1200, 2100, 1200, 2100);
+  outsideOutput.outputDomain = {800, 2000};
+  expectFailureNaming(outsideOutput, "stated output range 1200..2100 mV is outside the domain 800..2000");
   EXPECT_THROW(proveRanges(stated(1200, 2100, 1200, 2100), PairProbe()), Failure);
+}
+
+TEST(VoltageRanges, EachRailScansToItsOwnDomain)
+{
+  // give the input rail the narrower domain, then the output rail
+  std::printf("scanning with the input domain 1.00..1.50 V and the output domain 1.20..2.10 V\n");
+  RangeSettings narrowInput = stated(1200, 1500, 1200, 2100);
+  narrowInput.inputDomain = {1000, 1500};
+  narrowInput.outputDomain = {1200, 2100};
+  SyntheticCell first{[](int, int) { return true; }};
+  RangeProof inputProof = proveRanges(narrowInput, first.probe());
+  ASSERT_TRUE(inputProof.proven);
+  ASSERT_EQ(inputProof.ends.size(), 4u);
+  EXPECT_EQ(inputProof.ends[0].passedOutside.size(), 4u);
+  expectPair(inputProof.ends[0].passedOutside.back(), 1000, 2100);
+  for (int index : {1, 2, 3})
+    EXPECT_TRUE(inputProof.ends[index].atDomainEdge) << inputProof.ends[index].name;
+
+  std::printf("scanning with the input domain 1.20..2.10 V and the output domain 1.00..1.50 V\n");
+  RangeSettings narrowOutput = stated(1200, 2100, 1200, 1500);
+  narrowOutput.inputDomain = {1200, 2100};
+  narrowOutput.outputDomain = {1000, 1500};
+  SyntheticCell second{[](int, int) { return true; }};
+  RangeProof outputProof = proveRanges(narrowOutput, second.probe());
+  ASSERT_TRUE(outputProof.proven);
+  ASSERT_EQ(outputProof.ends.size(), 4u);
+  EXPECT_EQ(outputProof.ends[2].passedOutside.size(), 4u);
+  expectPair(outputProof.ends[2].passedOutside.back(), 2100, 1000);
+  for (int index : {0, 1, 3})
+    EXPECT_TRUE(outputProof.ends[index].atDomainEdge) << outputProof.ends[index].name;
+
+  // run no pair outside either domain
+  for (const SyntheticCell *cell : {&first, &second})
+    for (const auto &[pair, runs] : cell->runsAt) {
+      const RangeSettings &settings = cell == &first ? narrowInput : narrowOutput;
+      EXPECT_GE(pair.first, settings.inputDomain.lowMillivolts);
+      EXPECT_LE(pair.first, settings.inputDomain.highMillivolts);
+      EXPECT_GE(pair.second, settings.outputDomain.lowMillivolts);
+      EXPECT_LE(pair.second, settings.outputDomain.highMillivolts);
+    }
 }
 
 TEST(VoltageRanges, GarbledOrStoppedProbeFails)

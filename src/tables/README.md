@@ -4,7 +4,7 @@ The device tables let the solver evaluate every transistor of an extracted cell 
 
 ## How a table is built
 
-Each worker is one single-threaded ngspice process that loads `sky130.lib.spice` once and then sweeps every geometry of the request. The workers share out the gate voltages, so the work stays even whatever the number of geometries. Every voltage is referred to the bulk and runs from -0.4 V to 2.5 V for every process and temperature.
+Each worker is one single-threaded ngspice process that loads `sky130.lib.spice` once and then sweeps every geometry of the request. The workers share out the gate voltages, so the work stays even whatever the number of geometries. Every voltage is referred to the bulk. The sweep runs from -0.6 V to 2.7 V for every process and temperature, and the accuracy study judges the tables from -0.4 V to 2.5 V, so a rail may reach 2.1 V with 0.4 V of room for overshoot.
 
 An intrinsic table holds six quantities at each grid node.
 
