@@ -11,7 +11,7 @@ SHIFT_CELLS ?= sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 sky130_fd_sc_hd__l
 WORKERS ?= $(shell nproc)
 OTPOLE := build/cmake/otpole
 
-.PHONY: setup binary unit supported extract tables characterise validate shift shift-validate power run reuse stage-tables stage-energy chains bias signoff report test
+.PHONY: setup binary unit supported extract tables characterise validate shift shift-validate power run reuse stage-tables stage-energy chains bias signoff report cost test
 
 # Install packages and check tools
 setup:
@@ -99,6 +99,10 @@ signoff: bias shift
 report: signoff
 	$(OTPOLE) report --config signoff/otpole.toml $(if $(RUN),--summary doc/kit_report.rst --run "$(RUN)")
 	$(OTPOLE) report --config signoff/otpole_shift.toml
+
+# Time a fresh characterisation against ngspice on the same decks and points, apart from test
+cost: tables
+	$(OTPOLE) cost --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS)) $(if $(filter 1,$(TRY)),--try)
 
 # Run everything CI needs
 test: unit validate shift-validate power reuse stage-energy chains report

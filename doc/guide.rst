@@ -80,8 +80,11 @@ You can run each stage by hand from the project root after ``make binary``. ``bu
    * - kit report
      - ``build/cmake/otpole report --config signoff/otpole.toml``
      - ``build/report/C/kit_report.txt`` and the error histograms beside it
+   * - cost
+     - ``build/cmake/otpole cost --corner C --cell CELL``
+     - ``build/report/cost/C.txt`` and the scratch runs under ``build/runs/cost/C``
 
-``make test`` runs these stages in this order, and ``make report RUN="TEXT"`` also writes ``doc/kit_report.rst``, the committed summary of the kit report, naming the run in TEXT. ``build/cmake/otpole simulate DECK --corner C --node NODE`` runs the solver alone on any filled deck, which helps when a run fails. A point run whose transient fails in the solver keeps its filled deck under ``build/runs/failed``, relative to the folder you ran from, and names it in the message, so that you can run the same deck in ngspice. Other failures keep no deck of their own. A failed function check or range proof names the vector or edge, and a refinement that misses its bound after three passes names the worst midpoint, which comes from figures already simulated.
+``otpole characterise --output DIR`` writes the library, the entries, the reports and the run folders under DIR in place of ``build``, which is how ``otpole cost`` keeps its runs apart. ``make test`` runs every stage of the table but cost in this order, and ``make report RUN="TEXT"`` also writes ``doc/kit_report.rst``, the committed summary of the kit report, naming the run in TEXT. ``build/cmake/otpole simulate DECK --corner C --node NODE`` runs the solver alone on any filled deck, which helps when a run fails. A point run whose transient fails in the solver keeps its filled deck under ``build/runs/failed``, relative to the folder you ran from, and names it in the message, so that you can run the same deck in ngspice. Other failures keep no deck of their own. A failed function check or range proof names the vector or edge, and a refinement that misses its bound after three passes names the worst midpoint, which comes from figures already simulated.
 
 Corner files
 ------------
@@ -226,6 +229,33 @@ The paper's inverter chains
 ``otpole chain`` builds the two chains of section 3.3 of the paper from the kit's inverters. The 4-stage chain is inv_1, inv_2, inv_4 and inv_8 with a taper of 2, loaded by inv_16. The kit's inverters stop at size 16, so the 29-stage chain is 29 inv_1 with a taper of 1, loaded by one more inv_1. One deck drives each chain with a pulse of the kit's driver waveform, so every stage sees both edges, and the solver and ngspice run the same filled deck. The command prints each stage's rise, fall and average pair delay (equation 1 of the paper) and the total pair delay (equation 2) from both simulators, and the paper's own figures beside them for comparison only.
 
 The one gate is stage 1 of the 4-stage chain. Its rise and fall pair delays must each be within 5% or 2 ps of ngspice, and they must differ from each other by more than twice that bound, so that a factor of 2 or a swapped rise and fall cannot pass. The command exits non-zero when the gate fails or a run cannot be made.
+
+Cost against ngspice
+--------------------
+
+``otpole cost`` measures what you save when a domain voltage moves. It characterises each cell afresh at a corner whose device tables already exist, runs ngspice on the same arc decks at the same points, and sets the CPU times side by side. You run it with ``make cost CORNER=C CELLS="..."``, or by hand with ``build/cmake/otpole cost --corner C --cell CELL --workers N``. ``make test`` does not run it. A cell or corner that stands on ``signoff/pending`` stops it as it stops characterisation, and ``TRY=1`` or ``--try`` runs it anyway.
+
+For each cell the command runs ``otpole characterise`` as a child process with ``--output`` set to a scratch folder under ``build/runs/cost/C``, which it empties first. No kept entry is reused, and the project's own library stays as it was. The child's CPU comes from ``wait4``, which counts the child and every process it waited for, so the ngspice leakage run counts to otpole. The command then reads each arc's delay tables from the library that the child wrote and takes the points of the kit's grid, which characterisation simulates one by one. The rows and columns that refinement added come from the closed form, so they are left out. ngspice runs the filled arc template at every point twice. The first mode starts one process a point, each loading the model library itself, as a characteriser that calls ngspice for every point does. The second runs one process for each arc and output edge, as validation does. Both modes share out their processes over the workers, one thread each.
+
+The report is printed and written to ``build/report/cost/C.txt``, with one row a cell and a last row for the total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - What it holds
+   * - otpole
+     - CPU seconds of the fresh characterisation, its ngspice leakage run included
+   * - points
+     - simulated points of every arc and edge, each run by ngspice in both modes
+   * - ngspice per point
+     - CPU seconds of one ngspice process a point
+   * - ngspice batched
+     - CPU seconds of one ngspice process for each arc and edge
+   * - otpole/per point and otpole/batched
+     - otpole's CPU over each ngspice figure, and in the total row the sum over the sum
+
+The ngspice side runs the arc points alone, so both ratios favour ngspice. otpole's figure also holds the function check, a level shifter's range proof, the input-pin power runs, the leakage run, the table loads and the Liberty writing, and ngspice runs none of the entries that the closed form filled. The report says this and counts those entries. It also gives the largest delay difference between the two ngspice modes, which shows that they ran the same decks. A failed solver or ngspice run stops the command with the cell, the arc and the point, and no report is left.
 
 Kit report
 ----------

@@ -7,6 +7,7 @@
 #include "common/Stamp.hh"
 #include "flow/BiasCheck.hh"
 #include "flow/Characterise.hh"
+#include "flow/Cost.hh"
 #include "flow/LibraryEntries.hh"
 #include "flow/Pending.hh"
 #include "flow/Switching.hh"
@@ -21,6 +22,7 @@
 #include "tables/TableBuilder.hh"
 
 #include <algorithm>
+#include <chrono>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -46,7 +48,9 @@ struct FlowOptions
   FlowPaths paths;
 };
 
-FlowOptions parseOptions(int argc, char **argv, const char *usage)
+// Parse a flow command's options. Only a command that takes --output accepts it, and it moves the
+// library, the reports and the run folders under that folder.
+FlowOptions parseOptions(int argc, char **argv, const char *usage, bool takesOutput = false)
 {
   FlowOptions options;
   options.workers = std::max(1u, std::thread::hardware_concurrency());
@@ -62,7 +66,10 @@ FlowOptions parseOptions(int argc, char **argv, const char *usage)
       options.paths.netlists = optionValue(argc, argv, k, usage);
     else if (word == "--try")
       options.tryAnyway = true;
-    else
+    else if (word == "--output" && takesOutput) {
+      options.paths.output = optionValue(argc, argv, k, usage);
+      options.paths.runs = options.paths.output + "/runs";
+    } else
       throw Failure("unknown option " + word + "; usage: " + usage);
   }
   if (options.corner.empty() || options.cells.empty())
@@ -234,11 +241,12 @@ int supportedMain(int argc, char **argv)
 
 int characteriseMain(int argc, char **argv)
 {
-  const char *usage = "otpole characterise --corner NAME --cell CELL... [--workers N] [--netlists DIR] [--try]";
+  const char *usage =
+      "otpole characterise --corner NAME --cell CELL... [--workers N] [--netlists DIR] [--output DIR] [--try]";
   if (answersHelp(argc, argv, usage))
     return 0;
   try {
-    FlowOptions options = parseOptions(argc, argv, usage);
+    FlowOptions options = parseOptions(argc, argv, usage, true);
 
     // read the corner, naming the cells that would use it
     Corner corner;
@@ -386,6 +394,97 @@ int validateMain(int argc, char **argv)
   } catch (const std::exception &error) {
     std::cerr << "validate: " << error.what() << "\n";
     std::cout << "validate: FAIL\n";
+    return 1;
+  }
+}
+
+int costMain(int argc, char **argv)
+{
+  const char *usage = "otpole cost --corner NAME --cell CELL... [--workers N] [--netlists DIR] [--try]";
+  if (answersHelp(argc, argv, usage))
+    return 0;
+  try {
+    auto begin = std::chrono::steady_clock::now();
+    FlowOptions options = parseOptions(argc, argv, usage);
+    Corner corner = loadCorner(options.paths.cornerFile(options.corner));
+
+    // remove the last report, so that a failed run leaves none
+    std::string reportPath = options.paths.output + "/report/cost/" + corner.name + ".txt";
+    std::error_code ignored;
+    fs::remove(reportPath, ignored);
+
+    // load every cell first, so that bad input stops the run before any child starts
+    // A cell named twice would be counted twice, so it is refused.
+    std::vector<CellSetup> setups;
+    std::set<std::string> named;
+    for (const auto &cell : options.cells) {
+      setups.push_back(loadCellSetup(options.paths, corner.name, cell));
+      if (!named.insert(setups.back().cell.fullName()).second)
+        throw Failure(setups.back().cell.fullName() + " is named twice");
+    }
+    if (!supportAllows(supportProblems(options.paths, corner, options.cells), options.tryAnyway, "cost"))
+      return 1;
+
+    // characterise each cell afresh in a child otpole, with its library in a scratch folder
+    std::string program = fs::read_symlink("/proc/self/exe").string();
+    std::string runFolder = options.paths.runs + "/cost/" + corner.name;
+    fs::remove_all(runFolder);
+    std::vector<std::string> arguments{"--workers", std::to_string(options.workers), "--netlists",
+                                       options.paths.netlists};
+    if (options.tryAnyway)
+      arguments.push_back("--try");
+    std::vector<CostPlan> plans;
+    std::vector<CellCost> cells;
+    for (const auto &setup : setups) {
+      const std::string &cell = setup.cell.fullName();
+      std::string scratch = runFolder + "/" + setup.cell.name + "/characterise";
+      std::cout << "cost: characterising " << cell << " at " << corner.name << " in a child otpole, output in "
+                << scratch << "\n";
+      std::cout.flush();
+      CharacteriseCost child = characteriseCost(program, corner.name, cell, scratch, arguments);
+      plans.push_back(costPlan(setup, child.library));
+      CellCost cost;
+      cost.cell = cell;
+      cost.otpoleCpuSeconds = child.cpuSeconds;
+      cost.points = plans.back().points();
+      cost.addedEntries = plans.back().addedEntries();
+      cells.push_back(cost);
+      std::cout << "cost: " << cell << " took otpole " << child.cpuSeconds << " s of CPU, " << cost.points
+                << " simulated points and " << cost.addedEntries << " entries from the closed form\n";
+    }
+
+    // run the same points in ngspice, one process a point and then one an arc and edge
+    std::string spiceFolder = runFolder + "/spice";
+    std::vector<SpiceCost> perPoint =
+        runSpiceCost(setups, plans, SpiceMode::PerPoint, spiceFolder, options.workers);
+    std::vector<SpiceCost> batched = runSpiceCost(setups, plans, SpiceMode::Batched, spiceFolder, options.workers);
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+      if (perPoint[c].points != cells[c].points || batched[c].points != cells[c].points)
+        throw Failure(cells[c].cell + ": ngspice ran " + std::to_string(perPoint[c].points) + " points per point and "
+                      + std::to_string(batched[c].points) + " batched, not " + std::to_string(cells[c].points));
+      cells[c].perPointCpuSeconds = perPoint[c].cpuSeconds;
+      cells[c].batchedCpuSeconds = batched[c].cpuSeconds;
+    }
+
+    // write the report
+    CostReport report;
+    report.corner = corner.name;
+    report.workers = options.workers;
+    report.cells = cells;
+    report.largestDelayDifference = largestDelayDifference(perPoint, batched);
+    report.wallSeconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+    std::ostringstream text;
+    writeCostReport(report, text);
+    fs::create_directories(fs::path(reportPath).parent_path());
+    std::ofstream file(reportPath);
+    file << text.str();
+    if (!file.flush())
+      throw Failure("cannot write " + reportPath);
+    std::cout << text.str() << "cost: written to " << reportPath << "\n";
+    return 0;
+  } catch (const std::exception &error) {
+    std::cerr << "cost: " << error.what() << "\n";
+    std::cout << "cost: FAIL, no report written\n";
     return 1;
   }
 }

@@ -28,6 +28,7 @@ const Command commands[] = {
     {"characterise", otpole::characteriseMain, "characterise cells at a corner and write Liberty"},
     {"supported", otpole::supportedMain, "say whether cells at a corner are supported, or stand on signoff/pending"},
     {"validate", otpole::validateMain, "compare the solver and the closed form with ngspice"},
+    {"cost", otpole::costMain, "time a fresh characterisation against ngspice on the same decks and points"},
     {"simulate", otpole::simulateMain, "run the solver on a filled deck and print its statistics"},
     {"tables", otpole::tablesMain, "sweep device tables for geometries given by hand"},
     {"tables-study", otpole::tablesStudyMain, "run the device accuracy study on tables swept by hand"},

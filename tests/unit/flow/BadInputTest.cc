@@ -46,6 +46,11 @@ Outcome characteriseWith(const std::string &name, const std::vector<Replacement>
   for (const char *folder : {"cells", "corners", "decks", "signoff"})
     fs::copy(source + "/" + folder, root / folder, fs::copy_options::recursive);
 
+  // hold the shifted corner back in the copy
+  // A run that passes the input checks then stops before any cell runs, since the copy has no tables.
+  std::ofstream(root / "signoff" / "pending", std::ios::app)
+      << "otpole_shift:liberty:tt_025C_1v80_in1v20/present  held back in this copy of the bad input tests\n";
+
   // replace or remove the files
   for (const Replacement &replacement : replacements) {
     if (replacement.caseFile.empty()) {
@@ -91,7 +96,7 @@ void expectStop(const Outcome &outcome, const std::vector<std::string> &named)
     EXPECT_TRUE(outcome.says(word)) << "the message does not name " << word;
 }
 
-// The input passes these checks, and the pending corner then stops the run before any cell runs.
+// The input passes these checks, and the corner held back in the copy then stops the run before any cell runs.
 void expectPassedToPending(const Outcome &outcome, const std::vector<std::string> &named)
 {
   EXPECT_EQ(outcome.status, 1);

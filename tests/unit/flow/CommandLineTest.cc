@@ -119,7 +119,7 @@ const std::vector<NamedCommand> &namedCommands()
       {"validate", otpole::validateMain}, {"simulate", otpole::simulateMain},
       {"tables", otpole::tablesMain},     {"tables-study", otpole::tablesStudyMain},
       {"pending", otpole::pendingMain},   {"report", otpole::reportMain},
-      {"chain", otpole::chainMain},
+      {"chain", otpole::chainMain},       {"cost", otpole::costMain},
   };
   return list;
 }
@@ -181,7 +181,8 @@ TEST(CommandLine, ChainRefusesBadNumbers)
 
 TEST(CommandLine, FlowCommandsRefuseBadWorkers)
 {
-  for (const auto &run : {CommandMain(otpole::sweepMain), CommandMain(otpole::characteriseMain)}) {
+  for (const auto &run :
+       {CommandMain(otpole::sweepMain), CommandMain(otpole::characteriseMain), CommandMain(otpole::costMain)}) {
     Outcome outcome = callMain(run, {"flow", "--corner", "tt_025C_1v80", "--cell", "nokit_cell", "--workers", "abc"});
     expectRefused(outcome, 1, "--workers", "abc");
     EXPECT_FALSE(holds(outcome.out + outcome.err, "stoi"));
@@ -224,7 +225,8 @@ TEST(CommandLine, ProgramListsItsCommands)
     Outcome outcome = runProgram(arguments);
     EXPECT_EQ(outcome.status, 0) << arguments;
     EXPECT_EQ(outcome.out.rfind("usage: otpole COMMAND", 0), 0u) << outcome.out;
-    for (const auto &command : {"sweep", "characterise", "validate", "simulate", "tables", "pending", "report", "chain"})
+    for (const auto &command :
+         {"sweep", "characterise", "validate", "cost", "simulate", "tables", "pending", "report", "chain"})
       EXPECT_TRUE(holds(outcome.out, std::string("  ") + command + "  ")) << command << " is not listed";
     EXPECT_EQ(outcome.err, "");
   }
