@@ -5,10 +5,12 @@ otpole writes Liberty for the power-intent cells of sky130_fd_sc_hd from the kit
 
 The library at tt_025C_1v80 holds the two input isolation cells, sky130_fd_sc_hd__lpflow_inputiso1p_1 and sky130_fd_sc_hd__lpflow_inputiso0n_1, and the level shifter sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2. The other level shifter, sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1, is characterised and validated in every run but left out of the library, since its tables lie more than 10% from the kit's. It and the other cells and corners stand on ``signoff/pending`` with their reasons.
 
+The library at tt_025C_1v80_in1v20 holds both level shifters with their input rail, LOWLVPWR or VPWRIN, at 1.2 V and VPWR at 1.8 V. It is made from the tt device tables with no new ngspice sweep, and ``signoff/otpole_shift.toml`` signs it off. The kit ships every rail of its corners at one voltage, so this corner has no kit library to compare with, and the configuration says so with ``unlike_kit``.
+
 Running the flow
 ----------------
 
-``make run`` builds the tool, extracts the six cells, sweeps the device tables of the corner and writes the library. ``make test`` does the same, runs the unit tests, compares the solver and the closed form with ngspice and runs the sign-off. You choose the corner and cells with ``CORNER`` and ``CELLS``, and the number of workers with ``WORKERS``. ``LEFT_OUT`` names the cells that are swept and validated but not written, which is lpflow_lsbuf_lh_isowell_tap_1 by default.
+``make run`` builds the tool, extracts the six cells, sweeps the device tables of the corner and writes the library. It then characterises the two level shifters at the shifted corner, which you choose with ``SHIFT_CORNER`` and ``SHIFT_CELLS``. ``make test`` does the same, runs the unit tests, compares the solver and the closed form with ngspice and runs the sign-off. You choose the corner and cells with ``CORNER`` and ``CELLS``, and the number of workers with ``WORKERS``. ``LEFT_OUT`` names the cells that are swept and validated but not written, which is lpflow_lsbuf_lh_isowell_tap_1 by default.
 
 Each stage keeps a stamp beside what it writes, and a second ``make run`` redoes only what changed. A stamp holds the SHA-256 of every input of its stage and of every file the stage wrote. A stage runs again when an input's content differs, when an input is added or removed, or when a file it wrote was changed or deleted, and it says which. The stamps compare content and never dates, since the kit's files are dated 1970 here and a kit updated in place would otherwise go unseen.
 
@@ -34,7 +36,7 @@ The corner's library is written from one entry a cell, kept in ``build/lib/C/cel
 
 A cell or corner that is not supported yet stops the run before extraction. ``make run`` first asks ``otpole supported``, which refuses a cell that the corner file does not list and any cell or corner that stands on ``signoff/pending`` as ``CONFIGURATION:liberty:CELL/C/present`` or ``CONFIGURATION:liberty:C/present``, and it prints the row with its reason. ``make run TRY=1`` runs it anyway, and ``otpole characterise`` takes ``--try`` for the same.
 
-``make signoff`` first runs ``otpole bias`` on the signoff configurations. signoff simulates at its own copy of each corner's ``vdd``, ``temp`` and ``process`` and of each cell's ``bias`` voltages, so the check holds them to the corner files within 1 uV. A rail without a ``bias`` is taken at ``vdd`` for power and n-well rails and at 0 V for ground and p-well rails. A moved rail in a corner file then fails this check until the configuration moves with it, so signoff never passes a library made at other rails than it simulates. ``otpole characterise`` makes the same comparison for the cells it runs before it runs any, so such a library is not written in the first place.
+``make signoff`` first runs ``otpole bias`` on the signoff configurations. signoff simulates at its own copy of each corner's ``vdd``, ``temp`` and ``process`` and of each cell's ``bias`` voltages, so the check holds them to the corner files within 1 uV. A rail without a ``bias`` is taken at ``vdd`` for power and n-well rails and at 0 V for ground and p-well rails. A moved rail in a corner file then fails this check until the configuration moves with it, so signoff never passes a library made at other rails than it simulates. ``otpole characterise`` makes the same comparison for the cells it runs before it runs any, so such a library is not written in the first place. ``make signoff`` then runs both sign-offs, the second even when the first fails, and fails when either does.
 
 You can run each stage by hand from the project root after ``make binary``. ``build/cmake/otpole help`` lists the commands, and ``build/cmake/otpole help COMMAND`` or ``COMMAND --help`` gives a command's options.
 
@@ -59,6 +61,9 @@ You can run each stage by hand from the project root after ``make binary``. ``bu
    * - validate
      - ``build/cmake/otpole validate --corner C --cell CELL``
      - ``build/report/C/CELL/validate.txt``
+   * - shifted corner
+     - ``make shift`` and ``make shift-validate``, which run ``supported``, ``sweep``, ``characterise`` and ``validate`` at tt_025C_1v80_in1v20 for both level shifters
+     - ``build/lib/tt_025C_1v80_in1v20/otpole_tt_025C_1v80_in1v20.lib`` and the reports of both cells
    * - power
      - ``build/cmake/tests/unit/flow/otpole_test_power``
      - the leakage that OpenSTA reads, the input-pin power of lpflow_inputiso1p_1 and the power by rail of lpflow_lsbuf_lh_hl_isowell_tap_2 against ngspice
@@ -75,8 +80,8 @@ You can run each stage by hand from the project root after ``make binary``. ``bu
      - ``build/cmake/otpole bias signoff/otpole.toml signoff/otpole_shift.toml``
      - nothing, it only answers
    * - sign-off
-     - ``signoff run signoff/otpole.toml``
-     - ``build/signoff/otpole/report.json``
+     - ``signoff run signoff/otpole.toml`` and ``signoff run signoff/otpole_shift.toml``
+     - ``build/signoff/otpole/report.json`` and ``build/signoff/otpole_shift/report.json``
    * - kit report
      - ``build/cmake/otpole report --config signoff/otpole.toml``
      - ``build/report/C/kit_report.txt`` and the error histograms beside it
@@ -158,7 +163,7 @@ Leakage is written once for each input state, as the sum over every rail's sourc
 Level shifters
 --------------
 
-The two level shifters take their input on one rail and drive X from VPWR. Each has its own deck templates, ``decks/level_shifter_arc.sp``, ``level_shifter_function.sp`` and ``level_shifter_leakage.sp``, with one source for each rail, named for it. The input edge runs between VGND and the input rail. Every threshold is a share of the source that the filled deck ties to the pin's related rail, the input rail for A and VPWR for X, so the measurement code reads the deck's own sources rather than the corner. A deck whose rails are exchanged then measures a slow arc, which sign-off fails, instead of never reaching a threshold and dropping the cell.
+The two level shifters take their input on one rail and drive X from VPWR. Each has its own deck templates, ``decks/level_shifter_arc.sp``, ``level_shifter_function.sp`` and ``level_shifter_leakage.sp``, with one source for each rail, named for it. The input edge runs between VGND and the input rail. Every threshold is a share of the source that the filled deck ties to the pin's related rail, the input rail for A and VPWR for X, so the measurement code reads the deck's own sources rather than the corner. A deck whose rails are exchanged then measures a slow arc instead of never reaching a threshold. The range proof under such a deck puts VPWR above the n-well, outside the device tables, so characterisation refuses the cell and names the run. That is how the fault ``exchanged_rails`` of ``signoff/otpole_shift.toml`` is caught.
 
 .. list-table::
    :header-rows: 1
