@@ -71,7 +71,7 @@ First review
      - A rail-exchange fault dropped the cell instead of failing its arcs.
      - serious
      - Every threshold is a share of the deck's source on the pin's related rail.
-     - Built. The level-shifter decks read each rail from the source that the filled deck ties to it, the input rail for A and VPWR for X, in the solver's measurements and in the deck's ``.meas`` lines alike. ``LevelShifterArc.ExchangedRailSourcesMoveTheThresholdsSoTheArcFails`` exchanges the two rail sources in a copy of the template and shows the thresholds following the sources while the input edge keeps its level. The fault itself needs the shifted corner, listed as ``spec:fault-vpwr-lowlvpwr``.
+     - Built. The level-shifter decks read each rail from the source that the filled deck ties to it, the input rail for A and VPWR for X, in the solver's measurements and in the deck's ``.meas`` lines alike. ``LevelShifterArc.ExchangedRailSourcesMoveTheThresholdsSoTheArcFails`` exchanges the two rail sources in a copy of the template and shows the thresholds following the sources while the input edge keeps its level. At the shifted corner the exchange is caught by characterisation instead, as the section on issue 10 below says.
 
 Second review (issue 5)
 -----------------------
@@ -362,3 +362,81 @@ These weaknesses were found while the items were built and are not fixed.
      - Named here and in the closing note of issue 9.
    * - ``otpole bias`` takes a rail that a configuration gives no ``bias`` at ``vdd`` for power and n-well rails and at 0 V for ground and p-well rails. signoff's help states that default only for VDD, VCC, VSS and VEE, so a check that passes could still differ from what signoff simulates for VPWR, VPB, KAPWR, LOWLVPWR or VPWRIN.
      - Named here and in the closing note of issue 9. Writing every rail's ``bias`` in the configurations would take the assumption away.
+
+The shifted corner (issue 10)
+-----------------------------
+
+The level shifters were characterised at tt_025C_1v80_in1v20 from the tt tables. These are the faults met on the way, and what each became. The figures come from the runs that ``doc/results.rst`` names, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Action
+     - Covered by
+   * - Each table file stated its corner's name, so a corner of the same process and temperature at another supply was refused and swept again. A corner file at VPWR 1.6 V for lpflow_inputiso1p_1 stopped with "table file states corner 'tt_025C_1v80' where 'tt_025C_1v60' was asked for".
+     - serious for the product
+     - Fixed. The tables are keyed by what they depend on. A table file states its process and temperature, the folder ``build/tables/T`` is named by them, such as ``tt_025C``, and the table stamp holds the model files, ngspice's version, the table decks and the geometries.
+     - ``Reuse.CornerAtAnotherSupplyReadsTheSameTables``, where a corner at VPWR 1.6 V sweeps nothing and is characterised. ``TableFile.WrongProcessTemperatureOrGeometryFails`` and ``TableFile.FolderNamesFollowTheKitsCorners``. ``make shift`` prints that the shifted corner reuses the tt tables.
+   * - Finding 11 of the first review at unequal rails. With VPWR and LOWLVPWR exchanged in the level-shifter deck template, the arc at the corner's rails runs to the end, and the function check's A rise from the opposite state took 863.5 ps. The range proof then ran the pair of 2.1 V in and 1.2 V out, where the exchange put VPWR 0.9 V above the n-well, outside the device tables, so the cell was refused. The review below showed that this refusal hung on the range study's span.
+     - serious
+     - Fixed as the review's first row says. The fault is caught by characterisation before any run and entered as ``exchanged_rails`` with a command and the text it prints, not on the arcs delay items that the specification names.
+     - ``[[fault]]`` ``exchanged_rails`` in ``signoff/otpole_shift.toml``, caught in the CI run that ``doc/results.rst`` names. The unmet arcs items stand as ``spec:fault-vpwr-lowlvpwr``.
+   * - A shifted corner whose rails disagree with its signoff configuration's ``bias`` was characterised, and signoff would then simulate the library at other rails.
+     - serious
+     - Fixed. ``otpole characterise`` reads the configuration that the corner file names and stops before any run when a rail differs from the voltage that signoff applies, with a rail that has no ``bias`` taken at ``vdd`` or 0 V. The message names the rail, both voltages, the configuration and the cell.
+     - ``BadInput.*`` on ``tests/cases/bias/shift_lowlvpwr_1v00.toml``.
+   * - The level shifters' range study ran over a fixed span, and nothing held a corner's rails inside the span that the device tables answer with room for overshoot.
+     - minor
+     - Fixed. A corner file may ask for the study's span in ``[range_study]``, and a span or rail above 2.1 V, the study's 2.5 V less 0.4 V of room, stops the command with the rail and both voltages.
+     - ``Corner.*`` and ``BadInput.*`` on ``tests/cases/arcs/corner_range_study_2v15.toml``.
+
+A fresh reviewer, given only the specification and the changed plan, worked these cases in ngspice on the committed netlists and reasoned the rest from signoff's help. What became of each follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Action
+     - Covered by
+   * - The exchanged-rails fault was refused only because the default span of the range study reaches a pair that leaves the tables. With ``[range_study] output = [1.6, 2.1]`` the worst pair keeps the n-well 0.5 V forward, inside the tables, and every pair switches within 2 ns in ngspice, so the library would be written with a rise of 1370 ps against 358 ps (tap_1, 122 ps, 10 fF).
+     - serious
+     - Fixed. Before every solver run the filled deck's rail sources are held to the run's rails within 1 uV, so the exchanged deck stops the cell at its first run, whatever the span. The reviewer's further proposal, a fault build that takes its ranges from the clean build so that the arcs items fail, was not followed, since it would plant the fault past a check of the design.
+     - ``CellSetup.DeckRailsMustEqualTheRunsRails``, with a source 0.5 uV off passing, one 1.5 uV off failing and the exchange failing, and ``[[fault]]`` ``exchanged_rails``.
+   * - The solver reads the tables between -0.6 V and -0.4 V, which the accuracy study never judges. lpflow_lsbuf_lh_isowell_tap_1's node a_714_58 undershoots to -0.464 V at ff_n40C_1v95 (10 ps, 0.5 fF), and both shifters reach -0.435 V at tt with 2.1 V in and 1.2 V out, a pair inside the claimed ranges.
+     - serious
+     - Not fixed. It stands on ``miss:tables-overshoot-band`` with these cases. At tt the range pair of 2.1 V in and 1.2 V out is run in ngspice by ``otpole validate``, and both simulators agreed on its verdict and its delays within 0.15%. ff_n40C_1v95 is not characterised yet.
+     - ``otpole validate``'s range pairs at both corners.
+   * - The bias check compares only ports that a configuration biases, so VPWR and VPB, process and temperature go unchecked. VPWR at 1.75 V moves tap_1's rise by only +3.8%, inside signoff's 5%.
+     - minor
+     - Partly mistaken. The characterise check compares every rail of the cell with what signoff applies, taking ``vdd`` for a power rail without a ``bias``, so VPWR is compared. Process and temperature are compared by ``otpole bias`` in ``make signoff``, not by ``otpole characterise``.
+     - ``BadInput.*`` and ``BiasCheck.*``.
+   * - The cost comparison is not the same work on both sides. Loading the model library takes about 8.3 s of ngspice CPU, ngspice's cost moves fourfold with its step cap (3.20 s at 1 ps, 0.80 s at 5 ps with the delay within 0.02%), and validation at the moved voltage is not counted on otpole's side.
+     - minor
+     - Not fixed. ``doc/results.rst`` states what each side holds, and ngspice runs each deck at the step that the deck gives. A comparison at ngspice's converged step belongs with ``miss:solver-cost``.
+     - ``otpole cost`` and its report.
+   * - The range study holds VPB at VPWR, so the ranges say nothing of an n-well rail above VPWR. With VPWR at 1.2 V and VPB at 2.1 V, tap_1's rise grows from 963 ps to 1567 ps, still inside 2 ns at tt.
+     - minor
+     - Not fixed. The guide states that the written ranges assume VPB equal to VPWR.
+     - Named in the guide.
+
+These weaknesses were found while the shifted corner was built and are not fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Finding
+     - Where it stands
+   * - A moved rail now stops ``otpole characterise`` until the configuration's ``bias`` moves with it, so you must write a configuration for a new domain voltage before you characterise at it.
+     - Named in the guide.
+   * - The range study's span is not required to hold the corner's own rails, so an input span of 1.3 V to 2.1 V is accepted at LOWLVPWR 1.2 V.
+     - Named here.
+   * - ``otpole validate`` and ``otpole sweep`` run no bias check, and ``otpole characterise`` leaves process and temperature to ``otpole bias``.
+     - Named here.
+   * - ``otpole characterise`` ran its cells on about one core although it was given eight workers. ``make run`` took 231 s of wall time and 230 s of CPU for the three tt cells and the two shifters.
+     - Named here, for issue 19's budget.

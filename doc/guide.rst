@@ -163,7 +163,7 @@ Leakage is written once for each input state, as the sum over every rail's sourc
 Level shifters
 --------------
 
-The two level shifters take their input on one rail and drive X from VPWR. Each has its own deck templates, ``decks/level_shifter_arc.sp``, ``level_shifter_function.sp`` and ``level_shifter_leakage.sp``, with one source for each rail, named for it. The input edge runs between VGND and the input rail. Every threshold is a share of the source that the filled deck ties to the pin's related rail, the input rail for A and VPWR for X, so the measurement code reads the deck's own sources rather than the corner. A deck whose rails are exchanged then measures a slow arc instead of never reaching a threshold. The range proof under such a deck puts VPWR above the n-well, outside the device tables, so characterisation refuses the cell and names the run. That is how the fault ``exchanged_rails`` of ``signoff/otpole_shift.toml`` is caught.
+The two level shifters take their input on one rail and drive X from VPWR. Each has its own deck templates, ``decks/level_shifter_arc.sp``, ``level_shifter_function.sp`` and ``level_shifter_leakage.sp``, with one source for each rail, named for it. The input edge runs between VGND and the input rail. Every threshold is a share of the source that the filled deck ties to the pin's related rail, the input rail for A and VPWR for X, so the measurement code reads the deck's own sources rather than the corner. Before any solver run, characterisation also holds every rail source of the filled deck to the voltage that the run asks for, the corner's rail or the moved pair of the range study, within 1 uV. A template whose rail sources are exchanged or mistyped would otherwise characterise the cell at other rails than signoff simulates, and at the shifted corner the exchanged deck runs to the end with a slow rise. The check stops the cell instead and names the rail and both voltages. That is how the fault ``exchanged_rails`` of ``signoff/otpole_shift.toml`` is caught.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +185,7 @@ A level shifter's latch holds whatever state it is given, so a DC solution shows
 
 The written cell carries ``is_level_shifter``, ``level_shifter_type`` from the cell description, ``level_shifter_data_pin`` and ``input_signal_level`` on A, ``related_power_pin`` on the input rail for A and on VPWR for X, ``power_down_function`` naming both power rails and VGND, and one ``pg_pin`` for each supply port. These cells have no VNB. X carries one ``internal_power`` group for each powered rail, the input rail, VPB and VPWR, each holding its own charge times its own voltage. A has no input-pin power, since X follows A in every state and the arcs carry its energy.
 
-``input_voltage_range`` and ``output_voltage_range`` are proven by transient at the library's own process and temperature, within the kit's statement for the cell. Liberty lets a user combine any input voltage with any output voltage, so a pair of rails is judged as such. A pair passes when both output edges cross half of VPWR within 2 ns of the input's crossing, from the opposite state, at the kit's middle slew with 10 fF on X. The study starts from the kit's statement for the cell, cut to the span that the corner file's ``[range_study]`` asks for on each rail, which is 0.8 V to 2.1 V unless you name another. The four pairs of range ends must all pass, the lowest input rail with the highest VPWR and the reverse among them. Where one fails, the range narrows in 50 mV steps. A failing pair at the input's low end raises that end, one at the output's low end raises that end, and any other lowers the output's high end. Each end is then scanned outward in 50 mV steps, within the span of its rail, to the first pair that fails, and the report prints every pair it ran. ``otpole validate`` runs the four pairs of ends and each first failing pair in ngspice on the same filled decks. The solver and ngspice must agree on every verdict, and their delays must agree within 5% or 2 ps where both switch.
+``input_voltage_range`` and ``output_voltage_range`` are proven by transient at the library's own process and temperature, within the kit's statement for the cell. Liberty lets a user combine any input voltage with any output voltage, so a pair of rails is judged as such. A pair passes when both output edges cross half of VPWR within 2 ns of the input's crossing, from the opposite state, at the kit's middle slew with 10 fF on X. The study starts from the kit's statement for the cell, cut to the span that the corner file's ``[range_study]`` asks for on each rail, which is 0.8 V to 2.1 V unless you name another. The four pairs of range ends must all pass, the lowest input rail with the highest VPWR and the reverse among them. Where one fails, the range narrows in 50 mV steps. A failing pair at the input's low end raises that end, one at the output's low end raises that end, and any other lowers the output's high end. Each end is then scanned outward in 50 mV steps, within the span of its rail, to the first pair that fails, and the report prints every pair it ran. The study holds VPB at VPWR in every pair, so the written ranges assume that the n-well rail equals VPWR. ``otpole validate`` runs the four pairs of ends and each first failing pair in ngspice on the same filled decks. The solver and ngspice must agree on every verdict, and their delays must agree within 5% or 2 ps where both switch.
 
 The flow stops before it writes anything when the input is wrong. A cell description whose data pin sits on the output's own rail, a ``level_shifter_type`` that the corner's rails contradict (LH with the input rail above VPWR, HL with it below), a corner without a rail that a cell uses, and a power rail at 0 V or below each stop ``otpole characterise`` with a message that names the cell, the rail and the value, and no library is written. The cases are in ``tests/cases/arcs/``.
 

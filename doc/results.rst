@@ -474,6 +474,76 @@ These times come from four runs of ``make run`` in one fresh clone of commit 3b9
 
 In the third run the solver took 26.5 s, 30.3 s and 49.3 s of CPU for lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_lsbuf_lh_hl_isowell_tap_2, and the leakage runs in ngspice took 9.7 s, 9.2 s and 6.9 s. Each cell's entry depends on the whole corner file, as the plan says, so the two isolation cells also ran again although no rail of theirs moved. No ngspice sweep ran after the first run.
 
+The level shifters at the shifted corner
+----------------------------------------
+
+These figures come from the run of ``.ci/run`` named under CI time below, which characterised both level shifters at tt_025C_1v80_in1v20 with LOWLVPWR and VPWRIN at 1.2 V and VPWR at 1.8 V. The corner read the tables in ``build/tables/tt_025C`` that the tt_025C_1v80 sweep had just made, and its own sweep found all four geometries of the two cells there and ran no ngspice. Both cells passed ``otpole validate`` and are in the shifted library. The kit ships no library at this corner, so signoff's ``reference`` check and ``otpole report`` both say that no kit table was compared.
+
+Refinement added no point to either cell, so validation compared 18 grid points and 8 unseen cell centres of each, as at tt. Each percentage is the worst of its kind against ngspice on the same filled decks, and each passed its bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - lpflow_lsbuf_lh_isowell_tap_1
+     - lpflow_lsbuf_lh_hl_isowell_tap_2
+   * - solver delay and transition
+     - +0.58% (rise transition, 0.01 ns, 0.5 fF)
+     - +0.51% (rise transition, 0.01 ns, 0.5 fF)
+   * - solver energy, each rail on its own
+     - +0.11% (VPWR at the fall, 1.5 ns, 128.2 fF)
+     - +0.10% (VPWR at the fall, 1.5 ns, 301.2 fF)
+   * - closed form at unseen midpoints
+     - -2.23% (rise delay, 0.4665 ns, 5.59 fF)
+     - -2.35% (rise delay, 0.4665 ns, 8.25 fF)
+   * - written tables at the same midpoints (printed, signoff judges these)
+     - +0.45% (rise transition, 0.0381 ns, 2.22 fF)
+     - -0.68% (fall transition, 0.4665 ns, 8.25 fF)
+   * - square-law hand calculation of 1/P, rise and fall (factor 1.5)
+     - 1.10 and 0.84
+     - 1.10 and 0.84
+   * - proven ``input_voltage_range`` and ``output_voltage_range``
+     - 1.20 V to 2.10 V, both
+     - 1.20 V to 2.10 V, both
+
+The closed form's worst error at unseen points grew from -0.82% and -1.11% at tt_025C_1v80 to -2.23% and -2.35% here, at the rise delay of the 0.4665 ns slew. It stays inside the design's 2.5% target for a filled entry and the 5% gate, so refinement needed no point at the moved rail either.
+
+The ranges were proven by the solver at 25 C and tt, the process and temperature of this library, in the same 13 pairs as at tt_025C_1v80, and ``otpole validate`` ran the four pairs of ends and each first failing pair in ngspice. The two simulators agreed on all 12 verdicts of each cell, and where both switched their delays agreed within 0.15%. On tap_1 the input's first failing pair is 0.95 V with VPWR at 2.1 V, where A falls and X stays at 2.1 V, and the output's is 1.00 V with the input rail at 2.1 V, where X stays at 0.18 V after A rises.
+
+signoff's run of ``signoff/otpole_shift.toml`` passed ``liberty``, ``logic`` and all 26 ``arcs`` items of both cells, and its one fault, ``exchanged_rails``, was caught. Characterisation holds every rail source of a filled deck to the run's rails, so under that fault it refuses lpflow_lsbuf_lh_isowell_tap_1 before its first run, with the filled deck tying LOWLVPWR to 1.8 V where the corner sets 1.2 V, and the fault is entered as a command. The arcs delay items that the specification names for it are therefore not where it is caught, and ``signoff/pending`` says so. Before that check was built, the same fault ran the function check's A rise in 863.5 ps, where the review's probe gave about 864 ps, and the range proof then refused the cell at the pair of 2.1 V in and 1.2 V out, where VPWR lay 0.9 V above the n-well and outside the device tables.
+
+The moved-voltage cost comes from one run of ``otpole cost --corner tt_025C_1v80_in1v20`` on both cells with six workers, in the project tree at commit 24d5ee6 on cores 2 to 7 of this 8-core machine, while a CI run held cores 0 and 1. Each cell was characterised afresh from the tt tables in a child ``otpole characterise``, and ngspice then ran the level-shifter arc template at the same 98 grid points of each cell, once as one process a point and once as one process for each arc and edge. Times are CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - otpole
+     - ngspice, a process a point
+     - ngspice, batched
+     - otpole over a process a point
+     - otpole over batched
+   * - lpflow_lsbuf_lh_isowell_tap_1
+     - 52.7
+     - 932.7
+     - 52.5
+     - 0.056
+     - 1.002
+   * - lpflow_lsbuf_lh_hl_isowell_tap_2
+     - 69.5
+     - 761.4
+     - 70.3
+     - 0.091
+     - 0.988
+   * - both
+     - 122.1
+     - 1694.1
+     - 122.9
+     - 0.072
+     - 0.994
+
+otpole's figure holds the whole characterisation, with the function check, the range proof's 13 pairs, the leakage run in ngspice and the Liberty writing, while the ngspice figures hold only the arc points, so both ratios favour ngspice. The two ngspice modes gave the same delays. Against an ngspice characteriser that loads the model library for every point, a moved rail costs the two shifters about 7% of the CPU. Against ngspice batched by arc it costs about the same CPU, which is the miss that ``miss:solver-cost`` lists. The review's probe on lpflow_inputiso1p_1 at VPWR 1.6 V had found 1.4% and 0.33, on a cell without a range proof.
+
 CI time
 -------
 

@@ -148,7 +148,22 @@ std::map<std::string, double> deckRails(const CellSetup &setup, const std::strin
   std::vector<std::string> nodes;
   for (const auto &rail : setup.cell.rails)
     nodes.push_back(rail.name);
-  return railLevels(deckText, nodes);
+  std::map<std::string, double> levels = railLevels(deckText, nodes);
+
+  // hold every source to the rail that the run asks for
+  // A template whose rail sources are exchanged or mistyped would otherwise characterise the cell
+  // at other rails than signoff simulates, and the run alone may not show it.
+  for (const auto &rail : setup.cell.rails) {
+    double wanted = setup.railVoltage(rail.name), tied = levels.at(rail.name);
+    if (std::fabs(tied - wanted) > railTolerance) {
+      std::ostringstream message;
+      message.precision(9);
+      message << "the filled deck '" << deckText.substr(0, deckText.find('\n')) << "' ties " << rail.name << " to "
+              << tied << " V where the run asks for " << wanted << " V at " << setup.corner.name;
+      throw Failure(message.str());
+    }
+  }
+  return levels;
 }
 
 namespace {

@@ -76,7 +76,11 @@ std::map<std::string, std::string> pointValues(const CellSetup &setup, const Iso
 // The deck text of a point, filled from the cell's arc template.
 std::string pointDeck(const CellSetup &setup, const PointRequest &request, const PointWindow &window);
 
-// The volts of the source that a filled deck ties to each rail of the cell, by rail name.
+// Largest difference between a deck's rail source and the rail that the run asks for, in volts.
+constexpr double railTolerance = 1e-6;
+
+// The volts of the source that a filled deck ties to each rail of the cell, by rail name. Throws
+// Failure when a source differs from the rail that the setup's corner gives, by more than railTolerance.
 std::map<std::string, double> deckRails(const CellSetup &setup, const std::string &deckText);
 
 // The window of a point, long enough for the slowest edge at its load. A point that asks for the

@@ -4,6 +4,7 @@
 
 #include "arcs/CellDescription.hh"
 #include "common/Failure.hh"
+#include "flow/PointRun.hh"
 #include "flow/Switching.hh"
 #include "liberty/KitHeader.hh"
 
@@ -138,5 +139,42 @@ TEST(CellSetup, RangeStudyJustMissingTheKitStatementFails)
     expectSpan(shifterRangeSettings(setup).statedOutput, 1200, 1200);
     setup.corner.rangeStudy.output = {800, 1150};
     expectSettingsRejected(setup, {"output_voltage_range 1.2 V to 2.1 V", "span of VPWR, 0.8 V to 1.15 V"});
+  }
+}
+
+TEST(CellSetup, DeckRailsMustEqualTheRunsRails)
+{
+  CellSetup setup = shifterSetup("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1");
+  auto deck = [](const std::string &vpwr, const std::string &lowlvpwr) {
+    return "* shifter deck\nvvpwr VPWR 0 " + vpwr + "\nvlowlvpwr LOWLVPWR 0 " + lowlvpwr
+        + "\nvvpb VPB 0 1.8\nvvgnd VGND 0 0\n.end\n";
+  };
+
+  // pass the corner's rails and a source half a microvolt off
+  std::printf("reading a deck at the corner's rails, and one with LOWLVPWR 0.5 uV off\n");
+  EXPECT_DOUBLE_EQ(deckRails(setup, deck("1.8", "1.2")).at("LOWLVPWR"), 1.2);
+  EXPECT_NO_THROW(deckRails(setup, deck("1.8", "1.2000005")));
+
+  // refuse a source just past a microvolt off
+  std::printf("reading a deck with LOWLVPWR 1.5 uV off\n");
+  try {
+    deckRails(setup, deck("1.8", "1.2000015"));
+    FAIL() << "a source 1.5 uV off passed";
+  } catch (const Failure &failure) {
+    std::printf("  %s\n", failure.what());
+    EXPECT_NE(std::string(failure.what()).find("ties LOWLVPWR to 1.2000015 V where the run asks for 1.2 V"),
+              std::string::npos);
+  }
+
+  // refuse VPWR and LOWLVPWR exchanged, naming the first rail of the description
+  std::printf("reading a deck with VPWR and LOWLVPWR exchanged\n");
+  try {
+    deckRails(setup, deck("1.2", "1.8"));
+    FAIL() << "exchanged rails passed";
+  } catch (const Failure &failure) {
+    std::printf("  %s\n", failure.what());
+    EXPECT_NE(std::string(failure.what()).find("'* shifter deck' ties LOWLVPWR to 1.8 V where the run asks for 1.2 V "
+                                               "at tt_025C_1v80_in1v20"),
+              std::string::npos);
   }
 }
