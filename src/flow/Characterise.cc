@@ -228,15 +228,8 @@ ArcEdgeResult characteriseArcEdge(const CellSetup &setup, const DeviceLibrary &d
     std::vector<PointResult> row;
     std::vector<PointFigures> figures;
     for (double load : result.loads) {
-      PointRequest request;
+      PointRequest request = arcPointRequest(arc, edges, slew, load);
       request.stageEnergy = slew == result.slews[middle(result.slews)] && load == result.loads[middle(result.loads)];
-      request.inputPin = arc.relatedPin;
-      request.outputPin = arc.outputPin;
-      request.sideStates = arc.sideStates;
-      request.inputEdge = edges.input;
-      request.outputEdge = edges.output;
-      request.slew = slew;
-      request.load = load;
       row.push_back(runPoint(setup, devices, request));
       figures.push_back(row.back().figures);
     }

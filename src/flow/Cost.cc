@@ -191,17 +191,8 @@ CostPlan costPlan(const CellSetup &setup, const std::string &libraryPath)
 
       // ask for every grid point as characterisation does
       for (double slew : grid.slews)
-        for (double load : grid.loads) {
-          PointRequest request;
-          request.inputPin = arc.relatedPin;
-          request.outputPin = arc.outputPin;
-          request.sideStates = arc.sideStates;
-          request.inputEdge = edges.input;
-          request.outputEdge = edges.output;
-          request.slew = slew;
-          request.load = load;
-          arcEdge.requests.push_back(request);
-        }
+        for (double load : grid.loads)
+          arcEdge.requests.push_back(arcPointRequest(arc, edges, slew, load));
       plan.arcEdges.push_back(arcEdge);
     }
   if (plan.arcEdges.empty())

@@ -138,6 +138,19 @@ std::map<std::string, std::string> pointValues(const CellSetup &setup, const Iso
   return isolationArcValues(setup.deck, point);
 }
 
+PointRequest arcPointRequest(const Arc &arc, const EdgePair &edges, double slew, double load)
+{
+  PointRequest request;
+  request.inputPin = arc.relatedPin;
+  request.outputPin = arc.outputPin;
+  request.sideStates = arc.sideStates;
+  request.inputEdge = edges.input;
+  request.outputEdge = edges.output;
+  request.slew = slew;
+  request.load = load;
+  return request;
+}
+
 std::string pointDeck(const CellSetup &setup, const PointRequest &request, const PointWindow &window)
 {
   return fillTemplate(setup.arcTemplate, pointValues(setup, arcPoint(setup, request, window)));

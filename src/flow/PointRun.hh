@@ -32,6 +32,9 @@ struct PointRequest
   std::string name() const;  // "A to X rise, slew 0.1 ns, load 5 fF"
 };
 
+// The request of one point of an arc and output edge, with the arc's side states.
+PointRequest arcPointRequest(const Arc &arc, const EdgePair &edges, double slew, double load);
+
 // The window and step of a point's run.
 struct PointWindow
 {

@@ -75,16 +75,11 @@ TEST_P(StageEnergySpice, ShortCircuitAndSupplyEnergyAgreeWithNgspice)
   // run both edges of A to X at the case's point
   const Arc &arc = setup.arcs.front();
   for (const EdgePair &edges : arc.edges) {
-    PointRequest request;
-    request.inputPin = arc.relatedPin;
-    request.outputPin = arc.outputPin;
-    request.sideStates = arc.sideStates;
-    request.inputEdge = edges.input;
-    request.outputEdge = edges.output;
-    request.stageEnergy = true;
     const KitTable &grid = setup.grid(arc.relatedPin, edges.output);
-    request.slew = energyCase.slowest ? grid.slews.back() : grid.slews[grid.slews.size() / 2];
-    request.load = energyCase.slowest ? grid.loads.front() : grid.loads[grid.loads.size() / 2];
+    PointRequest request =
+        arcPointRequest(arc, edges, energyCase.slowest ? grid.slews.back() : grid.slews[grid.slews.size() / 2],
+                        energyCase.slowest ? grid.loads.front() : grid.loads[grid.loads.size() / 2]);
+    request.stageEnergy = true;
     PointResult result = runPoint(setup, tables, request);
     std::string deck = pointDeck(setup, request, result.window);
     Circuit circuit = buildCircuit(parseDeckText(deck, request.name(), "."), tables);
