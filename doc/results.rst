@@ -477,7 +477,7 @@ In the third run the solver took 26.5 s, 30.3 s and 49.3 s of CPU for lpflow_inp
 The level shifters at the shifted corner
 ----------------------------------------
 
-These figures come from the run of ``.ci/run`` named under CI time below, which characterised both level shifters at tt_025C_1v80_in1v20 with LOWLVPWR and VPWRIN at 1.2 V and VPWR at 1.8 V. The corner read the tables in ``build/tables/tt_025C`` that the tt_025C_1v80 sweep had just made, and its own sweep found all four geometries of the two cells there and ran no ngspice. Both cells passed ``otpole validate`` and are in the shifted library. The kit ships no library at this corner, so signoff's ``reference`` check and ``otpole report`` both say that no kit table was compared.
+These figures come from the run of ``.ci/run`` on a fresh clone of commit 93f9e6c that the section on CI time names, which characterised both level shifters at tt_025C_1v80_in1v20 with LOWLVPWR and VPWRIN at 1.2 V and VPWR at 1.8 V. The corner read the tables in ``build/tables/tt_025C`` that the tt_025C_1v80 sweep had just made, and its own sweep found all four geometries of the two cells there and ran no ngspice. Both cells passed ``otpole validate`` and are in the shifted library. The kit ships no library at this corner, so signoff's ``reference`` check and ``otpole report`` both say that no kit table was compared.
 
 Refinement added no point to either cell, so validation compared 18 grid points and 8 unseen cell centres of each, as at tt. Each percentage is the worst of its kind against ngspice on the same filled decks, and each passed its bound.
 
@@ -550,3 +550,29 @@ CI time
 The whole ``.ci/run`` took 2256 s of wall time on the two cores, inside the 60 minutes that CI may take on a 2-core machine. The sign-off took about 690 s of it, 665 s of that in the four faults, each of which builds the tool again in a copy. The level shifters added about 10 minutes to the 1653 s of issue 7's run, in the sweep of their two further geometries, their characterisation and validation, and the range pairs in ngspice. A run of commit 9b0672c, which differs only in a code motion, in where the range pairs' ngspice time is counted and in the reports, took 2182 s on two other cores and 1426 s on six.
 
 A run of ``.ci/run`` on a fresh clone of commit 0527c2e, with the stamps, the libraries kept per cell and their tests, took 2146 s with an empty HOME on cores 0 and 1 (``taskset -c 0,1``). The faults took 569 s of it and ``make reuse`` 244 s, of which 105 s went to sweeping one geometry again in a copy and 87 s to characterising lpflow_lsbuf_lh_hl_isowell_tap_2 at a moved VPWRIN. ``validate`` passed on all four cells, signoff's faults caught 4 of 4 and its arcs passed 61 of 61, the verdict was SIGNOFF OPEN, and ``otpole report`` passed.
+
+A run of ``.ci/run`` on a fresh clone of commit 93f9e6c, which adds the shifted corner, took 2812 s with an empty HOME on cores 0 and 1, with nothing else running on the machine. The times of its stages come from the dates of the files each wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall time (s)
+   * - C++ build
+     - 299
+   * - unit tests
+     - 173
+   * - extraction and the tt sweep and study
+     - 101
+   * - characterisation and validation at tt_025C_1v80
+     - 573
+   * - characterisation of both shifters at tt_025C_1v80_in1v20
+     - 143
+   * - their validation
+     - 309
+   * - power, reuse, the ss sweep, stage energy and the inverter chains
+     - 517
+   * - both sign-offs, with 680 s in the four faults of ``otpole``, and the kit reports
+     - 697
+
+``validate`` passed on all six cell and corner pairs, signoff's arcs passed 61 of 61 in ``otpole`` and 26 of 26 in ``otpole_shift``, and their faults caught 4 of 4 and 1 of 1. The verdicts were SIGNOFF OPEN and SIGNOFF PASS, and ``otpole report`` passed on both configurations. A run of commit 1fe5130, which differs only in one builder of point requests, took 3947 s on cores 0 and 1 while another CI run and other work held the other six cores, and that other run took 1930 s on cores 2 to 7. All three runs gave the same figures at the shifted corner.
