@@ -10,18 +10,15 @@
 #include "measure/SpiceRunner.hh"
 
 #include <algorithm>
-#include <atomic>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <iomanip>
 #include <iostream>
-#include <mutex>
 #include <optional>
 #include <regex>
 #include <sstream>
-#include <thread>
 
 namespace otpole {
 
@@ -271,34 +268,25 @@ std::vector<SpiceCost> runSpiceCost(const std::vector<CellSetup> &setups, const 
   // run the jobs on the workers, one ngspice process and one thread each
   std::printf("cost: %zu ngspice runs %s on %d workers\n", jobs.size(), spiceModeName(mode), workers);
   std::fflush(stdout);
-  std::vector<SpiceRun> runs(jobs.size());
+  std::vector<SpiceJob> spiceJobs;
+  for (const CostJob &job : jobs)
+    spiceJobs.push_back({job.folder, job.deck, {}});
+  std::vector<std::string> failures;
+  std::vector<SpiceRun> runs = runSpiceJobs(spiceJobs, workers, program, &failures);
+
+  // read every point's delay, naming the point of each failed run
   std::vector<std::vector<double>> delays(jobs.size());
-  std::vector<std::string> failures(jobs.size());
-  std::atomic<std::size_t> next{0};
-  std::mutex printing;
-  std::size_t finished = 0;
-  auto work = [&]() {
-    for (std::size_t k = next++; k < jobs.size(); k = next++) {
-      const CostJob &job = jobs[k];
+  for (std::size_t k = 0; k < jobs.size(); ++k) {
+    if (failures[k].empty()) {
       try {
-        runs[k] = runSpice(job.folder, job.deck, program);
-        delays[k] = jobDelays(job, runs[k].logText, mode);
+        delays[k] = jobDelays(jobs[k], runs[k].logText, mode);
       } catch (const std::exception &error) {
-        failures[k] = failedPoint(job, error.what()) + ": " + error.what();
+        failures[k] = error.what();
       }
-      std::lock_guard<std::mutex> lock(printing);
-      ++finished;
-      std::printf("cost: ngspice %s %zu of %zu, %s, %.1f s of CPU%s\n", spiceModeName(mode), finished, jobs.size(),
-                  job.labels.size() == 1 ? job.labels.front().c_str() : job.batchLabel.c_str(), runs[k].cpuSeconds,
-                  failures[k].empty() ? "" : ", FAILED");
-      std::fflush(stdout);
     }
-  };
-  std::vector<std::thread> threads;
-  for (int w = 0; w < std::min<int>(workers, int(jobs.size())); ++w)
-    threads.emplace_back(work);
-  for (auto &thread : threads)
-    thread.join();
+    if (!failures[k].empty())
+      failures[k] = failedPoint(jobs[k], failures[k]) + ": " + failures[k];
+  }
 
   // fail on the first failed run in job order
   long failed = long(std::count_if(failures.begin(), failures.end(), [](const std::string &text) { return !text.empty(); }));

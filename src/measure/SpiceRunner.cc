@@ -179,7 +179,8 @@ SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, con
   return run;
 }
 
-std::vector<SpiceRun> runSpiceJobs(const std::vector<SpiceJob> &jobs, int parallel, const std::string &program)
+std::vector<SpiceRun> runSpiceJobs(const std::vector<SpiceJob> &jobs, int parallel, const std::string &program,
+                                   std::vector<std::string> *failuresOut)
 {
   if (parallel < 1)
     throw Failure("ngspice run: at least one worker is needed");
@@ -199,7 +200,7 @@ std::vector<SpiceRun> runSpiceJobs(const std::vector<SpiceJob> &jobs, int parall
       }
       try {
         runs[k] = runSpice(job.folder, job.deck, program, job.mayFail);
-      } catch (const Failure &failure) {
+      } catch (const std::exception &failure) {
         failures[k] = failure.what();
       }
       std::lock_guard<std::mutex> lock(printing);
@@ -214,7 +215,11 @@ std::vector<SpiceRun> runSpiceJobs(const std::vector<SpiceJob> &jobs, int parall
   for (auto &thread : threads)
     thread.join();
 
-  // report the first failure in job order
+  // hand the failures over, or report the first in job order
+  if (failuresOut) {
+    *failuresOut = failures;
+    return runs;
+  }
   for (const auto &failure : failures)
     if (!failure.empty())
       throw Failure(failure);

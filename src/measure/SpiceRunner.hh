@@ -34,9 +34,11 @@ SpiceRun runSpice(const std::string &runFolder, const std::string &deckName, con
                   const std::set<std::string> &mayFail = {});
 
 // Run the jobs as separate ngspice processes, at most `parallel` at a time, and print each start and
-// finish. Every job runs even when one fails; then the first failure, in job order, is thrown.
+// finish. Every job runs even when one fails; then the first failure, in job order, is thrown, unless
+// failures is given, which then receives each job's failure text, empty for a job that passed.
 std::vector<SpiceRun> runSpiceJobs(const std::vector<SpiceJob> &jobs, int parallel,
-                                   const std::string &program = "ngspice");
+                                   const std::string &program = "ngspice",
+                                   std::vector<std::string> *failures = nullptr);
 
 // The line in which `ngspice -v` gives its version and build, such as "** ngspice-45 : Circuit level
 // simulation program" followed by its build lines, run once a process. Throws Failure when ngspice
