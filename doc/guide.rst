@@ -5,7 +5,7 @@ otpole writes Liberty for the power-intent cells of sky130_fd_sc_hd from the kit
 
 The library at tt_025C_1v80 holds the two input isolation cells, sky130_fd_sc_hd__lpflow_inputiso1p_1 and sky130_fd_sc_hd__lpflow_inputiso0n_1, and the level shifter sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2. The other level shifter, sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1, is characterised and validated in every run but left out of the library, since its tables lie more than 10% from the kit's. It and the other cells and corners stand on ``signoff/pending`` with their reasons.
 
-The library at tt_025C_1v80_in1v20 holds both level shifters with their input rail, LOWLVPWR or VPWRIN, at 1.2 V and VPWR at 1.8 V. It is made from the tt device tables with no new ngspice sweep, and ``signoff/otpole_shift.toml`` signs it off. The kit ships every rail of its corners at one voltage, so this corner has no kit library to compare with, and the configuration says so with ``unlike_kit``.
+The library at tt_025C_1v80_in1v20 holds both level shifters with their input rail, LOWLVPWR or VPWRIN, at 1.2 V and VPWR at 1.8 V. It is made from the tt device tables with no new ngspice sweep, and ``signoff/otpole_shift.toml`` signs it off. The kit ships every rail of its corners at one voltage, so this corner has no kit library to compare with, and the configuration says so with ``unlike_kit``. Both libraries hold sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 under one name. OpenSTA times every instance of it from the library read last and gives no warning, so you read last the library whose VPWRIN your design uses.
 
 Running the flow
 ----------------
@@ -196,7 +196,7 @@ The range study's span is checked when the corner file is read. Each end of ``[r
 Extraction
 ----------
 
-The extracted netlist takes its devices and resistors from Magic's ``extresist`` and its capacitors from the C-only extraction. Before extraction, the stage writes a copy of the tech file without the sheet resistance of diffusion and the resistance of diffusion contacts, because the kit's device models already carry that path as ``rsh`` times ``nrs`` and ``nrd``. Wiring, poly and poly contacts keep their resistance. ``extract/README.md`` describes the netlist format and the supply-path rule.
+The extracted netlist takes its devices and resistors from Magic's ``extresist`` and its capacitors from the C-only extraction. Before extraction, the stage writes a copy of the tech file without the sheet resistance of diffusion and the resistance of diffusion contacts. The device lines give no ``nrs`` or ``nrd``, so the kit's combined models take their defaults of 0.14/W squares on each side and add ``rsh`` times that at every source and drain. The library's figures hold for a netlist that carries only that default, and the layout's own diffusion path is left out. ``extract/README.md`` gives what the kit's values would change. Wiring, poly and poly contacts keep their resistance. ``extract/README.md`` describes the netlist format and the supply-path rule.
 
 Device tables
 -------------

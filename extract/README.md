@@ -32,7 +32,7 @@ The written netlist takes its devices and resistors from the `extresist` run and
 
 Capacitance is placed as follows. Each sub-node of a resistive net gets a share of its net equal to its share of the capacitance that the `extresist` run puts on that net. A C-only capacitor between nets A and B is then split so that every sub-node of A carries the capacitor's value times its share, and every sub-node of B likewise. The pieces pair the sub-nodes of the two nets in name order, so a pair of nets needs at most as many pieces as the two nets have sub-nodes together. Per-net and per-pair totals equal the C-only run's totals exactly. A sub-node whose `extresist` capacitance sums below zero gets no share, since Magic writes a few negative corrections, and a net with no `extresist` capacitance spreads evenly.
 
-The resistive run uses a copy of the kit's tech file in which diffusion has no sheet resistance and diffusion contacts have no resistance, because the kit's device models already carry that path as `rsh` times `nrs` and `nrd`. With the kit's values, 292 of the 321 ohm between the VPWR label of lpflow_inputiso1p_1 and its output PMOS were two diffusion contacts in parallel, and the A to X rise delay at a 0.1225 ns edge and 3.45 fF was 128.4 ps in ngspice against 122.0 ps with the copy.
+The resistive run uses a copy of the kit's tech file in which diffusion has no sheet resistance and diffusion contacts have no resistance. The device lines give no `nrs` or `nrd`, so the kit's combined models take their defaults of 0.14/W squares on each side (W in um) and add `rsh` times that at every source and drain, whatever the layout's diffusion and contacts are. The library's figures therefore hold for a netlist that carries only that default and leaves out the layout's own diffusion path. In a one-device ngspice run on this machine, an nfet_01v8 of W 0.65 um and L 0.15 um with its gate at 1.8 V and its drain at 0.1 V carried 66.5 uA with the defaults and 79.1 uA with `nrs` and `nrd` set to 0. With the kit's values, 292 of the 321 ohm between the VPWR label of lpflow_inputiso1p_1 and its output PMOS were two diffusion contacts in parallel, and the A to X rise delay at a 0.1225 ns edge and 3.45 fF was 128.4 ps in ngspice against 122.0 ps with the copy.
 
 Magic's `extresist` can reduce a net differently when its environment differs. A run from another folder once gave one resistor of lpflow_isobufsrckapwr_16 as 48.8 ohm instead of 79.8 ohm. Each Magic run therefore starts in a fixed folder under `/tmp/otpole-extract/CELL`, held by a lock, with a clean environment and address randomisation off, and the stage runs Magic twice and refuses a cell whose two netlists differ. A machine whose kit lies at another path than `PDK_ROOT` here can still give another netlist. `[[rebuilt]]` then fails in CI, and you extract again and commit the new netlists after checking them.
 
