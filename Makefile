@@ -11,7 +11,7 @@ SHIFT_CELLS ?= sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 sky130_fd_sc_hd__l
 WORKERS ?= $(shell nproc)
 OTPOLE := build/cmake/otpole
 
-.PHONY: setup binary unit supported extract tables characterise validate shift shift-validate power run reuse stage-tables stage-energy chains bias signoff report cost test
+.PHONY: setup binary unit supported extract tables characterise validate shift shift-validate power run reuse stage-tables stage-energy chains paths bias signoff report cost test
 
 # Install packages and check tools
 setup:
@@ -85,6 +85,10 @@ stage-energy: stage-tables
 chains: stage-tables
 	$(OTPOLE) chain --corner tt_025C_1v80 --workers $(WORKERS)
 
+# Time whole paths through the written library in OpenSTA against ngspice on the committed netlists
+paths: characterise
+	$(OTPOLE) paths --corner $(CORNER) --workers $(WORKERS)
+
 # Hold each signoff configuration's rails to the corner files
 bias: binary
 	$(OTPOLE) bias signoff/otpole.toml signoff/otpole_shift.toml
@@ -105,4 +109,4 @@ cost: tables
 	$(OTPOLE) cost --corner $(CORNER) --workers $(WORKERS) $(addprefix --cell ,$(CELLS)) $(if $(filter 1,$(TRY)),--try)
 
 # Run everything CI needs
-test: unit validate shift-validate power reuse stage-energy chains report
+test: unit validate shift-validate power reuse stage-energy chains paths report

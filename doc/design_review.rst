@@ -440,3 +440,15 @@ These weaknesses were found while the shifted corner was built and are not fixed
      - Named here.
    * - ``otpole characterise`` ran its cells on about one core although it was given eight workers. ``make run`` took 231 s of wall time and 230 s of CPU for the three tt cells and the two shifters.
      - Named here, for issue 19's budget.
+
+Input capacitance (issue 27)
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Finding
+     - Fix
+   * - Input capacitance written as the full swing's charge over the swing timed a driver of four lpflow_lsbuf_lh_hl_isowell_tap_2 A pins 15.8% slow.
+     - Reference-driver capacitance for each edge, held to ngspice within 5%, and ``otpole paths`` gates whole paths at 10%.

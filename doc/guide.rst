@@ -76,6 +76,9 @@ You can run each stage by hand from the project root after ``make binary``. ``bu
    * - inverter chains
      - ``build/cmake/otpole chain --corner tt_025C_1v80``
      - ``build/report/chains/chain4.txt`` and ``chain29.txt``
+   * - timed paths
+     - ``build/cmake/otpole paths --corner C --workers N``
+     - ``build/report/paths/C.txt`` and the circuits, scripts and decks under ``build/runs/paths/C``
    * - bias
      - ``build/cmake/otpole bias signoff/otpole.toml signoff/otpole_shift.toml``
      - nothing, it only answers
@@ -143,11 +146,33 @@ Every point of the kit's 7 by 7 grid is simulated, and a table entry there is th
    * - internal power
      - energy from each powered rail over the run, less its leakage over the window and, on the output's own rail at a rising output, the load's C V^2
    * - input capacitance
-     - charge drawn from the input source over the run divided by the swing, at the middle slew and smallest load
+     - the lumped capacitance that a reference driver brings to the pin's input threshold in the pin's own time, for each edge, at the middle slew and smallest load
    * - input-pin power
      - energy from each powered rail when the input moves and the output holds, each edge after the opposite edge, less leakage
    * - leakage
      - sum of the power of every rail's source in ngspice ``.op`` with gmin at 1e-15 S, per input state
+
+Input capacitance
+-----------------
+
+A driver's delay ends where its output crosses the threshold. Much of an input stage's charge arrives after that, once the stage's own output moves and pulls its Miller charge through the gate, so the charge over the whole swing divided by the swing overstates the load that a driver sees. otpole therefore writes the capacitance that gives a reference driver the pin's own delay. The driver is a resistor R from a step of 1 ps, in ``decks/isolation_pin.sp`` and ``decks/level_shifter_pin.sp``. The other inputs hold the arc's side states, X carries the arc's smallest load, and the step runs between VGND and the pin's rail. A lumped capacitance C reaches the input threshold p at R C ln(1 / (1 - p)) after a rising step and at R C ln(1 / p) after a falling one, which is R C ln 2 at sky130's 50%. The written C is the pin's measured delay from the step to p, divided by R and that logarithm.
+
+R is sized so that the pin's edge spans the middle slew of the arc's grid. It starts where a capacitor of the full-swing figure would span that slew. The second solver run scales it by the share that the first edge missed by, and each later run follows the slope of the logarithm of the slew over that of R through the last two runs, since a pin edge often grows faster than R. It stops when the pin's edge lies within 1% of the slew, and a pin edge that four runs do not size fails the cell by name. Each edge is written as ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What it compares
+     - Bound
+   * - ``otpole validate``
+     - the written figure of every pin and edge against the one that ngspice's run of the same filled deck gives, with the same R
+     - 5%
+   * - ``otpole paths``
+     - whole paths of a library cell into one or four pins of each input of the library, in OpenSTA against ngspice
+     - 10% a path
+
+``build/report/C/CELL/characterise.txt`` gives each pin edge's R and the pin's slew, and the full-swing figure and both C V^2 energies beside the written one. The written figure leaves out the charge that arrives after the threshold, so OpenSTA's switching power of a net counts only the written share of it. signoff's ``arcs`` check compares input capacitance with the charge over the whole swing within a factor of 1.35, a definition that the written figure does not follow. At tt_025C_1v80 every pin lies within that factor. At tt_025C_1v80_in1v20 the shifters' A lies about 1.46 times below it on a rise, since the Miller charge of a 1.8 V output weighs more against a 1.2 V input. ``signoff/otpole_shift.toml`` therefore states with ``differs`` that its capacitance follows another definition, signoff prints the item as not compared, and the two checks above stand in.
 
 Power and leakage
 -----------------
@@ -163,7 +188,7 @@ Leakage is written once for each input state, as the sum over every rail's sourc
 Level shifters
 --------------
 
-The two level shifters take their input on one rail and drive X from VPWR. Each has its own deck templates, ``decks/level_shifter_arc.sp``, ``level_shifter_function.sp`` and ``level_shifter_leakage.sp``, with one source for each rail, named for it. The input edge runs between VGND and the input rail. Every threshold is a share of the source that the filled deck ties to the pin's related rail, the input rail for A and VPWR for X, so the measurement code reads the deck's own sources rather than the corner. Before any solver run, characterisation also holds every rail source of the filled deck to the voltage that the run asks for, the corner's rail or the moved pair of the range study, within 1 uV. A template whose rail sources are exchanged or mistyped would otherwise characterise the cell at other rails than signoff simulates, and at the shifted corner the exchanged deck runs to the end with a slow rise. The check stops the cell instead and names the rail and both voltages. That is how the fault ``exchanged_rails`` of ``signoff/otpole_shift.toml`` is caught.
+The two level shifters take their input on one rail and drive X from VPWR. Each has its own deck templates, ``decks/level_shifter_arc.sp``, ``level_shifter_pin.sp``, ``level_shifter_function.sp`` and ``level_shifter_leakage.sp``, with one source for each rail, named for it. The input edge runs between VGND and the input rail. Every threshold is a share of the source that the filled deck ties to the pin's related rail, the input rail for A and VPWR for X, so the measurement code reads the deck's own sources rather than the corner. Before any solver run, characterisation also holds every rail source of the filled deck to the voltage that the run asks for, the corner's rail or the moved pair of the range study, within 1 uV. A template whose rail sources are exchanged or mistyped would otherwise characterise the cell at other rails than signoff simulates, and at the shifted corner the exchanged deck runs to the end with a slow rise. The check stops the cell instead and names the rail and both voltages. That is how the fault ``exchanged_rails`` of ``signoff/otpole_shift.toml`` is caught.
 
 .. list-table::
    :header-rows: 1
@@ -234,6 +259,69 @@ The paper's inverter chains
 ``otpole chain`` builds the two chains of section 3.3 of the paper from the kit's inverters. The 4-stage chain is inv_1, inv_2, inv_4 and inv_8 with a taper of 2, loaded by inv_16. The kit's inverters stop at size 16, so the 29-stage chain is 29 inv_1 with a taper of 1, loaded by one more inv_1. One deck drives each chain with a pulse of the kit's driver waveform, so every stage sees both edges, and the solver and ngspice run the same filled deck. The command prints each stage's rise, fall and average pair delay (equation 1 of the paper) and the total pair delay (equation 2) from both simulators, and the paper's own figures beside them for comparison only.
 
 The one gate is stage 1 of the 4-stage chain. Its rise and fall pair delays must each be within 5% or 2 ps of ngspice, and they must differ from each other by more than twice that bound, so that a factor of 2 or a swapped rise and fall cannot pass. The command exits non-zero when the gate fails or a run cannot be made.
+
+Timed paths against ngspice
+---------------------------
+
+``otpole paths`` holds the written library to ngspice over whole timed paths, where a cell's input capacitance and its driver's tables meet. Each circuit of ``sta/paths.toml`` has a driver cell whose output drives one or more copies of a load pin. Each circuit is timed at each of its slews for a rising and a falling input, to two endpoints. One is the driver's output net, which also sits on an output port with no load of its own, and the other is the first load's output. OpenSTA times the paths on the written Liberty, and ngspice runs the same circuit on the committed netlists in ``netlists/extracted``. A path fails when OpenSTA's delay differs from ngspice's by more than 10% of ngspice's delay, and the command then exits non-zero. This gate stands on no pending row.
+
+You run it with ``make paths``, which characterises first, or by hand with ``build/cmake/otpole paths --corner C --workers N``. ``--library FILE`` times another library in place of ``build/lib/C/otpole_C.lib``. ``make test`` runs it after the inverter chains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key of ``sta/paths.toml``
+     - Meaning
+   * - ``name``
+     - the circuit, a plain word that also names its run folder
+   * - ``driver`` and ``driver_pin``
+     - the driving cell and the input pin that the path enters
+   * - ``driver_side``
+     - the level, 0 or 1, of every other input of the driver, such as ``{ SLEEP = 0 }``
+   * - ``load``, ``load_pin`` and ``load_side``
+     - the same for the load cell
+   * - ``count``
+     - how many loads the driver's output drives. Only the first load's output reaches a port, and the others are left open.
+   * - ``slews_ns``
+     - the input slews in ns
+
+The list drives every input pin of the tt_025C_1v80 library from a library cell, and it uses no lpflow_lsbuf_lh_isowell_tap_1, which that library leaves out. The command refuses a library that lacks a cell or a delay table that a circuit needs, and a circuit whose side levels hold the cell's output still.
+
+The input port is driven by a linear ramp. Its time between the library's slew thresholds, read through ``slew_derate_from_library``, is the slew that the script gives ``set_input_transition``. With thresholds of 20% and 80% and no derate, the ramp takes the slew divided by 0.6 over its whole swing. Each deck ramps the input up 0.2 ns into the run and down again 2 ns after the rising ramp ends, in one transient with a 5 ps step and the ``.options`` of ``decks/isolation_arc.sp``. The rails come from the corner file, and a side pin sits at the ground or power rail of its pin. Delays run from the input's crossing of the library's input threshold to each net's crossing of its output threshold, each a share of the pin's own rails. Before it reads a delay, the command checks that every measured net starts, turns and ends beyond the slew threshold of the state that the input gives it, so a deck that has not settled fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - What it holds
+   * - ``build/runs/paths/C/CIRCUIT/CIRCUIT.v``
+     - the circuit's Verilog
+   * - ``build/runs/paths/C/CIRCUIT/slew_Sps/path_delays.tcl`` and ``sta.log``
+     - ``sta/path_delays.tcl`` filled for one slew, and OpenSTA's report
+   * - ``build/runs/paths/C/CIRCUIT/slew_Sps/path.sp`` and ``path.log``
+     - the ngspice deck of one slew and its log
+   * - ``build/report/paths/C.txt``
+     - the report that the command prints
+
+The report lists the circuits and then every path on one line, with the worst path and the run's time at the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - What it holds
+   * - circuit, loads, slew ns and input
+     - the circuit, its number of loads, the input slew and the input edge
+   * - endpoint
+     - ``drive`` for the driver's output or ``load0_X`` for the first load's output
+   * - driver sta and ngspice
+     - the arrival at the driver's output in ps, in each tool
+   * - load sta and ngspice
+     - the arrival at the first load's output in ps, on paths that end there
+   * - error
+     - OpenSTA's delay to the endpoint less ngspice's, over ngspice's
+
+Every failure to get a figure stops the command with no report and a non-zero exit. These are a library that does not read, ``sta`` or ``ngspice`` missing from PATH or ending with an error, an OpenSTA report that is cut short, garbled or lacks a path or a pin, and an ngspice measure that is missing or failed. The unit tests in ``tests/unit/sta/`` cover the report reader, the verdict just inside and just past 10%, the choice of the worst path, the ramp and the written Verilog and deck, with their cases in ``tests/cases/sta/``.
 
 Cost against ngspice
 --------------------

@@ -10,6 +10,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <iostream>
+#include <sstream>
 
 namespace otpole {
 
@@ -27,6 +28,34 @@ std::string trimmed(const std::string &text)
     return "";
   std::size_t last = text.find_last_not_of(" \t\r");
   return text.substr(first, last - first + 1);
+}
+
+std::vector<std::string> words(const std::string &line)
+{
+  std::istringstream reader(line);
+  std::vector<std::string> found;
+  for (std::string word; reader >> word;)
+    found.push_back(word);
+  return found;
+}
+
+bool isPlainWord(const std::string &name)
+{
+  if (name.empty())
+    return false;
+  for (unsigned char c : name)
+    if (!std::isalnum(c) && c != '_')
+      return false;
+  return true;
+}
+
+bool wholeNumber(const std::string &text, double &value)
+{
+  if (text.empty())
+    return false;
+  char *end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  return end == text.c_str() + text.size() && std::isfinite(value);
 }
 
 std::string optionValue(int argc, char **argv, int &index, const std::string &usage)

@@ -3,6 +3,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 namespace otpole {
 
@@ -11,6 +12,15 @@ std::string lowerCase(std::string text);
 
 // The text without leading and trailing blanks, tabs and carriage returns.
 std::string trimmed(const std::string &text);
+
+// The words of a line, split at white space.
+std::vector<std::string> words(const std::string &line);
+
+// True for a name of letters, digits and underscores, and at least one of them.
+bool isPlainWord(const std::string &name);
+
+// True when the whole text is one finite number, which goes into value.
+bool wholeNumber(const std::string &text, double &value);
 
 // The value that follows the option at argv[index], moving index onto it. Throws Failure naming
 // the option and the usage when the command line ends first.

@@ -191,6 +191,7 @@ CellSetup loadCellSetup(const FlowPaths &paths, const std::string &cornerName, c
   // read the templates
   std::string kind = setup.cell.kind == CellKind::LevelShifter ? "level_shifter" : "isolation";
   setup.arcTemplate = readTemplate(paths.deckFile(kind + "_arc.sp"));
+  setup.pinTemplate = readTemplate(paths.deckFile(kind + "_pin.sp"));
   setup.functionTemplate = readTemplate(paths.deckFile(kind + "_function.sp"));
   setup.leakageTemplate = readTemplate(paths.deckFile(kind + "_leakage.sp"));
   return setup;

@@ -45,6 +45,7 @@ struct CellSetup
   DeckSetting deck;
   MeasureThresholds thresholds;
   std::string arcTemplate;
+  std::string pinTemplate;  // the reference driver's deck of an input pin
   std::string functionTemplate;
   std::string leakageTemplate;
   std::string netlist;

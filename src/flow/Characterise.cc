@@ -24,6 +24,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <iomanip>
 #include <iostream>
 #include <iterator>
@@ -253,6 +254,72 @@ ArcEdgeResult characteriseArcEdge(const CellSetup &setup, const DeviceLibrary &d
   return result;
 }
 
+double sizeReferenceDriver(double targetTime, double resistance, const std::function<double(double)> &pinSlewTime)
+{
+  double lastResistance = 0.0, lastTime = 0.0;
+  for (int run = 0; run < referenceDriverRuns; ++run) {
+    double time = pinSlewTime(resistance);
+    if (!(time > 0.0) || !std::isfinite(time))
+      throw Failure("the reference driver of " + std::to_string(resistance) + " ohm gave no pin slew");
+    if (std::fabs(time / targetTime - 1.0) <= referenceSlewTolerance)
+      return resistance;
+
+    // follow the slope of log slew over log resistance from the last two runs
+    // A pin's edge grows faster than the resistance where its Miller charge comes late, so scaling
+    // by the miss alone swings about the target.
+    double slope = 1.0;
+    if (lastResistance > 0.0 && time != lastTime && resistance != lastResistance)
+      slope = std::log(time / lastTime) / std::log(resistance / lastResistance);
+    if (!(slope > 0.25 && slope < 4.0))
+      slope = 1.0;
+    lastResistance = resistance;
+    lastTime = time;
+    resistance *= std::pow(targetTime / time, 1.0 / slope);
+  }
+  throw Failure(std::to_string(referenceDriverRuns) + " runs of the reference driver did not bring the pin's edge"
+                + " within 1% of " + std::to_string(targetTime * 1e9) + " ns");
+}
+
+PinEdgeCapacitance referenceDriverEdge(const CellSetup &setup, const DeviceLibrary &devices, const Arc &arc,
+                                       const EdgePair &edges, double slew, double load, double fullSwing,
+                                       double swing)
+{
+  Edge edge = edges.input;
+  std::string name = arc.relatedPin + " " + edgeName(edge);
+  PinEdgeCapacitance found;
+  found.targetSlew = slew;
+  found.fullSwing = fullSwing;
+  found.swing = swing;
+
+  // start from the resistance that would give a plain capacitor of the full swing the slew
+  double target = slew * setup.thresholds.slewDerate;
+  double constants = rcSlewTimeConstants(setup.thresholds.slewLower(edge), setup.thresholds.slewUpper(edge), edge);
+  if (!(fullSwing > 0.0) || !(target > 0.0))
+    throw Failure("capacitance of " + name + ": the full-swing capacitance or the slew is not positive");
+
+  // scale the resistance until the pin's edge spans the slew
+  PointResult point;
+  PointRequest request = arcPointRequest(arc, edges, slew, load);
+  auto run = [&](double resistance) {
+    request.driverResistance = resistance;
+    point = runPoint(setup, devices, request);
+    return point.pinSlewTime;
+  };
+  try {
+    found.resistance = sizeReferenceDriver(target, target / (constants * fullSwing), run);
+  } catch (const Failure &failure) {
+    throw Failure("capacitance of " + name + " of " + setup.cell.fullName() + ": " + failure.what());
+  }
+
+  // take the lumped capacitance of the last run
+  found.capacitance = referenceDriverCapacitance(point.driverDelay, found.resistance, setup.thresholds.input(edge), edge);
+  found.pinSlew = point.pinSlewTime / setup.thresholds.slewDerate;
+  found.driverDelay = point.driverDelay;
+  found.request = request;
+  found.window = point.window;
+  return found;
+}
+
 CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices, const std::string &runFolder,
                             std::ostream &log)
 {
@@ -309,13 +376,20 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
     }
   }
 
-  // take pin capacitance at the middle slew and smallest load, over the swing of the pin's rail
+  // size a reference driver for each pin edge at the middle slew and smallest load
   for (const auto &arcEdge : result.arcEdges) {
     const PointResult &point = arcEdge.points[middle(arcEdge.slews)].front();
-    double swing = setup.railVoltage(setup.cell.pin(arcEdge.arc.relatedPin).relatedPower);
-    double capacitance = inputCapacitance(point.inputCharge, swing, arcEdge.edges.input);
     PinCapacitance &pin = result.capacitance[arcEdge.arc.relatedPin];
-    (arcEdge.edges.input == Edge::Rise ? pin.rise : pin.fall) = capacitance;
+    PinEdgeCapacitance &edge = arcEdge.edges.input == Edge::Rise ? pin.rise : pin.fall;
+    if (edge.capacitance != 0.0)
+      continue;
+    double swing = setup.railVoltage(setup.cell.pin(arcEdge.arc.relatedPin).relatedPower);
+    double fullSwing = inputCapacitance(point.inputCharge, swing, arcEdge.edges.input);
+    edge = referenceDriverEdge(setup, devices, arcEdge.arc, arcEdge.edges, point.request.slew, point.request.load,
+                               fullSwing, swing);
+    log << "  capacitance of " << arcEdge.arc.relatedPin << " " << edgeName(arcEdge.edges.input) << ": "
+        << edge.capacitance * 1e15 << " fF by a reference driver of " << edge.resistance << " ohm, pin slew "
+        << edge.pinSlew * 1e9 << " ns, full-swing charge " << edge.fullSwing * 1e15 << " fF\n";
   }
 
   // measure input power with the output held
@@ -441,9 +515,9 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
     if (pin.direction == PinDirection::Input) {
       pinModel.direction = LibertyDirection::Input;
       const PinCapacitance &capacitance = result.capacitance.at(pin.name);
-      pinModel.riseCapacitance = capacitance.rise;
-      pinModel.fallCapacitance = capacitance.fall;
-      pinModel.capacitance = 0.5 * (capacitance.rise + capacitance.fall);
+      pinModel.riseCapacitance = capacitance.rise.capacitance;
+      pinModel.fallCapacitance = capacitance.fall.capacitance;
+      pinModel.capacitance = 0.5 * (capacitance.rise.capacitance + capacitance.fall.capacitance);
       // Limit inputs to default_max_transition, as the kit does.
       pinModel.maxTransition = setup.header.inputMaxTransition(largestSlew);
       bool shifter = setup.cell.kind == CellKind::LevelShifter;
@@ -645,9 +719,16 @@ void writeCellReport(const CellResult &result, std::ostream &out)
           << " ps average " << delays.stages[s].average * 1e12 << " ps;";
     out << " total " << delays.total * 1e12 << " ps\n";
   }
+  // give each pin edge's capacitance beside its full-swing charge and the switching energy left out
   for (const auto &[pin, capacitance] : result.capacitance)
-    out << "capacitance of " << pin << ": rise " << capacitance.rise * 1e15 << " fF, fall " << capacitance.fall * 1e15
-        << " fF\n";
+    for (const PinEdgeCapacitance *edge : {&capacitance.rise, &capacitance.fall}) {
+      double square = edge->swing * edge->swing;
+      out << "capacitance of " << pin << " " << edgeName(edge->request.inputEdge) << ": " << edge->capacitance * 1e15
+          << " fF written, from a reference driver of " << edge->resistance << " ohm whose pin slew is "
+          << edge->pinSlew * 1e9 << " ns against " << edge->targetSlew * 1e9 << " ns; the whole swing's charge gives "
+          << edge->fullSwing * 1e15 << " fF, so C V^2 at " << edge->swing << " V is " << edge->capacitance * square * 1e15
+          << " fJ written against " << edge->fullSwing * square * 1e15 << " fJ\n";
+    }
 
   // give input power by rail at the middle slew
   for (const auto &[pin, power] : result.inputPower) {

@@ -10,6 +10,7 @@
 #include "pole/PairDelay.hh"
 #include "pole/Refinement.hh"
 
+#include <functional>
 #include <map>
 #include <optional>
 #include <ostream>
@@ -39,11 +40,46 @@ struct LeakageResult
   double cpuSeconds = 0.0;
 };
 
+// One edge of an input pin's capacitance, found by a reference driver at the middle slew and
+// smallest load of the pin's arc.
+struct PinEdgeCapacitance
+{
+  double capacitance = 0.0;  // F, written as rise_capacitance or fall_capacitance
+  double resistance = 0.0;   // ohms of the reference driver
+  double pinSlew = 0.0;      // s, the pin's edge as a table slew
+  double targetSlew = 0.0;   // s, the table slew that the resistance was sized for
+  double driverDelay = 0.0;  // s
+  double fullSwing = 0.0;    // F, charge over the whole swing divided by the swing
+  double swing = 0.0;        // V, the pin's rail
+  PointRequest request;      // the run that gave the figures, for validation
+  PointWindow window;
+};
+
 struct PinCapacitance
 {
-  double rise = 0.0;
-  double fall = 0.0;
+  PinEdgeCapacitance rise;
+  PinEdgeCapacitance fall;
 };
+
+// Runs of the reference driver allowed for sizing its resistance to one pin edge.
+constexpr int referenceDriverRuns = 4;
+
+// Largest share by which the pin's edge may miss the slew that its driver was sized for.
+constexpr double referenceSlewTolerance = 0.01;
+
+// The resistance of a reference driver whose pin edge spans targetTime between the slew thresholds
+// within referenceSlewTolerance. Each run gives the pin's slew time at a resistance. The second run
+// scales the first resistance by the share that it missed by, and each later one follows the slope
+// of log slew over log resistance through the last two runs. Throws Failure when
+// referenceDriverRuns runs do not size it or a run gives no slew time.
+double sizeReferenceDriver(double targetTime, double resistance, const std::function<double(double)> &pinSlewTime);
+
+// The capacitance of one input pin edge from a reference driver, whose resistance is sized until
+// the pin's edge spans the slew within referenceSlewTolerance, starting from the full-swing
+// capacitance. Throws Failure naming the pin and edge when referenceDriverRuns runs do not size it.
+PinEdgeCapacitance referenceDriverEdge(const CellSetup &setup, const DeviceLibrary &devices, const Arc &arc,
+                                       const EdgePair &edges, double slew, double load, double fullSwing,
+                                       double swing);
 
 // Energy of an input pin's edges with the output held, by rail, each edge measured after the
 // opposite edge so that a floating node starts where the last edge left it.

@@ -15,6 +15,7 @@
 #include "flow/Validate.hh"
 #include "liberty/LibertyWriter.hh"
 #include "measure/SpiceRunner.hh"
+#include "sta/TimedPaths.hh"
 #include "tables/AccuracyStudy.hh"
 #include "tables/DeviceTables.hh"
 #include "tables/ModelFiles.hh"
@@ -485,6 +486,45 @@ int costMain(int argc, char **argv)
   } catch (const std::exception &error) {
     std::cerr << "cost: " << error.what() << "\n";
     std::cout << "cost: FAIL, no report written\n";
+    return 1;
+  }
+}
+
+int pathsMain(int argc, char **argv)
+{
+  const char *usage = "otpole paths --corner NAME [--workers N] [--library FILE]";
+  if (answersHelp(argc, argv, usage))
+    return 0;
+  try {
+    // read the options
+    FlowPaths paths;
+    PathRunRequest request;
+    request.workers = std::max(1u, std::thread::hardware_concurrency());
+    for (int k = 1; k < argc; ++k) {
+      std::string word = argv[k];
+      if (word == "--corner")
+        request.corner = optionValue(argc, argv, k, usage);
+      else if (word == "--workers")
+        request.workers = wholeNumberOption(optionValue(argc, argv, k, usage), "--workers", 1);
+      else if (word == "--library")
+        request.library = optionValue(argc, argv, k, usage);
+      else
+        throw Failure("unknown option " + word + "; usage: " + usage);
+    }
+    if (request.corner.empty())
+      throw Failure(std::string("a corner is needed; usage: ") + usage);
+
+    // place the library, the run folders and the report
+    request.root = paths.root;
+    if (request.library.empty())
+      request.library = paths.libraryFile(request.corner);
+    request.runFolder = paths.runs + "/paths/" + request.corner;
+    request.reportPath = paths.output + "/report/paths/" + request.corner + ".txt";
+    request.models = modelLibraryPath();
+    return runTimedPaths(request, std::cout) ? 0 : 1;
+  } catch (const std::exception &error) {
+    std::cerr << "paths: " << error.what() << "\n";
+    std::cout << "paths: FAIL, no report written\n";
     return 1;
   }
 }

@@ -10,5 +10,6 @@ int supportedMain(int argc, char **argv);
 int validateMain(int argc, char **argv);
 int simulateMain(int argc, char **argv);
 int costMain(int argc, char **argv);
+int pathsMain(int argc, char **argv);
 
 }  // namespace otpole

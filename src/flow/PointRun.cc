@@ -63,6 +63,24 @@ std::string keepFailedDeck(const std::string &text)
   return path;
 }
 
+// The delay from a reference driver's step to the pin at the input threshold, and the pin's slew time.
+void measureDriver(const Waveform &drive, const Waveform &pin, const PointRequest &request,
+                   const MeasureThresholds &thresholds, double rail, PointResult &result)
+{
+  Edge edge = request.inputEdge;
+  double start = result.window.start;
+  auto stepCrossing = drive.crossing(thresholds.input(edge) * rail, edge, start);
+  auto pinCrossing = pin.crossing(thresholds.input(edge) * rail, edge, start);
+  double first = (edge == Edge::Rise ? thresholds.slewLower(edge) : thresholds.slewUpper(edge)) * rail;
+  double second = (edge == Edge::Rise ? thresholds.slewUpper(edge) : thresholds.slewLower(edge)) * rail;
+  auto slewStart = pin.crossing(first, edge, start);
+  auto slewEnd = slewStart ? pin.crossing(second, edge, *slewStart) : std::nullopt;
+  if (!stepCrossing || !pinCrossing || !slewEnd)
+    throw Failure(request.name() + ": the reference driver's pin never crossed its thresholds");
+  result.driverDelay = *pinCrossing - *stepCrossing;
+  result.pinSlewTime = *slewEnd - *slewStart;
+}
+
 double cpuNow()
 {
   return double(std::clock()) / CLOCKS_PER_SEC;
@@ -75,6 +93,8 @@ std::string PointRequest::name() const
   std::ostringstream text;
   text << inputPin << " to " << outputPin << " " << edgeName(outputEdge) << ", input " << edgeName(inputEdge)
        << ", slew " << slew * 1e9 << " ns, load " << load * 1e15 << " fF";
+  if (driverResistance != 0.0)
+    text << ", reference driver " << driverResistance << " ohm";
   return text.str();
 }
 
@@ -122,6 +142,9 @@ IsolationArcPoint arcPoint(const CellSetup &setup, const PointRequest &request, 
   point.inputEdge = request.inputEdge;
   point.outputEdge = request.outputEdge;
   point.inputShape = setup.header.inputEdge(request.slew, request.inputEdge);
+  point.driverResistance = request.driverResistance;
+  if (request.driverResistance != 0.0)
+    point.inputShape = {{0.0, 0.0}, {referenceStepTime, 1.0}};
   point.load = request.load;
   point.start = window.start;
   point.oppositeEdgeStart = window.oppositeEdgeStart;
@@ -134,7 +157,8 @@ IsolationArcPoint arcPoint(const CellSetup &setup, const PointRequest &request, 
 std::map<std::string, std::string> pointValues(const CellSetup &setup, const IsolationArcPoint &point)
 {
   if (setup.cell.kind == CellKind::LevelShifter)
-    return levelShifterArcValues(setup.arcTemplate, setup.deck, point);
+    return levelShifterArcValues(point.driverResistance != 0.0 ? setup.pinTemplate : setup.arcTemplate, setup.deck,
+                                 point);
   return isolationArcValues(setup.deck, point);
 }
 
@@ -153,7 +177,8 @@ PointRequest arcPointRequest(const Arc &arc, const EdgePair &edges, double slew,
 
 std::string pointDeck(const CellSetup &setup, const PointRequest &request, const PointWindow &window)
 {
-  return fillTemplate(setup.arcTemplate, pointValues(setup, arcPoint(setup, request, window)));
+  const std::string &text = request.driverResistance != 0.0 ? setup.pinTemplate : setup.arcTemplate;
+  return fillTemplate(text, pointValues(setup, arcPoint(setup, request, window)));
 }
 
 std::map<std::string, double> deckRails(const CellSetup &setup, const std::string &deckText)
@@ -225,6 +250,10 @@ PointResult runWindow(const CellSetup &setup, const DeviceLibrary &devices, cons
     result.suppliedEnergy[rail] = volts == 0.0 ? 0.0 : railEnergy(volts, run.current(source), result.window.start, result.window.stop, 0.0);
   }
   result.inputCharge = chargeDrawn(run.current("vin"), result.window.start, result.window.stop);
+
+  // time the reference driver to the pin
+  if (request.driverResistance != 0.0)
+    measureDriver(run.voltage("drive"), input, request, setup.thresholds, inputRail, result);
 
   // stop here for an input-power run
   if (!request.outputSwitches) {

@@ -28,6 +28,7 @@ struct PointRequest
   bool oppositeEdgeFirst = false;  // run the opposite input edge first and measure from the second
   double slew = 0.0;  // table slew, s
   double load = 0.0;  // F
+  double driverResistance = 0.0;  // ohms; a step through this resistor drives the pin in place of the slew's edge
 
   std::string name() const;  // "A to X rise, slew 0.1 ns, load 5 fF"
 };
@@ -67,16 +68,26 @@ struct PointResult
   PointFigures figures;                          // output stage td and 1/P
   long solverSteps = 0;
   double cpuSeconds = 0.0;
+
+  // A run with a reference driver only: from the step's crossing to the pin's at the input
+  // threshold, and the pin's time between its slew thresholds, before the derate.
+  double driverDelay = 0.0;
+  double pinSlewTime = 0.0;
 };
+
+// The rise time of a reference driver's step, short beside any pin's RC time.
+constexpr double referenceStepTime = 1e-12;
 
 // The deck values of a point for the cell's arc template.
 IsolationArcPoint arcPoint(const CellSetup &setup, const PointRequest &request, const PointWindow &window);
 
 // The values that fill the cell's arc template at a point: decks/isolation_arc.sp or
-// decks/level_shifter_arc.sp.
+// decks/level_shifter_arc.sp, or its pin template (isolation_pin.sp, level_shifter_pin.sp) where
+// the point has a reference driver.
 std::map<std::string, std::string> pointValues(const CellSetup &setup, const IsolationArcPoint &point);
 
-// The deck text of a point, filled from the cell's arc template.
+// The deck text of a point, filled from the cell's arc template or, with a reference driver, its
+// pin template.
 std::string pointDeck(const CellSetup &setup, const PointRequest &request, const PointWindow &window);
 
 // Largest difference between a deck's rail source and the rail that the run asks for, in volts.

@@ -110,7 +110,63 @@ void validateRanges(const CellSetup &setup, const DeviceLibrary &devices, const 
   }
 }
 
+// Run every pin edge's reference-driver deck in ngspice and compare the capacitance it gives.
+void validateCapacitance(const CellSetup &setup, const CellResult &result, const std::string &runFolder, int workers,
+                         ValidationFigures &figures, std::ostream &log)
+{
+  // write one deck for each pin and edge
+  std::vector<SpiceJob> jobs;
+  for (const auto &[pin, capacitance] : result.capacitance)
+    for (const PinEdgeCapacitance *edge : {&capacitance.rise, &capacitance.fall}) {
+      if (!(edge->resistance > 0.0))
+        throw Failure("validate: " + pin + " has no reference driver on a " + edgeName(edge->request.inputEdge));
+      std::string folder = runFolder + "/capacitance/" + pin + "_" + edgeName(edge->request.inputEdge);
+      std::filesystem::create_directories(folder);
+      std::ofstream(folder + "/pin.sp") << pointDeck(setup, edge->request, edge->window);
+      jobs.push_back({folder, "pin.sp", {}});
+    }
+  log << "  validate: " << jobs.size() << " reference-driver runs in ngspice on " << workers << " workers\n";
+  std::vector<SpiceRun> runs = runSpiceJobs(jobs, std::max(1, workers));
+
+  // take the capacitance from ngspice's delay of the same driver
+  std::size_t k = 0;
+  for (const auto &[pin, capacitance] : result.capacitance) {
+    double reference[2] = {0.0, 0.0};
+    for (int e = 0; e < 2; ++e) {
+      const PinEdgeCapacitance &edge = e == 0 ? capacitance.rise : capacitance.fall;
+      SpiceResults spice = parseSpiceOutput(runs[k++].logText);
+      Edge inputEdge = edge.request.inputEdge;
+      reference[e] = referenceDriverCapacitance(spice.value("driver_delay"), edge.resistance,
+                                                setup.thresholds.input(inputEdge), inputEdge);
+      log << "    " << pin << " " << edgeName(inputEdge) << ": ngspice full-swing charge "
+          << inputCapacitance(spice.value("charge_in"), setup.railVoltage(setup.cell.pin(pin).relatedPower), inputEdge)
+                 * 1e15
+          << " fF\n";
+    }
+
+    // compare what the Liberty model of the cell carries for the pin
+    const PinModel *model = nullptr;
+    for (const PinModel &candidate : result.model.pins)
+      if (candidate.name == pin)
+        model = &candidate;
+    if (!model || !model->riseCapacitance || !model->fallCapacitance)
+      throw Failure("validate: the Liberty model of " + result.cell + " has no rise and fall capacitance on " + pin);
+    PinCapacitance written;
+    written.rise.capacitance = *model->riseCapacitance;
+    written.fall.capacitance = *model->fallCapacitance;
+    for (const Comparison &comparison : capacitanceComparisons(pin, written, reference[0], reference[1]))
+      figures.capacitance.push_back(comparison);
+  }
+}
+
 }  // namespace
+
+std::vector<Comparison> capacitanceComparisons(const std::string &pin, const PinCapacitance &written,
+                                               double referenceRise, double referenceFall)
+{
+  return {compare(pin + " rise_capacitance", written.rise.capacitance, referenceRise, capacitanceBound),
+          compare(pin + " fall_capacitance", written.fall.capacitance, referenceFall, capacitanceBound)};
+}
 
 std::vector<RailPair> rangeCheckPairs(const RangeProof &proof)
 {
@@ -396,6 +452,9 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
     validateRanges(setup, devices, *result.ranges, runFolder, workers, figures, log);
   }
 
+  // run every pin's reference driver in ngspice
+  validateCapacitance(setup, result, runFolder, workers, figures, log);
+
   // compare the output stage with the square law
   figures.handCalculation = handCalculation(setup, devices, result);
   log << "  square-law hand calculation of the output stage (factor 1.5):\n";
@@ -418,6 +477,7 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
   print("closed form against ngspice at unseen midpoints", figures.closedForm);
   print("written entries against ngspice at added points", figures.addedPoints);
   print("written tables against ngspice at the same midpoints (printed, signoff judges these)", figures.interpolation);
+  print("written input capacitance against ngspice's reference driver", figures.capacitance);
   if (figures.rangesJudged) {
     log << "  range pairs, solver against ngspice on the same decks (X must cross half of VPWR within 2 ns):\n";
     for (const auto &verdict : figures.rangeVerdicts)
@@ -439,6 +499,7 @@ ValidationFigures validateCell(const CellSetup &setup, const DeviceLibrary &devi
   verdict("closed form at unseen midpoints", figures.closedForm);
   verdict("written entries at added points", figures.addedPoints);
   verdict("range pair delays", figures.rangeDelays);
+  verdict("input capacitance", figures.capacitance);
   for (const auto &range : figures.rangeVerdicts)
     if (!range.agrees()) {
       log << "  range pair verdicts FAIL: " << range.label << "\n";
@@ -482,7 +543,7 @@ bool validationPasses(const ValidationFigures &figures)
   for (const auto &hand : figures.handCalculation)
     if (!hand.passes())
       return false;
-  for (const auto *set : {&figures.solverTiming, &figures.solverEnergy, &figures.closedForm}) {
+  for (const auto *set : {&figures.solverTiming, &figures.solverEnergy, &figures.closedForm, &figures.capacitance}) {
     if (set->empty())
       return false;
     for (const auto &comparison : *set)

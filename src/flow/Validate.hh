@@ -69,6 +69,7 @@ struct ValidationFigures
   std::vector<Comparison> addedPoints;    // written entries at added points, two per entry
   long addedEntries = 0;                  // entries of added rows and columns in the cell's tables
   std::vector<Comparison> interpolation;  // bilinear in the written tables, printed only
+  std::vector<Comparison> capacitance;    // each pin edge's written capacitance against ngspice's reference driver
   bool rangesJudged = false;              // a level shifter's range pairs were run in ngspice
   std::vector<RangeVerdict> rangeVerdicts;
   std::vector<Comparison> rangeDelays;    // at edges that switch in both
@@ -91,6 +92,11 @@ std::vector<HandFigure> handCalculation(const CellSetup &setup, const DeviceLibr
 // ngspice CPU seconds per point without the library loads, and the solver's per point over it.
 double spicePointCpuSeconds(const ValidationFigures &figures);
 double solverCostRatio(const ValidationFigures &figures);
+
+// The capacitance that the cell's Liberty model carries for one pin against the capacitance that
+// ngspice's run of the same reference-driver decks gives, rise and then fall.
+std::vector<Comparison> capacitanceComparisons(const std::string &pin, const PinCapacitance &written,
+                                               double referenceRise, double referenceFall);
 
 // The pairs of rails at which validation runs a level shifter's edges in ngspice: the four ends
 // of the claimed ranges together, and the first failing pair outside each end.

@@ -29,6 +29,7 @@ const Command commands[] = {
     {"supported", otpole::supportedMain, "say whether cells at a corner are supported, or stand on signoff/pending"},
     {"validate", otpole::validateMain, "compare the solver and the closed form with ngspice"},
     {"cost", otpole::costMain, "time a fresh characterisation against ngspice on the same decks and points"},
+    {"paths", otpole::pathsMain, "time whole paths through the written library in OpenSTA against ngspice"},
     {"simulate", otpole::simulateMain, "run the solver on a filled deck and print its statistics"},
     {"tables", otpole::tablesMain, "sweep device tables for geometries given by hand"},
     {"tables-study", otpole::tablesStudyMain, "run the device accuracy study on tables swept by hand"},

@@ -19,6 +19,10 @@ struct ErrorBound
 inline constexpr ErrorBound timingBound{0.05, 2e-12};
 inline constexpr ErrorBound energyBound{0.05, 2e-15};
 
+// 5% for input capacitance, whose specification gives no absolute amount, so the absolute one is
+// set far below any pin's.
+inline constexpr ErrorBound capacitanceBound{0.05, 1e-21};
+
 struct Comparison
 {
   std::string point;

@@ -16,16 +16,9 @@ namespace otpole {
 
 namespace {
 
-bool isPinName(const std::string &name)
-{
-  if (name.empty())
-    return false;
-  return std::all_of(name.begin(), name.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
-}
-
 void checkPins(const DeckSetting &setting, const std::string &first, const std::string &second)
 {
-  if (!isPinName(first) || !isPinName(second) || first == second)
+  if (!isPlainWord(first) || !isPlainWord(second) || first == second)
     throw Failure("isolation deck: pins '" + first + "' and '" + second + "' of " + setting.cell
                   + " are not two distinct pin names");
 }
@@ -41,6 +34,7 @@ bool sameThresholds(const MeasureThresholds &a, const MeasureThresholds &b)
 bool sameRun(const IsolationArcPoint &a, const IsolationArcPoint &b)
 {
   return a.inputPin == b.inputPin && a.sidePin == b.sidePin && a.sideHigh == b.sideHigh && a.inputEdge == b.inputEdge
+      && a.driverResistance == b.driverResistance
       && a.outputEdge == b.outputEdge && a.start == b.start && a.oppositeEdgeStart == b.oppositeEdgeStart
       && sameThresholds(a.thresholds, b.thresholds);
 }
@@ -143,6 +137,13 @@ void putEdgeValues(std::map<std::string, std::string> &values, const std::string
   values["t_stop"] = deckNumber(point.stop);
   values["in_edge"] = edgeName(point.inputEdge);
   values["out_edge"] = edgeName(point.outputEdge);
+
+  // place the reference driver's resistor
+  if (point.driverResistance != 0.0) {
+    if (!(point.driverResistance > 0.0) || !std::isfinite(point.driverResistance))
+      throw Failure(deck + " deck: the reference driver's resistance of " + cell + " is not usable");
+    values["resistance"] = deckNumber(point.driverResistance);
+  }
 }
 
 void putThresholds(std::map<std::string, std::string> &values, const IsolationArcPoint &point, double inputRail,
@@ -212,7 +213,7 @@ std::string arcBatch(const std::string &templateText, const PointValues &valuesO
     throw Failure("isolation batch: no points");
   std::set<std::string> names;
   for (const NamedArcPoint &named : points) {
-    if (!isPinName(named.name))
+    if (!isPlainWord(named.name))
       throw Failure("isolation batch: point name '" + named.name + "' is not a plain word");
     if (!names.insert(named.name).second)
       throw Failure("isolation batch: point " + named.name + " appears twice");

@@ -67,6 +67,7 @@ struct IsolationArcPoint
   double oppositeEdgeStart = 0.0;  // start of an opposite edge ahead of the measured one, or 0 for none
   double step = 0.0;     // .tran step, seconds
   double stop = 0.0;     // end of the run and of the measurement window, seconds
+  double driverResistance = 0.0;  // ohms of a reference driver's resistor, 0 on an arc deck
   MeasureThresholds thresholds;
 };
 
@@ -75,7 +76,8 @@ struct IsolationArcPoint
 std::string inputPwl(const IsolationArcPoint &point, double vpwr);
 
 // Put a point's edge, load and window into deck values: in_pin, in_pwl from 0 V to inputHigh,
-// load, t_start, t_step, t_stop, in_edge and out_edge. Throws Failure naming the deck kind and the
+// load, t_start, t_step, t_stop, in_edge and out_edge, and resistance where the point has a
+// reference driver. Throws Failure naming the deck kind and the
 // cell on unusable thresholds, window or load, or an edge that does not end before the run stops.
 void putEdgeValues(std::map<std::string, std::string> &values, const std::string &deck, const std::string &cell,
                    const IsolationArcPoint &point, double inputHigh);

@@ -14,23 +14,6 @@ namespace otpole {
 
 namespace {
 
-std::vector<std::string> words(const std::string &line)
-{
-  std::vector<std::string> list;
-  std::istringstream reader(line);
-  for (std::string word; reader >> word;)
-    list.push_back(word);
-  return list;
-}
-
-// A plain number as deckNumber writes it, with nothing after it.
-bool plainNumber(const std::string &text, double &value)
-{
-  char *end = nullptr;
-  value = std::strtod(text.c_str(), &end);
-  return !text.empty() && end == text.c_str() + text.size() && std::isfinite(value);
-}
-
 std::map<std::string, std::string> railValues(const DeckSetting &setting)
 {
   std::map<std::string, std::string> values = sharedDeckValues(setting, "level-shifter");
@@ -71,7 +54,7 @@ std::map<std::string, double> railLevels(const std::string &deckText, const std:
       if (tokens.size() != at + 1)
         throw Failure("deck rails: the source " + tokens[0] + " on " + node + " is not a plain DC source");
       double value = 0.0;
-      if (!plainNumber(tokens[at], value))
+      if (!wholeNumber(tokens[at], value))
         throw Failure("deck rails: the source " + tokens[0] + " on " + node + " has the value '" + tokens[at]
                       + "', which is not a number");
       levels[node] = value;

@@ -203,4 +203,23 @@ double inputCapacitance(double chargeDrawn, double swing, Edge inputEdge)
   return capacitance;
 }
 
+double referenceDriverCapacitance(double driverDelay, double resistance, double threshold, Edge inputEdge)
+{
+  if (!(driverDelay > 0.0) || !std::isfinite(driverDelay) || !(resistance > 0.0) || !std::isfinite(resistance))
+    throw Failure("reference driver: delay " + format("%g", driverDelay) + " s or resistance "
+                  + format("%g", resistance) + " ohm is not positive");
+  if (!(threshold > 0.0 && threshold < 1.0))
+    throw Failure("reference driver: threshold " + format("%g", threshold) + " is not a share of the swing");
+  double share = inputEdge == Edge::Rise ? 1.0 - threshold : threshold;
+  return driverDelay / (resistance * std::log(1.0 / share));
+}
+
+double rcSlewTimeConstants(double lower, double upper, Edge edge)
+{
+  if (!(lower > 0.0 && lower < upper && upper < 1.0))
+    throw Failure("RC slew: thresholds " + format("%g", lower) + " and " + format("%g", upper)
+                  + " are not two rising shares of the swing");
+  return edge == Edge::Rise ? std::log((1.0 - lower) / (1.0 - upper)) : std::log(upper / lower);
+}
+
 }  // namespace otpole

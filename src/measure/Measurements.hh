@@ -86,4 +86,15 @@ double internalEnergy(double railEnergy, double load, double railVoltage, Edge o
 // sign or a swing that is not positive.
 double inputCapacitance(double chargeDrawn, double swing, Edge inputEdge);
 
+// The lumped capacitance that a reference driver, a resistor from an ideal step, brings to the
+// input threshold (a share of the swing) in driverDelay: the delay over R ln(1 / (1 - threshold))
+// on a rise and over R ln(1 / threshold) on a fall. Throws Failure on a delay or resistance that is
+// not positive and a threshold outside (0, 1).
+double referenceDriverCapacitance(double driverDelay, double resistance, double threshold, Edge inputEdge);
+
+// The time constants that an RC edge takes between its slew thresholds, shares of the swing:
+// ln((1 - lower) / (1 - upper)) on a rise and ln(upper / lower) on a fall. Throws Failure unless
+// 0 < lower < upper < 1.
+double rcSlewTimeConstants(double lower, double upper, Edge edge);
+
 }  // namespace otpole

@@ -12,24 +12,22 @@
 
 namespace otpole {
 
-namespace {
-
-std::vector<std::string> words(const std::string &line)
+std::string moduleOpening(const std::string &module, const std::vector<std::string> &inputs,
+                          const std::vector<std::string> &outputs)
 {
-  std::istringstream reader(line);
-  std::vector<std::string> found;
-  for (std::string word; reader >> word;)
-    found.push_back(word);
-  return found;
+  std::ostringstream text;
+  text << "module " << module << " (";
+  std::size_t count = 0;
+  for (const auto *list : {&inputs, &outputs})
+    for (const auto &name : *list)
+      text << (count++ ? ", " : "") << name;
+  text << ");\n";
+  for (const auto &name : inputs)
+    text << "  input " << name << ";\n";
+  for (const auto &name : outputs)
+    text << "  output " << name << ";\n";
+  return text.str();
 }
-
-bool isPlainWord(const std::string &name)
-{
-  return !name.empty()
-      && std::all_of(name.begin(), name.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
-}
-
-}  // namespace
 
 std::string oneInstanceNetlist(const std::string &cell, const std::vector<std::string> &inputs,
                                const std::vector<std::string> &outputs)
@@ -47,14 +45,7 @@ std::string oneInstanceNetlist(const std::string &cell, const std::vector<std::s
 
   // write the module around the instance
   std::ostringstream text;
-  text << "module top (";
-  for (std::size_t k = 0; k < pins.size(); ++k)
-    text << (k ? ", " : "") << pins[k];
-  text << ");\n";
-  for (const auto &name : inputs)
-    text << "  input " << name << ";\n";
-  for (const auto &name : outputs)
-    text << "  output " << name << ";\n";
+  text << moduleOpening("top", inputs, outputs);
   text << "  " << cell << " cell (";
   for (std::size_t k = 0; k < pins.size(); ++k)
     text << (k ? ", " : "") << "." << pins[k] << "(" << pins[k] << ")";

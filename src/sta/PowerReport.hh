@@ -8,6 +8,10 @@
 
 namespace otpole {
 
+// The opening of a Verilog module: its port list, then each input and each output declared.
+std::string moduleOpening(const std::string &module, const std::vector<std::string> &inputs,
+                          const std::vector<std::string> &outputs);
+
 // A Verilog module "top" that holds one instance "cell" of the named cell, each pin on a port of
 // the same name. Throws Failure on a pin name that is not a plain word or on no pins.
 std::string oneInstanceNetlist(const std::string &cell, const std::vector<std::string> &inputs,

@@ -5,6 +5,8 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
+#include <cstdio>
 #include <set>
 
 using namespace otpole;
@@ -18,6 +20,7 @@ ValidationFigures passingFigures()
   figures.solverTiming.push_back(compare("delay", 101e-12, 100e-12, timingBound));
   figures.solverEnergy.push_back(compare("energy", 10.1e-15, 10e-15, energyBound));
   figures.closedForm.push_back(compare("midpoint", 99e-12, 100e-12, timingBound));
+  figures.capacitance.push_back(compare("A rise_capacitance", 5.2e-15, 5.25e-15, capacitanceBound));
   HandFigure hand;
   hand.measured = 1.2e-10;
   hand.hand = 1e-10;
@@ -234,4 +237,55 @@ TEST(Validate, UnprovenRangesHaveNoCheckPairs)
   proof.ends.clear();
   proof.reason = "input low emptied the range";
   EXPECT_THROW(rangeCheckPairs(proof), Failure);
+}
+
+namespace {
+
+PinCapacitance pinOf(double rise, double fall)
+{
+  PinCapacitance pin;
+  pin.rise.capacitance = rise;
+  pin.fall.capacitance = fall;
+  return pin;
+}
+
+bool allPass(const std::vector<Comparison> &comparisons)
+{
+  for (const auto &comparison : comparisons)
+    if (!comparison.passes())
+      return false;
+  return true;
+}
+
+}  // namespace
+
+TEST(Validate, CapacitanceJustInsideAndJustPastFivePercent)
+{
+  std::printf("comparing written capacitance with the reference driver's in ngspice at 5%%\n");
+  EXPECT_TRUE(allPass(capacitanceComparisons("A", pinOf(5.2e-15, 6.0e-15), 5.2e-15 / 1.049, 6.0e-15 * 1.049)));
+  EXPECT_FALSE(allPass(capacitanceComparisons("A", pinOf(5.2e-15, 6.0e-15), 5.2e-15 / 1.051, 6.0e-15)));
+  EXPECT_FALSE(allPass(capacitanceComparisons("A", pinOf(5.2e-15, 6.0e-15), 5.2e-15, 6.0e-15 / 1.051)));
+  EXPECT_FALSE(allPass(capacitanceComparisons("A", pinOf(5.2e-15, 6.0e-15), 5.2e-15, 6.0e-15 * 1.053)));
+}
+
+// Design review of the input capacitance, finding 4: rise and fall exchanged must fail.
+TEST(Validate, CapacitanceWithRiseAndFallExchangedFails)
+{
+  std::printf("exchanging rise and fall of a pin, both ways round\n");
+  EXPECT_TRUE(allPass(capacitanceComparisons("A", pinOf(5.2e-15, 6.0e-15), 5.2e-15, 6.0e-15)));
+  EXPECT_FALSE(allPass(capacitanceComparisons("A", pinOf(6.0e-15, 5.2e-15), 5.2e-15, 6.0e-15)));
+  EXPECT_FALSE(allPass(capacitanceComparisons("A", pinOf(5.2e-15, 6.0e-15), 6.0e-15, 5.2e-15)));
+
+  std::printf("refusing a reference that is not a number\n");
+  EXPECT_THROW(capacitanceComparisons("A", pinOf(5.2e-15, 6.0e-15), std::nan(""), 6.0e-15), Failure);
+}
+
+TEST(Validate, VerdictNeedsTheCapacitance)
+{
+  std::printf("failing a verdict with no capacitance figure or one past its bound\n");
+  ValidationFigures figures = passingFigures();
+  figures.capacitance.clear();
+  EXPECT_FALSE(validationPasses(figures));
+  figures.capacitance = capacitanceComparisons("A", pinOf(5.2e-15, 6.0e-15), 5.2e-15, 6.0e-15 * 1.06);
+  EXPECT_FALSE(validationPasses(figures));
 }

@@ -112,6 +112,8 @@ TEST(LibertyWriter, ParsesBackInLibraryUnits)
   EXPECT_EQ(enable.value("always_on"), "true");
   EXPECT_EQ(enable.value("related_power_pin"), "KAPWR");
   EXPECT_EQ(enable.value("capacitance"), "0.005");
+  EXPECT_EQ(enable.value("rise_capacitance"), "0.0052");
+  EXPECT_EQ(enable.value("fall_capacitance"), "0.0048");
   EXPECT_EQ(iso.children("leakage_power").size(), 4u);
   EXPECT_EQ(iso.children("leakage_power").front()->value("value"), "0.003");
   EXPECT_EQ(iso.children("leakage_power").front()->find("related_pg_pin"), nullptr);

@@ -217,3 +217,22 @@ TEST(IsolationFunction, FillsOneState)
                                   isolationFunctionValues(setting(), "A", "SLEEP", true, false));
   EXPECT_NE(deck.find("vdata A 0 1.8\nvenable SLEEP 0 0\n"), std::string::npos);
 }
+
+TEST(IsolationPin, ReferenceDriverHoldsTheSidePinAndStepsThroughItsResistor)
+{
+  std::printf("filling the pin deck of SLEEP falling with a 15 kOhm reference driver\n");
+  std::string pinTemplate = readTemplate(std::string(OTPOLE_SOURCE_DIR) + "/decks/isolation_pin.sp");
+  IsolationArcPoint point = sleepFall();
+  point.inputShape = {{0.0, 0.0}, {1e-12, 1.0}};
+  point.driverResistance = 15e3;
+  std::string deck = fillTemplate(pinTemplate, isolationArcValues(setting(), point));
+  EXPECT_NE(deck.find("vside A 0 0\nvin drive 0 pwl(0 1.8 1e-10 1.8 1.01e-10 0)\nrdrive drive SLEEP 15000\n"),
+            std::string::npos);
+  EXPECT_NE(deck.find(".meas tran driver_delay trig v(drive) val=0.9 fall=1 targ v(SLEEP) val=0.9 fall=1"),
+            std::string::npos);
+
+  // leave the resistance out of an arc deck
+  point.driverResistance = 0.0;
+  EXPECT_EQ(isolationArcValues(setting(), point).count("resistance"), 0u);
+  EXPECT_THROW(fillTemplate(pinTemplate, isolationArcValues(setting(), point)), Failure);
+}

@@ -311,3 +311,29 @@ TEST(LevelShifterArc, BatchAltersLoadAndEdgeOnTheInputRail)
   EXPECT_NE(deck.find("alter cload 1e-14\n"), std::string::npos);
   EXPECT_NE(deck.find("meas tran delay trig v(A) val=0.6 rise=1 targ v(X) val=0.9 rise=1"), std::string::npos);
 }
+
+TEST(LevelShifterPin, ReferenceDriverStepsToTheInputRailThroughItsResistor)
+{
+  std::printf("filling the pin deck of A with a 12 kOhm reference driver and LOWLVPWR at 1.2 V\n");
+  std::string pinTemplate = deckTemplate("level_shifter_pin.sp");
+  IsolationArcPoint point = aRise();
+  point.inputShape = {{0.0, 0.0}, {1e-12, 1.0}};
+  point.driverResistance = 12e3;
+  auto values = levelShifterArcValues(pinTemplate, setting(), point);
+  EXPECT_EQ(values.at("resistance"), "12000");
+  EXPECT_EQ(values.at("in_pwl"), "0 0 1e-10 0 1.01e-10 1.2");
+
+  // drive the pin through the resistor and time it from the step at the input rail's half
+  std::string deck = fillTemplate(pinTemplate, values);
+  EXPECT_NE(deck.find("vin drive 0 pwl(0 0 1e-10 0 1.01e-10 1.2)\nrdrive drive A 12000\n"), std::string::npos);
+  EXPECT_NE(deck.find(".meas tran driver_delay trig v(drive) val=0.6 rise=1 targ v(A) val=0.6 rise=1"),
+            std::string::npos);
+
+  std::printf("refusing a resistance that is not positive, and the arc template given one\n");
+  point.driverResistance = -1.0;
+  EXPECT_THROW(levelShifterArcValues(pinTemplate, setting(), point), Failure);
+  point.driverResistance = 12e3;
+  EXPECT_THROW(levelShifterArcValues(deckTemplate("level_shifter_arc.sp"), setting(), point), Failure);
+  point.driverResistance = 0.0;
+  EXPECT_THROW(levelShifterArcValues(pinTemplate, setting(), point), Failure);
+}

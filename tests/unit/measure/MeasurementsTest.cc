@@ -7,6 +7,9 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
+#include <cstdio>
+
 using namespace otpole;
 
 namespace {
@@ -159,4 +162,39 @@ TEST(Measure, InputCapacitanceOnBothEdges)
   EXPECT_NEAR(inputCapacitance(-charge, 1.8, Edge::Fall), 2e-15, 1e-20);
   EXPECT_THROW(inputCapacitance(charge, 1.8, Edge::Fall), Failure);
   EXPECT_THROW(inputCapacitance(charge, 0.0, Edge::Rise), Failure);
+}
+
+TEST(Measure, ReferenceDriverCapacitanceByHand)
+{
+  std::printf("checking the reference driver's capacitance against R C ln 2 and its edges\n");
+
+  // bring 5 fF through 10 kOhm to half the swing: 50 ps times ln 2
+  double halfway = 10e3 * 5e-15 * std::log(2.0);
+  EXPECT_NEAR(referenceDriverCapacitance(halfway, 10e3, 0.5, Edge::Rise), 5e-15, 1e-24);
+  EXPECT_NEAR(referenceDriverCapacitance(halfway, 10e3, 0.5, Edge::Fall), 5e-15, 1e-24);
+
+  // reach 30% on a rise in R C ln(1 / 0.7) and on a fall in R C ln(1 / 0.3)
+  double riseTime = 10e3 * 5e-15 * std::log(1.0 / 0.7), fallTime = 10e3 * 5e-15 * std::log(1.0 / 0.3);
+  EXPECT_NEAR(referenceDriverCapacitance(riseTime, 10e3, 0.3, Edge::Rise), 5e-15, 1e-24);
+  EXPECT_NEAR(referenceDriverCapacitance(fallTime, 10e3, 0.3, Edge::Fall), 5e-15, 1e-24);
+
+  // read an edge swapped, which must not give the same figure
+  EXPECT_GT(std::fabs(referenceDriverCapacitance(riseTime, 10e3, 0.3, Edge::Fall) - 5e-15), 1e-15);
+
+  // refuse unusable figures
+  EXPECT_THROW(referenceDriverCapacitance(0.0, 10e3, 0.5, Edge::Rise), Failure);
+  EXPECT_THROW(referenceDriverCapacitance(halfway, -10e3, 0.5, Edge::Rise), Failure);
+  EXPECT_THROW(referenceDriverCapacitance(halfway, 10e3, 1.0, Edge::Rise), Failure);
+  EXPECT_THROW(referenceDriverCapacitance(std::nan(""), 10e3, 0.5, Edge::Rise), Failure);
+}
+
+TEST(Measure, RcSlewTimeConstantsOnBothEdges)
+{
+  std::printf("checking the time constants of an RC edge between its slew thresholds\n");
+  EXPECT_NEAR(rcSlewTimeConstants(0.2, 0.8, Edge::Rise), std::log(4.0), 1e-12);
+  EXPECT_NEAR(rcSlewTimeConstants(0.2, 0.8, Edge::Fall), std::log(4.0), 1e-12);
+  EXPECT_NEAR(rcSlewTimeConstants(0.1, 0.7, Edge::Rise), std::log(0.9 / 0.3), 1e-12);
+  EXPECT_NEAR(rcSlewTimeConstants(0.1, 0.7, Edge::Fall), std::log(7.0), 1e-12);
+  EXPECT_THROW(rcSlewTimeConstants(0.8, 0.2, Edge::Rise), Failure);
+  EXPECT_THROW(rcSlewTimeConstants(0.0, 0.8, Edge::Rise), Failure);
 }

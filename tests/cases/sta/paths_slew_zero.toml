@@ -1,0 +1,11 @@
+# A slew of 0 ns
+[[circuit]]
+name = "slew_zero"
+driver = "lpflow_inputiso1p_1"
+driver_pin = "A"
+driver_side = { SLEEP = 0 }
+load = "lpflow_lsbuf_lh_hl_isowell_tap_2"
+load_pin = "A"
+load_side = {}
+count = 1
+slews_ns = [0.047, 0]

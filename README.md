@@ -11,7 +11,7 @@ You need only two commands. Both install the Debian packages that the build uses
 | Command | What it does |
 |---|---|
 | `make run` | Extracts the six cells, sweeps the device tables and writes `build/lib/tt_025C_1v80/otpole_tt_025C_1v80.lib` for the default cells, sky130_fd_sc_hd__lpflow_inputiso1p_1, sky130_fd_sc_hd__lpflow_inputiso0n_1 and the level shifter sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 at tt_025C_1v80. It then writes `build/lib/tt_025C_1v80_in1v20/otpole_tt_025C_1v80_in1v20.lib` for both level shifters at the shifted corner, where the input rail is at 1.2 V and VPWR at 1.8 V, from the same device tables. A second run redoes only the stages whose inputs changed. |
-| `make test` | Builds, runs the unit tests, runs the flow, compares the solver and the closed form with ngspice (`otpole validate`) at both corners, compares the leakage that OpenSTA reads, the input-pin power and a level shifter's power by rail with ngspice (`make power`), compares each stage's short-circuit and supply energy with ngspice, runs the paper's inverter chains (`otpole chain`), prints `signoff/pending`, runs `signoff run signoff/otpole.toml` and `signoff run signoff/otpole_shift.toml` and holds every cell to the kit median (`otpole report`). CI runs this through `.ci/run`. |
+| `make test` | Builds, runs the unit tests, runs the flow, compares the solver and the closed form with ngspice (`otpole validate`) at both corners, compares the leakage that OpenSTA reads, the input-pin power and a level shifter's power by rail with ngspice (`make power`), compares each stage's short-circuit and supply energy with ngspice, runs the paper's inverter chains (`otpole chain`), times whole paths through the written library in OpenSTA against ngspice (`otpole paths`), prints `signoff/pending`, runs `signoff run signoff/otpole.toml` and `signoff run signoff/otpole_shift.toml` and holds every cell to the kit median (`otpole report`). CI runs this through `.ci/run`. |
 
 You can choose the cells and the corner with `make run CELLS="..." CORNER=...` and the number of workers with `WORKERS=N`. The library of a corner keeps the cells of earlier runs whose inputs are unchanged, so a run of one cell adds or replaces that cell. A cell or corner that stands on `signoff/pending` stops the run at its start with the row that names it, and `TRY=1` runs it anyway. Each stage keeps a stamp of its inputs' content, so a moved rail in a corner file characterises that corner's cells again from the same device tables, once the bias of the corner's signoff configuration has moved with it. `doc/guide.rst` lists what each stage depends on. The level shifter sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 is validated in every test run but left out of the tt_025C_1v80 library, as `signoff/pending` explains. The shifted corner has no kit library to be held to, so both level shifters are written there.
 
