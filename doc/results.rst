@@ -410,6 +410,124 @@ lpflow_lsbuf_lh_isowell_tap_1 is not in the recorded run's library. Before it wa
 
 The median over all 1204 entries was 5.9471% against signoff's own 5.9472%, which agree within the report's 0.01 points. signoff's ``arcs`` passed 61 of 61 items, ``logic``, ``rebuilt`` and ``reference`` passed, and the four faults were each caught. The fault ``output_pmos_length`` fails on the item it names, A to X rise delay of lpflow_inputiso1p_1 at a slew of 282.3 ps and 1.314 fF, where the faulted library gives 179.5 ps against 134.1 ps in ngspice (+33.9%, with 6.7 ps allowed). ``energy_wrong_rail`` needed its patch regenerated for the new code around the rail energies, and still makes ``otpole validate`` fail on the energy per rail. The verdict was SIGNOFF OPEN, because three cells and two corners stand on ``signoff/pending``.
 
+Input capacitance and timed paths
+---------------------------------
+
+These figures come from a run of ``.ci/run`` on a fresh clone of commit f3ef808 with an empty HOME on all eight cores, which passed in 2060 s while another job held two of the cores for part of it. Each pin edge is written as the capacitance that a reference driver brings to the 50% threshold in the pin's own time, with the driver's resistor sized so that the pin's edge spans 0.1225 ns. The full-swing figure is the charge over the whole swing divided by the swing in ngspice's run of the same deck, which is what the library wrote before. ``otpole validate`` ran every pin edge's deck in ngspice with the same resistor, and the last column is the written figure's error against it.
+
+.. list-table:: Input capacitance at tt_025C_1v80 (fF)
+   :header-rows: 1
+
+   * - Cell and pin
+     - Rise written
+     - Fall written
+     - Full swing in ngspice
+     - Worst error against ngspice
+   * - lpflow_inputiso1p_1 A
+     - 1.345
+     - 1.330
+     - 1.614
+     - +0.10%
+   * - lpflow_inputiso1p_1 SLEEP
+     - 1.326
+     - 1.303
+     - 1.620 and 1.625
+     - +0.05%
+   * - lpflow_inputiso0n_1 A
+     - 1.379
+     - 1.360
+     - 1.626
+     - +0.06%
+   * - lpflow_inputiso0n_1 SLEEP_B
+     - 1.348
+     - 1.321
+     - 1.618 and 1.602
+     - +0.05%
+   * - lpflow_lsbuf_lh_hl_isowell_tap_2 A
+     - 5.228
+     - 6.016
+     - 6.782 and 6.783
+     - +0.03%
+   * - lpflow_lsbuf_lh_isowell_tap_1 A, validated but not written
+     - 5.207
+     - 5.994
+     - 6.756
+     - +0.03%
+
+At the shifted corner, with A on 1.2 V, tap_1's A is 4.518 fF on a rise and 5.368 fF on a fall against 6.610 fF over the swing, and tap_2's is 4.540 fF and 5.390 fF against 6.638 fF. Each agreed with ngspice within 0.01%. The input stage's Miller charge comes from the output's 1.8 V swing, so it weighs more against a 1.2 V input. Every resistor was sized within the four runs allowed, and each pin's edge lay within 1% of 0.1225 ns.
+
+signoff's ``arcs`` check compares each pin with the charge over the swing within a factor of 1.35. At tt_025C_1v80 the widest ratio is 1.30, on tap_2's rise, and the item passes. At the shifted corner the ratios are 1.46 on both rises, so ``signoff/otpole_shift.toml`` states with ``differs`` that its capacitance follows another definition, and signoff prints the item as not compared. In the same run ``signoff run signoff/otpole_shift.toml`` gave arcs 24 of 24, the fault caught and SIGNOFF PASS, and ``signoff run signoff/otpole.toml`` gave arcs 61 of 61, the four faults caught and SIGNOFF OPEN for the cells and corners on ``signoff/pending``.
+
+OpenSTA's switching power counts only the written share of a pin's charge. At 1.8 V, tap_2's A takes 16.94 fJ of C V^2 on a rise and 19.49 fJ on a fall where the full swing's charge gives 21.98 fJ, and each isolation cell's pin about 4.3 fJ against 5.2 fJ.
+
+``otpole paths`` ran the 56 paths of ``sta/paths.toml`` in the same run and passed, with 14 OpenSTA scripts and 14 ngspice decks in 23.0 s of wall time and 144.9 s of ngspice CPU. The earlier column is ``otpole paths --library`` of commit f3ef808 on the library that ``make characterise`` of commit 4e827a1 wrote, where the gate failed on five paths. Each figure is the worst error of the circuit's eight paths to that endpoint, OpenSTA against ngspice, with 0.047 ns and 0.41 ns inputs, each rising and falling.
+
+.. list-table:: Worst path error at tt_025C_1v80
+   :header-rows: 1
+
+   * - Circuit
+     - Endpoint
+     - Full-swing capacitance
+     - Reference-driver capacitance
+   * - lpflow_inputiso1p_1 into 1 tap_2 A
+     - driver's output
+     - +11.45%
+     - -1.17%
+   * -
+     - tap_2's X
+     - +1.44%
+     - -4.83%
+   * - lpflow_inputiso1p_1 into 4 tap_2 A
+     - driver's output
+     - +15.77%
+     - -3.67%
+   * -
+     - tap_2's X
+     - +2.97%
+     - -8.47%
+   * - lpflow_inputiso0n_1 into 4 tap_2 A
+     - driver's output
+     - +14.31%
+     - -3.35%
+   * -
+     - tap_2's X
+     - +3.05%
+     - -8.07%
+   * - lpflow_inputiso1p_1 into 4 lpflow_inputiso1p_1 A
+     - driver's output
+     - +7.46%
+     - -1.24%
+   * -
+     - the load's X
+     - +1.68%
+     - -4.82%
+   * - lpflow_inputiso1p_1 into 4 lpflow_inputiso1p_1 SLEEP
+     - driver's output
+     - +7.96%
+     - -1.24%
+   * -
+     - the load's X
+     - +2.36%
+     - -5.27%
+   * - lpflow_inputiso1p_1 into 4 lpflow_inputiso0n_1 A
+     - driver's output
+     - +6.69%
+     - -1.25%
+   * -
+     - the load's X
+     - +1.46%
+     - -3.49%
+   * - lpflow_inputiso1p_1 into 4 lpflow_inputiso0n_1 SLEEP_B
+     - driver's output
+     - +7.48%
+     - -1.25%
+   * -
+     - the load's X
+     - +1.74%
+     - -3.33%
+
+Every path through a load now runs fast in OpenSTA, the rising ones most. The load's own stage is timed from the ramp of the slew that OpenSTA gives its input, while the real input is the driver's slower RC tail. In the worst case, lpflow_inputiso1p_1 into four tap_2 at 0.047 ns, OpenSTA puts tap_2's A to X rise at 256.8 ps against 293.0 ps in ngspice (-12.4%), and the whole path at 486.0 ps against 531.0 ps. With the full-swing figures that error was hidden by a driver timed slow by about as much.
+
 Cost
 ----
 
