@@ -694,3 +694,31 @@ A run of ``.ci/run`` on a fresh clone of commit 93f9e6c, which adds the shifted 
      - 697
 
 ``validate`` passed on all six cell and corner pairs, signoff's arcs passed 61 of 61 in ``otpole`` and 26 of 26 in ``otpole_shift``, and their faults caught 4 of 4 and 1 of 1. The verdicts were SIGNOFF OPEN and SIGNOFF PASS, and ``otpole report`` passed on both configurations. A run of commit 1fe5130, which differs only in one builder of point requests, took 3947 s on cores 0 and 1 while another CI run and other work held the other six cores, and that other run took 1930 s on cores 2 to 7. All three runs gave the same figures at the shifted corner.
+
+A run of ``.ci/run`` on a fresh clone of commit b0712f3, which adds the reference-driver capacitance and the timed paths, took 3563 s with an empty HOME on cores 0 and 1, with nothing else running on the machine. That is 37 s inside the 60 minutes, so a 2-core machine a little slower than this one would miss it. The times of its stages come from the dates of the files each wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall time (s)
+   * - package check and C++ build
+     - 496
+   * - unit tests
+     - 89
+   * - extraction and the tt sweep and study
+     - 106
+   * - characterisation and validation at tt_025C_1v80
+     - 781
+   * - characterisation of both shifters at tt_025C_1v80_in1v20
+     - 132
+   * - their validation
+     - 356
+   * - power, reuse, the ss sweep, stage energy and the inverter chains
+     - 548
+   * - timed paths
+     - 94
+   * - both sign-offs, with about 930 s in the four faults of ``otpole``, and the kit reports
+     - 961
+
+Against the run of 93f9e6c, characterisation and validation at tt grew by 208 s, in the reference drivers' solver runs and their ngspice runs in ``otpole validate``. The sign-offs grew by 264 s, mostly in the faults, which build the tool four times and validate lpflow_inputiso1p_1 twice. A run of the same commit on cores 0 and 1, while a ``make run`` held cores 4 to 7 for its first 10 minutes, took 3524 s. Both runs passed with the figures that the section on input capacitance gives.
