@@ -3,13 +3,13 @@
 #include "extract/Netlist.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 
 #include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
-#include <sstream>
 
 namespace otpole {
 
@@ -20,16 +20,6 @@ std::string lowered(std::string text)
   for (char &c : text)
     c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return text;
-}
-
-std::vector<std::string> splitWords(const std::string &line)
-{
-  std::istringstream stream(line);
-  std::vector<std::string> words;
-  std::string word;
-  while (stream >> word)
-    words.push_back(word);
-  return words;
 }
 
 // A statement is one logical line after joining its '+' continuations.
@@ -205,7 +195,7 @@ Netlist parseSpiceNetlist(std::istream &input, const std::string &source)
   bool closed = false;
   for (const Statement &statement : readStatements(input)) {
     std::string where = source + ":" + std::to_string(statement.line);
-    std::vector<std::string> words = splitWords(statement.text);
+    std::vector<std::string> words = otpole::words(statement.text);
     std::string keyword = lowered(words[0]);
 
     // open the one subcircuit

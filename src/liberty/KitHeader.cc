@@ -3,6 +3,7 @@
 #include "liberty/KitHeader.hh"
 
 #include "common/Failure.hh"
+#include "common/Text.hh"
 #include "liberty/LibertyParser.hh"
 
 #include <algorithm>
@@ -12,7 +13,6 @@
 #include <fstream>
 #include <map>
 #include <set>
-#include <sstream>
 
 namespace otpole {
 
@@ -238,21 +238,12 @@ std::string optionalValue(const LibertyGroup &group, const std::string &attribut
   return group.find(attribute) ? group.value(attribute) : std::string();
 }
 
-std::vector<std::string> splitWords(const std::string &text)
-{
-  std::istringstream stream(text);
-  std::vector<std::string> words;
-  for (std::string word; stream >> word;)
-    words.push_back(word);
-  return words;
-}
-
 void readPin(const LibertyGroup &pin, const std::string &pinName, const Templates &templates, const Units &units,
              KitCell &cell)
 {
   // read the timing groups by related pin
   for (const LibertyGroup *timing : pin.children("timing")) {
-    std::vector<std::string> related = splitWords(optionalValue(*timing, "related_pin"));
+    std::vector<std::string> related = words(optionalValue(*timing, "related_pin"));
     if (related.empty())
       throw Failure("liberty: timing group at line " + std::to_string(timing->line) + " has no related_pin");
     for (const char *kind : kTableKinds) {
@@ -274,7 +265,7 @@ void readPin(const LibertyGroup &pin, const std::string &pinName, const Template
 
   // read the internal power groups by related pin and rail
   for (const LibertyGroup *power : pin.children("internal_power")) {
-    std::vector<std::string> related = splitWords(optionalValue(*power, "related_pin"));
+    std::vector<std::string> related = words(optionalValue(*power, "related_pin"));
     if (related.empty())
       related.push_back("");
     for (const char *kind : kPowerKinds) {
