@@ -9,7 +9,9 @@
 #include <climits>
 #include <cmath>
 #include <cstdlib>
+#include <fstream>
 #include <iostream>
+#include <iterator>
 #include <sstream>
 
 namespace otpole {
@@ -28,6 +30,22 @@ std::string trimmed(const std::string &text)
     return "";
   std::size_t last = text.find_last_not_of(" \t\r");
   return text.substr(first, last - first + 1);
+}
+
+std::string readTextFile(const std::string &path)
+{
+  std::ifstream in(path, std::ios::binary);
+  if (!in)
+    throw Failure("cannot read " + path);
+  return std::string((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+}
+
+void writeTextFile(const std::string &path, const std::string &text)
+{
+  std::ofstream out(path, std::ios::binary | std::ios::trunc);
+  out << text;
+  if (!out)
+    throw Failure("cannot write " + path);
 }
 
 std::vector<std::string> words(const std::string &line)

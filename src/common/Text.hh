@@ -13,6 +13,12 @@ std::string lowerCase(std::string text);
 // The text without leading and trailing blanks, tabs and carriage returns.
 std::string trimmed(const std::string &text);
 
+// The whole of a file. Throws Failure naming the path when it cannot be read.
+std::string readTextFile(const std::string &path);
+
+// Write text as the whole of a file. Throws Failure naming the path when it cannot be written.
+void writeTextFile(const std::string &path, const std::string &text);
+
 // The words of a line, split at white space.
 std::vector<std::string> words(const std::string &line);
 

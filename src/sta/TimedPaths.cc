@@ -31,24 +31,6 @@ namespace fs = std::filesystem;
 
 const char *const reportEnd = "otpole paths: report complete";
 
-std::string readText(const std::string &path, const std::string &what)
-{
-  std::ifstream file(path, std::ios::binary);
-  if (!file)
-    throw Failure("cannot read " + what + " " + path);
-  std::ostringstream text;
-  text << file.rdbuf();
-  return text.str();
-}
-
-void writeText(const std::string &path, const std::string &text)
-{
-  std::ofstream file(path, std::ios::binary);
-  file << text;
-  if (!file.flush())
-    throw Failure("cannot write " + path);
-}
-
 PathCell readPathCell(const TomlTable &entry, const std::string &role)
 {
   PathCell stage;
@@ -915,7 +897,7 @@ bool runTimedPaths(const PathRunRequest &request, std::ostream &progress)
   std::map<std::string, std::vector<std::string>> ports;
   for (const auto &[name, cell] : cells) {
     std::string netlist = setting.netlists + "/" + cell.fullName() + ".spice";
-    ports[cell.fullName()] = subcircuitPorts(readText(netlist, "netlist"), cell.fullName());
+    ports[cell.fullName()] = subcircuitPorts(readTextFile(netlist), cell.fullName());
   }
   std::string script = readTemplate(root + "/sta/path_delays.tcl");
   std::string library = fs::absolute(request.library).lexically_normal().string();
@@ -934,12 +916,12 @@ bool runTimedPaths(const PathRunRequest &request, std::ostream &progress)
     std::string folder = fs::absolute(request.runFolder + "/" + circuit.name).lexically_normal().string();
     fs::create_directories(folder);
     std::string netlist = folder + "/" + circuit.name + ".v";
-    writeText(netlist, pathNetlist(circuit, pair));
+    writeTextFile(netlist, pathNetlist(circuit, pair));
     for (double slew : circuit.slews) {
       std::string slewFolder = folder + "/slew_" + deckNumber(slew * 1e12) + "ps";
       fs::create_directories(slewFolder);
-      writeText(slewFolder + "/path_delays.tcl", pathScript(script, library, netlist, circuit, pair, header, slew));
-      writeText(slewFolder + "/path.sp", pathDeck(setting, circuit, pair, ports, slew));
+      writeTextFile(slewFolder + "/path_delays.tcl", pathScript(script, library, netlist, circuit, pair, header, slew));
+      writeTextFile(slewFolder + "/path.sp", pathDeck(setting, circuit, pair, ports, slew));
       jobs.push_back({&circuit, slew, slewFolder});
     }
   }
@@ -955,7 +937,7 @@ bool runTimedPaths(const PathRunRequest &request, std::ostream &progress)
     ProgramCall call{*sta, {"sta", "-no_init", "-no_splash", "-exit", "path_delays.tcl"}, job.folder + "/sta.log",
                      job.folder, {}};
     ProgramRun run = runProgram(call, "sta");
-    std::string log = readText(job.folder + "/sta.log", "OpenSTA log");
+    std::string log = readTextFile(job.folder + "/sta.log");
     if (!run.succeeded())
       throw Failure("sta " + run.how() + " on " + job.folder + "/path_delays.tcl, see sta.log beside it");
     std::vector<StaPath> reported;
@@ -1050,7 +1032,7 @@ bool runTimedPaths(const PathRunRequest &request, std::ostream &progress)
   bool passes = writePathReport(summary, paths, text);
   progress << "\n" << text.str();
   fs::create_directories(fs::path(request.reportPath).parent_path());
-  writeText(request.reportPath, text.str());
+  writeTextFile(request.reportPath, text.str());
   progress << "paths: written to " << request.reportPath << "\n";
   return passes;
 }

@@ -33,22 +33,6 @@ std::string defaultTableDeckFolder()
   return OTPOLE_TABLE_DECKS;
 }
 
-std::string readTextFile(const std::string &path)
-{
-  std::ifstream in(path, std::ios::binary);
-  if (!in)
-    throw Failure("cannot read " + path);
-  return std::string((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
-}
-
-void writeTextFile(const std::string &path, const std::string &text)
-{
-  std::ofstream out(path, std::ios::binary | std::ios::trunc);
-  out << text;
-  if (!out)
-    throw Failure("cannot write " + path);
-}
-
 void makeFolder(const std::string &path)
 {
   // create each missing level

@@ -3,6 +3,7 @@
 #pragma once
 
 #include "common/DeviceModel.hh"
+#include "common/Text.hh"
 #include "measure/DeckTemplate.hh"
 
 #include <map>
@@ -14,8 +15,6 @@ namespace otpole {
 // Folder of the deck templates for the device tables.
 std::string defaultTableDeckFolder();
 
-std::string readTextFile(const std::string &path);
-void writeTextFile(const std::string &path, const std::string &text);
 void makeFolder(const std::string &path);
 
 // Probe path of the BSIM4 instance inside the kit's subcircuit, e.g.
