@@ -441,8 +441,8 @@ These weaknesses were found while the shifted corner was built and are not fixed
    * - ``otpole characterise`` ran its cells on about one core although it was given eight workers. ``make run`` took 231 s of wall time and 230 s of CPU for the three tt cells and the two shifters.
      - Named here, for issue 19's budget.
 
-Input capacitance (issue 27)
-----------------------------
+Input capacitance (issues 27 and 31)
+------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -452,3 +452,5 @@ Input capacitance (issue 27)
      - Fix
    * - Input capacitance written as the full swing's charge over the swing timed a driver of four lpflow_lsbuf_lh_hl_isowell_tap_2 A pins 15.8% slow.
      - Reference-driver capacitance for each edge, held to ngspice within 5%, and ``otpole paths`` gates whole paths at 10%.
+   * - Rising figures at the middle slew timed a driver of 96 isolation pins 20.5% fast, as a pin's Miller charge before the threshold grows with its edge.
+     - Figures taken at 0.7 of ``max_transition``. The gate drives 8 to 96 pins.

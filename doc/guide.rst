@@ -146,7 +146,7 @@ Every point of the kit's 7 by 7 grid is simulated, and a table entry there is th
    * - internal power
      - energy from each powered rail over the run, less its leakage over the window and, on the output's own rail at a rising output, the load's C V^2
    * - input capacitance
-     - the lumped capacitance that a reference driver brings to the pin's input threshold in the pin's own time, for each edge, at the middle slew and smallest load
+     - the lumped capacitance that a reference driver brings to the pin's input threshold in the pin's own time, for each edge, with the pin's edge at 0.7 of its ``max_transition`` and the smallest load
    * - input-pin power
      - energy from each powered rail when the input moves and the output holds, each edge after the opposite edge, less leakage
    * - leakage
@@ -157,7 +157,9 @@ Input capacitance
 
 A driver's delay ends where its output crosses the threshold. Much of an input stage's charge arrives after that, once the stage's own output moves and pulls its Miller charge through the gate, so the charge over the whole swing divided by the swing overstates the load that a driver sees. otpole therefore writes the capacitance that gives a reference driver the pin's own delay. The driver is a resistor R from a step of 1 ps, in ``decks/isolation_pin.sp`` and ``decks/level_shifter_pin.sp``. The other inputs hold the arc's side states, X carries the arc's smallest load, and the step runs between VGND and the pin's rail. A lumped capacitance C reaches the input threshold p at R C ln(1 / (1 - p)) after a rising step and at R C ln(1 / p) after a falling one, which is R C ln 2 at sky130's 50%. The written C is the pin's measured delay from the step to p, divided by R and that logarithm.
 
-R is sized so that the pin's edge spans the middle slew of the arc's grid. It starts where a capacitor of the full-swing figure would span that slew. The second solver run scales it by the share that the first edge missed by, and each later run follows the slope of the logarithm of the slew over that of R through the last two runs, since a pin edge often grows faster than R. It stops when the pin's edge lies within 1% of the slew, and a pin edge that four runs do not size fails the cell by name. Each edge is written as ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean.
+R is sized so that the pin's edge spans 0.7 of the pin's ``max_transition``, which is 1.05 ns at the kit's corners. A rising pin takes more of its Miller charge before the threshold as its edge slows. At tt_025C_1v80, lpflow_inputiso1p_1's A gives 1.30 fF with an edge of 37.5 ps and 1.67 fF with one of 1.5 ns, so a driver of a few pins, whose edge is fast, sees less than any one figure, and a driver near ``max_capacitance`` sees more. Liberty holds one figure for each edge, and OpenSTA's delay calculation uses it at every load. The share of 0.7 balances the two errors for the library's own cells as drivers. It was set from the timed paths of ``sta/paths.toml`` and a wider set of loads at tt_025C_1v80, and the results section gives both. For that pin the written 1.572 fF lies 21% above the figure at 37.5 ps and 6% below the one at 1.5 ns, which bounds the error that the pin alone can bring to the delay of a driver unlike the library's cells. The falling figures change by 5% or less over the same edges.
+
+R starts where a capacitor of the full-swing figure would span that edge. The second solver run scales it by the share that the first edge missed by, and each later run follows the slope of the logarithm of the slew over that of R through the last two runs, since a pin edge often grows faster than R. Once runs lie on both sides of the target, each next run takes the secant between the closest run on each side, or halves that bracket after two runs in a row on one side. A falling pin's edge can grow fourfold faster than R near the target, where the slope alone steps back and forth across it. Sizing stops when the pin's edge lies within 1% of the target, and a pin edge that ten runs do not size fails the cell by name. Each edge is written as ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean.
 
 .. list-table::
    :header-rows: 1
@@ -169,10 +171,10 @@ R is sized so that the pin's edge spans the middle slew of the arc's grid. It st
      - the written figure of every pin and edge against the one that ngspice's run of the same filled deck gives, with the same R
      - 5%
    * - ``otpole paths``
-     - whole paths of a library cell into one or four pins of each input of the library, in OpenSTA against ngspice
+     - whole paths of a library cell into one and four pins of each input of the library, into twelve isolation pins, and into 8 to 96 pins near the driver's ``max_capacitance``, in OpenSTA against ngspice
      - 10% a path
 
-``build/report/C/CELL/characterise.txt`` gives each pin edge's R and the pin's slew, and the full-swing figure and both C V^2 energies beside the written one. The written figure leaves out the charge that arrives after the threshold, so OpenSTA's switching power of a net counts only the written share of it. signoff's ``arcs`` check compares input capacitance with the charge over the whole swing within a factor of 1.35, a definition that the written figure does not follow. At tt_025C_1v80 every pin lies within that factor. At tt_025C_1v80_in1v20 the shifters' A lies about 1.46 times below it on a rise, since the Miller charge of a 1.8 V output weighs more against a 1.2 V input. ``signoff/otpole_shift.toml`` therefore states with ``differs`` that its capacitance follows another definition, signoff prints the item as not compared, and the two checks above stand in.
+``build/report/C/CELL/characterise.txt`` gives each pin edge's R and the pin's slew, and the full-swing figure and both C V^2 energies beside the written one. The written figure leaves out the charge that arrives after the threshold, so OpenSTA's switching power of a net counts only the written share of it. signoff's ``arcs`` check compares input capacitance with the charge over the whole swing within a factor of 1.35, a definition that the written figure does not follow. At tt_025C_1v80 every pin lies within that factor. At tt_025C_1v80_in1v20 the shifters' A lies about 1.43 times below it on a rise, since the Miller charge of a 1.8 V output weighs more against a 1.2 V input. ``signoff/otpole_shift.toml`` therefore states with ``differs`` that its capacitance follows another definition, signoff prints the item as not compared, and the two checks above stand in.
 
 Power and leakage
 -----------------
@@ -287,7 +289,7 @@ You run it with ``make paths``, which characterises first, or by hand with ``bui
 
 The list drives every input pin of the tt_025C_1v80 library from a library cell, and it uses no lpflow_lsbuf_lh_isowell_tap_1, which that library leaves out. The command refuses a library that lacks a cell or a delay table that a circuit needs, and a circuit whose side levels hold the cell's output still.
 
-The input port is driven by a linear ramp. Its time between the library's slew thresholds, read through ``slew_derate_from_library``, is the slew that the script gives ``set_input_transition``. With thresholds of 20% and 80% and no derate, the ramp takes the slew divided by 0.6 over its whole swing. Each deck ramps the input up 0.2 ns into the run and down again 2 ns after the rising ramp ends, in one transient with a 5 ps step and the ``.options`` of ``decks/isolation_arc.sp``. The rails come from the corner file, and a side pin sits at the ground or power rail of its pin. Delays run from the input's crossing of the library's input threshold to each net's crossing of its output threshold, each a share of the pin's own rails. Before it reads a delay, the command checks that every measured net starts, turns and ends beyond the slew threshold of the state that the input gives it, so a deck that has not settled fails.
+The input port is driven by a linear ramp. Its time between the library's slew thresholds, read through ``slew_derate_from_library``, is the slew that the script gives ``set_input_transition``. With thresholds of 20% and 80% and no derate, the ramp takes the slew divided by 0.6 over its whole swing. Each slew has one deck, whose control block runs a rising and then a falling input as two transients. Each starts from its own operating point and ramps the input 0.2 ns into the run, so that a heavily loaded net's slow tail from one edge cannot shift the next. Each transient runs on for twice the latest arrival that OpenSTA gives the circuit, and for at least 2 ns, with a 5 ps step and the ``.options`` of ``decks/isolation_arc.sp``. The rails come from the corner file, and a side pin sits at the ground or power rail of its pin. Delays run from the input's crossing of the library's input threshold to each net's crossing of its output threshold, each a share of the pin's own rails. Before it reads a delay, the command checks that every measured net starts and ends each transient beyond the slew threshold of the state that the input gives it, so a deck that has not settled fails.
 
 .. list-table::
    :header-rows: 1

@@ -45,7 +45,7 @@ void gridOf(const CellSetup &setup, const Arc &arc, Edge outputEdge, std::vector
     throw Failure(setup.cell.fullName() + ": the kit grid of " + arc.name() + " has fewer than 3 points an axis");
 }
 
-// The middle slew and the smallest load of a grid, where capacitance and pair delays are taken.
+// The middle of a grid's index, where pair delays and the full-swing charge are taken.
 std::size_t middle(const std::vector<double> &index)
 {
   return index.size() / 2;
@@ -257,12 +257,28 @@ ArcEdgeResult characteriseArcEdge(const CellSetup &setup, const DeviceLibrary &d
 double sizeReferenceDriver(double targetTime, double resistance, const std::function<double(double)> &pinSlewTime)
 {
   double lastResistance = 0.0, lastTime = 0.0;
+  double fast = 0.0, fastTime = 0.0;  // the largest resistance whose edge came short
+  double slow = 0.0, slowTime = 0.0;  // the smallest resistance whose edge came long
+  int lastSide = 0, sameSide = 0;     // the side of the target of the last run, and its repeats
   for (int run = 0; run < referenceDriverRuns; ++run) {
     double time = pinSlewTime(resistance);
     if (!(time > 0.0) || !std::isfinite(time))
       throw Failure("the reference driver of " + std::to_string(resistance) + " ohm gave no pin slew");
     if (std::fabs(time / targetTime - 1.0) <= referenceSlewTolerance)
       return resistance;
+
+    // keep the tightest bracket of the target
+    int side = time < targetTime ? -1 : 1;
+    sameSide = side == lastSide ? sameSide + 1 : 0;
+    lastSide = side;
+    if (time < targetTime && (fast == 0.0 || resistance > fast)) {
+      fast = resistance;
+      fastTime = time;
+    }
+    if (time > targetTime && (slow == 0.0 || resistance < slow)) {
+      slow = resistance;
+      slowTime = time;
+    }
 
     // follow the slope of log slew over log resistance from the last two runs
     // A pin's edge grows faster than the resistance where its Miller charge comes late, so scaling
@@ -274,7 +290,17 @@ double sizeReferenceDriver(double targetTime, double resistance, const std::func
       slope = 1.0;
     lastResistance = resistance;
     lastTime = time;
-    resistance *= std::pow(targetTime / time, 1.0 / slope);
+    double next = resistance * std::pow(targetTime / time, 1.0 / slope);
+
+    // step along the secant of the bracket once the target is bracketed, and halve the bracket in
+    // log resistance after two runs in a row on one side
+    // A falling pin's edge steepens sharply over a narrow range of resistance near some targets. The
+    // slope of the last two runs then steps back and forth across it, and the secant creeps from one side.
+    if (fast > 0.0 && slow > 0.0) {
+      double share = std::log(targetTime / fastTime) / std::log(slowTime / fastTime);
+      next = sameSide > 0 ? std::sqrt(fast * slow) : fast * std::pow(slow / fast, share);
+    }
+    resistance = next;
   }
   throw Failure(std::to_string(referenceDriverRuns) + " runs of the reference driver did not bring the pin's edge"
                 + " within 1% of " + std::to_string(targetTime * 1e9) + " ns");
@@ -376,7 +402,9 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
     }
   }
 
-  // size a reference driver for each pin edge at the middle slew and smallest load
+  // size a reference driver for each pin edge at a share of the pin's max_transition
+  // A rising pin takes more of its Miller charge before the threshold as its edge slows, so a
+  // driver of a few pins sees less than the figure and a driver near max_capacitance sees more.
   for (const auto &arcEdge : result.arcEdges) {
     const PointResult &point = arcEdge.points[middle(arcEdge.slews)].front();
     PinCapacitance &pin = result.capacitance[arcEdge.arc.relatedPin];
@@ -385,8 +413,9 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
       continue;
     double swing = setup.railVoltage(setup.cell.pin(arcEdge.arc.relatedPin).relatedPower);
     double fullSwing = inputCapacitance(point.inputCharge, swing, arcEdge.edges.input);
-    edge = referenceDriverEdge(setup, devices, arcEdge.arc, arcEdge.edges, point.request.slew, point.request.load,
-                               fullSwing, swing);
+    double pinEdge = referenceEdgeShare * setup.header.inputMaxTransition(arcEdge.slews.back());
+    edge = referenceDriverEdge(setup, devices, arcEdge.arc, arcEdge.edges, pinEdge, point.request.load, fullSwing,
+                               swing);
     log << "  capacitance of " << arcEdge.arc.relatedPin << " " << edgeName(arcEdge.edges.input) << ": "
         << edge.capacitance * 1e15 << " fF by a reference driver of " << edge.resistance << " ohm, pin slew "
         << edge.pinSlew * 1e9 << " ns, full-swing charge " << edge.fullSwing * 1e15 << " fF\n";

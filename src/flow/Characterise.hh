@@ -40,8 +40,8 @@ struct LeakageResult
   double cpuSeconds = 0.0;
 };
 
-// One edge of an input pin's capacitance, found by a reference driver at the middle slew and
-// smallest load of the pin's arc.
+// One edge of an input pin's capacitance, found by a reference driver that gives the pin an edge
+// of referenceEdgeShare of its max_transition, at the smallest load of the pin's arc.
 struct PinEdgeCapacitance
 {
   double capacitance = 0.0;  // F, written as rise_capacitance or fall_capacitance
@@ -61,8 +61,13 @@ struct PinCapacitance
   PinEdgeCapacitance fall;
 };
 
+// Share of an input's max_transition at which its capacitance is taken. Liberty holds one figure an
+// edge, and this share balances a driver of a few of the library's pins, timed slow, against one
+// near its max_capacitance, timed fast.
+constexpr double referenceEdgeShare = 0.7;
+
 // Runs of the reference driver allowed for sizing its resistance to one pin edge.
-constexpr int referenceDriverRuns = 4;
+constexpr int referenceDriverRuns = 10;
 
 // Largest share by which the pin's edge may miss the slew that its driver was sized for.
 constexpr double referenceSlewTolerance = 0.01;
@@ -70,8 +75,10 @@ constexpr double referenceSlewTolerance = 0.01;
 // The resistance of a reference driver whose pin edge spans targetTime between the slew thresholds
 // within referenceSlewTolerance. Each run gives the pin's slew time at a resistance. The second run
 // scales the first resistance by the share that it missed by, and each later one follows the slope
-// of log slew over log resistance through the last two runs. Throws Failure when
-// referenceDriverRuns runs do not size it or a run gives no slew time.
+// of log slew over log resistance through the last two runs. Once runs lie on both sides of the
+// target, each next run takes the secant in log slew over log resistance between the closest run
+// on each side, or the middle of the two in log resistance after two runs in a row on one side.
+// Throws Failure when referenceDriverRuns runs do not size it or a run gives no slew time.
 double sizeReferenceDriver(double targetTime, double resistance, const std::function<double(double)> &pinSlewTime);
 
 // The capacitance of one input pin edge from a reference driver, whose resistance is sized until

@@ -399,23 +399,25 @@ std::vector<std::string> subcircuitPorts(const std::string &netlistText, const s
   return ports;
 }
 
-PathTiming pathTiming(const LibraryHeader &header, double slew)
+PathTiming pathTiming(const LibraryHeader &header, double slew, double settle)
 {
+  if (!(settle > 0.0) || !std::isfinite(settle))
+    throw Failure("path deck: a wait of " + deckNumber(std::isfinite(settle) ? settle : 0.0)
+                  + " s after each edge is not positive");
   PathTiming timing;
-  timing.riseStart = pathEdgeStart;
+  timing.start = pathEdgeStart;
   timing.riseRamp = rampTime(header, slew, Edge::Rise);
-  timing.fallStart = timing.riseStart + timing.riseRamp + pathSettleTime;
   timing.fallRamp = rampTime(header, slew, Edge::Fall);
-  timing.stop = timing.fallStart + timing.fallRamp + pathSettleTime;
+  timing.stop = timing.start + std::max(timing.riseRamp, timing.fallRamp) + settle;
   return timing;
 }
 
 std::string pathDeck(const PathDeckSetting &setting, const PathCircuit &circuit, const PathCells &cells,
-                     const std::map<std::string, std::vector<std::string>> &ports, double slew)
+                     const std::map<std::string, std::vector<std::string>> &ports, double slew, double settle)
 {
   const Corner &corner = setting.corner;
   std::vector<PathNode> nodes = pathNodes(circuit, cells, corner);
-  PathTiming timing = pathTiming(setting.header, slew);
+  PathTiming timing = pathTiming(setting.header, slew, settle);
   const Thresholds &thresholds = setting.header.thresholds;
 
   // check each cell's ports against its netlist
@@ -430,7 +432,8 @@ std::string pathDeck(const PathDeckSetting &setting, const PathCircuit &circuit,
 
   // load the models and netlists
   std::ostringstream text;
-  text << "* otpole timed path " << circuit.name << " at an input slew of " << deckNumber(slew * 1e12) << " ps\n";
+  text << "* otpole timed path " << circuit.name << " at an input slew of " << deckNumber(slew * 1e12)
+       << " ps, rising and then falling, each from its operating point\n";
   text << ".lib " << setting.models << " " << setting.process << "\n";
   text << ".include " << setting.netlists << "/" << cells.driver.fullName() << ".spice\n";
   if (cells.load.fullName() != cells.driver.fullName())
@@ -459,13 +462,17 @@ std::string pathDeck(const PathDeckSetting &setting, const PathCircuit &circuit,
     text << "vside_load_" << pin << " load_" << pin << " 0 " << deckNumber(pinRail(corner, cells.load, pin, high))
          << "\n";
 
-  // ramp the input up, and down again once every node has settled
+  // give the input ramp of each edge
   const PathNode &in = nodes.front();
-  text << "\n* input ramp, rising and then falling\n";
-  text << "vin " << in.net << " 0 pwl(0 " << deckNumber(in.low) << " " << deckNumber(timing.riseStart) << " "
-       << deckNumber(in.low) << " " << deckNumber(timing.riseStart + timing.riseRamp) << " " << deckNumber(in.high)
-       << " " << deckNumber(timing.fallStart) << " " << deckNumber(in.high) << " "
-       << deckNumber(timing.fallStart + timing.fallRamp) << " " << deckNumber(in.low) << ")\n";
+  auto ramp = [&](Edge inputEdge) {
+    bool rising = inputEdge == Edge::Rise;
+    double from = rising ? in.low : in.high, to = rising ? in.high : in.low;
+    double time = rising ? timing.riseRamp : timing.fallRamp;
+    return "0 " + deckNumber(from) + " " + deckNumber(timing.start) + " " + deckNumber(from) + " "
+           + deckNumber(timing.start + time) + " " + deckNumber(to);
+  };
+  text << "\n* input, ramped by the control block\n";
+  text << "vin " << in.net << " 0 pwl(" << ramp(Edge::Rise) << ")\n";
 
   // place the driver and the loads
   auto instance = [&](const CellDescription &cell, const std::string &name,
@@ -482,72 +489,80 @@ std::string pathDeck(const PathDeckSetting &setting, const PathCircuit &circuit,
   for (int k = 0; k < circuit.count; ++k)
     instance(cells.load, "load" + std::to_string(k),
              instanceNets(cells.load, circuit.load, "load", pathDrive, loadOutputNet(cells, k)));
-  text << "\n.tran " << deckNumber(pathTimeStep) << " " << deckNumber(timing.stop) << "\n";
 
-  // measure each node's crossing after each input edge
-  text << "\n* crossings after each input edge\n";
-  for (const PathNode &node : nodes)
-    for (Edge inputEdge : {Edge::Rise, Edge::Fall}) {
-      double start = inputEdge == Edge::Rise ? timing.riseStart : timing.fallStart;
-      text << ".meas tran t_" << lowerCase(node.net) << "_" << edgeName(inputEdge) << " when v(" << node.net
+  // run each input edge from its own operating point
+  // A second edge after the first would start from the slow tail of a heavily loaded net.
+  text << "\n.control\n";
+  for (Edge inputEdge : {Edge::Rise, Edge::Fall}) {
+    std::string edge = edgeName(inputEdge);
+    text << "echo otpole point " << edge << "\n";
+    text << "alter @vin[pwl] = [ " << ramp(inputEdge) << " ]\n";
+
+    // run one step past the end measure, since ngspice refuses a find at its own rounded stop time
+    text << "tran " << deckNumber(pathTimeStep) << " " << deckNumber(timing.stop + pathTimeStep) << "\n";
+
+    // measure each node's crossing, and its volts before the edge and at the end
+    for (const PathNode &node : nodes)
+      text << "meas tran t_" << lowerCase(node.net) << "_" << edge << " when v(" << node.net
            << ")=" << deckNumber(node.threshold(thresholds, inputEdge)) << " " << edgeName(node.edge(inputEdge))
-           << "=1 td=" << deckNumber(start) << "\n";
+           << "=1 td=" << deckNumber(timing.start) << "\n";
+    for (const PathNode &node : nodes) {
+      std::string name = "v_" + lowerCase(node.net) + "_" + edge;
+      text << "meas tran " << name << "_start find v(" << node.net << ") at=" << deckNumber(timing.start) << "\n";
+      text << "meas tran " << name << "_end find v(" << node.net << ") at=" << deckNumber(timing.stop) << "\n";
     }
-
-  // measure each node's volts before each edge and at the end
-  text << "\n* volts before each input edge and at the end\n";
-  for (const PathNode &node : nodes) {
-    std::string name = lowerCase(node.net);
-    text << ".meas tran v_" << name << "_start find v(" << node.net << ") at=" << deckNumber(timing.riseStart) << "\n";
-    text << ".meas tran v_" << name << "_turn find v(" << node.net << ") at=" << deckNumber(timing.fallStart) << "\n";
-    text << ".meas tran v_" << name << "_end find v(" << node.net << ") at=" << deckNumber(timing.stop) << "\n";
   }
-  text << ".end\n";
+  text << "quit\n.endc\n.end\n";
   return text.str();
 }
 
-std::vector<NodeArrivals> spiceArrivals(const SpiceResults &results, const std::vector<PathNode> &nodes,
-                                        const Thresholds &thresholds, const PathTiming &timing)
+std::map<std::string, SpiceResults> pathEdgeResults(const std::string &logText)
+{
+  std::map<std::string, SpiceResults> edges;
+  for (auto &[name, results] : parsePointOutput(logText))
+    edges[name] = results;
+  if (edges.size() != 2 || !edges.count("rise") || !edges.count("fall"))
+    throw Failure("path deck results: the log holds " + std::to_string(edges.size())
+                  + " edges, where one rising and one falling are needed");
+  return edges;
+}
+
+std::vector<double> spiceArrivals(const SpiceResults &results, const std::vector<PathNode> &nodes,
+                                  const Thresholds &thresholds, const PathTiming &timing, Edge inputEdge)
 {
   if (nodes.empty() || !nodes.front().input)
     throw Failure("path deck results: the first node is not the input");
+  std::string edge = edgeName(inputEdge);
 
-  // check that each node starts, turns and ends in the state that the input gives it
-  std::map<std::string, std::pair<double, double>> crossings;
+  // check that each node starts and ends in the states that the input gives it
+  std::vector<double> crossings;
   for (const PathNode &node : nodes) {
     std::string name = lowerCase(node.net);
     double swing = node.high - node.low;
     double lowLevel = node.low + thresholds.slewLower(Edge::Fall) * swing;
     double highLevel = node.low + thresholds.slewUpper(Edge::Rise) * swing;
-    bool startsHigh = node.edge(Edge::Rise) == Edge::Fall;
-    const std::pair<const char *, bool> states[] = {{"start", startsHigh}, {"turn", !startsHigh}, {"end", startsHigh}};
+    bool endsHigh = node.edge(inputEdge) == Edge::Rise;
+    const std::pair<const char *, bool> states[] = {{"start", !endsHigh}, {"end", endsHigh}};
     for (const auto &[when, high] : states) {
-      double volts = results.value("v_" + name + "_" + when);
+      double volts = results.value("v_" + name + "_" + edge + "_" + when);
       if (high ? !(volts >= highLevel) : !(volts <= lowLevel))
-        throw Failure("path deck: net " + node.net + " is at " + deckNumber(volts) + " V at its " + when + ", not "
-                      + (high ? "above " + deckNumber(highLevel) : "below " + deckNumber(lowLevel))
+        throw Failure("path deck: net " + node.net + " is at " + deckNumber(volts) + " V at the " + when + " of the "
+                      + edge + " deck, not " + (high ? "above " + deckNumber(highLevel) : "below " + deckNumber(lowLevel))
                       + " V, so it has not settled");
     }
 
-    // take each crossing inside its edge's window
-    double rise = results.value("t_" + name + "_rise");
-    double fall = results.value("t_" + name + "_fall");
-    if (!(rise > timing.riseStart && rise < timing.fallStart))
-      throw Failure("path deck: net " + node.net + " crosses at " + deckNumber(rise)
-                    + " s after the rising input, outside its window");
-    if (!(fall > timing.fallStart && fall < timing.stop))
-      throw Failure("path deck: net " + node.net + " crosses at " + deckNumber(fall)
-                    + " s after the falling input, outside its window");
-    crossings[node.net] = {rise, fall};
+    // take the crossing inside the run
+    double crossing = results.value("t_" + name + "_" + edge);
+    if (!(crossing > timing.start && crossing < timing.stop))
+      throw Failure("path deck: net " + node.net + " crosses at " + deckNumber(crossing) + " s after the " + edge
+                    + " input, outside its window");
+    crossings.push_back(crossing);
   }
 
   // give each stage's arrival after the input's crossing
-  std::vector<NodeArrivals> arrivals;
-  const auto &input = crossings.at(nodes.front().net);
-  for (std::size_t k = 1; k < nodes.size(); ++k) {
-    const auto &node = crossings.at(nodes[k].net);
-    arrivals.push_back({nodes[k].net, node.first - input.first, node.second - input.second});
-  }
+  std::vector<double> arrivals;
+  for (std::size_t k = 1; k < crossings.size(); ++k)
+    arrivals.push_back(crossings[k] - crossings.front());
   return arrivals;
 }
 
@@ -774,6 +789,20 @@ std::size_t worstPath(const std::vector<PathResult> &paths)
   return worst;
 }
 
+double pathSettle(const std::vector<PathResult> &paths)
+{
+  if (paths.empty())
+    throw Failure("no paths to size the settling wait by");
+  double latest = 0.0;
+  for (const PathResult &path : paths)
+    for (const StageArrival &stage : path.stages) {
+      if (!std::isfinite(stage.sta))
+        throw Failure("path " + path.circuit + ": OpenSTA's arrival at " + stage.pin + " is not finite");
+      latest = std::max(latest, stage.sta);
+    }
+  return std::max(pathSettleTime, pathSettleFactor * latest);
+}
+
 bool writePathReport(const PathRunSummary &summary, const std::vector<PathResult> &paths, std::ostream &out)
 {
   if (paths.empty())
@@ -838,7 +867,7 @@ bool writePathReport(const PathRunSummary &summary, const std::vector<PathResult
       << edgeName(worst.inputEdge) << " to " << worst.endpoint << ", OpenSTA " << fixed(worst.staDelay() * 1e12, 2)
       << " ps against ngspice " << fixed(worst.spiceDelay() * 1e12, 2) << " ps, error "
       << percentText(worst.error()) << "\n";
-  out << "ran " << summary.decks << " OpenSTA scripts and " << summary.decks << " ngspice decks on " << summary.workers
+  out << "ran " << summary.scripts << " OpenSTA scripts and " << summary.decks << " ngspice decks on " << summary.workers
       << (summary.workers == 1 ? " worker" : " workers") << " in " << fixed(summary.wallSeconds, 1)
       << " s, ngspice CPU " << fixed(summary.spiceCpuSeconds, 1) << " s\n";
   if (failed == 0)
@@ -902,12 +931,13 @@ bool runTimedPaths(const PathRunRequest &request, std::ostream &progress)
   std::string script = readTemplate(root + "/sta/path_delays.tcl");
   std::string library = fs::absolute(request.library).lexically_normal().string();
 
-  // write each circuit's Verilog, and its script and deck at each slew
+  // write each circuit's Verilog, and its script at each slew
   struct Job
   {
     const PathCircuit *circuit;
     double slew;
     std::string folder;
+    double settle;
   };
   std::vector<Job> jobs;
   fs::remove_all(request.runFolder);
@@ -921,11 +951,10 @@ bool runTimedPaths(const PathRunRequest &request, std::ostream &progress)
       std::string slewFolder = folder + "/slew_" + deckNumber(slew * 1e12) + "ps";
       fs::create_directories(slewFolder);
       writeTextFile(slewFolder + "/path_delays.tcl", pathScript(script, library, netlist, circuit, pair, header, slew));
-      writeTextFile(slewFolder + "/path.sp", pathDeck(setting, circuit, pair, ports, slew));
-      jobs.push_back({&circuit, slew, slewFolder});
+      jobs.push_back({&circuit, slew, slewFolder, 0.0});
     }
   }
-  progress << "paths: wrote " << jobs.size() << " scripts and decks under " << request.runFolder << "\n";
+  progress << "paths: wrote " << jobs.size() << " scripts under " << request.runFolder << "\n";
 
   // time every path in OpenSTA
   double timeScale = header.units.time.scale;
@@ -978,10 +1007,18 @@ bool runTimedPaths(const PathRunRequest &request, std::ostream &progress)
     progress << "paths: OpenSTA timed " << circuit.name << " at " << deckNumber(job.slew * 1e12) << " ps\n";
   }
 
-  // run every deck in ngspice, one process a deck
+  // write each deck with a wait that OpenSTA's latest arrival sizes
   std::vector<SpiceJob> spiceJobs;
-  for (const Job &job : jobs)
+  for (std::size_t j = 0; j < jobs.size(); ++j) {
+    Job &job = jobs[j];
+    PathCells pair{cells.at(job.circuit->driver.cell), cells.at(job.circuit->load.cell)};
+    job.settle = pathSettle(results[j]);
+    writeTextFile(job.folder + "/path.sp", pathDeck(setting, *job.circuit, pair, ports, job.slew, job.settle));
     spiceJobs.push_back({job.folder, "path.sp", {}});
+  }
+  progress << "paths: wrote " << spiceJobs.size() << " decks under " << request.runFolder << "\n";
+
+  // run every deck in ngspice, one process a deck
   std::vector<std::string> failures;
   std::vector<SpiceRun> runs = runSpiceJobs(spiceJobs, request.workers, request.spiceProgram, &failures);
   std::string failed;
@@ -999,16 +1036,18 @@ bool runTimedPaths(const PathRunRequest &request, std::ostream &progress)
     const PathCircuit &circuit = *job.circuit;
     PathCells pair{cells.at(circuit.driver.cell), cells.at(circuit.load.cell)};
     spiceCpu += runs[j].cpuSeconds;
-    std::vector<NodeArrivals> arrivals;
+    std::map<Edge, std::vector<double>> arrivals;
     try {
-      arrivals = spiceArrivals(parseSpiceOutput(runs[j].logText), pathNodes(circuit, pair, corner),
-                               header.thresholds, pathTiming(header, job.slew));
+      std::map<std::string, SpiceResults> edges = pathEdgeResults(runs[j].logText);
+      for (Edge inputEdge : {Edge::Rise, Edge::Fall})
+        arrivals[inputEdge] = spiceArrivals(edges.at(edgeName(inputEdge)), pathNodes(circuit, pair, corner),
+                                            header.thresholds, pathTiming(header, job.slew, job.settle), inputEdge);
     } catch (const Failure &failure) {
       throw Failure(runs[j].log + ": " + failure.what());
     }
     for (PathResult &path : results[j]) {
       for (std::size_t k = 0; k < path.stages.size(); ++k)
-        path.stages[k].spice = path.inputEdge == Edge::Rise ? arrivals[k].rise : arrivals[k].fall;
+        path.stages[k].spice = arrivals.at(path.inputEdge)[k];
       paths.push_back(path);
     }
   }
@@ -1024,7 +1063,8 @@ bool runTimedPaths(const PathRunRequest &request, std::ostream &progress)
     for (const Rail &rail : cell.rails)
       summary.rails[rail.voltageName] = corner.railVoltage(rail.voltageName);
   summary.circuits = circuits;
-  summary.decks = int(jobs.size());
+  summary.scripts = int(jobs.size());
+  summary.decks = int(spiceJobs.size());
   summary.workers = request.workers;
   summary.spiceCpuSeconds = spiceCpu;
   summary.wallSeconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();

@@ -19,13 +19,14 @@ namespace otpole {
 // A path passes when OpenSTA's delay lies within this share of ngspice's delay.
 constexpr double pathErrorLimit = 0.10;
 
-// Each input edge of a path deck starts after this long, so the operating point holds first.
+// Both input edges of a path deck start after this long, so the operating point holds first.
 constexpr double pathEdgeStart = 0.2e-9;
 
-// After each input edge a path deck waits this long, so every node settles before the next edge. The
-// latest crossing of sta/paths.toml comes 1.07 ns after its input edge starts, and the deck's results
-// are checked for settling.
+// After the input edges a path deck runs on at least this long, and at least pathSettleFactor times
+// the latest arrival that OpenSTA gives the circuit. The deck's results are checked for every node
+// ending beyond its slew threshold.
 constexpr double pathSettleTime = 2e-9;
+constexpr double pathSettleFactor = 2.0;
 
 // The .tran step of a path deck, the largest step of the arc decks. Over the paths of sta/paths.toml at
 // tt_025C_1v80, a step of 1 ps with 4 ns of settling moved no ngspice delay by more than 0.41 ps
@@ -144,40 +145,37 @@ std::string deckOptions(const std::string &templateText);
 // .subckt of the cell or has it twice.
 std::vector<std::string> subcircuitPorts(const std::string &netlistText, const std::string &cell);
 
-// The times of a path deck: a rising input edge, then a falling one once every node has settled.
+// The times of the decks of one circuit and slew: the input edge starts, and the run stops after the
+// longer ramp and the wait.
 struct PathTiming
 {
-  double riseStart = 0.0;
+  double start = 0.0;
   double riseRamp = 0.0;
-  double fallStart = 0.0;
   double fallRamp = 0.0;
   double stop = 0.0;
 };
 
-PathTiming pathTiming(const LibraryHeader &header, double slew);
+PathTiming pathTiming(const LibraryHeader &header, double slew, double settle);
 
-// The ngspice deck of one circuit and slew. It measures when each node crosses its threshold after
-// each input edge (t_NET_rise and t_NET_fall, named by the input edge) and each node's volts at the
-// start of the rising edge, at the start of the falling edge and at the end (v_NET_start, v_NET_turn,
-// v_NET_end). ports gives the subcircuit ports of each cell by full name, in the netlist's order.
-// Throws Failure when a cell's ports differ from its description.
+// The ngspice deck of one circuit and slew. Its control block runs a rising and then a falling input
+// edge, each from its own operating point, after the lines "otpole point rise" and "otpole point
+// fall". It measures when each node crosses its threshold after the edge (t_NET_rise or t_NET_fall)
+// and each node's volts at the start of the edge and at the end (v_NET_rise_start and
+// v_NET_rise_end, or the same with fall). ports gives the subcircuit ports of each cell by full name,
+// in the netlist's order. Throws Failure when a cell's ports differ from its description.
 std::string pathDeck(const PathDeckSetting &setting, const PathCircuit &circuit, const PathCells &cells,
-                     const std::map<std::string, std::vector<std::string>> &ports, double slew);
+                     const std::map<std::string, std::vector<std::string>> &ports, double slew, double settle);
 
-// A node's arrival after the input's crossing, for a rising and for a falling input, in seconds.
-struct NodeArrivals
-{
-  std::string net;
-  double rise = 0.0;
-  double fall = 0.0;
-};
+// The results of each edge of a path deck's log, by edge name. Throws Failure unless the log holds
+// exactly a rise and a fall, as parsePointOutput reads them.
+std::map<std::string, SpiceResults> pathEdgeResults(const std::string &logText);
 
-// Each stage node's arrivals from a path deck's results, in path order without the input port.
-// Throws Failure naming the net when a measure is missing, when a node does not start, turn and end
-// beyond the slew thresholds of the state that the input gives it, or when an arrival does not lie
-// inside its edge's window.
-std::vector<NodeArrivals> spiceArrivals(const SpiceResults &results, const std::vector<PathNode> &nodes,
-                                        const Thresholds &thresholds, const PathTiming &timing);
+// Each stage node's arrival after the input's crossing in the deck of one input edge, in seconds and
+// in path order without the input port. Throws Failure naming the net when a measure is missing, when
+// a node does not start and end beyond the slew thresholds of the states that the input gives it, or
+// when a crossing does not lie inside the run.
+std::vector<double> spiceArrivals(const SpiceResults &results, const std::vector<PathNode> &nodes,
+                                  const Thresholds &thresholds, const PathTiming &timing, Edge inputEdge);
 
 // One path that OpenSTA reports: from an input port's edge to an output port, with the arrival and
 // edge of each row.
@@ -245,6 +243,11 @@ bool pathPasses(double sta, double spice);
 // no paths.
 std::size_t worstPath(const std::vector<PathResult> &paths);
 
+// The wait after each input edge of a circuit's deck: pathSettleFactor times the latest stage arrival
+// of its paths in OpenSTA, and never less than pathSettleTime. Throws Failure on no paths or an
+// arrival that is not finite.
+double pathSettle(const std::vector<PathResult> &paths);
+
 // What the report says about the run besides its paths.
 struct PathRunSummary
 {
@@ -255,6 +258,7 @@ struct PathRunSummary
   double temperature = 0.0;
   std::map<std::string, double> rails;
   std::vector<PathCircuit> circuits;
+  int scripts = 0;
   int decks = 0;
   int workers = 0;
   double wallSeconds = 0.0;

@@ -78,3 +78,32 @@ TEST(ReferenceDriver, EdgeGrowingFasterThanTheResistanceIsSizedWithinTheRuns)
   EXPECT_LE(runs, referenceDriverRuns);
   EXPECT_NEAR(pin(resistance) / target, 1.0, referenceSlewTolerance);
 }
+
+// The A fall of lpflow_inputiso1p_1 at tt went from 0.795 ns to 1.133 ns while R rose 13%, and the
+// slope of the last two runs stepped back and forth across a 1 ns target for four runs. The secant of
+// the bracket then crept from the slow side for four more.
+TEST(ReferenceDriver, EdgeSteepeningNearTheTargetIsSizedInsideItsBracket)
+{
+  // make an edge of slope 1 in R, then of slope 8 over 4% of R, then 1 again
+  const double target = 1e-9;
+  auto kinked = [](double resistance) {
+    const double knee = 346e3, width = 1.04, time = 0.8e-9;
+    if (resistance < knee)
+      return time * resistance / knee;
+    if (resistance < knee * width)
+      return time * std::pow(resistance / knee, 8.0);
+    return time * std::pow(width, 8.0) * resistance / (knee * width);
+  };
+
+  for (double start : {300e3, 446.8e3, 500e3}) {
+    std::printf("sizing a pin whose edge steepens eightfold across the target, from %.0f kohm\n", start / 1e3);
+    int runs = 0;
+    auto pin = [&](double resistance) {
+      ++runs;
+      return kinked(resistance);
+    };
+    double resistance = sizeReferenceDriver(target, start, pin);
+    EXPECT_LE(runs, referenceDriverRuns);
+    EXPECT_NEAR(kinked(resistance) / target, 1.0, referenceSlewTolerance);
+  }
+}

@@ -8,6 +8,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <limits>
@@ -117,16 +118,17 @@ SpiceResults settledResults()
 {
   SpiceResults results;
   for (const char *net : {"in", "drive", "load0_x"}) {
-    results.add(std::string("v_") + net + "_start", 0.0);
-    results.add(std::string("v_") + net + "_turn", 1.8);
-    results.add(std::string("v_") + net + "_end", 0.0);
+    results.add(std::string("v_") + net + "_rise_start", 0.0);
+    results.add(std::string("v_") + net + "_rise_end", 1.8);
+    results.add(std::string("v_") + net + "_fall_start", 1.8);
+    results.add(std::string("v_") + net + "_fall_end", 0.0);
   }
   results.add("t_in_rise", 0.239e-9);
-  results.add("t_in_fall", 2.317e-9);
+  results.add("t_in_fall", 0.239e-9);
   results.add("t_drive_rise", 0.350e-9);
-  results.add("t_drive_fall", 2.560e-9);
+  results.add("t_drive_fall", 0.482e-9);
   results.add("t_load0_x_rise", 0.580e-9);
-  results.add("t_load0_x_fall", 2.770e-9);
+  results.add("t_load0_x_fall", 0.692e-9);
   return results;
 }
 
@@ -153,29 +155,40 @@ TEST(PathList, ReadsTheProjectList)
 {
   std::printf("reading sta/paths.toml and checking each circuit against its cells\n");
   std::vector<PathCircuit> circuits = readPathList(source("sta/paths.toml"));
-  ASSERT_EQ(circuits.size(), 7u);
+  ASSERT_EQ(circuits.size(), 17u);
   std::set<std::pair<std::string, std::string>> loadPins;
   for (const PathCircuit &circuit : circuits) {
-    ASSERT_EQ(circuit.slews.size(), 2u) << circuit.name;
+    ASSERT_EQ(circuit.slews.size(), circuit.count < 16 ? 2u : 1u) << circuit.name;
     EXPECT_NEAR(circuit.slews[0], 0.047e-9, 1e-21) << circuit.name;
-    EXPECT_NEAR(circuit.slews[1], 0.41e-9, 1e-21) << circuit.name;
-    EXPECT_TRUE(circuit.count == 1 || circuit.count == 4) << circuit.name;
+    if (circuit.slews.size() == 2) {
+      EXPECT_NEAR(circuit.slews[1], 0.41e-9, 1e-21) << circuit.name;
+    }
     EXPECT_NO_THROW(checkPathCircuit(circuit, {cell(circuit.driver.cell), cell(circuit.load.cell)})) << circuit.name;
     EXPECT_NE(circuit.load.cell, "lpflow_lsbuf_lh_isowell_tap_1") << "the tt library leaves that shifter out";
     loadPins.insert({circuit.load.cell, circuit.load.pin});
   }
 
-  std::printf("checking that the issue's circuits are listed\n");
-  auto listed = [&](const std::string &driver, int count) {
+  std::printf("checking that the circuits of issues 27 and 31 and the twelve-pin loads are listed\n");
+  auto listed = [&](const std::string &driver, int count, const std::string &load, const std::string &pin) {
     for (const PathCircuit &circuit : circuits)
       if (circuit.driver.cell == driver && circuit.driver.pin == "A" && circuit.count == count
-          && circuit.load.cell == "lpflow_lsbuf_lh_hl_isowell_tap_2" && circuit.load.pin == "A")
+          && circuit.load.cell == load && circuit.load.pin == pin)
         return true;
     return false;
   };
-  EXPECT_TRUE(listed("lpflow_inputiso1p_1", 1));
-  EXPECT_TRUE(listed("lpflow_inputiso1p_1", 4));
-  EXPECT_TRUE(listed("lpflow_inputiso0n_1", 4));
+  const std::string shifter = "lpflow_lsbuf_lh_hl_isowell_tap_2";
+  EXPECT_TRUE(listed("lpflow_inputiso1p_1", 1, shifter, "A"));
+  EXPECT_TRUE(listed("lpflow_inputiso1p_1", 4, shifter, "A"));
+  EXPECT_TRUE(listed("lpflow_inputiso0n_1", 4, shifter, "A"));
+  for (int count : {8, 16, 25})
+    EXPECT_TRUE(listed("lpflow_inputiso1p_1", count, shifter, "A")) << count << " shifters";
+  EXPECT_TRUE(listed("lpflow_inputiso0n_1", 8, shifter, "A"));
+  EXPECT_TRUE(listed("lpflow_inputiso1p_1", 12, "lpflow_inputiso1p_1", "A"));
+  EXPECT_TRUE(listed("lpflow_inputiso1p_1", 12, "lpflow_inputiso1p_1", "SLEEP"));
+  EXPECT_TRUE(listed("lpflow_inputiso1p_1", 96, "lpflow_inputiso1p_1", "A"));
+  EXPECT_TRUE(listed("lpflow_inputiso1p_1", 96, "lpflow_inputiso1p_1", "SLEEP"));
+  EXPECT_TRUE(listed("lpflow_inputiso1p_1", 96, "lpflow_inputiso0n_1", "A"));
+  EXPECT_TRUE(listed("lpflow_inputiso1p_1", 96, "lpflow_inputiso0n_1", "SLEEP_B"));
 
   std::printf("checking that every input pin of the tt library is driven by a library cell\n");
   for (const char *name : {"lpflow_inputiso1p_1", "lpflow_inputiso0n_1", "lpflow_lsbuf_lh_hl_isowell_tap_2"})
@@ -228,11 +241,52 @@ TEST(PathRamp, FullSwingFromTheSlewThresholds)
   EXPECT_NEAR(rampTime(header, 100e-12, Edge::Fall), 187.5e-12, 1e-18);
   EXPECT_THROW(rampTime(header, 0.0, Edge::Rise), Failure);
 
-  std::printf("placing the falling edge after the rising edge and the settling time\n");
-  PathTiming timing = pathTiming(kitHeader(), 0.41e-9);
+  std::printf("starting both edges together and stopping after the longer ramp and the settling time\n");
+  PathTiming timing = pathTiming(kitHeader(), 0.41e-9, 3.5e-9);
   EXPECT_NEAR(timing.riseRamp, 0.683333e-9, 1e-15);
-  EXPECT_NEAR(timing.fallStart, pathEdgeStart + timing.riseRamp + pathSettleTime, 1e-18);
-  EXPECT_NEAR(timing.stop, timing.fallStart + timing.fallRamp + pathSettleTime, 1e-18);
+  EXPECT_DOUBLE_EQ(timing.start, pathEdgeStart);
+  EXPECT_NEAR(timing.stop, pathEdgeStart + std::max(timing.riseRamp, timing.fallRamp) + 3.5e-9, 1e-18);
+
+  std::printf("taking the longer ramp in either order\n");
+  LibraryHeader skewed = kitHeader();
+  skewed.thresholds = {50, 50, 50, 50, 10, 30, 90, 70};
+  skewed.slewDerate = 0.75;
+  EXPECT_NEAR(pathTiming(skewed, 100e-12, 1e-9).stop, pathEdgeStart + 187.5e-12 + 1e-9, 1e-18);
+  skewed.thresholds = {50, 50, 50, 50, 30, 10, 70, 90};
+  EXPECT_NEAR(pathTiming(skewed, 100e-12, 1e-9).stop, pathEdgeStart + 187.5e-12 + 1e-9, 1e-18);
+
+  std::printf("refusing a settling time that is not positive\n");
+  EXPECT_THROW(pathTiming(kitHeader(), 0.41e-9, 0.0), Failure);
+  EXPECT_THROW(pathTiming(kitHeader(), 0.41e-9, std::nan("")), Failure);
+}
+
+TEST(PathTiming, SettleFollowsTheLatestArrival)
+{
+  // make a path whose stages arrive at the given times
+  auto path = [](double driver, double load) {
+    PathResult result;
+    result.circuit = "settle";
+    result.stages = {{"driver/X", "lpflow_inputiso1p_1", driver, 0.0}, {"load0/X", "lpflow_inputiso1p_1", load, 0.0}};
+    return result;
+  };
+
+  std::printf("keeping the shortest wait for a light circuit\n");
+  EXPECT_DOUBLE_EQ(pathSettle({path(0.1e-9, 0.3e-9)}), pathSettleTime);
+  EXPECT_DOUBLE_EQ(pathSettle({path(0.1e-9, pathSettleTime / pathSettleFactor)}), pathSettleTime);
+
+  std::printf("waiting twice the latest arrival just past the shortest wait\n");
+  double past = pathSettleTime / pathSettleFactor * 1.01;
+  EXPECT_DOUBLE_EQ(pathSettle({path(0.1e-9, past)}), pathSettleFactor * past);
+
+  std::printf("taking the latest arrival in either order, of stages and of paths\n");
+  EXPECT_DOUBLE_EQ(pathSettle({path(1.2e-9, 1.5e-9)}), 3.0e-9);
+  EXPECT_DOUBLE_EQ(pathSettle({path(1.5e-9, 1.2e-9)}), 3.0e-9);
+  EXPECT_DOUBLE_EQ(pathSettle({path(1.0e-9, 1.1e-9), path(1.4e-9, 1.5e-9)}), 3.0e-9);
+  EXPECT_DOUBLE_EQ(pathSettle({path(1.4e-9, 1.5e-9), path(1.0e-9, 1.1e-9)}), 3.0e-9);
+
+  std::printf("refusing no paths and an arrival that is not finite\n");
+  EXPECT_THROW(pathSettle({}), Failure);
+  EXPECT_THROW(pathSettle({path(0.1e-9, std::nan(""))}), Failure);
 }
 
 TEST(PathLibrary, MissingCellIsRefused)
@@ -377,15 +431,32 @@ TEST(PathText, DeckOfASmallCircuit)
 {
   std::printf("writing the ngspice deck of an isolation cell driving one shifter at 47 ps\n");
   PathCells cells = smallCells();
-  EXPECT_EQ(pathDeck(smallSetting(), smallCircuit(), cells, netlistPorts(cells), 0.047e-9),
+  EXPECT_EQ(pathDeck(smallSetting(), smallCircuit(), cells, netlistPorts(cells), 0.047e-9, pathSettleTime),
             readFile(stCase("small_circuit.sp")));
 
   std::printf("refusing ports that differ from the description, and a netlist or template without its line\n");
   std::map<std::string, std::vector<std::string>> ports = netlistPorts(cells);
   std::swap(ports[cells.load.fullName()][0], ports[cells.load.fullName()][1]);
-  EXPECT_THROW(pathDeck(smallSetting(), smallCircuit(), cells, ports, 0.047e-9), Failure);
+  EXPECT_THROW(pathDeck(smallSetting(), smallCircuit(), cells, ports, 0.047e-9, pathSettleTime), Failure);
   EXPECT_THROW(subcircuitPorts(".subckt other A X\n.ends\n", cells.load.fullName()), Failure);
   EXPECT_THROW(deckOptions("* no options\n.end\n"), Failure);
+}
+
+TEST(PathSpice, EachEdgeOfTheLog)
+{
+  std::printf("splitting a deck's log into its rising and falling edges\n");
+  std::string log = "otpole point rise\nt_drive_rise         =  3.500000e-10\n"
+                    "otpole point fall\nt_drive_fall         =  4.820000e-10\n";
+  std::map<std::string, SpiceResults> edges = pathEdgeResults(log);
+  EXPECT_DOUBLE_EQ(edges.at("rise").value("t_drive_rise"), 0.35e-9);
+  EXPECT_DOUBLE_EQ(edges.at("fall").value("t_drive_fall"), 0.482e-9);
+  EXPECT_FALSE(edges.at("rise").contains("t_drive_fall"));
+
+  std::printf("refusing a log without an edge, with an edge twice or with a third point\n");
+  EXPECT_THROW(pathEdgeResults("otpole point rise\nt_drive_rise         =  3.500000e-10\n"), Failure);
+  EXPECT_THROW(pathEdgeResults(log + "otpole point rise\nt_drive_rise         =  3.500000e-10\n"), Failure);
+  EXPECT_THROW(pathEdgeResults(log + "otpole point other\nt_drive_rise         =  3.500000e-10\n"), Failure);
+  EXPECT_THROW(pathEdgeResults(""), Failure);
 }
 
 TEST(PathText, ScriptOfASmallCircuit)
@@ -411,20 +482,31 @@ TEST(PathSpice, ArrivalsOfASettledDeck)
   std::printf("taking each stage's arrival after the input's crossing\n");
   PathCells cells = smallCells();
   std::vector<PathNode> nodes = pathNodes(smallCircuit(), cells, loadCorner(source("corners/tt_025C_1v80.toml")));
-  PathTiming timing = pathTiming(kitHeader(), 0.047e-9);
+  PathTiming timing = pathTiming(kitHeader(), 0.047e-9, pathSettleTime);
   Thresholds thresholds = kitHeader().thresholds;
-  std::vector<NodeArrivals> arrivals = spiceArrivals(settledResults(), nodes, thresholds, timing);
-  ASSERT_EQ(arrivals.size(), 2u);
-  EXPECT_NEAR(arrivals[0].rise, 0.111e-9, 1e-18);
-  EXPECT_NEAR(arrivals[0].fall, 0.243e-9, 1e-18);
-  EXPECT_NEAR(arrivals[1].rise, 0.341e-9, 1e-18);
-  EXPECT_NEAR(arrivals[1].fall, 0.453e-9, 1e-18);
+  std::vector<double> rising = spiceArrivals(settledResults(), nodes, thresholds, timing, Edge::Rise);
+  std::vector<double> falling = spiceArrivals(settledResults(), nodes, thresholds, timing, Edge::Fall);
+  ASSERT_EQ(rising.size(), 2u);
+  ASSERT_EQ(falling.size(), 2u);
+  EXPECT_NEAR(rising[0], 0.111e-9, 1e-18);
+  EXPECT_NEAR(falling[0], 0.243e-9, 1e-18);
+  EXPECT_NEAR(rising[1], 0.341e-9, 1e-18);
+  EXPECT_NEAR(falling[1], 0.453e-9, 1e-18);
 
   std::printf("refusing a missing measure, an unsettled node and a crossing outside its window\n");
-  EXPECT_THROW(spiceArrivals(without(settledResults(), "t_load0_x_fall"), nodes, thresholds, timing), Failure);
-  EXPECT_THROW(spiceArrivals(without(settledResults(), "v_drive_turn"), nodes, thresholds, timing), Failure);
-  EXPECT_THROW(spiceArrivals(withValue(settledResults(), "v_load0_x_turn", 1.2), nodes, thresholds, timing), Failure);
-  EXPECT_THROW(spiceArrivals(withValue(settledResults(), "v_drive_start", 0.5), nodes, thresholds, timing), Failure);
-  EXPECT_THROW(spiceArrivals(withValue(settledResults(), "t_drive_rise", 2.4e-9), nodes, thresholds, timing), Failure);
-  EXPECT_THROW(spiceArrivals(withValue(settledResults(), "t_drive_fall", 1.0e-9), nodes, thresholds, timing), Failure);
+  auto refused = [&](const SpiceResults &results, Edge edge) {
+    EXPECT_THROW(spiceArrivals(results, nodes, thresholds, timing, edge), Failure);
+  };
+  refused(without(settledResults(), "t_load0_x_fall"), Edge::Fall);
+  refused(without(settledResults(), "v_drive_rise_end"), Edge::Rise);
+  refused(withValue(settledResults(), "v_load0_x_rise_end", 1.2), Edge::Rise);
+  refused(withValue(settledResults(), "v_load0_x_fall_end", 0.6), Edge::Fall);
+  refused(withValue(settledResults(), "v_drive_rise_start", 0.5), Edge::Rise);
+  refused(withValue(settledResults(), "v_drive_fall_start", 1.2), Edge::Fall);
+  refused(withValue(settledResults(), "t_drive_rise", 2.4e-9), Edge::Rise);
+  refused(withValue(settledResults(), "t_drive_fall", 0.1e-9), Edge::Fall);
+
+  std::printf("reading only the measures of the deck's own edge\n");
+  EXPECT_NO_THROW(spiceArrivals(without(settledResults(), "t_drive_fall"), nodes, thresholds, timing, Edge::Rise));
+  EXPECT_NO_THROW(spiceArrivals(without(settledResults(), "t_drive_rise"), nodes, thresholds, timing, Edge::Fall));
 }
