@@ -38,6 +38,8 @@ A cell or corner that is not supported yet stops the run before extraction. ``ma
 
 ``make signoff`` first runs ``otpole bias`` on the signoff configurations. signoff simulates at its own copy of each corner's ``vdd``, ``temp`` and ``process`` and of each cell's ``bias`` voltages, so the check holds them to the corner files within 1 uV. A rail without a ``bias`` is taken at ``vdd`` for power and n-well rails and at 0 V for ground and p-well rails. A moved rail in a corner file then fails this check until the configuration moves with it, so signoff never passes a library made at other rails than it simulates. ``otpole characterise`` makes the same comparison for the cells it runs before it runs any, so such a library is not written in the first place. ``make signoff`` then runs both sign-offs, the second even when the first fails, and fails when either does.
 
+``make binary`` compiles through ccache, which ``make`` installs with the other packages, and keeps the cache in ``build/ccache``. signoff builds each of its faults in a copy of the project and its build folder, so the copied cache leaves each fault to compile only the files that its patch changes.
+
 You can run each stage by hand from the project root after ``make binary``. ``build/cmake/otpole help`` lists the commands, and ``build/cmake/otpole help COMMAND`` or ``COMMAND --help`` gives a command's options.
 
 .. list-table::

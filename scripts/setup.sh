@@ -2,7 +2,7 @@
 # Install the Debian packages that otpole builds with
 set -euo pipefail
 
-packages=(cmake g++ make libeigen3-dev libgtest-dev libtomlplusplus-dev zlib1g-dev gnuplot-nox)
+packages=(cmake g++ make ccache libeigen3-dev libgtest-dev libtomlplusplus-dev zlib1g-dev gnuplot-nox)
 
 # list what is missing
 missing=()
