@@ -452,5 +452,5 @@ Input capacitance (issues 27 and 31)
      - Fix
    * - Input capacitance written as the full swing's charge over the swing timed a driver of four lpflow_lsbuf_lh_hl_isowell_tap_2 A pins 15.8% slow.
      - Reference-driver capacitance for each edge, held to ngspice within 5%, and ``otpole paths`` gates whole paths at 10%.
-   * - Rising figures at the middle slew timed a driver of 96 isolation pins 20.5% fast, as a pin's Miller charge before the threshold grows with its edge.
-     - Figures taken at 0.7 of ``max_transition``. The gate drives 8 to 96 pins.
+   * - Rising figures at the middle slew timed a driver of 96 isolation pins 20.5% fast, as Miller charge before the threshold grows with the edge.
+     - Figures sized to 0.6 of ``max_transition``. The gate drives 8 to 96 pins.

@@ -148,7 +148,7 @@ Every point of the kit's 7 by 7 grid is simulated, and a table entry there is th
    * - internal power
      - energy from each powered rail over the run, less its leakage over the window and, on the output's own rail at a rising output, the load's C V^2
    * - input capacitance
-     - the lumped capacitance that a reference driver brings to the pin's input threshold in the pin's own time, for each edge, with the pin's edge at 0.7 of its ``max_transition`` and the smallest load
+     - the lumped capacitance that a reference driver brings to the pin's input threshold in the pin's own time, for each edge, with a driver that gives a capacitor of the figure 0.6 of the pin's ``max_transition``, at the smallest load
    * - input-pin power
      - energy from each powered rail when the input moves and the output holds, each edge after the opposite edge, less leakage
    * - leakage
@@ -159,9 +159,9 @@ Input capacitance
 
 A driver's delay ends where its output crosses the threshold. Much of an input stage's charge arrives after that, once the stage's own output moves and pulls its Miller charge through the gate, so the charge over the whole swing divided by the swing overstates the load that a driver sees. otpole therefore writes the capacitance that gives a reference driver the pin's own delay. The driver is a resistor R from a step of 1 ps, in ``decks/isolation_pin.sp`` and ``decks/level_shifter_pin.sp``. The other inputs hold the arc's side states, X carries the arc's smallest load, and the step runs between VGND and the pin's rail. A lumped capacitance C reaches the input threshold p at R C ln(1 / (1 - p)) after a rising step and at R C ln(1 / p) after a falling one, which is R C ln 2 at sky130's 50%. The written C is the pin's measured delay from the step to p, divided by R and that logarithm.
 
-R is sized so that the pin's edge spans 0.7 of the pin's ``max_transition``, which is 1.05 ns at the kit's corners. A rising pin takes more of its Miller charge before the threshold as its edge slows. At tt_025C_1v80, lpflow_inputiso1p_1's A gives 1.30 fF with an edge of 37.5 ps and 1.67 fF with one of 1.5 ns, so a driver of a few pins, whose edge is fast, sees less than any one figure, and a driver near ``max_capacitance`` sees more. Liberty holds one figure for each edge, and OpenSTA's delay calculation uses it at every load. The share of 0.7 balances the two errors for the library's own cells as drivers. It was set from the timed paths of ``sta/paths.toml`` and a wider set of loads at tt_025C_1v80, and the results section gives both. For that pin the written 1.572 fF lies 21% above the figure at 37.5 ps and 6% below the one at 1.5 ns, which bounds the error that the pin alone can bring to the delay of a driver unlike the library's cells. The falling figures change by 5% or less over the same edges.
+R is sized so that a capacitor of the written figure, driven by R, would have an edge of 0.6 of the pin's ``max_transition``, which is 0.9 ns at the kit's corners. The pin's own edge is longer, since part of its charge comes late. A rising pin takes more of its Miller charge before the threshold as its edge slows. At tt_025C_1v80, lpflow_inputiso1p_1's A gives 1.30 fF when its own edge lasts 37.5 ps and 1.67 fF when it lasts 1.5 ns, so a driver of a few pins, whose edge is fast, sees less than any one figure, and a driver near ``max_capacitance`` sees more. Liberty holds one figure for each edge, and OpenSTA's delay calculation uses it at every load. The share of 0.6 balances the two errors for the library's own cells as drivers. It was set from the timed paths of ``sta/paths.toml`` and a wider set of loads at tt_025C_1v80, and the results section gives both. For that pin the written 1.566 fF lies 20% above the figure at 37.5 ps and 6% below the one at 1.5 ns, which bounds the error that the pin alone can bring to the delay of a driver unlike the library's cells. The falling figures change by 5% or less over the same edges.
 
-R starts where a capacitor of the full-swing figure would span that edge. The second solver run scales it by the share that the first edge missed by, and each later run follows the slope of the logarithm of the slew over that of R through the last two runs, since a pin edge often grows faster than R. Once runs lie on both sides of the target, each next run takes the secant between the closest run on each side, or halves that bracket after two runs in a row on one side. A falling pin's edge can grow fourfold faster than R near the target, where the slope alone steps back and forth across it. Sizing stops when the pin's edge lies within 1% of the target, and a pin edge that ten runs do not size fails the cell by name. Each edge is written as ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean.
+R starts where a capacitor of the full-swing figure would span that edge. Each solver run measures the pin's delay to the input threshold, and R times the figure it gives sets the capacitor's edge. The second run scales R by the share that the first missed by, and each later run follows the slope of the logarithm of the edge over that of R through the last two runs. Once runs lie on both sides of the target, each next run takes the secant between the closest run on each side, or halves that bracket after two runs in a row on one side. Sizing stops when the capacitor's edge lies within 1% of the target, and a pin edge that ten runs do not size fails the cell by name. The pin's own edge cannot serve as the measure. A falling pin's Miller plateau lies near the lower slew threshold, so its edge can jump by a quarter over 0.1% of R, while its delay to the input threshold stays smooth. Each edge is written as ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean.
 
 .. list-table::
    :header-rows: 1

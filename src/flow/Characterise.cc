@@ -254,16 +254,16 @@ ArcEdgeResult characteriseArcEdge(const CellSetup &setup, const DeviceLibrary &d
   return result;
 }
 
-double sizeReferenceDriver(double targetTime, double resistance, const std::function<double(double)> &pinSlewTime)
+double sizeReferenceDriver(double targetTime, double resistance, const std::function<double(double)> &edgeTime)
 {
   double lastResistance = 0.0, lastTime = 0.0;
   double fast = 0.0, fastTime = 0.0;  // the largest resistance whose edge came short
   double slow = 0.0, slowTime = 0.0;  // the smallest resistance whose edge came long
   int lastSide = 0, sameSide = 0;     // the side of the target of the last run, and its repeats
   for (int run = 0; run < referenceDriverRuns; ++run) {
-    double time = pinSlewTime(resistance);
+    double time = edgeTime(resistance);
     if (!(time > 0.0) || !std::isfinite(time))
-      throw Failure("the reference driver of " + std::to_string(resistance) + " ohm gave no pin slew");
+      throw Failure("the reference driver of " + std::to_string(resistance) + " ohm gave no edge");
     if (std::fabs(time / targetTime - 1.0) <= referenceSlewTolerance)
       return resistance;
 
@@ -281,8 +281,8 @@ double sizeReferenceDriver(double targetTime, double resistance, const std::func
     }
 
     // follow the slope of log slew over log resistance from the last two runs
-    // A pin's edge grows faster than the resistance where its Miller charge comes late, so scaling
-    // by the miss alone swings about the target.
+    // An edge that grows faster than the resistance makes scaling by the miss alone swing about the
+    // target.
     double slope = 1.0;
     if (lastResistance > 0.0 && time != lastTime && resistance != lastResistance)
       slope = std::log(time / lastTime) / std::log(resistance / lastResistance);
@@ -294,15 +294,15 @@ double sizeReferenceDriver(double targetTime, double resistance, const std::func
 
     // step along the secant of the bracket once the target is bracketed, and halve the bracket in
     // log resistance after two runs in a row on one side
-    // A falling pin's edge steepens sharply over a narrow range of resistance near some targets. The
-    // slope of the last two runs then steps back and forth across it, and the secant creeps from one side.
+    // Where the edge steepens sharply over a narrow range of resistance, the slope of the last two
+    // runs steps back and forth across the target, and the secant alone creeps from one side.
     if (fast > 0.0 && slow > 0.0) {
       double share = std::log(targetTime / fastTime) / std::log(slowTime / fastTime);
       next = sameSide > 0 ? std::sqrt(fast * slow) : fast * std::pow(slow / fast, share);
     }
     resistance = next;
   }
-  throw Failure(std::to_string(referenceDriverRuns) + " runs of the reference driver did not bring the pin's edge"
+  throw Failure(std::to_string(referenceDriverRuns) + " runs of the reference driver did not bring the edge"
                 + " within 1% of " + std::to_string(targetTime * 1e9) + " ns");
 }
 
@@ -323,13 +323,17 @@ PinEdgeCapacitance referenceDriverEdge(const CellSetup &setup, const DeviceLibra
   if (!(fullSwing > 0.0) || !(target > 0.0))
     throw Failure("capacitance of " + name + ": the full-swing capacitance or the slew is not positive");
 
-  // scale the resistance until the pin's edge spans the slew
+  // scale the resistance until a capacitor of the measured figure would span the slew with it
+  // The pin's own edge cannot be the measure, since a falling pin's Miller plateau near a slew
+  // threshold makes it jump by a quarter over 0.1% of R, while the delay to the input threshold
+  // stays smooth.
   PointResult point;
   PointRequest request = arcPointRequest(arc, edges, slew, load);
+  double threshold = setup.thresholds.input(edge);
   auto run = [&](double resistance) {
     request.driverResistance = resistance;
     point = runPoint(setup, devices, request);
-    return point.pinSlewTime;
+    return resistance * referenceDriverCapacitance(point.driverDelay, resistance, threshold, edge) * constants;
   };
   try {
     found.resistance = sizeReferenceDriver(target, target / (constants * fullSwing), run);
@@ -338,7 +342,7 @@ PinEdgeCapacitance referenceDriverEdge(const CellSetup &setup, const DeviceLibra
   }
 
   // take the lumped capacitance of the last run
-  found.capacitance = referenceDriverCapacitance(point.driverDelay, found.resistance, setup.thresholds.input(edge), edge);
+  found.capacitance = referenceDriverCapacitance(point.driverDelay, found.resistance, threshold, edge);
   found.pinSlew = point.pinSlewTime / setup.thresholds.slewDerate;
   found.driverDelay = point.driverDelay;
   found.request = request;
@@ -753,8 +757,9 @@ void writeCellReport(const CellResult &result, std::ostream &out)
     for (const PinEdgeCapacitance *edge : {&capacitance.rise, &capacitance.fall}) {
       double square = edge->swing * edge->swing;
       out << "capacitance of " << pin << " " << edgeName(edge->request.inputEdge) << ": " << edge->capacitance * 1e15
-          << " fF written, from a reference driver of " << edge->resistance << " ohm whose pin slew is "
-          << edge->pinSlew * 1e9 << " ns against " << edge->targetSlew * 1e9 << " ns; the whole swing's charge gives "
+          << " fF written, from a reference driver of " << edge->resistance << " ohm with which a capacitor of it spans "
+          << edge->targetSlew * 1e9 << " ns and the pin's own edge " << edge->pinSlew * 1e9
+          << " ns; the whole swing's charge gives "
           << edge->fullSwing * 1e15 << " fF, so C V^2 at " << edge->swing << " V is " << edge->capacitance * square * 1e15
           << " fJ written against " << edge->fullSwing * square * 1e15 << " fJ\n";
     }

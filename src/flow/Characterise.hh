@@ -40,8 +40,9 @@ struct LeakageResult
   double cpuSeconds = 0.0;
 };
 
-// One edge of an input pin's capacitance, found by a reference driver that gives the pin an edge
-// of referenceEdgeShare of its max_transition, at the smallest load of the pin's arc.
+// One edge of an input pin's capacitance, found by a reference driver with which a capacitor of the
+// figure would have an edge of referenceEdgeShare of the pin's max_transition, at the smallest load
+// of the pin's arc.
 struct PinEdgeCapacitance
 {
   double capacitance = 0.0;  // F, written as rise_capacitance or fall_capacitance
@@ -61,10 +62,10 @@ struct PinCapacitance
   PinEdgeCapacitance fall;
 };
 
-// Share of an input's max_transition at which its capacitance is taken. Liberty holds one figure an
-// edge, and this share balances a driver of a few of the library's pins, timed slow, against one
-// near its max_capacitance, timed fast.
-constexpr double referenceEdgeShare = 0.7;
+// Share of an input's max_transition that a capacitor of the pin's figure spans with the reference
+// driver. Liberty holds one figure an edge, and this share balances a driver of a few of the
+// library's pins, timed slow, against one near its max_capacitance, timed fast.
+constexpr double referenceEdgeShare = 0.6;
 
 // Runs of the reference driver allowed for sizing its resistance to one pin edge.
 constexpr int referenceDriverRuns = 10;
@@ -72,18 +73,19 @@ constexpr int referenceDriverRuns = 10;
 // Largest share by which the pin's edge may miss the slew that its driver was sized for.
 constexpr double referenceSlewTolerance = 0.01;
 
-// The resistance of a reference driver whose pin edge spans targetTime between the slew thresholds
-// within referenceSlewTolerance. Each run gives the pin's slew time at a resistance. The second run
-// scales the first resistance by the share that it missed by, and each later one follows the slope
-// of log slew over log resistance through the last two runs. Once runs lie on both sides of the
-// target, each next run takes the secant in log slew over log resistance between the closest run
-// on each side, or the middle of the two in log resistance after two runs in a row on one side.
-// Throws Failure when referenceDriverRuns runs do not size it or a run gives no slew time.
-double sizeReferenceDriver(double targetTime, double resistance, const std::function<double(double)> &pinSlewTime);
+// The resistance of a reference driver whose edge spans targetTime between the slew thresholds
+// within referenceSlewTolerance. Each run gives the edge time at a resistance. The second run scales
+// the first resistance by the share that it missed by, and each later one follows the slope of log
+// edge time over log resistance through the last two runs. Once runs lie on both sides of the
+// target, each next run takes the secant in log time over log resistance between the closest run on
+// each side, or the middle of the two in log resistance after two runs in a row on one side. Throws
+// Failure when referenceDriverRuns runs do not size it or a run gives no edge time.
+double sizeReferenceDriver(double targetTime, double resistance, const std::function<double(double)> &edgeTime);
 
-// The capacitance of one input pin edge from a reference driver, whose resistance is sized until
-// the pin's edge spans the slew within referenceSlewTolerance, starting from the full-swing
-// capacitance. Throws Failure naming the pin and edge when referenceDriverRuns runs do not size it.
+// The capacitance of one input pin edge from a reference driver, whose resistance R is sized until
+// R times the measured figure gives a capacitor's edge of the slew within referenceSlewTolerance,
+// starting from the full-swing capacitance. Throws Failure naming the pin and edge when
+// referenceDriverRuns runs do not size it.
 PinEdgeCapacitance referenceDriverEdge(const CellSetup &setup, const DeviceLibrary &devices, const Arc &arc,
                                        const EdgePair &edges, double slew, double load, double fullSwing,
                                        double swing);
