@@ -413,120 +413,359 @@ The median over all 1204 entries was 5.9471% against signoff's own 5.9472%, whic
 Input capacitance and timed paths
 ---------------------------------
 
-These figures come from a run of ``.ci/run`` on a fresh clone of commit f3ef808 with an empty HOME on all eight cores, which passed in 2060 s while another job held two of the cores for part of it. Each pin edge is written as the capacitance that a reference driver brings to the 50% threshold in the pin's own time, with the driver's resistor sized so that the pin's edge spans 0.1225 ns. The full-swing figure is the charge over the whole swing divided by the swing in ngspice's run of the same deck, which is what the library wrote before. ``otpole validate`` ran every pin edge's deck in ngspice with the same resistor, and the last column is the written figure's error against it.
+These figures come from a run of ``.ci/run`` on a fresh clone of commit f2efde2 with an empty HOME on six cores (``taskset -c 2-7``), which passed in 1208 s while a second run of the same commit held cores 0 and 1. Each pin edge is written as the capacitance that a reference driver brings to the 50% threshold in the pin's own time. The driver's resistor is sized so that a capacitor of the written figure would have an edge of 0.9 ns with it, which is 0.6 of the pin's ``max_transition``. The pin's own edge in that run is longer, and the table gives it. The full-swing figure is the charge over the whole swing divided by the swing, from the solver's run of the arc at the middle slew. ``otpole validate`` ran every pin edge's deck in ngspice with the same resistor, and the last column is the written figure's worst error against it.
 
-.. list-table:: Input capacitance at tt_025C_1v80 (fF)
+.. list-table:: Input capacitance at tt_025C_1v80
    :header-rows: 1
 
    * - Cell and pin
-     - Rise written
-     - Fall written
-     - Full swing in ngspice
+     - Rise written (fF)
+     - Fall written (fF)
+     - The pin's own edge, rise and fall (ns)
+     - Full swing (fF)
      - Worst error against ngspice
    * - lpflow_inputiso1p_1 A
-     - 1.345
-     - 1.330
+     - 1.566
+     - 1.347
+     - 1.025 and 1.386
      - 1.614
-     - +0.10%
+     - +0.01%
    * - lpflow_inputiso1p_1 SLEEP
-     - 1.326
-     - 1.303
-     - 1.620 and 1.625
-     - +0.05%
+     - 1.535
+     - 1.324
+     - 1.060 and 1.408
+     - 1.620 and 1.626
+     - -0.02%
    * - lpflow_inputiso0n_1 A
-     - 1.379
-     - 1.360
+     - 1.519
+     - 1.384
+     - 1.067 and 1.284
      - 1.626
-     - +0.06%
+     - +0.01%
    * - lpflow_inputiso0n_1 SLEEP_B
-     - 1.348
-     - 1.321
-     - 1.618 and 1.602
-     - +0.05%
+     - 1.535
+     - 1.339
+     - 1.060 and 1.327
+     - 1.617 and 1.603
+     - -0.13%
    * - lpflow_lsbuf_lh_hl_isowell_tap_2 A
+     - 6.074
+     - 6.106
+     - 1.143 and 1.192
+     - 6.783
+     - +0.01%
+
+lpflow_lsbuf_lh_isowell_tap_1, which is validated at tt_025C_1v80 but not written there, gives 6.049 fF on a rise and 6.083 fF on a fall, each within 0.01% of ngspice. At the shifted corner, with A on 1.2 V, tap_2's A is 4.654 fF on a rise and 5.494 fF on a fall against 6.638 fF over the swing, and tap_1's is 4.632 fF and 5.471 fF against 6.610 fF. Each agreed with ngspice within 0.14%. The input stage's Miller charge comes from the output's 1.8 V swing, so it weighs more against a 1.2 V input, and the rising pin's own edge there lasts 1.83 ns.
+
+signoff's ``arcs`` check compares each pin with the charge over the swing within a factor of 1.35. At tt_025C_1v80 the widest ratio in the run's reports is 1.23, on lpflow_inputiso1p_1's SLEEP fall, and the item passes. At the shifted corner the ratios are 1.43 on both rises, so ``signoff/otpole_shift.toml`` states with ``differs`` that its capacitance follows another definition, and signoff prints the item as not compared. In the same run ``signoff run signoff/otpole_shift.toml`` gave arcs 24 of 24, the fault caught and SIGNOFF PASS, and ``signoff run signoff/otpole.toml`` gave arcs 61 of 61, the four faults caught and SIGNOFF OPEN for the cells and corners on ``signoff/pending``. ``otpole report`` passed, with the pooled kit median at tt_025C_1v80 at 5.9471% over 1204 entries.
+
+OpenSTA's switching power counts only the written share of a pin's charge. At 1.8 V, tap_2's A takes 19.68 fJ of C V^2 on a rise and 19.78 fJ on a fall where the full swing's charge gives 21.98 fJ, and each isolation cell's pin takes 4.92 fJ to 5.08 fJ on a rise and 4.29 fJ to 4.48 fJ on a fall against 5.19 fJ to 5.27 fJ.
+
+How a pin's figure depends on its edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A rising pin takes more of its Miller charge before the threshold as its own edge slows. Commit 915085a sized the resistor by the pin's own edge, at 0.7 of ``max_transition``, and its column of 1.05 ns comes from the CI run of the same tree with ccache added (c408dbd). The other columns come from five copies of its otpole program, each built with the share set to give the edge in the heading, and each run on lpflow_inputiso1p_1 and lpflow_lsbuf_lh_hl_isowell_tap_2 at tt_025C_1v80. The figures that f2efde2 writes lie within 0.5% of the column of 1.05 ns.
+
+.. list-table:: Capacitance against the pin's own edge at tt_025C_1v80 (fF)
+   :header-rows: 1
+
+   * - Pin and edge
+     - 37.5 ps
+     - 0.1225 ns
+     - 0.4 ns
+     - 0.8 ns
+     - 1.05 ns
+     - 1.5 ns
+   * - lpflow_inputiso1p_1 A, rise
+     - 1.305
+     - 1.345
+     - 1.443
+     - 1.525
+     - 1.572
+     - 1.671
+   * - lpflow_inputiso1p_1 A, fall
+     - 1.303
+     - 1.330
+     - 1.342
+     - 1.346
+     - 1.346
+     - 1.348
+   * - lpflow_inputiso1p_1 SLEEP, rise
+     - 1.300
+     - 1.326
+     - 1.395
+     - 1.486
+     - 1.534
+     - 1.642
+   * - lpflow_inputiso1p_1 SLEEP, fall
+     - 1.282
+     - 1.303
+     - 1.314
+     - 1.318
+     - 1.320
+     - 1.325
+   * - lpflow_lsbuf_lh_hl_isowell_tap_2 A, rise
+     - 4.787
      - 5.228
+     - 5.687
+     - 5.960
+     - 6.048
+     - 6.159
+   * - lpflow_lsbuf_lh_hl_isowell_tap_2 A, fall
+     - 5.818
      - 6.016
-     - 6.782 and 6.783
-     - +0.03%
-   * - lpflow_lsbuf_lh_isowell_tap_1 A, validated but not written
-     - 5.207
-     - 5.994
-     - 6.756
-     - +0.03%
+     - 6.085
+     - 6.094
+     - 6.102
+     - 6.111
 
-At the shifted corner, with A on 1.2 V, tap_1's A is 4.518 fF on a rise and 5.368 fF on a fall against 6.610 fF over the swing, and tap_2's is 4.540 fF and 5.390 fF against 6.638 fF. Each agreed with ngspice within 0.01%. The input stage's Miller charge comes from the output's 1.8 V swing, so it weighs more against a 1.2 V input. Every resistor was sized within the four runs allowed, and each pin's edge lay within 1% of 0.1225 ns.
+A driver of few pins gives them a fast edge, and one near its ``max_capacitance`` a slow one, so no single figure is right for both. The library's figures before this change were those of the 0.1225 ns column, and OpenSTA timed a driver of 96 isolation pins up to 20.5% fast. A library written with the figures of the 1.5 ns column, by an earlier build of this change, timed such a driver within 3% in the same command, but a driver of 6 to 24 isolation pins up to 12.9% slow.
 
-signoff's ``arcs`` check compares each pin with the charge over the swing within a factor of 1.35. At tt_025C_1v80 the widest ratio is 1.30, on tap_2's rise, and the item passes. At the shifted corner the ratios are 1.46 on both rises, so ``signoff/otpole_shift.toml`` states with ``differs`` that its capacitance follows another definition, and signoff prints the item as not compared. In the same run ``signoff run signoff/otpole_shift.toml`` gave arcs 24 of 24, the fault caught and SIGNOFF PASS, and ``signoff run signoff/otpole.toml`` gave arcs 61 of 61, the four faults caught and SIGNOFF OPEN for the cells and corners on ``signoff/pending``.
+Timed paths
+~~~~~~~~~~~
 
-OpenSTA's switching power counts only the written share of a pin's charge. At 1.8 V, tap_2's A takes 16.94 fJ of C V^2 on a rise and 19.49 fJ on a fall where the full swing's charge gives 21.98 fJ, and each isolation cell's pin about 4.3 fJ against 5.2 fJ.
-
-``otpole paths`` ran the 56 paths of ``sta/paths.toml`` in the same run and passed, with 14 OpenSTA scripts and 14 ngspice decks in 23.0 s of wall time and 144.9 s of ngspice CPU. The earlier column is ``otpole paths --library`` of commit f3ef808 on the library that ``make characterise`` of commit 4e827a1 wrote, where the gate failed on five paths. Each figure is the worst error of the circuit's eight paths to that endpoint, OpenSTA against ngspice, with 0.047 ns and 0.41 ns inputs, each rising and falling.
+``otpole paths`` ran the 112 paths of ``sta/paths.toml`` in the same run and passed, with 28 OpenSTA scripts and 28 ngspice decks in 75.9 s of wall time and 369.3 s of ngspice CPU. The earlier column is the same command on the library that ``make characterise`` of commit 424df11 wrote, where it failed on 14 of the 112 paths. Each figure is the worst error of the circuit's paths to that endpoint, OpenSTA against ngspice, each rising and falling, at 0.047 ns and 0.41 ns for circuits of up to 12 loads and at 0.047 ns above that.
 
 .. list-table:: Worst path error at tt_025C_1v80
    :header-rows: 1
 
    * - Circuit
      - Endpoint
-     - Full-swing capacitance
-     - Reference-driver capacitance
+     - Library of 424df11
+     - Library of f2efde2
    * - lpflow_inputiso1p_1 into 1 tap_2 A
      - driver's output
-     - +11.45%
-     - -1.17%
+     - -1.18%
+     - +6.56%
    * -
      - tap_2's X
-     - +1.44%
      - -4.83%
+     - -2.11%
    * - lpflow_inputiso1p_1 into 4 tap_2 A
      - driver's output
-     - +15.77%
      - -3.67%
+     - +6.94%
    * -
      - tap_2's X
-     - +2.97%
      - -8.47%
+     - -2.34%
    * - lpflow_inputiso0n_1 into 4 tap_2 A
      - driver's output
-     - +14.31%
      - -3.35%
+     - +6.28%
    * -
      - tap_2's X
-     - +3.05%
      - -8.07%
+     - -2.21%
    * - lpflow_inputiso1p_1 into 4 lpflow_inputiso1p_1 A
      - driver's output
-     - +7.46%
      - -1.24%
+     - +6.16%
    * -
      - the load's X
-     - +1.68%
      - -4.82%
+     - -0.73%
    * - lpflow_inputiso1p_1 into 4 lpflow_inputiso1p_1 SLEEP
      - driver's output
-     - +7.96%
      - -1.24%
+     - +5.64%
    * -
      - the load's X
-     - +2.36%
      - -5.27%
+     - -0.75%
    * - lpflow_inputiso1p_1 into 4 lpflow_inputiso0n_1 A
      - driver's output
-     - +6.69%
      - -1.25%
+     - +3.81%
    * -
      - the load's X
-     - +1.46%
      - -3.49%
+     - -1.28%
    * - lpflow_inputiso1p_1 into 4 lpflow_inputiso0n_1 SLEEP_B
      - driver's output
-     - +7.48%
      - -1.25%
+     - +5.25%
    * -
      - the load's X
-     - +1.74%
      - -3.33%
+     - -1.31%
+   * - lpflow_inputiso1p_1 into 12 lpflow_inputiso1p_1 A
+     - driver's output
+     - -2.06%
+     - +7.97%
+   * -
+     - the load's X
+     - -7.04%
+     - -1.57%
+   * - lpflow_inputiso1p_1 into 12 lpflow_inputiso1p_1 SLEEP
+     - driver's output
+     - -1.60%
+     - +7.99%
+   * -
+     - the load's X
+     - -7.63%
+     - -1.38%
+   * - lpflow_inputiso1p_1 into 8 tap_2 A
+     - driver's output
+     - -7.35%
+     - +4.74%
+   * -
+     - tap_2's X
+     - -10.61%
+     - -2.90%
+   * - lpflow_inputiso0n_1 into 8 tap_2 A
+     - driver's output
+     - -6.95%
+     - +4.48%
+   * -
+     - tap_2's X
+     - -10.26%
+     - -2.79%
+   * - lpflow_inputiso1p_1 into 16 tap_2 A
+     - driver's output
+     - -10.62%
+     - +2.28%
+   * -
+     - tap_2's X
+     - -12.12%
+     - -2.90%
+   * - lpflow_inputiso1p_1 into 25 tap_2 A
+     - driver's output
+     - -12.60%
+     - +0.52%
+   * -
+     - tap_2's X
+     - -13.51%
+     - -3.12%
+   * - lpflow_inputiso1p_1 into 96 lpflow_inputiso1p_1 A
+     - driver's output
+     - -18.91%
+     - -6.54%
+   * -
+     - the load's X
+     - -13.03%
+     - -2.68%
+   * - lpflow_inputiso1p_1 into 96 lpflow_inputiso1p_1 SLEEP
+     - driver's output
+     - -20.47%
+     - -8.87%
+   * -
+     - the load's X
+     - -14.20%
+     - -3.70%
+   * - lpflow_inputiso1p_1 into 96 lpflow_inputiso0n_1 A
+     - driver's output
+     - -12.63%
+     - -4.39%
+   * -
+     - the load's X
+     - -10.25%
+     - -3.61%
+   * - lpflow_inputiso1p_1 into 96 lpflow_inputiso0n_1 SLEEP_B
+     - driver's output
+     - -13.33%
+     - -2.23%
+   * -
+     - the load's X
+     - -11.84%
+     - -4.60%
 
-Every path through a load now runs fast in OpenSTA, the rising ones most. The load's own stage is timed from the ramp of the slew that OpenSTA gives its input, while the real input is the driver's slower RC tail. In the worst case, lpflow_inputiso1p_1 into four tap_2 at 0.047 ns, OpenSTA puts tap_2's A to X rise at 256.8 ps against 293.0 ps in ngspice (-12.4%), and the whole path at 486.0 ps against 531.0 ps. With the full-swing figures that error was hidden by a driver timed slow by about as much.
+The worst path is lpflow_inputiso1p_1 into 96 lpflow_inputiso1p_1 SLEEP pins, rising at 0.047 ns to the driver's output, 1165.35 ps in OpenSTA against 1278.75 ps in ngspice (-8.87%). The paths through a load now lie within -4.60% and +0.68%, where 424df11's library timed them up to 14.20% fast. Every falling path lies within -4.60% and +0.79%.
+
+A wider set of loads
+~~~~~~~~~~~~~~~~~~~~
+
+The share of 0.6 was chosen from a run of ``otpole paths`` over 40 circuits at tt_025C_1v80, 65 circuit and slew pairs in all, on the library that f2efde2 writes. They were the 15 that ``sta/paths.toml`` held then and 25 more. Two of the 25, twelve A and twelve SLEEP pins of lpflow_inputiso1p_1, were then added to ``sta/paths.toml``, and the rest were not kept there, to hold CI's time. The 25 drive 2, 6, 8, 12, 18, 24 and 48 lpflow_inputiso1p_1 A pins, 6, 12, 18 and 24 SLEEP pins, 12 and 24 of each lpflow_inputiso0n_1 input, and 2, 3, 6 and 12 tap_2 A pins from lpflow_inputiso1p_1. lpflow_inputiso0n_1 drives 6 and 12 lpflow_inputiso1p_1 A pins, 24 and 96 SLEEP pins, and 2 and 25 tap_2 A pins. All 260 paths passed. Each figure below is the worst error of a rising input to the driver's output, over both slews where the circuit has them.
+
+.. list-table:: Worst rising path to the driver's output, lpflow_inputiso1p_1 as driver
+   :header-rows: 1
+
+   * - Loads
+     - lpflow_inputiso1p_1 A
+     - lpflow_inputiso1p_1 SLEEP
+     - lpflow_inputiso0n_1 A
+     - lpflow_inputiso0n_1 SLEEP_B
+     - tap_2 A
+   * - 1
+     - -
+     - -
+     - -
+     - -
+     - +6.56%
+   * - 2
+     - +4.15%
+     - -
+     - -
+     - -
+     - +7.64%
+   * - 3
+     - -
+     - -
+     - -
+     - -
+     - +7.44%
+   * - 4
+     - +6.16%
+     - +5.64%
+     - +3.81%
+     - +5.25%
+     - +6.94%
+   * - 6
+     - +7.35%
+     - +6.95%
+     - -
+     - -
+     - +5.69%
+   * - 8
+     - +7.77%
+     - -
+     - -
+     - -
+     - +4.74%
+   * - 12
+     - +7.97%
+     - +7.99%
+     - +5.01%
+     - +6.31%
+     - +3.34%
+   * - 16
+     - -
+     - -
+     - -
+     - -
+     - +2.28%
+   * - 18
+     - +7.29%
+     - +7.72%
+     - -
+     - -
+     - -
+   * - 24
+     - +6.38%
+     - +6.75%
+     - +4.00%
+     - +5.02%
+     - -
+   * - 25
+     - -
+     - -
+     - -
+     - -
+     - +0.52%
+   * - 48
+     - +2.53%
+     - -
+     - -
+     - -
+     - -
+   * - 96
+     - -6.54%
+     - -8.87%
+     - -4.39%
+     - -2.23%
+     - -
+
+The error rises from the fast side to about +8% near 12 isolation pins and falls to about -9% at 96. This is the spread that one figure an edge leaves, so the share sits where the two ends balance for the library's own drivers. lpflow_inputiso0n_1 as driver gave from -8.69% (96 SLEEP pins) to +7.09% (12 A pins). Every path through the first load lay within -4.60% and +1.12%.
 
 Cost
 ----
@@ -722,3 +961,32 @@ A run of ``.ci/run`` on a fresh clone of commit b0712f3, which adds the referenc
      - 961
 
 Against the run of 93f9e6c, characterisation and validation at tt grew by 208 s, in the reference drivers' solver runs and their ngspice runs in ``otpole validate``. The sign-offs grew by 264 s, mostly in the faults, which build the tool four times and validate lpflow_inputiso1p_1 twice. A run of the same commit on cores 0 and 1, while a ``make run`` held cores 4 to 7 for its first 10 minutes, took 3524 s. Both runs passed with the figures that the section on input capacitance gives.
+
+
+A run of ``.ci/run`` on a fresh clone of commit f2efde2, which adds the heavier timed paths and builds through ccache, took 1663 s with an empty HOME on cores 0 and 1, while a second run of the same commit and then two runs of ``make run`` held cores 2 to 7. The times of its stages come from the dates of the files each wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall time (s)
+   * - package check and C++ build
+     - 244
+   * - unit tests
+     - 76
+   * - extraction and the tt sweep and study
+     - 55
+   * - characterisation and validation at tt_025C_1v80
+     - 428
+   * - characterisation of both shifters at tt_025C_1v80_in1v20
+     - 68
+   * - their validation
+     - 186
+   * - power, reuse, the ss sweep, stage energy and the inverter chains
+     - 264
+   * - timed paths
+     - 186
+   * - both sign-offs, with 144 s in the four faults of ``otpole``, and the kit reports
+     - 156
+
+Against the run of b0712f3, the faults took 144 s where they took about 930 s, since each rebuild of otpole in a fault's copy now compiles only the file that its patch changes. The timed paths took 186 s where they took 94 s, for the 28 decks of 17 circuits, 6 of them with 16 to 96 loads. Characterisation, validation and the checks after them took 871 s less than in b0712f3's run. This change sizes each reference driver of the tt cells in two solver runs, as a run of the same code that printed its runs showed, where before it took up to four. The rest of that difference was not traced. The run passed with the figures that the section on input capacitance gives, and both libraries were byte for byte those of the six-core run.
