@@ -406,7 +406,7 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
     }
   }
 
-  // size a reference driver for each pin edge at a share of the pin's max_transition
+  // size a reference driver for each pin edge to a share of the pin's max_transition
   // A rising pin takes more of its Miller charge before the threshold as its edge slows, so a
   // driver of a few pins sees less than the figure and a driver near max_capacitance sees more.
   for (const auto &arcEdge : result.arcEdges) {
@@ -417,8 +417,8 @@ CellResult characteriseCell(const CellSetup &setup, const DeviceLibrary &devices
       continue;
     double swing = setup.railVoltage(setup.cell.pin(arcEdge.arc.relatedPin).relatedPower);
     double fullSwing = inputCapacitance(point.inputCharge, swing, arcEdge.edges.input);
-    double pinEdge = referenceEdgeShare * setup.header.inputMaxTransition(arcEdge.slews.back());
-    edge = referenceDriverEdge(setup, devices, arcEdge.arc, arcEdge.edges, pinEdge, point.request.load, fullSwing,
+    double targetEdge = referenceEdgeShare * setup.header.inputMaxTransition(arcEdge.slews.back());
+    edge = referenceDriverEdge(setup, devices, arcEdge.arc, arcEdge.edges, targetEdge, point.request.load, fullSwing,
                                swing);
     log << "  capacitance of " << arcEdge.arc.relatedPin << " " << edgeName(arcEdge.edges.input) << ": "
         << edge.capacitance * 1e15 << " fF by a reference driver of " << edge.resistance << " ohm, pin slew "

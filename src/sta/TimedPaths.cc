@@ -547,7 +547,7 @@ std::vector<double> spiceArrivals(const SpiceResults &results, const std::vector
       double volts = results.value("v_" + name + "_" + edge + "_" + when);
       if (high ? !(volts >= highLevel) : !(volts <= lowLevel))
         throw Failure("path deck: net " + node.net + " is at " + deckNumber(volts) + " V at the " + when + " of the "
-                      + edge + " deck, not " + (high ? "above " + deckNumber(highLevel) : "below " + deckNumber(lowLevel))
+                      + edge + " transient, not " + (high ? "above " + deckNumber(highLevel) : "below " + deckNumber(lowLevel))
                       + " V, so it has not settled");
     }
 

@@ -145,8 +145,8 @@ std::string deckOptions(const std::string &templateText);
 // .subckt of the cell or has it twice.
 std::vector<std::string> subcircuitPorts(const std::string &netlistText, const std::string &cell);
 
-// The times of the decks of one circuit and slew: the input edge starts, and the run stops after the
-// longer ramp and the wait.
+// The times of both transients of a circuit's deck at one slew: the input edge starts, and the
+// transient stops after the longer ramp and the wait.
 struct PathTiming
 {
   double start = 0.0;
@@ -170,8 +170,8 @@ std::string pathDeck(const PathDeckSetting &setting, const PathCircuit &circuit,
 // exactly a rise and a fall, as parsePointOutput reads them.
 std::map<std::string, SpiceResults> pathEdgeResults(const std::string &logText);
 
-// Each stage node's arrival after the input's crossing in the deck of one input edge, in seconds and
-// in path order without the input port. Throws Failure naming the net when a measure is missing, when
+// Each stage node's arrival after the input's crossing in the transient of one input edge, in
+// seconds and in path order without the input port. Throws Failure naming the net when a measure is missing, when
 // a node does not start and end beyond the slew thresholds of the states that the input gives it, or
 // when a crossing does not lie inside the run.
 std::vector<double> spiceArrivals(const SpiceResults &results, const std::vector<PathNode> &nodes,
