@@ -78,6 +78,11 @@ std::string TomlTable::string(const std::string &key) const
   return text;
 }
 
+bool TomlTable::isString(const std::string &key) const
+{
+  return node(key).is_string();
+}
+
 std::optional<std::string> TomlTable::optionalString(const std::string &key) const
 {
   if (!has(key))

@@ -27,6 +27,7 @@ public:
   void allowOnly(std::initializer_list<const char *> keys) const;
 
   bool has(const std::string &key) const;
+  bool isString(const std::string &key) const;
   std::string string(const std::string &key) const;
   std::optional<std::string> optionalString(const std::string &key) const;
   double number(const std::string &key) const;

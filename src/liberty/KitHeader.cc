@@ -238,9 +238,31 @@ std::string optionalValue(const LibertyGroup &group, const std::string &attribut
   return group.find(attribute) ? group.value(attribute) : std::string();
 }
 
+// A pin capacitance in farads, where the pin gives it.
+std::optional<double> readPinCapacitance(const LibertyGroup &pin, const std::string &pinName, const std::string &cell,
+                                         const Units &units, const std::string &attribute)
+{
+  if (!pin.find(attribute))
+    return std::nullopt;
+  std::string what = "cell " + cell + " pin " + pinName + " " + attribute;
+  double value = parseLibertyNumber(pin.value(attribute), what) * units.capacitiveLoadScale;
+  if (!(value >= 0.0) || !std::isfinite(value))
+    throw Failure("liberty: " + what + " is " + pin.value(attribute) + ", where a capacitance of 0 or more is needed");
+  return value;
+}
+
 void readPin(const LibertyGroup &pin, const std::string &pinName, const Templates &templates, const Units &units,
              KitCell &cell)
 {
+  // read the capacitances
+  KitPin capacitances;
+  capacitances.name = pinName;
+  capacitances.capacitance = readPinCapacitance(pin, pinName, cell.name, units, "capacitance");
+  capacitances.riseCapacitance = readPinCapacitance(pin, pinName, cell.name, units, "rise_capacitance");
+  capacitances.fallCapacitance = readPinCapacitance(pin, pinName, cell.name, units, "fall_capacitance");
+  capacitances.maxCapacitance = readPinCapacitance(pin, pinName, cell.name, units, "max_capacitance");
+  cell.pins.push_back(capacitances);
+
   // read the timing groups by related pin
   for (const LibertyGroup *timing : pin.children("timing")) {
     std::vector<std::string> related = words(optionalValue(*timing, "related_pin"));
@@ -457,6 +479,14 @@ const KitTable &KitCell::table(const std::string &pin, const std::string &kind, 
   if (count > 1)
     throw Failure("liberty: the kit has " + std::to_string(count) + " tables " + what);
   return *found;
+}
+
+const KitPin &KitCell::pin(const std::string &pinName) const
+{
+  for (const KitPin &candidate : pins)
+    if (candidate.name == pinName)
+      return candidate;
+  throw Failure("liberty: cell " + name + " has no pin " + pinName);
 }
 
 const KitCell &KitHeader::cell(const std::string &name) const

@@ -115,11 +115,22 @@ struct KitTable
   std::vector<double> loads;
 };
 
+// The capacitance attributes of one pin in farads, each where the library gives it.
+struct KitPin
+{
+  std::string name;
+  std::optional<double> capacitance;
+  std::optional<double> riseCapacitance;
+  std::optional<double> fallCapacitance;
+  std::optional<double> maxCapacitance;
+};
+
 struct KitCell
 {
   std::string name;
   std::string footprint;  // empty where the kit gives the cell no cell_footprint
   std::vector<KitTable> tables;
+  std::vector<KitPin> pins;
 
   // The cell's stated input_voltage_range and output_voltage_range as (low, high) in volts. The kit
   // states them for level shifters only, so other cells leave them empty.
@@ -129,6 +140,9 @@ struct KitCell
   // The one table that matches exactly. Throws Failure if there is none or more than one.
   const KitTable &table(const std::string &pin, const std::string &kind, const std::string &relatedPin,
                         const std::string &relatedPgPin = "") const;
+
+  // The pin of that name. Throws Failure if the cell has none.
+  const KitPin &pin(const std::string &name) const;
 };
 
 struct KitHeader : LibraryHeader
@@ -148,7 +162,8 @@ struct KitHeader : LibraryHeader
 // them and default_max_transition sets its input limits. A cell without cell_footprint is valid
 // Liberty that only keeps the cell out of footprint swaps, so the reader takes it as optional.
 // A voltage range that is not two numbers, or whose low end lies above its high end, throws Failure
-// naming the cell.
+// naming the cell. A pin capacitance that is not a number, or is negative, throws Failure naming the
+// pin.
 KitHeader readKitHeader(const std::string &path, const std::vector<std::string> &cells);
 
 // Where a kit keeps its files under $PDK_ROOT. The kits are sky130hd and sky130hdll.

@@ -18,6 +18,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <optional>
 #include <fstream>
 #include <iomanip>
 #include <set>
@@ -138,10 +139,16 @@ std::vector<PathCircuit> readPathList(const std::string &path)
       entry.fail("name", "circuit " + circuit.name + " is given twice");
     circuit.driver = readPathCell(entry, "driver");
     circuit.load = readPathCell(entry, "load");
-    long long count = entry.integer("count");
-    if (count < 1)
-      entry.fail("count", "expected 1 or more loads, not " + std::to_string(count));
-    circuit.count = int(count);
+    if (entry.isString("count")) {
+      if (entry.string("count") != "max_capacitance")
+        entry.fail("count", "expected a number of loads or max_capacitance, not " + entry.string("count"));
+      circuit.countToMaxCapacitance = true;
+    } else {
+      long long count = entry.integer("count");
+      if (count < 1)
+        entry.fail("count", "expected 1 or more loads, not " + std::to_string(count));
+      circuit.count = int(count);
+    }
 
     // read the slews in ns
     std::set<double> seen;
@@ -211,8 +218,8 @@ double rampTime(const LibraryHeader &header, double slew, Edge edge)
   return slew * header.slewDerate / share;
 }
 
-LibraryHeader readPathLibrary(const std::string &path, const std::vector<PathCircuit> &circuits,
-                              const std::map<std::string, CellDescription> &cells)
+KitHeader readPathLibrary(const std::string &path, const std::vector<PathCircuit> &circuits,
+                          const std::map<std::string, CellDescription> &cells)
 {
   if (!fs::is_regular_file(path))
     throw Failure("no library " + path + " to time the paths on");
@@ -241,6 +248,33 @@ LibraryHeader readPathLibrary(const std::string &path, const std::vector<PathCir
       }
     }
   return header;
+}
+
+int loadsToMaxCapacitance(const KitHeader &header, const PathCircuit &circuit, const PathCells &cells)
+{
+  std::string where = "circuit " + circuit.name + ": ";
+
+  // read the driver's limit
+  const KitPin &output = header.cell(cells.driver.fullName()).pin(cells.driver.outputPin().name);
+  if (!output.maxCapacitance)
+    throw Failure(where + cells.driver.name + " " + output.name + " has no max_capacitance in the library");
+
+  // take the load pin's greatest figure
+  const KitPin &input = header.cell(cells.load.fullName()).pin(circuit.load.pin);
+  double greatest = 0.0;
+  for (const std::optional<double> &figure : {input.capacitance, input.riseCapacitance, input.fallCapacitance})
+    if (figure)
+      greatest = std::max(greatest, *figure);
+  if (!(greatest > 0.0))
+    throw Failure(where + cells.load.name + " " + input.name + " has no capacitance above 0 in the library");
+
+  // count the loads that fit
+  // Allow a part in 10^9, since a limit that is an exact multiple of the figure can divide just short.
+  double loads = std::floor(*output.maxCapacitance / greatest * (1.0 + 1e-9));
+  if (loads < 1.0)
+    throw Failure(where + "one " + cells.load.name + " " + input.name + " of " + deckNumber(greatest * 1e15)
+                  + " fF exceeds the max_capacitance of " + deckNumber(*output.maxCapacitance * 1e15) + " fF");
+  return int(loads);
 }
 
 std::string loadOutputPort(const PathCells &cells)
@@ -904,8 +938,17 @@ bool runTimedPaths(const PathRunRequest &request, std::ostream &progress)
   progress << "paths: " << circuits.size() << " circuits of sta/paths.toml at " << corner.name << "\n";
 
   // read the library and refuse one that lacks a cell
-  LibraryHeader header = readPathLibrary(request.library, circuits, cells);
+  KitHeader header = readPathLibrary(request.library, circuits, cells);
   progress << "paths: " << request.library << " holds the " << cells.size() << " cells that the circuits use\n";
+
+  // count the loads of each circuit filled to max_capacitance
+  for (PathCircuit &circuit : circuits) {
+    if (!circuit.countToMaxCapacitance)
+      continue;
+    circuit.count = loadsToMaxCapacitance(header, circuit, {cells.at(circuit.driver.cell), cells.at(circuit.load.cell)});
+    progress << "paths: " << circuit.name << " drives " << circuit.count << " loads, the most that "
+             << circuit.driver.cell << "'s max_capacitance allows\n";
+  }
 
   // find the tools
   std::optional<std::string> sta = programPath(request.staProgram);

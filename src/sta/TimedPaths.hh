@@ -47,19 +47,22 @@ struct PathCell
 };
 
 // One circuit of sta/paths.toml. The driver's output drives count copies of one load pin, and only
-// the first load's output reaches a port.
+// the first load's output reaches a port. A count of "max_capacitance" is taken from the library as
+// the most loads that the driver's max_capacitance allows.
 struct PathCircuit
 {
   std::string name;
   PathCell driver;
   PathCell load;
   int count = 1;
+  bool countToMaxCapacitance = false;
   std::vector<double> slews;  // seconds
 };
 
 // Read the circuits of sta/paths.toml, whose slews are in ns. Throws Failure naming the file and key
 // on a missing, unknown or garbled key, a name that is not a plain word or is given twice, a level
-// other than 0 or 1, a count below 1, and a slew that is not positive or is given twice.
+// other than 0 or 1, a count below 1 or a word other than max_capacitance, and a slew that is not
+// positive or is given twice.
 std::vector<PathCircuit> readPathList(const std::string &path);
 
 // The cells of one circuit, as cells/CELL.toml describes them.
@@ -87,8 +90,14 @@ double rampTime(const LibraryHeader &header, double slew, Edge edge);
 // The header of the library at path, after checking that it holds every cell of the circuits with a
 // delay table from each path pin to the cell's output. Throws Failure naming the library and the
 // missing cell or table.
-LibraryHeader readPathLibrary(const std::string &path, const std::vector<PathCircuit> &circuits,
+KitHeader readPathLibrary(const std::string &path, const std::vector<PathCircuit> &circuits,
                               const std::map<std::string, CellDescription> &cells);
+
+// The most loads of the circuit's load pin that the driver output's max_capacitance in the library
+// allows, by the greatest of the pin's capacitance, rise_capacitance and fall_capacitance. Throws
+// Failure naming the circuit when the output has no max_capacitance, the pin has no capacitance above
+// 0, or not one load fits.
+int loadsToMaxCapacitance(const KitHeader &header, const PathCircuit &circuit, const PathCells &cells);
 
 // The Verilog of a circuit: module path with the input port in, a port for each side pin of the
 // driver (driver_PIN) and of the loads (load_PIN), the driver's output net on port drive and the first

@@ -552,3 +552,40 @@ TEST(KitHeader, KitLevelShifterVoltageRanges)
   EXPECT_FALSE(header.cell(kIsolationCell).inputVoltageRange.has_value());
   EXPECT_FALSE(header.cell(kIsolationCell).outputVoltageRange.has_value());
 }
+
+TEST(KitHeader, PinCapacitances)
+{
+  // read the plain figure, and no figure where the pin has none
+  std::printf("reading the pin capacitances of case_iso_1\n");
+  KitHeader plain = readKitHeader(caseFile("derate075_ramp.lib"), {"case_iso_1"});
+  const KitPin &input = plain.cell("case_iso_1").pin("A");
+  ASSERT_TRUE(input.capacitance.has_value());
+  EXPECT_NEAR(*input.capacitance, 1.5e-15, 1e-24);
+  EXPECT_FALSE(input.riseCapacitance.has_value());
+  EXPECT_FALSE(input.maxCapacitance.has_value());
+  EXPECT_FALSE(plain.cell("case_iso_1").pin("X").capacitance.has_value());
+
+  // read unequal rise, fall and max figures, so that a swap shows
+  std::printf("reading rise, fall and max capacitance\n");
+  std::string path = scratchFile("pin_capacitances.lib");
+  std::string text = replaced(readText(caseFile("derate075_ramp.lib")), "capacitance : 1.5;",
+                              "capacitance : 1.5;\n rise_capacitance : 1.75;\n fall_capacitance : 1.25;");
+  writeText(path, replaced(text, "function : \"A\";", "function : \"A\";\n max_capacitance : 20.5;"));
+  KitHeader header = readKitHeader(path, {"case_iso_1"});
+  const KitCell &cell = header.cell("case_iso_1");
+  EXPECT_NEAR(*cell.pin("A").riseCapacitance, 1.75e-15, 1e-24);
+  EXPECT_NEAR(*cell.pin("A").fallCapacitance, 1.25e-15, 1e-24);
+  EXPECT_NEAR(*cell.pin("X").maxCapacitance, 20.5e-15, 1e-24);
+  EXPECT_FALSE(cell.pin("X").riseCapacitance.has_value());
+  expectFailure([&] { cell.pin("B"); }, "cell case_iso_1 has no pin B");
+}
+
+TEST(KitHeader, GarbledPinCapacitanceFails)
+{
+  std::printf("reading a garbled and a negative pin capacitance\n");
+  expectFailure([] { readMutatedCase("pin_capacitance_garbled.lib", "capacitance : 1.5;", "capacitance : 1.5f;"); },
+                "cell case_iso_1 pin A capacitance is not a number");
+  expectFailure([] { readMutatedCase("pin_capacitance_negative.lib", "capacitance : 1.5;",
+                                     "capacitance : 1.5;\n rise_capacitance : -0.01;"); },
+                "cell case_iso_1 pin A rise_capacitance is -0.01");
+}

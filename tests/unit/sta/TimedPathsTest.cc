@@ -12,6 +12,7 @@
 #include <cstdio>
 #include <fstream>
 #include <limits>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <string>
@@ -155,9 +156,16 @@ TEST(PathList, ReadsTheProjectList)
 {
   std::printf("reading sta/paths.toml and checking each circuit against its cells\n");
   std::vector<PathCircuit> circuits = readPathList(source("sta/paths.toml"));
-  ASSERT_EQ(circuits.size(), 17u);
+  ASSERT_EQ(circuits.size(), 19u);
   std::set<std::pair<std::string, std::string>> loadPins;
   for (const PathCircuit &circuit : circuits) {
+    loadPins.insert({circuit.load.cell, circuit.load.pin});
+    if (circuit.countToMaxCapacitance) {
+      ASSERT_EQ(circuit.slews.size(), 2u) << circuit.name;
+      EXPECT_NEAR(circuit.slews[0], 0.01e-9, 1e-21) << circuit.name;
+      EXPECT_NEAR(circuit.slews[1], 0.047e-9, 1e-21) << circuit.name;
+      continue;
+    }
     ASSERT_EQ(circuit.slews.size(), circuit.count < 16 ? 2u : 1u) << circuit.name;
     EXPECT_NEAR(circuit.slews[0], 0.047e-9, 1e-21) << circuit.name;
     if (circuit.slews.size() == 2) {
@@ -165,7 +173,6 @@ TEST(PathList, ReadsTheProjectList)
     }
     EXPECT_NO_THROW(checkPathCircuit(circuit, {cell(circuit.driver.cell), cell(circuit.load.cell)})) << circuit.name;
     EXPECT_NE(circuit.load.cell, "lpflow_lsbuf_lh_isowell_tap_1") << "the tt library leaves that shifter out";
-    loadPins.insert({circuit.load.cell, circuit.load.pin});
   }
 
   std::printf("checking that the circuits of issues 27 and 31 and the twelve-pin loads are listed\n");
@@ -190,6 +197,15 @@ TEST(PathList, ReadsTheProjectList)
   EXPECT_TRUE(listed("lpflow_inputiso1p_1", 96, "lpflow_inputiso0n_1", "A"));
   EXPECT_TRUE(listed("lpflow_inputiso1p_1", 96, "lpflow_inputiso0n_1", "SLEEP_B"));
 
+  std::printf("checking that both isolation cells drive SLEEP pins to their max_capacitance\n");
+  for (const char *driver : {"lpflow_inputiso1p_1", "lpflow_inputiso0n_1"}) {
+    bool filled = false;
+    for (const PathCircuit &circuit : circuits)
+      filled = filled || (circuit.driver.cell == driver && circuit.countToMaxCapacitance
+                          && circuit.load.cell == "lpflow_inputiso1p_1" && circuit.load.pin == "SLEEP");
+    EXPECT_TRUE(filled) << driver;
+  }
+
   std::printf("checking that every input pin of the tt library is driven by a library cell\n");
   for (const char *name : {"lpflow_inputiso1p_1", "lpflow_inputiso0n_1", "lpflow_lsbuf_lh_hl_isowell_tap_2"})
     for (const std::string &pin : cell(name).inputPins())
@@ -198,9 +214,11 @@ TEST(PathList, ReadsTheProjectList)
 
 TEST(PathList, BadListsFail)
 {
-  std::printf("refusing a level of 2, a slew of 0, no loads, a name given twice, an unknown key and no file\n");
+  std::printf("refusing a level of 2, a slew of 0, no loads, a count word other than max_capacitance, a name given "
+              "twice, an unknown key and no file\n");
   for (const char *name : {"paths_level_two.toml", "paths_slew_zero.toml", "paths_no_loads.toml",
-                           "paths_name_twice.toml", "paths_unknown_key.toml", "paths_missing.toml"})
+                           "paths_count_word.toml", "paths_name_twice.toml", "paths_unknown_key.toml",
+                           "paths_missing.toml"})
     EXPECT_THROW(readPathList(stCase(name)), Failure) << name;
 
   std::printf("refusing a blocked path, a side pin with no level and a pin that the load lacks\n");
@@ -317,6 +335,69 @@ TEST(PathLibrary, MissingCellIsRefused)
   EXPECT_DOUBLE_EQ(header.units.time.scale, 1e-9);
   EXPECT_THROW(readPathLibrary(stCase("inputiso1p_only.lib"), {intoSleep}, iso), Failure);
   EXPECT_THROW(readPathLibrary(stCase("no_such.lib"), {intoA}, iso), Failure);
+}
+
+namespace {
+
+// A library of lpflow_inputiso1p_1 alone, with the given max_capacitance on X and figures on SLEEP, in fF.
+KitHeader capacitanceLibrary(std::optional<double> maxCapacitance, std::optional<double> capacitance,
+                             std::optional<double> rise, std::optional<double> fall)
+{
+  auto farads = [](std::optional<double> figure) {
+    return figure ? std::optional<double>(*figure * 1e-15) : std::nullopt;
+  };
+  KitCell cell;
+  cell.name = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
+  cell.pins.push_back({"X", std::nullopt, std::nullopt, std::nullopt, farads(maxCapacitance)});
+  cell.pins.push_back({"SLEEP", farads(capacitance), farads(rise), farads(fall), std::nullopt});
+  KitHeader header;
+  header.cells.push_back(cell);
+  return header;
+}
+
+// lpflow_inputiso1p_1 into its own SLEEP pins, filled to max_capacitance.
+PathCircuit intoSleep()
+{
+  PathCircuit circuit;
+  circuit.name = "into_sleep";
+  circuit.driver = {"lpflow_inputiso1p_1", "A", {{"SLEEP", false}}};
+  circuit.load = {"lpflow_inputiso1p_1", "SLEEP", {{"A", false}}};
+  circuit.countToMaxCapacitance = true;
+  return circuit;
+}
+
+}  // namespace
+
+TEST(PathLibrary, LoadsToMaxCapacitance)
+{
+  PathCells iso{cell("lpflow_inputiso1p_1"), cell("lpflow_inputiso1p_1")};
+
+  std::printf("counting the SLEEP pins of 1.535 fF that 164.8 fF allows\n");
+  EXPECT_EQ(loadsToMaxCapacitance(capacitanceLibrary(164.8, 1.43, 1.535, 1.324), intoSleep(), iso), 107);
+
+  std::printf("taking a limit of exactly ten pins, and one just short of it\n");
+  EXPECT_EQ(loadsToMaxCapacitance(capacitanceLibrary(15.0, 1.5, std::nullopt, std::nullopt), intoSleep(), iso), 10);
+  EXPECT_EQ(loadsToMaxCapacitance(capacitanceLibrary(14.999, 1.5, std::nullopt, std::nullopt), intoSleep(), iso), 9);
+
+  std::printf("taking the greatest figure whichever edge holds it\n");
+  EXPECT_EQ(loadsToMaxCapacitance(capacitanceLibrary(15.0, 1.0, 1.5, 1.2), intoSleep(), iso), 10);
+  EXPECT_EQ(loadsToMaxCapacitance(capacitanceLibrary(15.0, 1.0, 1.2, 1.5), intoSleep(), iso), 10);
+  EXPECT_EQ(loadsToMaxCapacitance(capacitanceLibrary(15.0, 1.5, 1.2, 1.0), intoSleep(), iso), 10);
+
+  std::printf("refusing a driver without max_capacitance, a pin without capacitance and a pin above the limit\n");
+  EXPECT_THROW(loadsToMaxCapacitance(capacitanceLibrary(std::nullopt, 1.5, 1.5, 1.5), intoSleep(), iso), Failure);
+  EXPECT_THROW(loadsToMaxCapacitance(capacitanceLibrary(15.0, std::nullopt, std::nullopt, std::nullopt), intoSleep(),
+                                     iso),
+               Failure);
+  EXPECT_THROW(loadsToMaxCapacitance(capacitanceLibrary(15.0, 0.0, 0.0, 0.0), intoSleep(), iso), Failure);
+  EXPECT_THROW(loadsToMaxCapacitance(capacitanceLibrary(1.4, 1.0, 1.5, 1.2), intoSleep(), iso), Failure);
+  EXPECT_EQ(loadsToMaxCapacitance(capacitanceLibrary(1.5, 1.0, 1.5, 1.2), intoSleep(), iso), 1);
+  EXPECT_THROW(loadsToMaxCapacitance(KitHeader(), intoSleep(), iso), Failure);
+
+  std::printf("reading max_capacitance from the words of sta/paths.toml\n");
+  for (const PathCircuit &circuit : readPathList(source("sta/paths.toml")))
+    if (circuit.countToMaxCapacitance)
+      EXPECT_EQ(circuit.count, 1) << circuit.name << " has a count before the library is read";
 }
 
 TEST(PathStaReport, ReadsEveryPath)

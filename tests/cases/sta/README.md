@@ -8,5 +8,5 @@ Inputs of `tests/unit/sta/TimedPathsTest.cc`, which runs neither OpenSTA nor ngs
 | `inputiso1p_only.lib` | the header of that library with a cut lpflow_inputiso1p_1 whose X has delay tables from A only |
 | `paths_small.toml` | one lpflow_inputiso1p_1 driving one lpflow_lsbuf_lh_hl_isowell_tap_2 at 0.047 ns |
 | `small_circuit.v` and `small_circuit.sp` | the Verilog and the ngspice deck of that circuit, with the models at `/kit/sky130.lib.spice` and the netlists under `/netlists` |
-| `paths_level_two.toml`, `paths_slew_zero.toml`, `paths_no_loads.toml`, `paths_name_twice.toml`, `paths_unknown_key.toml` | lists that the reader must refuse |
+| `paths_level_two.toml`, `paths_slew_zero.toml`, `paths_no_loads.toml`, `paths_count_word.toml`, `paths_name_twice.toml`, `paths_unknown_key.toml` | lists that the reader must refuse |
 | `paths_blocked.toml`, `paths_side_missing.toml`, `paths_no_pin.toml` | lists that read, with a circuit that the cells refuse: SLEEP at 1 holds X, a load input with no level, and a load pin that does not exist |
