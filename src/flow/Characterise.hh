@@ -65,7 +65,7 @@ struct PinCapacitance
 // Share of an input's max_transition that a capacitor of the pin's figure spans with the reference
 // driver. Liberty holds one figure an edge, and this share balances a driver of a few of the
 // library's pins, timed slow, against one near its max_capacitance, timed fast.
-constexpr double referenceEdgeShare = 0.6;
+constexpr double referenceEdgeShare = 0.67;
 
 // Runs of the reference driver allowed for sizing its resistance to one pin edge.
 constexpr int referenceDriverRuns = 10;

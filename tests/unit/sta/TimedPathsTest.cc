@@ -166,11 +166,14 @@ TEST(PathList, ReadsTheProjectList)
       EXPECT_NEAR(circuit.slews[1], 0.047e-9, 1e-21) << circuit.name;
       continue;
     }
-    ASSERT_EQ(circuit.slews.size(), circuit.count < 16 ? 2u : 1u) << circuit.name;
-    EXPECT_NEAR(circuit.slews[0], 0.047e-9, 1e-21) << circuit.name;
-    if (circuit.slews.size() == 2) {
-      EXPECT_NEAR(circuit.slews[1], 0.41e-9, 1e-21) << circuit.name;
-    }
+    std::vector<double> slews{0.047e-9};
+    if (circuit.count == 12)
+      slews = {0.01e-9, 0.047e-9, 0.41e-9};
+    else if (circuit.count < 16)
+      slews = {0.047e-9, 0.41e-9};
+    ASSERT_EQ(circuit.slews.size(), slews.size()) << circuit.name;
+    for (std::size_t k = 0; k < slews.size(); ++k)
+      EXPECT_NEAR(circuit.slews[k], slews[k], 1e-21) << circuit.name;
     EXPECT_NO_THROW(checkPathCircuit(circuit, {cell(circuit.driver.cell), cell(circuit.load.cell)})) << circuit.name;
     EXPECT_NE(circuit.load.cell, "lpflow_lsbuf_lh_isowell_tap_1") << "the tt library leaves that shifter out";
   }
