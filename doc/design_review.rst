@@ -441,8 +441,8 @@ These weaknesses were found while the shifted corner was built and are not fixed
    * - ``otpole characterise`` ran its cells on about one core although it was given eight workers. ``make run`` took 231 s of wall time and 230 s of CPU for the three tt cells and the two shifters.
      - Named here, for issue 19's budget.
 
-Input capacitance (issues 27 and 31)
-------------------------------------
+Input capacitance (issues 27, 31 and 34)
+----------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -454,3 +454,5 @@ Input capacitance (issues 27 and 31)
      - Reference-driver capacitance for each edge, held to ngspice within 5%, and ``otpole paths`` gates whole paths at 10%.
    * - Rising figures at the middle slew timed a driver of 96 isolation pins 20.5% fast, as Miller charge before the threshold grows with the edge.
      - Figures sized to 0.6 of ``max_transition``. The gate drives 8 to 96 pins.
+   * - That share timed a driver at its ``max_capacitance``, 107 SLEEP pins, 10.9% fast, beyond the gate's 96.
+     - Share 0.67. The gate fills both isolation drivers to ``max_capacitance`` from the library.

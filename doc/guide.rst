@@ -148,7 +148,7 @@ Every point of the kit's 7 by 7 grid is simulated, and a table entry there is th
    * - internal power
      - energy from each powered rail over the run, less its leakage over the window and, on the output's own rail at a rising output, the load's C V^2
    * - input capacitance
-     - the lumped capacitance that a reference driver brings to the pin's input threshold in the pin's own time, for each edge, with a driver that gives a capacitor of the figure 0.6 of the pin's ``max_transition``, at the smallest load
+     - the lumped capacitance that a reference driver brings to the pin's input threshold in the pin's own time, for each edge, with a driver that gives a capacitor of the figure 0.67 of the pin's ``max_transition``, at the smallest load
    * - input-pin power
      - energy from each powered rail when the input moves and the output holds, each edge after the opposite edge, less leakage
    * - leakage
@@ -159,7 +159,7 @@ Input capacitance
 
 A driver's delay ends where its output crosses the threshold. Much of an input stage's charge arrives after that, once the stage's own output moves and pulls its Miller charge through the gate, so the charge over the whole swing divided by the swing overstates the load that a driver sees. otpole therefore writes the capacitance that gives a reference driver the pin's own delay. The driver is a resistor R from a step of 1 ps, in ``decks/isolation_pin.sp`` and ``decks/level_shifter_pin.sp``. The other inputs hold the arc's side states, X carries the arc's smallest load, and the step runs between VGND and the pin's rail. A lumped capacitance C reaches the input threshold p at R C ln(1 / (1 - p)) after a rising step and at R C ln(1 / p) after a falling one, which is R C ln 2 at sky130's 50%. The written C is the pin's measured delay from the step to p, divided by R and that logarithm.
 
-R is sized so that a capacitor of the written figure, driven by R, would have an edge of 0.6 of the pin's ``max_transition``, which is 0.9 ns at the kit's corners. The pin's own edge is longer, since part of its charge comes late. A rising pin takes more of its Miller charge before the threshold as its edge slows. At tt_025C_1v80, lpflow_inputiso1p_1's A gives 1.30 fF when its own edge lasts 37.5 ps and 1.67 fF when it lasts 1.5 ns, so a driver of a few pins, whose edge is fast, sees less than any one figure, and a driver near ``max_capacitance`` sees more. Liberty holds one figure for each edge, and OpenSTA's delay calculation uses it at every load. The share of 0.6 balances the two errors for the library's own cells as drivers. It was set from the timed paths of ``sta/paths.toml`` and a wider set of loads at tt_025C_1v80, and the results section gives both. For that pin the written 1.566 fF lies 20% above the figure at 37.5 ps and 6% below the one at 1.5 ns, which bounds the error that the pin alone can bring to the delay of a driver unlike the library's cells. The falling figures change by 5% or less over the same edges.
+R is sized so that a capacitor of the written figure, driven by R, would have an edge of 0.67 of the pin's ``max_transition``, which is 1.005 ns at the kit's corners. The pin's own edge is longer, since part of its charge comes late. A rising pin takes more of its Miller charge before the threshold as its edge slows. At tt_025C_1v80, lpflow_inputiso1p_1's A gives 1.30 fF when its own edge lasts 37.5 ps and 1.67 fF when it lasts 1.5 ns, so a driver of a few pins, whose edge is fast, sees less than any one figure, and a driver near ``max_capacitance`` sees more. Liberty holds one figure for each edge, and OpenSTA's delay calculation uses it at every load. The share of 0.67 balances the two errors for the library's own cells as drivers. A driver of 10 to 16 isolation pins at the tables' fastest slew of 0.01 ns is timed up to 9.7% slow, and one of as many SLEEP pins as its ``max_capacitance`` allows up to 9.4% fast. The share was set from the timed paths of ``sta/paths.toml`` and a wider set of loads at tt_025C_1v80, and the results section gives both. No single figure leaves much more room, since the spread is the pin's own. With each SLEEP pin replaced by a capacitor in ngspice, a driver of 12 pins at 0.01 ns behaves as if each pin held 1.36 fF, and a driver of 105 as if each held 1.73 fF, while the written 1.557 fF lies between them and the driver's own tables meet ngspice within 0.2% on a capacitor of 105 or 12 times the written figure. For lpflow_inputiso1p_1's A the written 1.587 fF lies 22% above the figure at 37.5 ps and 5% below the one at 1.5 ns, which bounds the error that the pin alone can bring to the delay of a driver unlike the library's cells. The falling figures change by 5% or less over the same edges.
 
 R starts where a capacitor of the full-swing figure would span that edge. Each solver run measures the pin's delay to the input threshold, and R times the figure it gives sets the capacitor's edge. The second run scales R by the share that the first missed by, and each later run follows the slope of the logarithm of the edge over that of R through the last two runs. Once runs lie on both sides of the target, each next run takes the secant between the closest run on each side, or halves that bracket after two runs in a row on one side. Sizing stops when the capacitor's edge lies within 1% of the target, and a pin edge that ten runs do not size fails the cell by name. The pin's own edge cannot serve as the measure. A falling pin's Miller plateau lies near the lower slew threshold, so its edge can jump by a quarter over 0.1% of R, while its delay to the input threshold stays smooth. Each edge is written as ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean.
 
@@ -173,7 +173,7 @@ R starts where a capacitor of the full-swing figure would span that edge. Each s
      - the written figure of every pin and edge against the one that ngspice's run of the same filled deck gives, with the same R
      - 5%
    * - ``otpole paths``
-     - whole paths of a library cell into one and four pins of each input of the library, into twelve isolation pins, and into 8 to 96 pins near the driver's ``max_capacitance``, in OpenSTA against ngspice
+     - whole paths of a library cell into one and four pins of each input of the library, into twelve isolation pins, into 8 to 96 pins, and into as many SLEEP pins as the driver's ``max_capacitance`` allows, in OpenSTA against ngspice
      - 10% a path
 
 ``build/report/C/CELL/characterise.txt`` gives each pin edge's R and the pin's slew, and the full-swing figure and both C V^2 energies beside the written one. The written figure leaves out the charge that arrives after the threshold, so OpenSTA's switching power of a net counts only the written share of it. signoff's ``arcs`` check compares input capacitance with the charge over the whole swing within a factor of 1.35, a definition that the written figure does not follow. At tt_025C_1v80 every pin lies within that factor. At tt_025C_1v80_in1v20 the shifters' A lies about 1.43 times below it on a rise, since the Miller charge of a 1.8 V output weighs more against a 1.2 V input. ``signoff/otpole_shift.toml`` therefore states with ``differs`` that its capacitance follows another definition, signoff prints the item as not compared, and the two checks above stand in.
@@ -285,11 +285,11 @@ You run it with ``make paths``, which characterises first, or by hand with ``bui
    * - ``load``, ``load_pin`` and ``load_side``
      - the same for the load cell
    * - ``count``
-     - how many loads the driver's output drives. Only the first load's output reaches a port, and the others are left open.
+     - how many loads the driver's output drives, or ``"max_capacitance"`` for the most loads that the driver output's ``max_capacitance`` allows by the greatest of the load pin's ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` in the library timed. Only the first load's output reaches a port, and the others are left open.
    * - ``slews_ns``
      - the input slews in ns
 
-The list drives every input pin of the tt_025C_1v80 library from a library cell, and it uses no lpflow_lsbuf_lh_isowell_tap_1, which that library leaves out. The command refuses a library that lacks a cell or a delay table that a circuit needs, and a circuit whose side levels hold the cell's output still.
+The list drives every input pin of the tt_025C_1v80 library from a library cell, and it uses no lpflow_lsbuf_lh_isowell_tap_1, which that library leaves out. Its two circuits at ``max_capacitance`` follow the written figure, so they stay at the limit when a figure moves, and the command prints the count it takes for each. The command refuses a library that lacks a cell or a delay table that a circuit needs, a circuit whose side levels hold the cell's output still, and a circuit at ``max_capacitance`` whose driver has no ``max_capacitance``, whose load pin has no capacitance, or whose one load exceeds the limit.
 
 The input port is driven by a linear ramp. Its time between the library's slew thresholds, read through ``slew_derate_from_library``, is the slew that the script gives ``set_input_transition``. With thresholds of 20% and 80% and no derate, the ramp takes the slew divided by 0.6 over its whole swing. Each slew has one deck, whose control block runs a rising and then a falling input as two transients. Each starts from its own operating point and ramps the input 0.2 ns into the run, so that a heavily loaded net's slow tail from one edge cannot shift the next. Each transient runs on for twice the latest arrival that OpenSTA gives the circuit, and for at least 2 ns, with a 5 ps step and the ``.options`` of ``decks/isolation_arc.sp``. The rails come from the corner file, and a side pin sits at the ground or power rail of its pin. Delays run from the input's crossing of the library's input threshold to each net's crossing of its output threshold, each a share of the pin's own rails. Before it reads a delay, the command checks that every measured net starts and ends each transient beyond the slew threshold of the state that the input gives it, so a deck that has not settled fails.
 
@@ -325,7 +325,7 @@ The report lists the circuits and then every path on one line, with the worst pa
    * - error
      - OpenSTA's delay to the endpoint less ngspice's, over ngspice's
 
-Every failure to get a figure stops the command with no report and a non-zero exit. These are a library that does not read, ``sta`` or ``ngspice`` missing from PATH or ending with an error, an OpenSTA report that is cut short, garbled or lacks a path or a pin, and an ngspice measure that is missing or failed. The unit tests in ``tests/unit/sta/`` cover the report reader, the verdict just inside and just past 10%, the choice of the worst path, the ramp and the written Verilog and deck, with their cases in ``tests/cases/sta/``.
+Every failure to get a figure stops the command with no report and a non-zero exit. These are a library that does not read, ``sta`` or ``ngspice`` missing from PATH or ending with an error, an OpenSTA report that is cut short, garbled or lacks a path or a pin, and an ngspice measure that is missing or failed. The unit tests in ``tests/unit/sta/`` cover the report reader, the verdict just inside and just past 10%, the choice of the worst path, the count at ``max_capacitance`` at and just short of a whole number of pins, the ramp and the written Verilog and deck, with their cases in ``tests/cases/sta/``.
 
 Cost against ngspice
 --------------------

@@ -413,7 +413,7 @@ The median over all 1204 entries was 5.9471% against signoff's own 5.9472%, whic
 Input capacitance and timed paths
 ---------------------------------
 
-These figures come from a run of ``.ci/run`` on a fresh clone of commit f2efde2 with an empty HOME on six cores (``taskset -c 2-7``), which passed in 1208 s while a second run of the same commit held cores 0 and 1. Each pin edge is written as the capacitance that a reference driver brings to the 50% threshold in the pin's own time. The driver's resistor is sized so that a capacitor of the written figure would have an edge of 0.9 ns with it, which is 0.6 of the pin's ``max_transition``. The pin's own edge in that run is longer, and the table gives it. The full-swing figure is the charge over the whole swing divided by the swing, from the solver's run of the arc at the middle slew. ``otpole validate`` ran every pin edge's deck in ngspice with the same resistor, and the last column is the written figure's worst error against it.
+These figures come from a run of ``.ci/run`` on a fresh clone of commit 4703740 with an empty HOME on 8 cores, which passed in 835 s. Each pin edge is written as the capacitance that a reference driver brings to the 50% threshold in the pin's own time. The driver's resistor is sized so that a capacitor of the written figure would have an edge of 1.005 ns with it, which is 0.67 of the pin's ``max_transition``. The pin's own edge in that run is longer, and the table gives it. The full-swing figure is the charge over the whole swing divided by the swing, from the solver's run of the arc at the middle slew. ``otpole validate`` ran every pin edge's deck in ngspice with the same resistor, and the last column is the written figure's worst error against it.
 
 .. list-table:: Input capacitance at tt_025C_1v80
    :header-rows: 1
@@ -425,46 +425,46 @@ These figures come from a run of ``.ci/run`` on a fresh clone of commit f2efde2 
      - Full swing (fF)
      - Worst error against ngspice
    * - lpflow_inputiso1p_1 A
-     - 1.566
-     - 1.347
-     - 1.025 and 1.386
+     - 1.587
+     - 1.348
+     - 1.124 and 1.532
      - 1.614
      - +0.01%
    * - lpflow_inputiso1p_1 SLEEP
-     - 1.535
-     - 1.324
-     - 1.060 and 1.408
+     - 1.557
+     - 1.325
+     - 1.162 and 1.557
      - 1.620 and 1.626
      - -0.02%
    * - lpflow_inputiso0n_1 A
-     - 1.519
+     - 1.532
      - 1.384
-     - 1.067 and 1.284
+     - 1.177 and 1.422
      - 1.626
      - +0.01%
    * - lpflow_inputiso0n_1 SLEEP_B
-     - 1.535
-     - 1.339
-     - 1.060 and 1.327
+     - 1.544
+     - 1.340
+     - 1.171 and 1.468
      - 1.617 and 1.603
      - -0.13%
    * - lpflow_lsbuf_lh_hl_isowell_tap_2 A
-     - 6.074
      - 6.106
-     - 1.143 and 1.192
+     - 6.108
+     - 1.266 and 1.319
      - 6.783
      - +0.01%
 
-lpflow_lsbuf_lh_isowell_tap_1, which is validated at tt_025C_1v80 but not written there, gives 6.049 fF on a rise and 6.083 fF on a fall, each within 0.01% of ngspice. At the shifted corner, with A on 1.2 V, tap_2's A is 4.654 fF on a rise and 5.494 fF on a fall against 6.638 fF over the swing, and tap_1's is 4.632 fF and 5.471 fF against 6.610 fF. Each agreed with ngspice within 0.14%. The input stage's Miller charge comes from the output's 1.8 V swing, so it weighs more against a 1.2 V input, and the rising pin's own edge there lasts 1.83 ns.
+lpflow_lsbuf_lh_isowell_tap_1, which is validated at tt_025C_1v80 but not written there, gives 6.081 fF on a rise and 6.086 fF on a fall, each within 0.01% of ngspice. At the shifted corner, with A on 1.2 V, tap_2's A is 4.656 fF on a rise and 5.498 fF on a fall against 6.638 fF over the swing, and tap_1's is 4.634 fF and 5.475 fF against 6.610 fF. Each agreed with ngspice within 0.15%. The input stage's Miller charge comes from the output's 1.8 V swing, so it weighs more against a 1.2 V input, and the rising pin's own edge there lasts 2.03 ns.
 
 signoff's ``arcs`` check compares each pin with the charge over the swing within a factor of 1.35. At tt_025C_1v80 the widest ratio in the run's reports is 1.23, on lpflow_inputiso1p_1's SLEEP fall, and the item passes. At the shifted corner the ratios are 1.43 on both rises, so ``signoff/otpole_shift.toml`` states with ``differs`` that its capacitance follows another definition, and signoff prints the item as not compared. In the same run ``signoff run signoff/otpole_shift.toml`` gave arcs 24 of 24, the fault caught and SIGNOFF PASS, and ``signoff run signoff/otpole.toml`` gave arcs 61 of 61, the four faults caught and SIGNOFF OPEN for the cells and corners on ``signoff/pending``. ``otpole report`` passed, with the pooled kit median at tt_025C_1v80 at 5.9471% over 1204 entries.
 
-OpenSTA's switching power counts only the written share of a pin's charge. At 1.8 V, tap_2's A takes 19.68 fJ of C V^2 on a rise and 19.78 fJ on a fall where the full swing's charge gives 21.98 fJ, and each isolation cell's pin takes 4.92 fJ to 5.08 fJ on a rise and 4.29 fJ to 4.48 fJ on a fall against 5.19 fJ to 5.27 fJ.
+OpenSTA's switching power counts only the written share of a pin's charge. At 1.8 V, tap_2's A takes 19.78 fJ of C V^2 on a rise and 19.79 fJ on a fall where the full swing's charge gives 21.98 fJ, and each isolation cell's pin takes 4.96 fJ to 5.14 fJ on a rise and 4.29 fJ to 4.49 fJ on a fall against 5.19 fJ to 5.27 fJ.
 
 How a pin's figure depends on its edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A rising pin takes more of its Miller charge before the threshold as its own edge slows. Commit 915085a sized the resistor by the pin's own edge, at 0.7 of ``max_transition``, and its column of 1.05 ns comes from the CI run of the same tree with ccache added (c408dbd). The other columns come from five copies of its otpole program, each built with the share set to give the edge in the heading, and each run on lpflow_inputiso1p_1 and lpflow_lsbuf_lh_hl_isowell_tap_2 at tt_025C_1v80. The figures that f2efde2 writes lie within 0.5% of the column of 1.05 ns.
+A rising pin takes more of its Miller charge before the threshold as its own edge slows. The table comes from copies of the otpole program of commit 915085a, which sized the resistor by the pin's own edge. Each copy was built with the share set to give the edge in the heading, and each ran on lpflow_inputiso1p_1 and lpflow_lsbuf_lh_hl_isowell_tap_2 at tt_025C_1v80. The column of 1.05 ns comes from the CI run of the same tree with ccache added (c408dbd).
 
 .. list-table:: Capacitance against the pin's own edge at tt_025C_1v80 (fF)
    :header-rows: 1
@@ -519,163 +519,179 @@ A rising pin takes more of its Miller charge before the threshold as its own edg
      - 6.102
      - 6.111
 
-A driver of few pins gives them a fast edge, and one near its ``max_capacitance`` a slow one, so no single figure is right for both. The library's figures before this change were those of the 0.1225 ns column, and OpenSTA timed a driver of 96 isolation pins up to 20.5% fast. A library written with the figures of the 1.5 ns column, by an earlier build of this change, timed such a driver within 3% in the same command, but a driver of 6 to 24 isolation pins up to 12.9% slow.
+A driver of few pins gives them a fast edge, and one near its ``max_capacitance`` a slow one, so no single figure is right for both. Two decks of the CI run above show how far apart the two ends lie. With the loads of each deck replaced by one capacitor in ngspice, lpflow_inputiso1p_1 driving 12 of its SLEEP pins at 0.01 ns reached ngspice's delay with the real pins, 181.23 ps, at 16.28 fF, or 1.356 fF a pin. Driving 105 of them it reached 1402.87 ps at 181.3 fF, or 1.727 fF a pin. A capacitor of the written total, 1.557 fF a pin, gave 199.12 ps and 1270.70 ps, against OpenSTA's 198.80 ps and 1270.51 ps, so the driver's own tables hold and the error lies in the pin's one figure. The share of 0.67 puts the figure where the two errors balance.
 
 Timed paths
 ~~~~~~~~~~~
 
-``otpole paths`` ran the 112 paths of ``sta/paths.toml`` in the same run and passed, with 28 OpenSTA scripts and 28 ngspice decks in 75.9 s of wall time and 369.3 s of ngspice CPU. The earlier column is the same command on the library that ``make characterise`` of commit 424df11 wrote, where it failed on 14 of the 112 paths. Each figure is the worst error of the circuit's paths to that endpoint, OpenSTA against ngspice, each rising and falling, at 0.047 ns and 0.41 ns for circuits of up to 12 loads and at 0.047 ns above that.
+``otpole paths`` ran the 136 paths of ``sta/paths.toml`` in the same run and passed, with 34 OpenSTA scripts and 34 ngspice decks in 67.1 s of wall time and 402.6 s of ngspice CPU. The circuits at ``max_capacitance`` drove 105 SLEEP pins from lpflow_inputiso1p_1 and 101 from lpflow_inputiso0n_1. The earlier column is the same command on the library that ``make run`` of commit e0e854d wrote, where those circuits drove 107 and 103 pins and 4 of the 136 paths failed. Each figure is the worst error of the circuit's paths to that endpoint, OpenSTA against ngspice, each rising and falling, at every slew of the circuit. Circuits of up to 12 loads run at 0.047 ns and 0.41 ns, the two twelve-pin circuits at 0.01 ns as well, circuits of 16 to 96 loads at 0.047 ns, and those at ``max_capacitance`` at 0.01 ns and 0.047 ns.
 
 .. list-table:: Worst path error at tt_025C_1v80
    :header-rows: 1
 
    * - Circuit
      - Endpoint
-     - Library of 424df11
-     - Library of f2efde2
+     - Library of e0e854d
+     - Library of 4703740
    * - lpflow_inputiso1p_1 into 1 tap_2 A
      - driver's output
-     - -1.18%
      - +6.56%
-   * -
-     - tap_2's X
-     - -4.83%
-     - -2.11%
-   * - lpflow_inputiso1p_1 into 4 tap_2 A
-     - driver's output
-     - -3.67%
-     - +6.94%
-   * -
-     - tap_2's X
-     - -8.47%
-     - -2.34%
-   * - lpflow_inputiso0n_1 into 4 tap_2 A
-     - driver's output
-     - -3.35%
-     - +6.28%
-   * -
-     - tap_2's X
-     - -8.07%
-     - -2.21%
-   * - lpflow_inputiso1p_1 into 4 lpflow_inputiso1p_1 A
-     - driver's output
-     - -1.24%
-     - +6.16%
+     - +6.78%
    * -
      - the load's X
-     - -4.82%
+     - -2.11%
+     - -2.01%
+   * - lpflow_inputiso1p_1 into 4 tap_2 A
+     - driver's output
+     - +6.94%
+     - +7.33%
+   * -
+     - the load's X
+     - -2.34%
+     - -2.11%
+   * - lpflow_inputiso0n_1 into 4 tap_2 A
+     - driver's output
+     - +6.28%
+     - +6.65%
+   * -
+     - the load's X
+     - -2.21%
+     - -1.99%
+   * - lpflow_inputiso1p_1 into 4 lpflow_inputiso1p_1 A
+     - driver's output
+     - +6.16%
+     - +6.72%
+   * -
+     - the load's X
+     - -0.73%
      - -0.73%
    * - lpflow_inputiso1p_1 into 4 lpflow_inputiso1p_1 SLEEP
      - driver's output
-     - -1.24%
      - +5.64%
+     - +6.23%
    * -
      - the load's X
-     - -5.27%
      - -0.75%
+     - -0.66%
    * - lpflow_inputiso1p_1 into 4 lpflow_inputiso0n_1 A
      - driver's output
-     - -1.25%
      - +3.81%
+     - +4.15%
    * -
      - the load's X
-     - -3.49%
      - -1.28%
+     - -1.27%
    * - lpflow_inputiso1p_1 into 4 lpflow_inputiso0n_1 SLEEP_B
      - driver's output
-     - -1.25%
      - +5.25%
+     - +5.49%
    * -
      - the load's X
-     - -3.33%
+     - -1.31%
      - -1.31%
    * - lpflow_inputiso1p_1 into 12 lpflow_inputiso1p_1 A
      - driver's output
-     - -2.06%
-     - +7.97%
+     - +8.59%
+     - +9.59%
    * -
      - the load's X
-     - -7.04%
      - -1.57%
+     - -1.56%
    * - lpflow_inputiso1p_1 into 12 lpflow_inputiso1p_1 SLEEP
      - driver's output
-     - -1.60%
-     - +7.99%
+     - +8.62%
+     - +9.69%
    * -
      - the load's X
-     - -7.63%
      - -1.38%
+     - -1.36%
    * - lpflow_inputiso1p_1 into 8 tap_2 A
      - driver's output
-     - -7.35%
      - +4.74%
+     - +5.19%
    * -
-     - tap_2's X
-     - -10.61%
+     - the load's X
      - -2.90%
+     - -2.61%
    * - lpflow_inputiso0n_1 into 8 tap_2 A
      - driver's output
-     - -6.95%
      - +4.48%
+     - +4.91%
    * -
-     - tap_2's X
-     - -10.26%
+     - the load's X
      - -2.79%
+     - -2.51%
    * - lpflow_inputiso1p_1 into 16 tap_2 A
      - driver's output
-     - -10.62%
      - +2.28%
+     - +2.76%
    * -
-     - tap_2's X
-     - -12.12%
+     - the load's X
      - -2.90%
+     - -2.55%
    * - lpflow_inputiso1p_1 into 25 tap_2 A
      - driver's output
-     - -12.60%
      - +0.52%
+     - +1.02%
    * -
-     - tap_2's X
-     - -13.51%
+     - the load's X
      - -3.12%
+     - -2.73%
    * - lpflow_inputiso1p_1 into 96 lpflow_inputiso1p_1 A
      - driver's output
-     - -18.91%
      - -6.54%
+     - -5.39%
    * -
      - the load's X
-     - -13.03%
      - -2.68%
+     - -2.66%
    * - lpflow_inputiso1p_1 into 96 lpflow_inputiso1p_1 SLEEP
      - driver's output
-     - -20.47%
      - -8.87%
+     - -7.66%
    * -
      - the load's X
-     - -14.20%
      - -3.70%
+     - -3.64%
    * - lpflow_inputiso1p_1 into 96 lpflow_inputiso0n_1 A
      - driver's output
-     - -12.63%
      - -4.39%
+     - -3.66%
    * -
      - the load's X
-     - -10.25%
      - -3.61%
+     - -3.58%
    * - lpflow_inputiso1p_1 into 96 lpflow_inputiso0n_1 SLEEP_B
      - driver's output
-     - -13.33%
      - -2.23%
+     - -1.69%
    * -
      - the load's X
-     - -11.84%
      - -4.60%
+     - -4.57%
+   * - lpflow_inputiso1p_1 into lpflow_inputiso1p_1 SLEEP to ``max_capacitance``, 107 pins and then 105
+     - driver's output
+     - -10.89%
+     - -9.44%
+   * -
+     - the load's X
+     - -3.93%
+     - -3.85%
+   * - lpflow_inputiso0n_1 into lpflow_inputiso1p_1 SLEEP to ``max_capacitance``, 103 pins and then 101
+     - driver's output
+     - -10.16%
+     - -8.63%
+   * -
+     - the load's X
+     - -4.39%
+     - -4.30%
 
-The worst path is lpflow_inputiso1p_1 into 96 lpflow_inputiso1p_1 SLEEP pins, rising at 0.047 ns to the driver's output, 1165.35 ps in OpenSTA against 1278.75 ps in ngspice (-8.87%). The paths through a load now lie within -4.60% and +0.68%, where 424df11's library timed them up to 14.20% fast. Every falling path lies within -4.60% and +0.79%.
+The worst paths are lpflow_inputiso1p_1 into 12 of its SLEEP pins, rising at 0.01 ns to the driver's output, 198.80 ps in OpenSTA against 181.23 ps in ngspice (+9.69%), and the same driver into 105 SLEEP pins, rising at 0.01 ns, 1270.51 ps against 1402.87 ps (-9.44%). The paths through a load lie within -4.57% and +1.47%. Every falling path lies within -4.57% and +0.80%.
 
 A wider set of loads
 ~~~~~~~~~~~~~~~~~~~~
 
-The share of 0.6 was chosen from a run of ``otpole paths`` over 40 circuits at tt_025C_1v80, 65 circuit and slew pairs in all, on the library that f2efde2 writes. They were the 15 that ``sta/paths.toml`` held then and 25 more. Two of the 25, twelve A and twelve SLEEP pins of lpflow_inputiso1p_1, were then added to ``sta/paths.toml``, and the rest were not kept there, to hold CI's time. The 25 drive 2, 6, 8, 12, 18, 24 and 48 lpflow_inputiso1p_1 A pins, 6, 12, 18 and 24 SLEEP pins, 12 and 24 of each lpflow_inputiso0n_1 input, and 2, 3, 6 and 12 tap_2 A pins from lpflow_inputiso1p_1. lpflow_inputiso0n_1 drives 6 and 12 lpflow_inputiso1p_1 A pins, 24 and 96 SLEEP pins, and 2 and 25 tap_2 A pins. All 260 paths passed. Each figure below is the worst error of a rising input to the driver's output, over both slews where the circuit has them.
+The share of 0.67 was chosen from runs of ``otpole paths`` at tt_025C_1v80 on libraries that copies of this tree wrote with other shares. The copies at 0.65, 0.66 and 0.67 each ran 84 circuits and 584 paths. The figures below come from the copy at 0.67, whose library was byte for byte that of the CI run above. The circuits were the 19 of ``sta/paths.toml`` and 65 more, which are not kept there, to hold CI's time. From lpflow_inputiso1p_1 they drive 2, 6, 8, 18, 24 and 48 lpflow_inputiso1p_1 A pins, 6, 18 and 24 SLEEP pins, 12 and 24 of each lpflow_inputiso0n_1 input, 2, 3, 6 and 12 tap_2 A pins, and every other input of the library to the driver's ``max_capacitance``. lpflow_inputiso0n_1 drives 6 and 12 lpflow_inputiso1p_1 A pins, 12, 24 and 96 SLEEP pins, 2 and 25 tap_2 A pins, 12 lpflow_inputiso0n_1 A pins, and every other input of the library to its ``max_capacitance``. Both drivers also drive 6, 8, 12 and 18 pins of each lpflow_inputiso1p_1 input, 1, 2 and 3 tap_2 A pins and 12 of each lpflow_inputiso0n_1 input at 0.01 ns and 0.02 ns, and lpflow_inputiso1p_1 drives 10, 14 and 16 of each lpflow_inputiso1p_1 input at 0.01 ns. The other circuits run at 0.047 ns and 0.41 ns below 16 loads and at 0.047 ns from 16 loads, and those at ``max_capacitance`` at 0.01 ns and 0.047 ns. All 584 paths passed. Each figure below is the worst error of a rising input to the driver's output over the circuit's slews, with the count in brackets where the circuit is at ``max_capacitance``.
 
 .. list-table:: Worst rising path to the driver's output, lpflow_inputiso1p_1 as driver
    :header-rows: 1
@@ -691,81 +707,181 @@ The share of 0.6 was chosen from a run of ``otpole paths`` over 40 circuits at t
      - -
      - -
      - -
-     - +6.56%
+     - +7.83%
    * - 2
-     - +4.15%
+     - +4.50%
      - -
      - -
      - -
-     - +7.64%
+     - +8.77%
    * - 3
      - -
      - -
      - -
      - -
-     - +7.44%
+     - +8.42%
    * - 4
-     - +6.16%
-     - +5.64%
-     - +3.81%
-     - +5.25%
-     - +6.94%
+     - +6.72%
+     - +6.23%
+     - +4.15%
+     - +5.49%
+     - +7.33%
    * - 6
-     - +7.35%
-     - +6.95%
+     - +8.99%
+     - +8.60%
      - -
      - -
-     - +5.69%
+     - +6.12%
    * - 8
-     - +7.77%
+     - +9.42%
+     - +9.20%
+     - -
+     - -
+     - +5.19%
+   * - 10
+     - +9.59%
+     - +9.54%
      - -
      - -
      - -
-     - +4.74%
    * - 12
-     - +7.97%
-     - +7.99%
-     - +5.01%
-     - +6.31%
-     - +3.34%
+     - +9.59%
+     - +9.69%
+     - +6.01%
+     - +7.24%
+     - +3.82%
+   * - 14
+     - +9.42%
+     - +9.72%
+     - -
+     - -
+     - -
    * - 16
+     - +9.14%
+     - +9.61%
      - -
      - -
-     - -
-     - -
-     - +2.28%
+     - +2.76%
    * - 18
-     - +7.29%
-     - +7.72%
+     - +8.80%
+     - +9.36%
      - -
      - -
      - -
    * - 24
-     - +6.38%
-     - +6.75%
-     - +4.00%
-     - +5.02%
+     - +7.48%
+     - +7.94%
+     - +4.67%
+     - +5.51%
      - -
    * - 25
      - -
      - -
      - -
      - -
-     - +0.52%
+     - +1.02%
    * - 48
-     - +2.53%
+     - +3.72%
      - -
      - -
      - -
      - -
    * - 96
-     - -6.54%
-     - -8.87%
-     - -4.39%
-     - -2.23%
+     - -5.39%
+     - -7.66%
+     - -3.66%
+     - -1.69%
      - -
+   * - max_capacitance
+     - -6.29% (103)
+     - -9.44% (105)
+     - -5.16% (107)
+     - -2.89% (106)
+     - +0.87% (26)
 
-The error rises from the fast side to about +8% near 12 isolation pins and falls to about -9% at 96. This is the spread that one figure an edge leaves, so the share sits where the two ends balance for the library's own drivers. lpflow_inputiso0n_1 as driver gave from -8.69% (96 SLEEP pins) to +7.09% (12 A pins). Every path through the first load lay within -4.60% and +1.12%.
+.. list-table:: Worst rising path to the driver's output, lpflow_inputiso0n_1 as driver
+   :header-rows: 1
+
+   * - Loads
+     - lpflow_inputiso1p_1 A
+     - lpflow_inputiso1p_1 SLEEP
+     - lpflow_inputiso0n_1 A
+     - lpflow_inputiso0n_1 SLEEP_B
+     - tap_2 A
+   * - 1
+     - -
+     - -
+     - -
+     - -
+     - +5.98%
+   * - 2
+     - -
+     - -
+     - -
+     - -
+     - +7.29%
+   * - 3
+     - -
+     - -
+     - -
+     - -
+     - +7.31%
+   * - 4
+     - -
+     - -
+     - -
+     - -
+     - +6.65%
+   * - 6
+     - +7.39%
+     - +7.08%
+     - -
+     - -
+     - -
+   * - 8
+     - +7.90%
+     - +7.72%
+     - -
+     - -
+     - +4.91%
+   * - 12
+     - +8.37%
+     - +8.45%
+     - +5.24%
+     - +6.30%
+     - -
+   * - 18
+     - +7.95%
+     - +8.43%
+     - -
+     - -
+     - -
+   * - 24
+     - -
+     - +7.38%
+     - -
+     - -
+     - -
+   * - 25
+     - -
+     - -
+     - -
+     - -
+     - +1.01%
+   * - 96
+     - -
+     - -7.51%
+     - -
+     - -
+     - -
+   * - max_capacitance
+     - -5.72% (99)
+     - -8.63% (101)
+     - -4.54% (103)
+     - -2.36% (102)
+     - +1.01% (25)
+
+The error rises from the fast side to +9.72% at 14 SLEEP pins at 0.01 ns and falls to -9.44% at ``max_capacitance``. This is the spread that one figure an edge leaves, and the share sits where the two ends balance for the library's own drivers. The copies at 0.65 and 0.66 gave +9.39% and -9.91%, and +9.55% and -9.74%, at the light and the heavy end. Every path through the first load lay within -5.32% and +2.03%.
 
 Cost
 ----
