@@ -154,16 +154,16 @@ struct KitHeader : LibraryHeader
   const KitCell &cell(const std::string &name) const;
 };
 
-// Read the header of a kit Liberty file, plain or gzipped, and the index grids and footprints of the
-// named cells. Value arrays are skipped, except the driver waveform's. Throws Failure on a missing
-// cell, threshold, derate or unit, a garbled value, an unparsed construct or a truncated file.
-// Liberty lets a library leave out technology, default_max_transition, default_fanout_load and the
-// three default pin capacitances, but the reader requires them, since the written library copies
-// them and default_max_transition sets its input limits. A cell without cell_footprint is valid
-// Liberty that only keeps the cell out of footprint swaps, so the reader takes it as optional.
-// A voltage range that is not two numbers, or whose low end lies above its high end, throws Failure
-// naming the cell. A pin capacitance that is not a number, or is negative, throws Failure naming the
-// pin.
+// Read the header of a kit Liberty file, plain or gzipped, and the index grids, footprints and pin
+// capacitances of the named cells. Value arrays are skipped, except the driver waveform's. Throws
+// Failure on a missing cell, threshold, derate or unit, a garbled value, an unparsed construct or a
+// truncated file. Liberty lets a library leave out technology, default_max_transition,
+// default_fanout_load and the three default pin capacitances, but the reader requires them, since
+// the written library copies them and default_max_transition sets its input limits. A cell without
+// cell_footprint is valid Liberty that only keeps the cell out of footprint swaps, so the reader
+// takes it as optional. A voltage range that is not two numbers, or whose low end lies above its high
+// end, throws Failure naming the cell. A pin capacitance that is not a number, or is negative, throws
+// Failure naming the pin.
 KitHeader readKitHeader(const std::string &path, const std::vector<std::string> &cells);
 
 // Where a kit keeps its files under $PDK_ROOT. The kits are sky130hd and sky130hdll.
