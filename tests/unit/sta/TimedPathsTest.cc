@@ -398,9 +398,11 @@ TEST(PathLibrary, LoadsToMaxCapacitance)
   EXPECT_THROW(loadsToMaxCapacitance(KitHeader(), intoSleep(), iso), Failure);
 
   std::printf("reading max_capacitance from the words of sta/paths.toml\n");
-  for (const PathCircuit &circuit : readPathList(source("sta/paths.toml")))
-    if (circuit.countToMaxCapacitance)
+  for (const PathCircuit &circuit : readPathList(source("sta/paths.toml"))) {
+    if (circuit.countToMaxCapacitance) {
       EXPECT_EQ(circuit.count, 1) << circuit.name << " has a count before the library is read";
+    }
+  }
 }
 
 TEST(PathStaReport, ReadsEveryPath)
