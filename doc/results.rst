@@ -1106,3 +1106,31 @@ A run of ``.ci/run`` on a fresh clone of commit f2efde2, which adds the heavier 
      - 156
 
 Against the run of b0712f3, the faults took 144 s where they took about 930 s, since each rebuild of otpole in a fault's copy now compiles only the file that its patch changes. The timed paths took 186 s where they took 94 s, for the 28 decks of 17 circuits, 6 of them with 16 to 96 loads. Characterisation, validation and the checks after them took 871 s less than in b0712f3's run. This change sizes each reference driver of the tt cells in two solver runs, as a run of the same code that printed its runs showed, where before it took up to four. The rest of that difference was not traced. The run passed with the figures that the section on input capacitance gives, and both libraries were byte for byte those of the six-core run.
+
+A run of ``.ci/run`` on a fresh clone of commit 4703740, which adds the circuits at ``max_capacitance`` and the twelve-pin circuits at 0.01 ns, took 1387 s with an empty HOME on cores 0 and 1, while two runs of ``make run`` on a fresh clone of commit 85d5cbd held cores 2 to 7 from its third to its seventh minute. The times of its stages come from the dates of the files each wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall time (s)
+   * - package check and C++ build
+     - 191
+   * - unit tests
+     - 83
+   * - extraction and the tt sweep and study
+     - 41
+   * - characterisation and validation at tt_025C_1v80
+     - 300
+   * - characterisation of both shifters at tt_025C_1v80_in1v20
+     - 52
+   * - their validation
+     - 73
+   * - power, reuse, the ss sweep, stage energy and the inverter chains
+     - 308
+   * - timed paths
+     - 214
+   * - both sign-offs, with 116 s in the four faults of ``otpole``, and the kit reports
+     - 125
+
+The timed paths took 214 s for 34 decks of 19 circuits, where the 28 decks of f2efde2's run took 186 s. The run passed with the figures that the section on input capacitance gives, and both libraries were byte for byte those of the 8-core run.
