@@ -581,7 +581,8 @@ std::vector<double> spiceArrivals(const SpiceResults &results, const std::vector
       double volts = results.value("v_" + name + "_" + edge + "_" + when);
       if (high ? !(volts >= highLevel) : !(volts <= lowLevel))
         throw Failure("path deck: net " + node.net + " is at " + deckNumber(volts) + " V at the " + when + " of the "
-                      + edge + " transient, not " + (high ? "above " + deckNumber(highLevel) : "below " + deckNumber(lowLevel))
+                      + edge + " transient, not "
+                      + (high ? "above " + deckNumber(highLevel) : "below " + deckNumber(lowLevel))
                       + " V, so it has not settled");
     }
 
@@ -945,7 +946,8 @@ bool runTimedPaths(const PathRunRequest &request, std::ostream &progress)
   for (PathCircuit &circuit : circuits) {
     if (!circuit.countToMaxCapacitance)
       continue;
-    circuit.count = loadsToMaxCapacitance(header, circuit, {cells.at(circuit.driver.cell), cells.at(circuit.load.cell)});
+    PathCells pair{cells.at(circuit.driver.cell), cells.at(circuit.load.cell)};
+    circuit.count = loadsToMaxCapacitance(header, circuit, pair);
     progress << "paths: " << circuit.name << " drives " << circuit.count << " loads, the most that "
              << circuit.driver.cell << "'s max_capacitance allows\n";
   }

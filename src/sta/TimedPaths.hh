@@ -91,7 +91,7 @@ double rampTime(const LibraryHeader &header, double slew, Edge edge);
 // delay table from each path pin to the cell's output. Throws Failure naming the library and the
 // missing cell or table.
 KitHeader readPathLibrary(const std::string &path, const std::vector<PathCircuit> &circuits,
-                              const std::map<std::string, CellDescription> &cells);
+                          const std::map<std::string, CellDescription> &cells);
 
 // The most loads of the circuit's load pin that the driver output's max_capacitance in the library
 // allows, by the greatest of the pin's capacitance, rise_capacitance and fall_capacitance. Throws
@@ -180,9 +180,9 @@ std::string pathDeck(const PathDeckSetting &setting, const PathCircuit &circuit,
 std::map<std::string, SpiceResults> pathEdgeResults(const std::string &logText);
 
 // Each stage node's arrival after the input's crossing in the transient of one input edge, in
-// seconds and in path order without the input port. Throws Failure naming the net when a measure is missing, when
-// a node does not start and end beyond the slew thresholds of the states that the input gives it, or
-// when a crossing does not lie inside the run.
+// seconds and in path order without the input port. Throws Failure naming the net when a measure is
+// missing, when a node does not start and end beyond the slew thresholds of the states that the input
+// gives it, or when a crossing does not lie inside the run.
 std::vector<double> spiceArrivals(const SpiceResults &results, const std::vector<PathNode> &nodes,
                                   const Thresholds &thresholds, const PathTiming &timing, Edge inputEdge);
 

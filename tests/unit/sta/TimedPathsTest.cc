@@ -397,7 +397,7 @@ TEST(PathLibrary, LoadsToMaxCapacitance)
   EXPECT_EQ(loadsToMaxCapacitance(capacitanceLibrary(1.5, 1.0, 1.5, 1.2), intoSleep(), iso), 1);
   EXPECT_THROW(loadsToMaxCapacitance(KitHeader(), intoSleep(), iso), Failure);
 
-  std::printf("reading max_capacitance from the words of sta/paths.toml\n");
+  std::printf("leaving each count of max_capacitance in sta/paths.toml at 1 until the library is read\n");
   for (const PathCircuit &circuit : readPathList(source("sta/paths.toml"))) {
     if (circuit.countToMaxCapacitance) {
       EXPECT_EQ(circuit.count, 1) << circuit.name << " has a count before the library is read";
